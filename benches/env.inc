@@ -1,0 +1,15 @@
+* napreg bench environment, .included by the decks after they set .param ten
+* (time of EN's rising edge).
+* VDDD from the corner's {vddd}. VREF: 0.6 V through 1 kohm (a bandgap
+* buffer's output impedance) with 10 pF of routing to the gate input.
+* EN: VDDD logic through 1 kohm with 1 ns edges; its DC value (used by .op and
+* .ac) is high, its PWL (used by .tran) starts low and rises at {ten}.
+* CLK is held low: the PG filter that uses it is not built yet.
+VVDDD vddd 0 dc {vddd}
+VVREF vref_s 0 dc 0.6
+RREF vref_s vref 1k
+CREF vref 0 10p
+VEN en_s 0 dc {vddd} pwl(0 0 {ten} 0 {ten+1n} {vddd})
+REN en_s en 1k
+CEN en 0 20f
+VCLK clk 0 dc 0

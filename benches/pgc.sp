@@ -1,0 +1,171 @@
+* napreg_pgc block bench: thresholds, hysteresis, missing-input cases, delay, current
+*
+* One transient (the operating point is never trusted); phases, in us:
+*   0..20    EN low, VIN up, vref = pgtap = 0.6    -> pg_off_v, i_off_na
+*   20       EN rises with pgtap = vref = 0.6      -> pg_equal_v (48), i_vin_ua
+*   60..180  pgtap 0.57 -> 0.63 (0.5 mV/us)        -> vth_rise_mv
+*   200..380 pgtap 0.63 -> 0.54 (0.5 mV/us)        -> vth_fall_mv, hyst_mv
+*   420      pgtap step 0.58 -> 0.62 (vref + 20 mV) -> t_delay_us
+*   440      pgtap step 0.62 -> 0.548 (90 % trip - 20 mV) -> t_delay_fall_us
+*   460..470 EN pulsed low; vref = pgtap = 0; EN high -> pg_absent_v (495)
+*   (pg_wake_max_v: highest pg_raw over both EN rises, equal and absent inputs)
+*   500      vref 0.6, pgtap 0.65 (good)           -> pg_good_v (515, self-check)
+*   520..522 VIN falls to 0, VDDD stays            -> pg_novin_v (540)
+* pg_absent_v is taken after a fresh enable. t_delay_us steps 20 mV past vref
+* (about 16 mV past the rising trip, which carries the built-in offset).
+* VIN comes from {vdd}, VDDD from {vddd}. The stand-in bias runs from its own
+* source at the VIN level so that i(Vin) is the cell's current alone.
+
+.param iref=5u
+
+* supplies
+Vin   vin   0 PWL(0 {vdd} 520u {vdd} 522u 0)
+Vinb  vinb  0 PWL(0 {vdd} 520u {vdd} 522u 0)
+Vddd  vddd  0 {vddd}
+Vdh   vdh   0 {vddd/2}
+
+* enable control (0/1) and the VIN-domain enable lines the level shifter
+* would make (en_hv follows VIN; both fall with VIN)
+Venc  enc 0 PWL(0 0 20u 0 20.05u 1 460u 1 460.05u 0 470u 0 470.05u 1)
+Ben   en_hv  0 V = v(enc)*v(vinb)
+Benb  enb_hv 0 V = (1-v(enc))*v(vinb)
+
+* stand-in bias: I_ref into diode-connected units; the bias cell's pull of
+* pb to vin and nb to vss when EN is low is a 1 kohm conductance gated by EN
+* (smooth, so the edges do not stall the time step)
+XBp   pb pb vinb vinb sg13_hv_pmos w=4u l=2u ng=1
+Bbp   pb 0 I = {iref}*v(enc)
+XBn   nb nb 0 0 sg13_hv_nmos w=2u l=2u ng=1
+Bbn   vinb nb I = {iref}*v(enc)
+Bpbu  vinb pb I = (1-v(enc))*(v(vinb)-v(pb))*1m
+Bnbd  nb 0    I = (1-v(enc))*v(nb)*1m
+
+* vref from the SoC through 10 kohm; pgtap from the divider tap (~30 kohm)
+Vvr   vr_s 0 PWL(0 0.6 460u 0.6 461u 0 500u 0 501u 0.6)
+Rvr   vr_s vref 10k
+Vpt   pt_s 0 PWL(0 0.6 50u 0.6 52u 0.57 60u 0.57 180u 0.63 200u 0.63
++ 380u 0.54 400u 0.54 400.01u 0.58 420u 0.58 420.01u 0.62 440u 0.62 440.01u 0.548
++ 460u 0.548 461u 0 500u 0 501u 0.65)
+Rpt   pt_s pgtap 30k
+
+X1 vin vddd 0 en_hv enb_hv pb nb pgtap vref pg_raw napreg_pgc
+
+* standard-cell input plus wire on pg_raw
+Cload pg_raw 0 8f
+
+.control
+set num_threads=1
+save v(pg_raw) v(pgtap) v(pt_s) i(Vin) i(Vddd) v(vdh)
+tran 10n 545u 0 100n
+let half = v(vdh)[0]
+let nok = 0
+
+* sentinels: a failed measure keeps its old value, so every one starts at 1e30
+let vr = 1e30
+let vf = 1e30
+let td = 1e30
+let tdf = 1e30
+let pgoff = 1e30
+let pgeq = 1e30
+let pgab = 1e30
+let pggood = 1e30
+let pgnv = 1e30
+let ion = 1e30
+let igood = 1e30
+let ioff = 1e30
+let iddd = 1e30
+let wk1 = 1e30
+let wk2 = 1e30
+meas tran vr find v(pgtap) when v(pg_raw)=$&half rise=1 from=55u to=185u
+meas tran vf find v(pgtap) when v(pg_raw)=$&half fall=1 from=195u to=385u
+meas tran td trig at=420.005u targ v(pg_raw) val=$&half rise=1 td=420u
+meas tran tdf trig at=440.005u targ v(pg_raw) val=$&half fall=1 td=440u
+meas tran pgoff find v(pg_raw) at=15u
+meas tran pgeq find v(pg_raw) at=48u
+meas tran pgab find v(pg_raw) at=495u
+meas tran pggood find v(pg_raw) at=515u
+meas tran pgnv find v(pg_raw) at=540u
+meas tran ion avg i(Vin) from=40u to=48u
+meas tran igood avg i(Vin) from=190u to=199u
+meas tran ioff avg i(Vin) from=5u to=19u
+meas tran iddd avg i(Vddd) from=40u to=48u
+meas tran wk1 max v(pg_raw) from=19u to=48u
+meas tran wk2 max v(pg_raw) from=459u to=495u
+
+* every figure must have been measured
+if vr > 1e29
+  echo "pgc: ERROR vth_rise measure failed (pg_raw never rose on the up ramp)"
+  let nok = nok + 1
+end
+if vf > 1e29
+  echo "pgc: ERROR vth_fall measure failed (pg_raw never fell on the down ramp)"
+  let nok = nok + 1
+end
+if td > 1e29
+  echo "pgc: ERROR t_delay measure failed"
+  let nok = nok + 1
+end
+if tdf > 1e29
+  echo "pgc: ERROR t_delay_fall measure failed"
+  let nok = nok + 1
+end
+if pgoff > 1e29 or pgeq > 1e29 or pgab > 1e29 or pggood > 1e29 or pgnv > 1e29
+  echo "pgc: ERROR a pg_raw level measure failed"
+  let nok = nok + 1
+end
+if wk1 > 1e29 or wk2 > 1e29
+  echo "pgc: ERROR a wake-up glitch measure failed"
+  let nok = nok + 1
+end
+if ion > 1e29 or igood > 1e29 or ioff > 1e29 or iddd > 1e29
+  echo "pgc: ERROR a current measure failed"
+  let nok = nok + 1
+end
+* self-checks: the cell must have been alive (good case high, bias current on)
+if pggood < 0.8*half*2
+  echo "pgc: ERROR pg_raw not high in the good case: dead comparator"
+  let nok = nok + 1
+end
+if -ion < 1u
+  echo "pgc: ERROR enabled VIN current below 1 uA: bias not on"
+  let nok = nok + 1
+end
+
+if nok > 0
+  echo "pgc: FAILED with $&nok errors"
+  quit 1
+end
+
+let vth_rise_mv = vr*1e3
+let vth_fall_mv = vf*1e3
+let hyst_mv = (vr-vf)*1e3
+let pg_equal_v = pgeq
+let pg_absent_v = pgab
+let pg_novin_v = pgnv
+let pg_off_v = pgoff
+let pg_good_v = pggood
+let pg_wake_max_v = max(wk1, wk2)
+let t_delay_us = td*1e6
+let t_delay_fall_us = tdf*1e6
+let i_vin_ua = -ion*1e6
+let i_vin_good_ua = -igood*1e6
+let i_off_na = -ioff*1e9
+let i_vddd_na = -iddd*1e9
+echo "vth_rise_mv = $&vth_rise_mv"
+echo "vth_fall_mv = $&vth_fall_mv"
+echo "hyst_mv = $&hyst_mv"
+echo "pg_equal_v = $&pg_equal_v"
+echo "pg_absent_v = $&pg_absent_v"
+echo "pg_novin_v = $&pg_novin_v"
+echo "pg_off_v = $&pg_off_v"
+echo "pg_good_v = $&pg_good_v"
+echo "pg_wake_max_v = $&pg_wake_max_v"
+echo "t_delay_us = $&t_delay_us"
+echo "t_delay_fall_us = $&t_delay_fall_us"
+echo "i_vin_ua = $&i_vin_ua"
+echo "i_vin_good_ua = $&i_vin_good_ua"
+echo "i_off_na = $&i_off_na"
+echo "i_vddd_na = $&i_vddd_na"
+.endc
+
+.end

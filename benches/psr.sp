@@ -1,0 +1,65 @@
+* napreg psr: VOUT/VIN to 10 MHz at 10 mA and 50 pF (rows psr_100k, psr_100k_stretch)
+* Two regulators from one VIN: XDUT is napreg as built; XOFF is the same
+* circuit with the FFC's output taken off fb onto a bench node held at 0.6 V
+* (FFC disconnected), so the FFC's gain is read on transistors.
+* First a transient after EN with a load kick: the bench stops with an error
+* if VOUT is not regulated or still rings (> 1 mV peak to peak 1 us after the
+* kick). Then .op (EN high by its DC value) is checked for a live bias and a
+* regulated VOUT before the AC analysis.
+.param ten=1u
+.include env.inc
+.include ../spice/napreg.sp
+VVIN vin 0 dc {vdd} ac 1
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+CL vout 0 50p
+IL vout 0 dc 10m pwl(0 0 9u 0 10u 10m 20u 10m 20.2u 9m 30u 9m)
+XOFF vin 0 vddd vref en clk vouto pgo vouto fbo ffcx n1o n1o napreg_core
+VFFCX ffcx 0 dc 0.6
+CLO vouto 0 50p
+ILO vouto 0 dc 10m pwl(0 0 9u 0 10u 10m 20u 10m 20.2u 9m 30u 9m)
+.control
+set num_threads=1
+save v(vout) v(vouto)
+tran 5n 30u
+meas tran vreg find v(vout) at=19.9u
+meas tran vpp pp v(vout) from=21.2u to=30u
+meas tran vrego find v(vouto) at=19.9u
+meas tran vppo pp v(vouto) from=21.2u to=30u
+if abs(vreg - 1.2) > 0.1 | abs(vrego - 1.2) > 0.1
+  echo "ERROR: psr: VOUT not regulated after EN ($&vreg V, FFC off $&vrego V)"
+  quit 1
+end
+if vpp > 1m | vppo > 1m
+  echo "ERROR: psr: VOUT rings after the load kick ($&vpp V, FFC off $&vppo V peak to peak)"
+  quit 1
+end
+save all
+op
+let vop = v(vout)
+let nbop = v(xdut.nb)
+if abs(vop - 1.2) > 0.1 | nbop < 0.3
+  echo "ERROR: psr: operating point not regulated (VOUT $&vop V, nb $&nbop V)"
+  quit 1
+end
+ac dec 20 10 10meg
+let psr = db(v(vout))
+let psro = db(v(vouto))
+meas ac p100k find psr at=100k
+meas ac p1m find psr at=1meg
+meas ac p10k find psr at=10k
+meas ac pmax max psr from=10 to=10meg
+meas ac o100k find psro at=100k
+meas ac o1m find psro at=1meg
+let g100k = o100k - p100k
+let g1m = o1m - p1m
+echo "psr_100k_db = $&p100k"
+echo "psr_10k_db = $&p10k"
+echo "psr_1m_db = $&p1m"
+echo "psr_max_db = $&pmax"
+echo "psr_100k_noffc_db = $&o100k"
+echo "psr_1m_noffc_db = $&o1m"
+echo "ffc_gain_100k_db = $&g100k"
+echo "ffc_gain_1m_db = $&g1m"
+wrdata psr_curve.txt psr psro
+.endc
+.end

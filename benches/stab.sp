@@ -1,0 +1,85 @@
+* napreg stab: loop stability at 50 pF, load {iload} (rows phase_margin, mc_phase_margin)
+* Two breaks, each measured by double injection (a series AC voltage and a
+* shunt AC current at the same joint, two AC runs; Tian's probe):
+*   main: at the divider's input (vdiv | vout): the main loop, with the Miller
+*         loops closed; pm_main_deg.
+*   ea2:  at ea2's input (n1e2 | n1): the loop seen by the second stage, outer
+*         and Miller paths together; pm_ea2_deg.
+* Return ratio from the runs: with e the series source (v(R) - v(L) = e) and
+* j the shunt current into L:
+*   run 1 (e=1): Tv = -v(L)/v(R), Z_R = v(R)/i(L->R)
+*   run 2 (j=1): Z_L = v(L) (1 + Tv)
+*   T = (Tv Z_R - Z_L)/(Z_R + Z_L)
+* The post script (meas/stab.py) reads T for both breaks and prints pm_deg,
+* the least phase margin over every 0 dB crossing of both, and gm_db.
+* Before the AC runs: a transient after EN with a load kick (error if VOUT is
+* not regulated or rings > 1 mV pp 1 us after it) and a checked .op.
+.param ten=1u
+.param iload=10m
+.include env.inc
+.include ../spice/napreg.sp
+VVIN vin 0 dc {vdd}
+XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core
+* break 1: R = vdiv (divider side), L = vout (pass side)
+VB1 vdiv vout dc 0 ac 0
+IB1 0 vout dc 0 ac 0
+* break 2: R = n1e2 (ea2's input), L = n1 (ea1's output with Cm)
+VB2 n1e2 n1 dc 0 ac 0
+IB2 0 n1 dc 0 ac 0
+CL vout 0 50p
+IL vout 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload*0.9})
+.control
+set num_threads=1
+save v(vout)
+tran 5n 30u
+meas tran vreg find v(vout) at=19.9u
+meas tran vpp pp v(vout) from=21.2u to=30u
+if abs(vreg - 1.2) > 0.1
+  echo "ERROR: stab: VOUT not regulated after EN ($&vreg V)"
+  quit 1
+end
+if vpp > 1m
+  echo "ERROR: stab: VOUT rings after the load kick ($&vpp V peak to peak)"
+  quit 1
+end
+save all
+op
+let vop = v(vout)
+let nbop = v(xdut.nb)
+if abs(vop - 1.2) > 0.1 | nbop < 0.3
+  echo "ERROR: stab: operating point not regulated (VOUT $&vop V, nb $&nbop V)"
+  quit 1
+end
+set wr_singlescale
+set wr_vecnames
+* main loop, run 1 then run 2
+alter @vb1[acmag] = 1
+ac dec 40 1k 100meg
+let tv = -v(vout)/v(vdiv)
+let zr = v(vdiv)/(-i(vb1))
+alter @vb1[acmag] = 0
+alter @ib1[acmag] = 1
+ac dec 40 1k 100meg
+* run 1's vectors live in plot ac1 (tran1, op1 came before)
+let zl = v(vout)*(1 + ac1.tv)
+let t = (ac1.tv*ac1.zr - zl)/(ac1.zr + zl)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata stab_main.txt t_re t_im
+alter @ib1[acmag] = 0
+* ea2's input, run 1 then run 2
+alter @vb2[acmag] = 1
+ac dec 40 1k 100meg
+let tv = -v(n1)/v(n1e2)
+let zr = v(n1e2)/(-i(vb2))
+alter @vb2[acmag] = 0
+alter @ib2[acmag] = 1
+ac dec 40 1k 100meg
+* run 1's vectors live in plot ac3
+let zl = v(n1)*(1 + ac3.tv)
+let t = (ac3.tv*ac3.zr - zl)/(ac3.zr + zl)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata stab_ea2.txt t_re t_im
+.endc
+.end

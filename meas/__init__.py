@@ -1,0 +1,1 @@
+"""napreg's own measurements on ngspice output (product code, tested in tests/)."""

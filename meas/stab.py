@@ -1,0 +1,129 @@
+"""Loop margins from a loop-gain curve T(f), over every 0 dB crossing.
+
+Usage as the stab bench's post script: python3 meas/stab.py
+(reads stab_main.txt and stab_ea2.txt in $SIGNOFF_DIR, prints figures).
+"""
+import cmath
+import math
+import os
+import sys
+
+if __package__ in (None, ""):
+    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from meas.wrdata import read_table  # noqa: E402
+
+
+def unwrapped_phase_deg(t_values):
+    """Phase of T in degrees, continuous from the lowest frequency.
+
+    The first point's phase is taken in (-270, 90], so a loop that is
+    negative feedback at low frequency starts near 0 or -90 degrees, and one
+    that is positive feedback (T < 0) starts at -180, which leaves no margin.
+    """
+    phases = []
+    prev = None
+    for t in t_values:
+        p = math.degrees(cmath.phase(t))
+        if prev is None:
+            if p > 90.0:
+                p -= 360.0
+        else:
+            while p - prev > 180.0:
+                p -= 360.0
+            while p - prev < -180.0:
+                p += 360.0
+        phases.append(p)
+        prev = p
+    return phases
+
+
+def _interp_log(f0, f1, y0, y1, x0, x1, x):
+    """Value at x between (x0, y0) and (x1, y1); returns (f, y) at log-f."""
+    a = (x - x0) / (x1 - x0)
+    f = math.exp(math.log(f0) + a * (math.log(f1) - math.log(f0)))
+    return f, y0 + a * (y1 - y0)
+
+
+def margins(freq, t_values):
+    """Return dict with pm_deg (least over every 0 dB crossing), the crossing
+    frequencies, and gm_db (least over every -180 degree crossing; None if the
+    phase never reaches -180 degrees while the curve is defined).
+
+    Raises ValueError when the data cannot give a margin: fewer than two
+    points, frequencies not rising, |T| below 1 at the lowest frequency (no
+    loop gain), or no 0 dB crossing at all.
+    """
+    if len(freq) != len(t_values) or len(freq) < 2:
+        raise ValueError("need at least two points of equal length")
+    if any(f1 <= f0 for f0, f1 in zip(freq, freq[1:])):
+        raise ValueError("frequencies must rise")
+    mag_db = [20.0 * math.log10(abs(t)) if abs(t) > 0 else -400.0 for t in t_values]
+    if mag_db[0] <= 0.0:
+        raise ValueError("loop gain below 0 dB at the lowest frequency")
+    ph = unwrapped_phase_deg(t_values)
+    crossings = []
+    pms = []
+    for i in range(len(freq) - 1):
+        m0, m1 = mag_db[i], mag_db[i + 1]
+        if (m0 > 0.0) != (m1 > 0.0):
+            f, p = _interp_log(freq[i], freq[i + 1], ph[i], ph[i + 1], m0, m1, 0.0)
+            crossings.append(f)
+            pms.append(180.0 + p)
+    if not crossings:
+        raise ValueError("no 0 dB crossing in the sweep")
+    gms = []
+    for i in range(len(freq) - 1):
+        p0, p1 = ph[i], ph[i + 1]
+        # every crossing of -180 - 360 k
+        lo, hi = min(p0, p1), max(p0, p1)
+        k = math.ceil((lo + 180.0) / 360.0)
+        while -180.0 + 360.0 * k <= hi:
+            target = -180.0 + 360.0 * k
+            if p1 != p0:
+                _, m = _interp_log(freq[i], freq[i + 1], mag_db[i], mag_db[i + 1], p0, p1, target)
+                gms.append(-m)
+            k += 1
+    return {
+        "pm_deg": min(pms),
+        "crossings_hz": crossings,
+        "gm_db": min(gms) if gms else None,
+    }
+
+
+def load_curve(path):
+    table = read_table(path, ["t_re", "t_im"])
+    scale = next(iter(table))
+    freq = table[scale]
+    t = [complex(r, i) for r, i in zip(table["t_re"], table["t_im"])]
+    return freq, t
+
+
+def main(folder):
+    results = {}
+    for name in ("main", "ea2"):
+        freq, t = load_curve(os.path.join(folder, f"stab_{name}.txt"))
+        results[name] = margins(freq, t)
+    main_r, ea2_r = results["main"], results["ea2"]
+    print(f"pm_main_deg = {main_r['pm_deg']:.3f}")
+    print(f"pm_ea2_deg = {ea2_r['pm_deg']:.3f}")
+    print(f"pm_deg = {min(main_r['pm_deg'], ea2_r['pm_deg']):.3f}")
+    print(f"fu_main_hz = {main_r['crossings_hz'][0]:.6g}")
+    print(f"fu_ea2_hz = {ea2_r['crossings_hz'][0]:.6g}")
+    print(f"crossings_main = {len(main_r['crossings_hz'])}")
+    print(f"crossings_ea2 = {len(ea2_r['crossings_hz'])}")
+    gms = [r["gm_db"] for r in (main_r, ea2_r) if r["gm_db"] is not None]
+    if gms:
+        print(f"gm_db = {min(gms):.3f}")
+    else:
+        print("gm_phase_crossings = 0")
+
+
+if __name__ == "__main__":
+    try:
+        folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ValueError("no folder: give one or set SIGNOFF_DIR")
+        main(folder)
+    except ValueError as exc:
+        print(f"ERROR: stab: {exc}")
+        sys.exit(1)

@@ -1,0 +1,35 @@
+"""Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+import math
+
+
+def read_table(path, columns):
+    """Return {name: [floats]} for the scale and the named columns.
+
+    The file must have a header line of vector names, whose first entry is the
+    scale, and rows of as many numbers. A missing file, a missing column, a row
+    of the wrong length, a non-number or fewer than two rows raises ValueError.
+    """
+    try:
+        with open(path) as fh:
+            lines = [ln.split() for ln in fh if ln.strip()]
+    except OSError as exc:
+        raise ValueError(f"{path}: cannot read ({exc})") from exc
+    if len(lines) < 3:
+        raise ValueError(f"{path}: fewer than two data rows")
+    header = lines[0]
+    for name in columns:
+        if name not in header:
+            raise ValueError(f"{path}: no column {name!r} in {header}")
+    out = {name: [] for name in [header[0]] + list(columns)}
+    for row in lines[1:]:
+        if len(row) != len(header):
+            raise ValueError(f"{path}: row of {len(row)} fields, header has {len(header)}")
+        try:
+            values = [float(x) for x in row]
+        except ValueError as exc:
+            raise ValueError(f"{path}: not a number in {row}") from exc
+        if any(math.isnan(v) or math.isinf(v) for v in values):
+            raise ValueError(f"{path}: nan or inf in {row}")
+        for name in out:
+            out[name].append(values[header.index(name)])
+    return out

@@ -1,0 +1,38 @@
+* napreg: top level. Wires the cells; .included by every bench, never listed
+* to signoff (its leaf cells are, in signoff/napreg.toml).
+* Pins: VIN (1.5-1.9 V analog rail), VSS, VDDD (1.2 V logic), VREF (0.6 V),
+* EN (VDDD logic), CLK (PG filter clock; the filter is not built yet, so CLK
+* is not connected inside), VOUT (1.2 V), PG (VDDD logic).
+.include napreg_ea.sp
+
+* napreg_core: the whole regulator with the loop's three joints brought out
+* as ports, so that benches can break the loop (stab) or disconnect the FFC
+* (psr): vdiv is the divider's input (napreg ties it to vout), ffco the FFC's
+* output (tied to fb), n1e2 ea2's input (tied to n1). No element differs.
+.subckt napreg_core vin vss vddd vref en clk vout pg vdiv fb ffco n1 n1e2
+XLS en vddd vin vss en_hv enb_hv napreg_ls
+XBIAS vin vss en_hv enb_hv pb nb nc pc napreg_bias
+XEA vin vss en_hv enb_hv pb nb nc fb vref vout gate n1 n1e2 napreg_ea
+XFFC vin vss en_hv enb_hv pb nb nc pc ffco napreg_ffc
+XDIV vdiv vss fb pgtap napreg_div
+XPASS vin vss en_hv enb_hv gate vout napreg_pass
+* Until the digital PG filter lands, PG is the comparator's output through
+* its own down-shift to VDDD.
+XPGC vin vddd vss en_hv enb_hv pb nb pgtap vref pg napreg_pgc
+* Estimated wire loads of the nets between blocks (kit wire-load element):
+* VOUT and fb routes across the core, bias lines fanning out to the blocks,
+* EN lines to every power-down switch.
+XCW1 vout vss cparasitic c=100f
+XCW2 fb vss cparasitic c=10f
+XCW3 pgtap vss cparasitic c=10f
+XCW4 pb vss cparasitic c=30f
+XCW5 nb vss cparasitic c=30f
+XCW6 nc vss cparasitic c=20f
+XCW7 pc vss cparasitic c=10f
+XCW8 en_hv vss cparasitic c=40f
+XCW9 enb_hv vss cparasitic c=40f
+.ends napreg_core
+
+.subckt napreg vin vss vddd vref en clk vout pg
+X0 vin vss vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+.ends napreg

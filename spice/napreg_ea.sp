@@ -1,0 +1,36 @@
+* napreg_ea: the error amplifier as drawn: ea1 + ea2, outer Miller Cm
+* (VOUT -> n1), inner Miller Cc (gate -> VOUT), and the soft start.
+* Included by spice/napreg.sp (a parent cell, so not listed to signoff).
+* n1 is ea1's output; n1e2 is ea2's input. napreg ties them together; they
+* are two ports so that the stability bench can break the loop there.
+.subckt napreg_ea vin vss en_hv enb_hv pb nb nc fb vref vout gate n1 n1e2
+X1 vin vss en_hv enb_hv pb fb vref ss n1 n1d napreg_ea1
+X2 vin vss en_hv enb_hv pb nb nc n1e2 gate napreg_ea2
+* Outer Miller Cm = 10 pF (4 x 40.8 um squares of cap_cmim, 1.5 fF/um2):
+* f_u = beta g_m1/(2 pi Cm) ~1.6 MHz at every load (architecture: ~1.5 MHz,
+* <= 2 MHz at ff_hot), below the 0.1 mA output pole (~7.6 MHz at 105 C).
+* Bottom plate (MINUS) on VOUT, the low-impedance side.
+XCM1 n1 vout cap_cmim w=40.8u l=40.8u
+XCM2 n1 vout cap_cmim w=40.8u l=40.8u
+XCM3 n1 vout cap_cmim w=40.8u l=40.8u
+XCM4 n1 vout cap_cmim w=40.8u l=40.8u
+* Inner Miller Cc = 12 pF (4 x 44.7 um squares): Cc ~ 2 (g_m2/g_mp,min) C_L
+* with g_m2 ~0.3 mS, g_mp,min ~2.4 mS (0.1 mA, 105 C), C_L = 50 pF; it also
+* couples an output drop straight into the gate on a load step.
+XCC1 gate vout cap_cmim w=44.7u l=44.7u
+XCC2 gate vout cap_cmim w=44.7u l=44.7u
+XCC3 gate vout cap_cmim w=44.7u l=44.7u
+XCC4 gate vout cap_cmim w=44.7u l=44.7u
+* Soft start: ss ramps from 0 at EN rising; ea1 follows the lower of ss and
+* VREF, so VOUT rises with ss and not with a step (DR-6). A pb-biased PMOS of
+* 1/8 the unit's width (~0.6 uA) charges 2 pF (36.5 um square): ~0.3 V/us,
+* so ss passes VREF ~2 us after EN. Reset to VSS while EN is low by a small
+* NMOS (gate enb_hv); an EN re-pulse starts the same ramp again.
+XMSI ss pb vin vin sg13_hv_pmos w=0.5u l=2u ng=1
+XCSS ss vss cap_cmim w=36.5u l=36.5u
+XMSR ss enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* Estimated wire loads: gate is a long route to the pass array (~200 um),
+* n1 to the Cm array (~60 um).
+XCWG gate vss cparasitic c=40f
+XCWN n1 vss cparasitic c=10f
+.ends napreg_ea

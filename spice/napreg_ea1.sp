@@ -1,0 +1,41 @@
+* napreg_ea1: first stage of the error amplifier.
+* PMOS differential pair (sg13_lv) with an NMOS mirror load (sg13_hv), PMOS
+* tail from VIN, the soft-start input beside VREF, and the power-down clamps.
+* Sign (architecture, DR-1): fb drives the device on the mirror's diode side,
+* VREF the one on its output side, so fb -> n1 is non-inverting.
+* Bias: pb is the bias cell's PMOS line; at gate pb the unit
+* sg13_hv_pmos w=4u l=2u carries I_ref (~5 uA).
+.subckt napreg_ea1 vin vss en_hv enb_hv pb fb vref ss n1 n1d
+* Tail: 4 pb units in one device (4 fingers of the unit's 4 um) -> 20 uA,
+* so each side runs 10 uA; l=2u like the unit for mirror accuracy.
+XMT cs pb vin vin sg13_hv_pmos w=16u l=2u ng=4
+* Input pair, sg13_lv: the only lv devices of the macro. n-well on the common
+* source cs, so gate-bulk and drain-bulk stay under ~0.6 V in every mode.
+* 16u/1u at 10 uA: weak inversion, gm/ID ~22 -> g_m1 ~0.2 mS, which sets
+* f_u = beta g_m1/(2 pi Cm) ~1.6 MHz with Cm = 10 pF; W L = 16 um2 keeps
+* sigma(V_os) near 1 mV.
+XM1 n1d fb cs cs sg13_lv_pmos w=16u l=1u ng=4
+XM2 n1 vref cs cs sg13_lv_pmos w=16u l=1u ng=4
+* Soft-start input in parallel with M2: the pair follows the lower of VREF
+* and ss, so VOUT tracks the ss ramp until ss passes VREF. sg13_hv because ss
+* ends at VIN (1.9 V), more than an lv gate may see; it is off once ss is
+* ~0.3 V above VREF. Same width as M2 so it takes over cleanly.
+XMSS n1 ss cs cs sg13_hv_pmos w=16u l=0.5u ng=4
+* Mirror load, sg13_hv: 4u/2u at 10 uA (gm/ID ~12, V_GS ~0.65 V at typical):
+* long l for output resistance (stage gain ~45 dB) and matching; n1 sits
+* near this V_GS, which is also ea2's input level.
+XM3 n1d n1d vss vss sg13_hv_nmos w=20u l=1u ng=4
+XM4 n1 n1d vss vss sg13_hv_nmos w=20u l=1u ng=4
+* Power-down clamps (enb_hv = VIN when EN is low): tail, n-well, n1 and n1d
+* to VSS on EN's falling edge, before the VOUT discharge can kick n1 below
+* ground through Cm (DR-7). 1u/0.45u each: ~100 uA of clamp at ss_cold, far
+* above the 10 uA tail they kill; off-state leakage in the pA range.
+XMC1 cs enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMC2 n1 enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XMC3 n1d enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+* Estimated wire loads (kit wire-load element): the pair's common source and
+* the two mirror nets, each a ~30 um route.
+XCW1 cs vss cparasitic c=5f
+XCW2 n1d vss cparasitic c=5f
+XCW3 n1 vss cparasitic c=8f
+.ends napreg_ea1

@@ -1,0 +1,22 @@
+* napreg_pass: the pass device, its gate pull-up for EN low, and the
+* current-limited VOUT discharge.
+* en_hv / enb_hv: EN in the VIN domain (from napreg_ls); en_hv = VIN when on.
+.subckt napreg_pass vin vss en_hv enb_hv gate vout
+* Pass PMOS, sg13_hv (thick oxide: VIN up to 1.9 V across it).
+* 6 mm / 0.4 um, 600 fingers of 10 um: at VIN 1.5 V, typical, 10 mA needs
+* V_SG ~0.79 V (V_SD 0.3 V still saturated with V_ov ~0.2 V); 0.1 mA sits at
+* V_SG ~0.5 V (weak inversion, g_mp ~2.4 mS at 105 C, which sets the output
+* pole the compensation is sized from). Minimum l keeps C_gs (~12 pF) from
+* swamping the inner Miller Cc.
+XMP vout gate vin vin sg13_hv_pmos w=6000u l=0.4u ng=600
+* Gate pull-up for EN low: holds V_SG = 0 so the pass leaks only (<= 0.6 uA
+* at 105 C). 2u/0.45u: pulls the ~25 pF gate net to VIN in well under 1 us
+* while leaking nothing when off (en_hv = VIN).
+XMPU gate en_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
+* VOUT discharge for EN low: a long-ish NMOS whose gate is enb_hv (= VIN),
+* so its current is limited by its own size: 22 uA (ss, -40 C, 1.5 V) to
+* 65 uA (ff, -40 C, 1.9 V), always under the 150 uA limit (DR-7), which
+* empties 50 pF from 1.2 V in 1 to 3 us. It only starts once napreg_ls has
+* switched, and ea1's clamps act on the same edge with far larger devices.
+XMDIS vout enb_hv vss vss sg13_hv_nmos w=1u l=2u ng=1
+.ends napreg_pass
