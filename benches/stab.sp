@@ -17,6 +17,8 @@
 .param ten=1u
 .param iload=10m
 .include env.inc
+* initial guess for .op: the bias cell also has a zero-current solution
+.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
 XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core
@@ -26,11 +28,13 @@ IB1 0 vout dc 0 ac 0
 * break 2: R = n1e2 (ea2's input), L = n1 (ea1's output with Cm)
 VB2 n1e2 n1 dc 0 ac 0
 IB2 0 n1 dc 0 ac 0
+* the load current as a node voltage, for the .control part
+VIPAR ipar 0 dc {iload}
 CL vout 0 50p
 IL vout 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload*0.9})
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(vddd) v(ipar)
 tran 5n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
@@ -43,6 +47,12 @@ if vpp > 1m
   quit 1
 end
 save all
+* EN's and the load's PWL start at 0; if .op falls back to its transient
+* ramp it uses those t=0 values, so both are made constant first.
+let ven_hi = v(vddd)[0]
+alter @ven[pwl] = [ 0 $&ven_hi 1 $&ven_hi ]
+let il_dc = v(ipar)[0]
+alter @il[pwl] = [ 0 $&il_dc 1 $&il_dc ]
 op
 let vop = v(vout)
 let nbop = v(xdut.nb)
@@ -54,12 +64,12 @@ set wr_singlescale
 set wr_vecnames
 * main loop, run 1 then run 2
 alter @vb1[acmag] = 1
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 let tv = -v(vout)/v(vdiv)
 let zr = v(vdiv)/(-i(vb1))
 alter @vb1[acmag] = 0
 alter @ib1[acmag] = 1
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 * run 1's vectors live in plot ac1 (tran1, op1 came before)
 let zl = v(vout)*(1 + ac1.tv)
 let t = (ac1.tv*ac1.zr - zl)/(ac1.zr + zl)
@@ -69,12 +79,12 @@ wrdata stab_main.txt t_re t_im
 alter @ib1[acmag] = 0
 * ea2's input, run 1 then run 2
 alter @vb2[acmag] = 1
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 let tv = -v(n1)/v(n1e2)
 let zr = v(n1e2)/(-i(vb2))
 alter @vb2[acmag] = 0
 alter @ib2[acmag] = 1
-ac dec 40 1k 100meg
+ac dec 40 10 100meg
 * run 1's vectors live in plot ac3
 let zl = v(n1)*(1 + ac3.tv)
 let t = (ac3.tv*ac3.zr - zl)/(ac3.zr + zl)

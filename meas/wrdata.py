@@ -6,8 +6,9 @@ def read_table(path, columns):
     """Return {name: [floats]} for the scale and the named columns.
 
     The file must have a header line of vector names, whose first entry is the
-    scale, and rows of as many numbers. A missing file, a missing column, a row
-    of the wrong length, a non-number or fewer than two rows raises ValueError.
+    scale, and rows of as many numbers. A missing file, a missing or repeated
+    column, a row of the wrong length, a non-number, nan or inf, or fewer than
+    two rows raises ValueError.
     """
     try:
         with open(path) as fh:
@@ -20,6 +21,9 @@ def read_table(path, columns):
     for name in columns:
         if name not in header:
             raise ValueError(f"{path}: no column {name!r} in {header}")
+        if header.count(name) > 1:
+            # wrdata writes a complex vector as two columns of one name
+            raise ValueError(f"{path}: column {name!r} appears {header.count(name)} times")
     out = {name: [] for name in [header[0]] + list(columns)}
     for row in lines[1:]:
         if len(row) != len(header):

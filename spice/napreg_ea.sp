@@ -6,21 +6,26 @@
 .subckt napreg_ea vin vss en_hv enb_hv pb nb nc fb vref vout gate n1 n1e2
 X1 vin vss en_hv enb_hv pb fb vref ss n1 n1d napreg_ea1
 X2 vin vss en_hv enb_hv pb nb nc n1e2 gate napreg_ea2
-* Outer Miller Cm = 10 pF (4 x 40.8 um squares of cap_cmim, 1.5 fF/um2):
-* f_u = beta g_m1/(2 pi Cm) ~1.6 MHz at every load (architecture: ~1.5 MHz,
-* <= 2 MHz at ff_hot), below the 0.1 mA output pole (~7.6 MHz at 105 C).
-* Bottom plate (MINUS) on VOUT, the low-impedance side.
-XCM1 n1 vout cap_cmim w=40.8u l=40.8u
-XCM2 n1 vout cap_cmim w=40.8u l=40.8u
-XCM3 n1 vout cap_cmim w=40.8u l=40.8u
-XCM4 n1 vout cap_cmim w=40.8u l=40.8u
-* Inner Miller Cc = 12 pF (4 x 44.7 um squares): Cc ~ 2 (g_m2/g_mp,min) C_L
-* with g_m2 ~0.3 mS, g_mp,min ~2.4 mS (0.1 mA, 105 C), C_L = 50 pF; it also
-* couples an output drop straight into the gate on a load step.
-XCC1 gate vout cap_cmim w=44.7u l=44.7u
-XCC2 gate vout cap_cmim w=44.7u l=44.7u
-XCC3 gate vout cap_cmim w=44.7u l=44.7u
-XCC4 gate vout cap_cmim w=44.7u l=44.7u
+* Outer Miller Cm = 16 pF (4 x 51.6 um squares of cap_cmim, 1.5 fF/um2):
+* f_u = beta g_m1/(2 pi Cm) ~0.65 MHz (0.8 MHz at ff_hot). Not the plan's
+* 10 pF / 1.5 MHz: the loop seen at ea2's input has two integrators (the Cc
+* stage and the outer loop) and a zero at f_u, so its margin is about
+* atan(f_c/f_u) - atan(f_c/p2), with p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g))
+* the pass stage's second pole (~3.7 MHz at 0.1 mA); it needs p2/f_u >= ~6
+* for 45 deg (docs/failures.md). Bottom plate (MINUS) on VOUT.
+XCM1 n1 vout cap_cmim w=51.6u l=51.6u
+XCM2 n1 vout cap_cmim w=51.6u l=51.6u
+XCM3 n1 vout cap_cmim w=51.6u l=51.6u
+XCM4 n1 vout cap_cmim w=51.6u l=51.6u
+* Inner Miller Cc = 16 pF (4 x 51.6 um squares, like Cm): Cc sets the pass
+* stage's second pole p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g)) (up ~12 % from
+* 12 pF) and the loop at ea2's input crosses near g_m2/(2 pi Cc) (~2.5 MHz),
+* between f_u and p2; it also couples an output drop straight into the gate
+* on a load step.
+XCC1 gate vout cap_cmim w=51.6u l=51.6u
+XCC2 gate vout cap_cmim w=51.6u l=51.6u
+XCC3 gate vout cap_cmim w=51.6u l=51.6u
+XCC4 gate vout cap_cmim w=51.6u l=51.6u
 * Soft start: ss ramps from 0 at EN rising; ea1 follows the lower of ss and
 * VREF, so VOUT rises with ss and not with a step (DR-6). A pb-biased PMOS of
 * 1/8 the unit's width (~0.6 uA) charges 2 pF (36.5 um square): ~0.3 V/us,

@@ -1,7 +1,8 @@
 * napreg_pass: the pass device, its gate pull-up for EN low, and the
 * current-limited VOUT discharge.
 * en_hv / enb_hv: EN in the VIN domain (from napreg_ls); en_hv = VIN when on.
-.subckt napreg_pass vin vss en_hv enb_hv gate vout
+* nb: the bias cell's NMOS line (unit sg13_hv_nmos w=2u l=2u carries I_ref).
+.subckt napreg_pass vin vss en_hv enb_hv gate vout nb
 * Pass PMOS, sg13_hv (thick oxide: VIN up to 1.9 V across it).
 * 6 mm / 0.4 um, 600 fingers of 10 um: at VIN 1.5 V, typical, 10 mA needs
 * V_SG ~0.79 V (V_SD 0.3 V still saturated with V_ov ~0.2 V); 0.1 mA sits at
@@ -19,4 +20,9 @@ XMPU gate en_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
 * empties 50 pF from 1.2 V in 1 to 3 us. It only starts once napreg_ls has
 * switched, and ea1's clamps act on the same edge with far larger devices.
 XMDIS vout enb_hv vss vss sg13_hv_nmos w=1u l=2u ng=1
+* Minimum load (bleeder): 14 nb units, ~70 uA (50 to 104 uA over corners).
+* At 0.1 mA the pass is in weak inversion and g_mp sets the pass stage's
+* second pole p2; 70 uA more raises g_mp ~1.7x, which the margin at ea2's
+* input needs (docs/failures.md). Off with the bias when EN is low.
+XMBL vout nb vss vss sg13_hv_nmos w=28u l=2u ng=14
 .ends napreg_pass

@@ -1,0 +1,56 @@
+* napreg iq: quiescent current at 0.1 mA load, enabled and settled (row iq)
+* iq = VIN current less the load current, plus VDDD current.
+* From a transient after EN (never a bare .op): EN at 1 us; the load (50 pF
+* plus a PWL current sink) holds 0 until VOUT is up, ramps to 0.1 mA from
+* 9 to 10 us and stays. Currents are averaged from 25 to 30 us, well after
+* settling; the bench stops with an error unless VOUT stays within 0.05 V of
+* 1.2 V over that window (else the enable failed and the figure means nothing).
+* CLK is held low (env.inc): the PG filter that it clocks is not built yet, so
+* its switching current is not in this figure.
+.param ten=1u
+.include env.inc
+.include ../spice/napreg.sp
+VVIN vin 0 dc {vdd}
+XDUT vin 0 vddd vref en clk vout pg napreg
+CL vout 0 50p
+IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m)
+.control
+set num_threads=1
+save v(vout) i(vvin) i(vvddd)
+tran 5n 30u
+* every figure starts at -1 so that a failed measure stops the bench
+let vmin = -1
+let vmax = -1
+let vavg = -1
+let ivin = -1
+let ivddd = -1
+meas tran vmin min v(vout) from=25u to=30u
+meas tran vmax max v(vout) from=25u to=30u
+meas tran vavg avg v(vout) from=25u to=30u
+* source currents flow into the + terminal: the supplied current is -i
+let isvin = -i(vvin)
+let isvddd = -i(vvddd)
+meas tran ivin avg isvin from=25u to=30u
+meas tran ivddd avg isvddd from=25u to=30u
+if vmin < 0 | vmax < 0 | vavg < 0
+  echo "ERROR: iq: VOUT measures failed"
+  quit 1
+end
+if abs(vmin - 1.2) > 0.05 | abs(vmax - 1.2) > 0.05
+  echo "ERROR: iq: VOUT not regulated in the window (min $&vmin V, max $&vmax V): no enable"
+  quit 1
+end
+if ivin < 0.1m | ivddd < -1u
+  echo "ERROR: iq: supply currents failed or implausible (VIN $&ivin A, VDDD $&ivddd A)"
+  quit 1
+end
+* the load sink draws exactly 0.1 mA over the window (its PWL is flat there)
+let iq = (ivin - 0.1m + ivddd)/1u
+let ivinu = ivin/1u
+let ivdddu = ivddd/1u
+echo "iq_ua = $&iq"
+echo "i_vin_ua = $&ivinu"
+echo "i_vddd_ua = $&ivdddu"
+echo "vout_v = $&vavg"
+.endc
+.end

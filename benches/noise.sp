@@ -1,0 +1,136 @@
+* napreg noise: output noise 10 Hz to 1 MHz at 10 mA and 50 pF (row noise_stretch)
+* First a transient after EN with a load kick: the bench stops with an error
+* if VOUT is not regulated or still rings (> 1 mV peak to peak 1 us after the
+* kick). Then .op (EN high, 10 mA load) is checked for a live bias and a
+* regulated VOUT before the noise analyses. Before .op, EN's and the load's
+* PWLs are altered to their enabled, 10 mA values: where Newton fails (ss_cold)
+* ngspice falls back to a transient op, which takes each source's time-0 PWL
+* value (EN low, no load) and lands in power-down.
+* .noise of v(vout) with VIN as the input source, 20 points a decade from
+* 10 Hz to 1 MHz: vn_uvrms is the integrated output noise over that band;
+* density figures at 1 kHz and 100 kHz in nV/sqrt(Hz).
+* rppd check: a lone 60 kohm rppd (w=1u, l = 19 x 12u, the divider's lower
+* leg in one piece) from node nrt to ground with 1 pF, biased by an ideal
+* (noiseless) 1 uA source, gets a second .noise. Its density at 1 kHz must
+* be at least half of sqrt(4 k T R), R = v(nrt)/1 uA at the run's
+* temperature; a resistor with no noise would make vn_uvrms lie.
+* Default sparse solver throughout (KLU breaks .noise).
+.param ten=1u
+.include env.inc
+.include ../spice/napreg.sp
+VVIN vin 0 dc {vdd} ac 1
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+CL vout 0 50p
+IL vout 0 dc 10m pwl(0 0 9u 0 10u 10m 20u 10m 20.2u 9m 30u 9m)
+* rppd noise probe (not part of the regulator); RTK is an ideal resistor
+* read only for the run's temperature (@rtk[temp], deg C).
+IRT 0 nrt dc 1u ac 1
+XRT nrt 0 0 rppd w=1u l=228u b=0
+CRT nrt 0 1p
+RTK ntk 0 1k
+* VDDD for the EN alter in .control
+.csparam vdddc={vddd}
+.control
+set num_threads=1
+save v(vout) v(xdut.nb) v(nrt)
+tran 5n 30u
+let vreg = -1
+let vpp = -1
+meas tran vreg find v(vout) at=19.9u
+meas tran vpp pp v(vout) from=21.2u to=30u
+if vreg < 0 | vpp < 0
+  echo "ERROR: noise: transient measures failed"
+  quit 1
+end
+if abs(vreg - 1.2) > 0.1
+  echo "ERROR: noise: VOUT not regulated after EN ($&vreg V)"
+  quit 1
+end
+if vpp > 1m
+  echo "ERROR: noise: VOUT rings after the load kick ($&vpp V peak to peak)"
+  quit 1
+end
+save all
+alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
+alter @il[pwl] = [ 0 10m 1 10m ]
+op
+* the figures live in the op plot (each analysis makes a new current plot);
+* every figure starts at -1, so that a failed step leaves it there and stops
+* the bench, and the noise plots are named: noise1 (spectra) and noise2
+* (totals) of the regulator, noise3 and noise4 of the rppd probe.
+set opplot = $curplot
+let vop = v(vout)
+let nbop = v(xdut.nb)
+let rrt = -1
+let tc = -300
+let rrt = v(nrt)/1u
+let tc = @rtk[temp]
+if abs(vop - 1.2) > 0.1 | nbop < 0.3
+  echo "ERROR: noise: operating point not regulated (VOUT $&vop V, nb $&nbop V)"
+  quit 1
+end
+if rrt < 30k | rrt > 120k | tc < -100
+  echo "ERROR: noise: rppd probe $&rrt ohm not near 60 kohm, or no temperature ($&tc C)"
+  quit 1
+end
+* output noise of the regulator
+noise v(vout) vvin dec 20 10 1meg
+setplot $opplot
+let i1k = -1
+let i100k = -1
+let i = 0
+while i < length(noise1.frequency)
+  if abs(noise1.frequency[i]/1k - 1) < 1e-3
+    let i1k = i
+  end
+  if abs(noise1.frequency[i]/100k - 1) < 1e-3
+    let i100k = i
+  end
+  let i = i + 1
+end
+if i1k < 0 | i100k < 0
+  echo "ERROR: noise: 1 kHz or 100 kHz not in the noise sweep"
+  quit 1
+end
+let vn1k = -1
+let vn100k = -1
+let vn = -1
+let vn1k = noise1.onoise_spectrum[i1k]/1n
+let vn100k = noise1.onoise_spectrum[i100k]/1n
+let vn = noise2.onoise_total/1u
+if vn1k <= 0 | vn100k <= 0 | vn <= 0
+  echo "ERROR: noise: no output noise figures (1 kHz $&vn1k, 100 kHz $&vn100k nV/rtHz, total $&vn uV)"
+  quit 1
+end
+* thermal noise of the lone rppd
+noise v(nrt) irt dec 20 10 1meg
+setplot $opplot
+let j1k = -1
+let i = 0
+while i < length(noise3.frequency)
+  if abs(noise3.frequency[i]/1k - 1) < 1e-3
+    let j1k = i
+  end
+  let i = i + 1
+end
+if j1k < 0
+  echo "ERROR: noise: 1 kHz not in the rppd noise sweep"
+  quit 1
+end
+let vexp = sqrt(4*boltz*(tc + 273.15)*rrt)
+let vrt = -1
+let vrt = noise3.onoise_spectrum[j1k]
+let ratio = -1
+let ratio = vrt/vexp
+if vrt <= 0 | ratio < 0.5
+  echo "ERROR: noise: rppd makes too little thermal noise ($&vrt V/rtHz, ratio $&ratio of sqrt(4kTR))"
+  quit 1
+end
+let rk = rrt/1k
+echo "rppd_noise_ratio = $&ratio"
+echo "rppd_r_kohm = $&rk"
+echo "vn_uvrms = $&vn"
+echo "vn_1k_nv = $&vn1k"
+echo "vn_100k_nv = $&vn100k"
+.endc
+.end

@@ -1,0 +1,67 @@
+* napreg pd: power-down current, VIN plus VDDD, with EN low (row ipd; the row
+* runs it at 105 C at each corner's process and supply)
+* The enable takes place first: EN rises at 1 us; VOUT must be regulated
+* (within 0.05 V of 1.2 V at 19.9 us) or the bench stops with an error. EN
+* falls at 20 us; VOUT must then fall below 0.1 V (else error: no power-down).
+* ipd is the average of VIN plus VDDD current from 50 to 70 us (30 us after
+* EN falls, 20 us long).
+* Load: 50 pF plus 12 kohm (0.1 mA at 1.2 V); a current sink would pull VOUT
+* below ground with EN low.
+* EN: env.inc's EN only rises, so the DUT's EN pin is driven here from its
+* own source with the same network (1 kohm, 20 fF, 1 ns edges), high from
+* {ten} to {toff}; env.inc's en net is left with its own 20 fF only.
+* CLK is held low (env.inc): the PG filter is not built yet.
+.param ten=1u
+.param toff=20u
+.include env.inc
+.include ../spice/napreg.sp
+VENP enp_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
+RENP enp_s enp 1k
+CENP enp 0 20f
+VVIN vin 0 dc {vdd}
+XDUT vin 0 vddd vref enp clk vout pg napreg
+CL vout 0 50p
+RL vout 0 12k
+.control
+set num_threads=1
+save v(vout) i(vvin) i(vvddd)
+tran 5n 70u
+* every figure starts at -1 (or at a value that fails its check) so that a
+* failed measure stops the bench
+let von = -1
+let voff = -1
+let vofmax = -1
+let tdis = -1
+let ivin = -1
+let ivddd = -1
+meas tran von find v(vout) at=19.9u
+meas tran tdis trig at=20u targ v(vout) val=0.1 fall=1
+meas tran voff avg v(vout) from=50u to=70u
+meas tran vofmax max v(vout) from=50u to=70u
+let isvin = -i(vvin)
+let isvddd = -i(vvddd)
+meas tran ivin avg isvin from=50u to=70u
+meas tran ivddd avg isvddd from=50u to=70u
+if abs(von - 1.2) > 0.05
+  echo "ERROR: pd: VOUT not regulated before EN falls ($&von V): no enable"
+  quit 1
+end
+if tdis <= 0 | vofmax > 0.1 | vofmax < -0.1 | voff < -0.1
+  echo "ERROR: pd: VOUT did not fall below 0.1 V after EN fell (max in window $&vofmax V)"
+  quit 1
+end
+if ivin = -1 | ivddd = -1
+  echo "ERROR: pd: supply current measures failed"
+  quit 1
+end
+let ipd = (ivin + ivddd)/1u
+let ivinn = ivin/1n
+let ivdddn = ivddd/1n
+let tdisu = tdis/1u
+echo "ipd_ua = $&ipd"
+echo "i_vin_na = $&ivinn"
+echo "i_vddd_na = $&ivdddn"
+echo "vout_off_v = $&voff"
+echo "t_discharge_us = $&tdisu"
+.endc
+.end
