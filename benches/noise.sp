@@ -59,6 +59,8 @@ op
 * the bench, and the noise plots are named: noise1 (spectra) and noise2
 * (totals) of the regulator, noise3 and noise4 of the rppd probe.
 set opplot = $curplot
+let vop = -1
+let nbop = -1
 let vop = v(vout)
 let nbop = v(xdut.nb)
 let rrt = -1

@@ -10,7 +10,7 @@ other columns are node voltages named v_<node>, where <node> is the net's
 name inside the subcircuit that holds the lv devices (lower case), e.g. in
 the deck:
     let v_n1d = v(xdut.<path to napreg_ea1>.n1d)
-    wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref
+    wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref v_ss
 Every column named in LV_DEVICES must be present; others are ignored.
 
 Output (stdout), each "name = number":
@@ -19,7 +19,7 @@ Output (stdout), each "name = number":
     lv_max_at_us = time of that largest value [us]
     lv_max_pair  = which device and pair, as one 1-based index over
                    LV_DEVICES x PAIRS: 6 * device + pair + 1, with the device
-                   and the pair 0-based (XM1: 1..6, XM2: 7..12; pairs in the
+                   and the pair 0-based (XM1: 1..6, XM2: 7..12, XMSS: 13..18; pairs in the
                    order d-g, d-s, d-b, g-s, g-b, s-b).
 A readable line naming the device and pair goes to stderr. Any unreadable
 input prints "ERROR: stress: ..." and exits 1.
@@ -41,6 +41,7 @@ PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 LV_DEVICES = (
     ("napreg_ea1.XM1", {"d": "v_n1d", "g": "v_fb", "s": "v_cs", "b": "v_cs"}),
     ("napreg_ea1.XM2", {"d": "v_n1", "g": "v_vref", "s": "v_cs", "b": "v_cs"}),
+    ("napreg_ea1.XMSS", {"d": "v_n1", "g": "v_ss", "s": "v_cs", "b": "v_cs"}),
 )
 
 

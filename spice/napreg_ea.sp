@@ -27,13 +27,22 @@ XCC2 gate vout cap_cmim w=51.6u l=51.6u
 XCC3 gate vout cap_cmim w=51.6u l=51.6u
 XCC4 gate vout cap_cmim w=51.6u l=51.6u
 * Soft start: ss ramps from 0 at EN rising; ea1 follows the lower of ss and
-* VREF, so VOUT rises with ss and not with a step (DR-6). A pb-biased PMOS of
-* 1/8 the unit's width (~0.6 uA) charges 2 pF (36.5 um square): ~0.3 V/us,
-* so ss passes VREF ~2 us after EN. Reset to VSS while EN is low by a small
-* NMOS (gate enb_hv); an EN re-pulse starts the same ramp again.
+* VREF, so VOUT = 2 ss rises with ss and not with a step (DR-6). A pb-biased
+* PMOS of 1/8 the unit's width (~0.6 uA at typical) charges 3 pF (44.7 um
+* square): ~0.2 V/us, slow enough for the loop to track it in its linear
+* range (the gate's pull-down is its 20 uA sink), so ss passes VREF ~3 us
+* after EN. Reset to VSS while EN is low by a small NMOS (gate enb_hv); an EN
+* re-pulse starts the same ramp again; 4u/0.45u empties 3 pF in a few ns, as
+* fast as ea1's clamps, so ss never stands high over a clamped cs (lv
+* stress). One hv PMOS diode (1u/2u, source and well on ss) clamps ss at
+* ~0.86 V (ff_hot) to ~0.99 V (ss_cold): 0.26 V or more above VREF turns the
+* soft-start device off (<0.2 % of M2's current), and ss stays under 1.0 V,
+* lv-safe against any ea1 node; it carries the 0.6 uA at the end and only
+* leakage while ss ramps below ~0.6 V.
 XMSI ss pb vin vin sg13_hv_pmos w=0.5u l=2u ng=1
-XCSS ss vss cap_cmim w=36.5u l=36.5u
-XMSR ss enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+XCSS ss vss cap_cmim w=44.7u l=44.7u
+XMSR ss enb_hv vss vss sg13_hv_nmos w=4u l=0.45u ng=1
+XMCL vss vss ss ss sg13_hv_pmos w=1u l=2u ng=1
 * Estimated wire loads: gate is a long route to the pass array (~200 um),
 * n1 to the Cm array (~60 um).
 XCWG gate vss cparasitic c=40f

@@ -17,10 +17,12 @@ XMT cs pb vin vin sg13_hv_pmos w=16u l=2u ng=4
 XM1 n1d fb cs cs sg13_lv_pmos w=16u l=1u ng=4
 XM2 n1 vref cs cs sg13_lv_pmos w=16u l=1u ng=4
 * Soft-start input in parallel with M2: the pair follows the lower of VREF
-* and ss, so VOUT tracks the ss ramp until ss passes VREF. sg13_hv because ss
-* ends at VIN (1.9 V), more than an lv gate may see; it is off once ss is
-* ~0.3 V above VREF. Same width as M2 so it takes over cleanly.
-XMSS n1 ss cs cs sg13_hv_pmos w=16u l=0.5u ng=4
+* and ss, so VOUT tracks 2 ss until ss passes VREF. The same sg13_lv device
+* as M2, so the balance is fb = ss (an hv device here would balance at
+* fb = ss + ~0.4 V, its higher threshold, and VOUT would jump to ~0.8 V at
+* EN: docs/failures.md). Its gate is lv-safe because napreg_ea clamps ss to
+* one PMOS V_SG (~0.86 to 0.99 V) and resets it with ea1's clamps at EN low.
+XMSS n1 ss cs cs sg13_lv_pmos w=16u l=1u ng=4
 * Mirror load, sg13_hv: 4u/2u at 10 uA (gm/ID ~12, V_GS ~0.65 V at typical):
 * long l for output resistance (stage gain ~45 dB) and matching; n1 sits
 * near this V_GS, which is also ea2's input level.

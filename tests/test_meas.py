@@ -372,13 +372,13 @@ def test_stab_main_without_folder():
 
 
 # ------------------------------------------------------------------ stress
-COLS = ["v_n1d", "v_fb", "v_cs", "v_n1", "v_vref"]
+COLS = ["v_n1d", "v_fb", "v_cs", "v_n1", "v_vref", "v_ss"]
 
 
 def quiet_waves(n=11, t_end=10e-6):
     """Steady regulation: every lv pair well below 1 V."""
     time = [t_end * k / (n - 1) for k in range(n)]
-    w = {"v_n1d": 0.45, "v_fb": 0.60, "v_cs": 1.30, "v_n1": 0.50, "v_vref": 0.60}
+    w = {"v_n1d": 0.45, "v_fb": 0.60, "v_cs": 1.30, "v_n1": 0.50, "v_vref": 0.60, "v_ss": 1.00}
     return {"time": time, **{c: [w[c]] * n for c in COLS}}
 
 
@@ -516,7 +516,7 @@ def test_stress_lv_max_rejects_bad_device_table():
 
 
 def write_stress(folder, w, cols=None):
-    cols = cols or ["v_n1d", "v_fb", "v_cs", "v_n1", "v_vref"]
+    cols = cols or ["v_n1d", "v_fb", "v_cs", "v_n1", "v_vref", "v_ss"]
     write_table(folder / "stress_lv.txt", ["time"] + cols,
                 [[w["time"][k]] + [w[c][k] for c in cols] for k in range(len(w["time"]))])
 
@@ -525,7 +525,7 @@ def test_stress_main_prints_figures(tmp_path):
     w = quiet_waves()
     w["v_cs"][7] = 1.2
     w["v_n1"][7] = -0.6
-    write_stress(tmp_path, w, ["v_vref", "v_n1", "v_cs", "v_fb", "v_n1d"])
+    write_stress(tmp_path, w, ["v_vref", "v_n1", "v_cs", "v_fb", "v_n1d", "v_ss"])
     for res in (run_script("meas/stress.py", folder=tmp_path),
                 run_script("meas/stress.py", env_dir=tmp_path)):
         assert res.returncode == 0, res.stdout + res.stderr

@@ -1,0 +1,37 @@
+* napreg func: the whole circuit from EN with 100 kHz ripple on VIN at 10 mA (rows function_tt, function)
+* VIN = {vdd} with 50 mV (100 mV peak to peak) of 100 kHz sine, the load
+* 50 pF plus 120 ohm (10 mA at 1.2 V), EN at 1 us, VREF 0.6 V, 60 us.
+* err_pct: the worst |VOUT - 1.2 V|/1.2 V while PG is high (PG above VDDD/2),
+* from PG's first rise to the end. The bench stops with an error if PG never
+* rises or VOUT is not regulated at the end.
+.param ten=1u
+.include env.inc
+.include ../spice/napreg.sp
+VVIN vin 0 dc {vdd} sin({vdd} 0.05 100k 0 0 0)
+XDUT vin 0 vddd vref en clk vout pg napreg
+CL vout 0 50p
+RL vout 0 120
+.control
+set num_threads=1
+save v(vout) v(pg) v(vddd)
+tran 5n 60u
+let vh = v(vddd)[0]/2
+meas tran pgmax max v(pg) from=1u to=60u
+meas tran vend avg v(vout) from=50u to=60u
+if pgmax < vh | abs(vend - 1.2) > 0.036
+  echo "ERROR: func: PG never rose ($&pgmax V) or VOUT is not regulated ($&vend V)"
+  quit 1
+end
+let good = v(pg) gt vh
+let err = abs(v(vout) - 1.2)/1.2*100*good
+meas tran vpp pp v(vout) from=30u to=60u
+meas tran tpg when v(pg)=vh rise=1
+let tpg_us = tpg*1e6
+let vpp_mv = vpp*1e3
+meas tran errmax max err from=1u to=60u
+
+echo "err_pct = $&errmax"
+echo "t_pg_us = $&tpg_us"
+echo "ripple_pp_mv = $&vpp_mv"
+.endc
+.end

@@ -1,0 +1,50 @@
+* napreg stress: largest voltage across any terminal pair of any sg13_lv device (row lv_stress, at VIN 1.9 V)
+* One transient through every mode change: EN rises at 1 us; load 0.1 mA,
+* stepped to 10 mA at 20 us (1 us edge); line step VIN down 0.4 V at 30 us and
+* back at 40 us (1 us edges); EN low at 50 us from 10 mA; EN high again at
+* 60 us. The load is 50 pF plus a resistive sink (a B-source whose
+* conductance follows a PWL: the load a CDR block presents; a current source
+* would drive VOUT below ground with EN low).
+* The lv devices are ea1's input pair and its soft-start input; their
+* terminal nets are written to stress_lv.txt and meas/stress.py (the post
+* script) takes the largest |v_a - v_b| over every pair and time. The bench
+* stops with an error unless the enable took place (VOUT regulated at 19 us
+* and at 49 us) and the power-down did (VOUT below 0.1 V at 59 us).
+.param ten=1u
+.include env.inc
+* after env.inc, whose defaults these replace
+.param toff=50u ton2=60u
+.include ../spice/napreg.sp
+VVIN vin 0 dc {vdd} pwl(0 {vdd} 30u {vdd} 31u {vdd-0.4} 40u {vdd-0.4} 41u {vdd})
+XDUT vin 0 vddd vref en clk vout pg napreg
+CL vout 0 50p
+* load conductance: 0.1 mA at 1.2 V from 9 us, 10 mA at 1.2 V from 21 us
+VGL gl 0 pwl(0 0 9u 0 10u {0.1m/1.2} 20u {0.1m/1.2} 21u {10m/1.2})
+BL vout 0 i = v(vout)*v(gl)
+.control
+set num_threads=1
+save v(vout) v(xdut.x0.xea.n1d) v(xdut.fb) v(xdut.x0.xea.x1.cs) v(xdut.n1) v(vref) v(xdut.x0.xea.ss)
+tran 2n 75u
+meas tran v19 find v(vout) at=19u
+meas tran v49 find v(vout) at=49u
+meas tran v59 find v(vout) at=59u
+meas tran v74 find v(vout) at=74u
+if abs(v19 - 1.2) > 0.05 | abs(v49 - 1.2) > 0.05 | abs(v74 - 1.2) > 0.05
+  echo "ERROR: stress: the enable did not take place (VOUT $&v19, $&v49, $&v74 V)"
+  quit 1
+end
+if v59 > 0.1
+  echo "ERROR: stress: the power-down did not take place (VOUT $&v59 V at 59 us)"
+  quit 1
+end
+let v_n1d = v(xdut.x0.xea.n1d)
+let v_fb = v(xdut.fb)
+let v_cs = v(xdut.x0.xea.x1.cs)
+let v_n1 = v(xdut.n1)
+let v_vref = v(vref)
+let v_ss = v(xdut.x0.xea.ss)
+set wr_singlescale
+set wr_vecnames
+wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref v_ss
+.endc
+.end

@@ -1,0 +1,34 @@
+* napreg tran: load step 0.1 -> 10 mA -> 0.1 mA with 1 us edges, 50 pF (rows undershoot, vout_peak)
+* EN at 1 us; the load sink holds 0 until VOUT is up (9 us), then 0.1 mA; the
+* step starts at 30 us, the release at 50 us.
+*   undershoot_mv: VOUT before the step (mean of 28-30 us) less its least
+*                  value during the step and after it (30-50 us)
+*   vout_peak_v:   greatest VOUT after the release (50-70 us)
+.param ten=1u
+.include env.inc
+.include ../spice/napreg.sp
+VVIN vin 0 dc {vdd}
+XDUT vin 0 vddd vref en clk vout pg napreg
+CL vout 0 50p
+IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m 31u 10m 50u 10m 51u 0.1m 70u 0.1m)
+.control
+set num_threads=1
+save v(vout)
+tran 2n 70u
+meas tran vpre avg v(vout) from=28u to=30u
+meas tran vmin min v(vout) from=30u to=50u
+meas tran vpk max v(vout) from=50u to=70u
+meas tran vend avg v(vout) from=68u to=70u
+meas tran vhi avg v(vout) from=48u to=50u
+if abs(vpre - 1.2) > 0.1 | abs(vend - 1.2) > 0.1
+  echo "ERROR: tran: VOUT not regulated (before the step $&vpre V, at the end $&vend V)"
+  quit 1
+end
+let us = (vpre - vmin)*1000
+let os = (vpk - vhi)*1000
+echo "undershoot_mv = $&us"
+echo "vout_peak_v = $&vpk"
+echo "overshoot_mv = $&os"
+echo "vout_step_end_v = $&vhi"
+.endc
+.end
