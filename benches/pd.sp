@@ -7,19 +7,15 @@
 * EN falls, 20 us long).
 * Load: 50 pF plus 12 kohm (0.1 mA at 1.2 V); a current sink would pull VOUT
 * below ground with EN low.
-* EN: env.inc's EN only rises, so the DUT's EN pin is driven here from its
-* own source with the same network (1 kohm, 20 fF, 1 ns edges), high from
-* {ten} to {toff}; env.inc's en net is left with its own 20 fF only.
+* EN (env.inc): high from {ten} to {toff}.
 * CLK is held low (env.inc): the PG filter is not built yet.
 .param ten=1u
-.param toff=20u
 .include env.inc
+* after env.inc, whose default this replaces
+.param toff=20u
 .include ../spice/napreg.sp
-VENP enp_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0)
-RENP enp_s enp 1k
-CENP enp 0 20f
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref enp clk vout pg napreg
+XDUT vin 0 vddd vref en clk vout pg napreg
 CL vout 0 50p
 RL vout 0 12k
 .control

@@ -8,8 +8,8 @@
 * Sign, found by simulation of this topology (docs/failures.md): the native
 * VOUT/VIN is negative at low frequency and grows as -a2 w^2 above ~30 kHz;
 * the FFC must make VOUT rise with VIN, so a rise of VIN pulls current OUT of
-* fb (the loop then raises VOUT). Size: g_ffc = d(i_out)/d(VIN) ~60 nS, which
-* the loop turns into VOUT/VIN ~ g_ffc (R_f1 || R_f2)/beta = +3.6e-3 (-49 dB).
+* fb (the loop then raises VOUT). Size: g_ffc = d(i_out)/d(VIN) ~87 nS, which
+* the loop turns into VOUT/VIN ~ g_ffc (R_f1 || R_f2)/beta = +5.2e-3 (-46 dB).
 *
 * Output node fb sees only cascoded drains (r_of2 >> 20 Mohm) and no series
 * capacitor (DR-3, DR-7). DC current into fb: the sink is cancelled by a
@@ -30,15 +30,18 @@ XMF1 g1 g1 vss vss sg13_hv_nmos w=10u l=1u ng=2
 * C_f: 1 pF on the sense node (25.8 um square of cap_cmim): with g_mf1 it
 * rolls the injection off above ~10 MHz, where it would only couple VIN.
 XCF g1 vss cap_cmim w=25.8u l=25.8u
-* Mf3: the transconductor, a 1:83 copy of Mf1 (W/L 0.12 against 10):
-* i_out = I1/83 ~66 nA, g_ffc = 4.8 uS / 83 ~58 nS. Long l for output
-* resistance and to keep its V_GS equal to Mf1's at this density.
-XMF3 d3 g1 vss vss sg13_hv_nmos w=0.3u l=2.5u ng=1
+* Mf3: the transconductor, a 1:56 copy of Mf1 (W/L 0.18 against 10):
+* i_out = I1/56 ~100 nA, g_ffc = 4.8 uS / 56 ~87 nS (1.5x the first cut's
+* 58 nS, which left the notch below 100 kHz at the slow corners, where the
+* loop gain at 100 kHz is lowest). Long l for output resistance.
+XMF3 d3 g1 vss vss sg13_hv_nmos w=0.45u l=2.5u ng=1
 * Cascode on the nc line: the injection node fb sees r_of2 in the Gohm range.
 XMF4 fb nc d3 vss sg13_hv_nmos w=2u l=1u ng=1
-* DC cancel: a pb-biased PMOS copy at 1/72 of the unit (4u/2u -> 0.3u/10.8u)
-* gives ~70 nA into fb at typical, under a pc cascode.
-XMF5 d5 pb vin vin sg13_hv_pmos w=0.3u l=10.8u ng=1
+* DC cancel: a pb-biased PMOS copy at 1/48 of the unit (4u/2u -> 0.3u/7.2u)
+* gives ~100 nA into fb at typical, under a pc cascode. Its share of the
+* bias line's ripple (VIN - pb moves ~-21 dB of VIN at ss_hot) is injected
+* into fb too, which is what limits the FFC's gain at ss_hot (docs/failures.md).
+XMF5 d5 pb vin vin sg13_hv_pmos w=0.3u l=7.2u ng=1
 XMF6 fb pc d5 vin sg13_hv_pmos w=4u l=1u ng=1
 * Estimated wire loads: the sense node and the route to fb.
 XCW1 g1 vss cparasitic c=5f

@@ -20,7 +20,8 @@
 *     (PTAT) and not the bias current.
 *   Pull-up and pull-down both come from the pair, so at power-up the
 *   decision is the pair's and not a race against a separate bias.
-* Down-shift: a VDDD NAND2 of (g_hv, en_hv) and a VDDD inverter. A VIN-domain
+* Down-shift: a VDDD NAND2 of (g_d, en_hv) and a VDDD inverter (g_d is g_hv
+* after the rising-edge delay below). A VIN-domain
 * high (1.5..1.9 V) turns the VDDD PMOS hard off; VIN absent puts g_hv and
 * en_hv at 0, so pg_raw reads low ("not good"). en_hv low gives pg_raw low at
 * once, independent of the analog state.
@@ -72,12 +73,28 @@ XI1n  gb out vss vss sg13_hv_nmos w=1u l=1u ng=1
 XI2p  g_hv gb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XI2n  g_hv gb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
-* down-shift to VDDD: NAND2(g_hv, en_hv) then an inverter on VDDD.
+* rising-edge delay: until the digital PG filter lands, this holds "good"
+* back ~1.5 us (1 to 2.5 us over corners) so that PG rises after VOUT is
+* within 2 %, not at the 95 % trip (pg_marks_wake); "not good" passes in ns.
+* y is held at vss by XMdn while gb is high (not good); when good, a pb
+* PMOS at 1/8 of the unit (~0.6 uA) charges 1 pF (25.8 um square) up to
+* XD1's threshold (~VIN/2). With EN low pb is at vin (no current) and gb is
+* high, so y stays low.
+XMdp  y  pb vin vin sg13_hv_pmos w=0.5u l=2u ng=1
+XMdn  y  gb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XCd   y  vss cap_cmim w=25.8u l=25.8u
+* two VIN-domain inverters restore the slow ramp on y to an edge (g_d)
+XD1p  yb y  vin vin sg13_hv_pmos w=1u l=1u ng=1
+XD1n  yb y  vss vss sg13_hv_nmos w=1u l=1u ng=1
+XD2p  g_d yb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XD2n  g_d yb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+
+* down-shift to VDDD: NAND2(g_d, en_hv) then an inverter on VDDD.
 * PMOS wider (hv PMOS |Vt| ~0.8 V at -40 C against VDDD 1.08 V);
 * NMOS gates see VIN-level highs and are strong.
-XNap1 bd g_hv  vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
+XNap1 bd g_d   vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
 XNap2 bd en_hv vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
-XNan1 bd g_hv  nm vss sg13_hv_nmos w=1u l=0.5u ng=1
+XNan1 bd g_d   nm vss sg13_hv_nmos w=1u l=0.5u ng=1
 XNan2 nm en_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * output inverter drives one standard-cell input (~5 fF + wire)
 XOp   pg_raw bd vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1

@@ -1,0 +1,38 @@
+# napreg: make tables | make sim | make test
+# `make test` is what .ci/run calls: build what is generated from source
+# (the sizing tables), the project's own tests, then signoff on every
+# configuration in signoff/, then the pending list.
+PYTHON ?= python3
+SIGNOFF ?= signoff
+export PDK_ROOT ?= /opt/pdk
+# every configuration in signoff/ (the locked *.limits.toml are included by them)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables pytest sim signoff pending test clean
+
+all: test
+
+# gm/ID and delay tables, swept in ngspice on the kit (sizing/README.md)
+tables:
+	$(PYTHON) sizing/gmid.py
+	$(PYTHON) sizing/delay.py
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# the whole regulator at the typical corner, every bench of the main function
+sim:
+	$(SIGNOFF) sim signoff/napreg.toml dc psr stab tran iq wake func stress --corner tt --samples 0
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "ERROR: no configuration in signoff/"; exit 1; }
+	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: tables pytest signoff pending
+
+clean:
+	rm -rf build sizing/work sizing/tables
