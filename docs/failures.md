@@ -1,0 +1,106 @@
+# Design failures
+
+Each failure met while designing napreg, with its cause and its fix. Figures
+are from ngspice runs of the schematic (`signoff sim`, one bench at a time)
+unless said otherwise.
+
+## Loop and compensation
+
+- **Margin at ea2's input 36 deg at 0.1 mA** (first cut: Cm 10 pF, Cc 12 pF, no
+  bleeder; the main loop read 67 deg). Cause: the loop seen at ea2's input has
+  two integrators (the Cc stage, and the outer loop through ea1 into n1) and a
+  zero at the main loop's f_u, so its margin is about atan(f_c/f_u) -
+  atan(f_c/p2), where p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g)) is the pass
+  stage's second pole (~3.7 MHz at 0.1 mA, tt) and f_c its crossing; with
+  p2/f_u = 3.7 the best margin is ~35 deg, whatever g_m2 is (halving g_m2
+  moved the crossing from 3.0 to 1.8 MHz and left 38 deg). Fix: f_u lowered to
+  0.5 to 0.8 MHz (Cm 16 pF), p2 raised by Cc 16 pF and a 70 uA bleeder
+  (g_mp up ~1.7x at 0.1 mA): 51 to 60 deg at 0.1 mA over the four corners.
+  The plan's 1.5 MHz f_u is not kept.
+- **Cc 20 pF alone made it worse** (main loop 58 deg, ea2 input 38 deg): with
+  f_u still ~1 MHz the ea2 loop's crossing fell onto the outer loop's zero.
+  Fix: as above, f_u first.
+
+## Soft start and wake-up
+
+- **VOUT jumped to ~0.8 V at EN and overshot to 1.45 V** (first soft start: an
+  sg13_hv PMOS beside the VREF device). Cause: the hv device's threshold is
+  ~0.4 V above the lv pair's, so the pair balanced at fb = ss + 0.4 V: the
+  ramp started at VOUT ~0.8 V and the loop slewed on the gate's 20 uA sink,
+  then overshot while ea1 came out of saturation. Fix: the soft-start input is
+  the same sg13_lv device as the pair (balance fb = ss), and its gate is kept
+  lv-safe by a PMOS-diode clamp on ss (0.86 to 0.99 V) and a reset as fast as
+  ea1's clamps.
+- **lv stress 1.28 V at EN low** with the first clamp (two NMOS diodes, ss at
+  ~1.3 V, slow 1u/0.45u reset): ss stood high over a cs already clamped to VSS.
+  Fix: one PMOS diode clamp (ss <= 1 V) and a 4u/0.45u reset: 0.77 V worst.
+- **Start-up overshoot with VREF arriving after EN** (1.37 to 1.41 V at 10 mA):
+  the soft start has already ended, so VOUT follows VREF's own 1 us edge. Not
+  fixed: pending (vout_peak); the pin table asks for VREF settled before EN.
+- **PG before VOUT within 2 %** (pg_lag -750 ns): the comparator trips at 95 %
+  and, with no filter yet, PG followed at once; func also read 4.4 % at
+  ss_cold while PG was high. Fix until the filter lands: a rising-edge delay in
+  napreg_pgc (1 pF charged by ~0.6 uA; ~1.2 us at tt), "not good" still in ns.
+
+## Supply rejection and FFC
+
+- **The FFC's planned sign and size added error.** A rise of VIN raising fb (the
+  plan's sign), or any first-order high-pass injection into fb, made PSR at
+  100 kHz worse at every size tried. Cause: in this topology the native VOUT/VIN
+  is negative at low frequency (-70 dB) and then grows as -a2 w^2 (40 dB/dec,
+  phase near 180 deg) from ~30 kHz; a 20 dB/dec injection cannot follow it.
+  Fix: a flat transconductance that pulls current out of fb as VIN rises (the
+  technique's DC term alpha), which puts the zero pair near 100 kHz: +3 to +19
+  dB at 100 kHz over the corners; 0 dB at 1 MHz (pending ffc_gain_1m).
+- **FFC gain only ~2.4 dB at ss_hot** (Cm 16 pF, g_ffc 58 nS). Causes: the
+  slow corner's lower loop gain moves the notch down, and the bias lines carry
+  VIN's ripple (VIN - pb at -21 dB of VIN at ss_hot), which the FFC's
+  pb-biased DC-cancel device injects into fb. Fix so far: g_ffc 1.5x (87 nS);
+  the bias cell's supply rejection is being raised (docs/review.md).
+- **Ideal stand-in bias with reversed B-source currents** (scratch only, never
+  committed): the stand-in drove nb negative and the regulator stayed off; the
+  bench's own check (VOUT not regulated) caught it.
+
+## Benches
+
+- **.op fell into the macro's off state at ss_cold.** Cause: Newton, gmin and
+  source stepping fail there and ngspice falls back to a transient op, which
+  uses each PWL source's t=0 value (EN low, load 0); stab then read both loads
+  alike. Fix: before .op the AC and noise benches make EN's and the load's PWL
+  constant (`alter @ven[pwl]`), and every bench checks VOUT and nb after .op.
+- **Vectors from an earlier plot** (ngspice): `let` results and measures live
+  in the plot that was current; the stab bench's second AC run could not see
+  the first run's vectors. Fix: name the plot (ac1.tv, ac3.zr).
+- **A deck's .param replaced by env.inc's default** (pd's EN never fell): the
+  last .param wins in ngspice. Fix: decks set such parameters after including
+  env.inc.
+- **wrdata's complex columns** share one name; the reader took the real part
+  alone. Fix: meas/wrdata.py refuses repeated names; decks write real() and
+  imag() vectors.
+
+## Blocks
+
+- **Bias: reference current 8.8 uA at tt** with a 75-square resistor: with K = 4
+  the V_GS difference is ~0.14 V, not 0.1 V. Fix: 105 squares (5.15 uA at tt,
+  3.6 to 7.4 uA over the corners).
+- **Bias: cascode margins** 0.02 V (NMOS) and -0.04 V (PMOS) above V_DSsat at
+  ss_hot with 6u/5u long devices under the cascode replicas. Fix: l = 10u on
+  both; the NMOS margin is 0.08 to 0.24 V. The PMOS line (pc) still has no
+  margin at VIN 1.5 V hot (open, docs/review.md).
+- **Comparator pair without headroom at ss_cold** (20u/4u hv PMOS at 2.5 uA:
+  V_SG 0.94 V, the hv slope factor is ~1.8). Fix: W/L = 80 (80u/1u): V_SG 0.75 V.
+- **Comparator output race at EN** with a plain two-stage comparator (its second
+  stage's pb load against the first stage). Fix: a symmetric OTA whose pull-up
+  and pull-down both come from the pair.
+- **Comparator built-in offset +9 mV at hot** (96.4 % of VOUT) with 7 of 8
+  pull-up fingers (moderate inversion, n U_T 42 to 67 mV). Fix: 11 of 12
+  fingers (4 to 6 mV), hysteresis with 12 more.
+
+## Tables and measurement code
+
+- **fT overstated ~1.5x** from gm/(2 pi cgg): the PSP model's cgg leaves out
+  the overlap capacitances. Fix: cgg + cgsol + cgdol (equal to PSP's fug).
+- **gm/ID found twice on one sweep** (a current floor at V_GS = 0 lowers gm/ID
+  again): rows are taken on the strong-inversion side of the peak.
+- **hv devices above 105 C** peak near gm/ID 19 (PMOS) and 22 (NMOS): rows
+  above that are written as nan, never left out.
