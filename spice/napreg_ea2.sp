@@ -5,23 +5,39 @@
 * gate follows VIN: most of the native supply rejection.
 * Bias: at gate nb the unit sg13_hv_nmos w=2u l=2u carries I_ref (~5 uA);
 * nc is the NMOS cascode line for w=2u l=1u cascodes on such units.
+* Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
+* w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
+* transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
+* the table (and the device's own), gm/gds and V_DSsat from the device.
 .subckt napreg_ea2 vin vss en_hv enb_hv pb nb nc n1 gate
-* Common source: the same device as ea1's mirror (4u/2u), so with n1 at n1d's
-* level it carries ea1's 10 uA side current: no systematic offset.
+* Common source: the same device as ea1's mirror (20u/1u ng=4), so with n1 at
+* n1d's level it carries ea1's 10 uA side current: no systematic offset (9.8 uA
+* at the tt op, its V_DS 0.76 V against M3's 0.69 V).
+* table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 15 -> id_w 0.468 A/m, gm/gds 91.4
+*   (op: 9.76 uA / 20 um = 0.488 A/m, gm/ID 14.8 (device 15.0), gm/gds 108, V_DS 0.76 V, V_DSsat 0.14 V)
 XM5 d5 n1 vss vss sg13_hv_nmos w=20u l=1u ng=4
 * PMOS mirror 1:2 (M6 diode, M7 two of M6's fingers): M7 gives 20 uA into the
 * gate at balance; g_m2 = 2 g_m5 ~0.3 mS (architecture: ~0.3 mS). l=1u keeps
 * M7's output resistance high against the cascoded sink (gate follows VIN)
 * while the d5 pole g_m6/C stays far above the loop's crossover.
+* table: gmid_sg13_hv_pmos.csv tt l=1u gm/ID 5 -> id_w 2.17 A/m, gm/gds 110
+*   (op: 9.76 uA / 4 um = 2.44 A/m, beyond the gm/ID 5 row, device gm/ID 4.8, gm/gds 436, V_DS 1.04 V, V_DSsat 0.28 V)
 XM6 d5 d5 vin vin sg13_hv_pmos w=4u l=1u ng=1
+* table: gmid_sg13_hv_pmos.csv tt l=1u gm/ID 5 -> id_w 2.17 A/m, gm/gds 110
+*   (op: 19.5 uA / 8 um = 2.43 A/m, beyond the gm/ID 5 row, device gm/ID 4.8, gm/gds 296, V_DS 0.79 V, V_DSsat 0.28 V; at 0.1 mA V_DS 0.52 V)
 XM7 gate d5 vin vin sg13_hv_pmos w=8u l=1u ng=2
 * Cascoded sink: 4 nb units (20 uA) under 4 nc cascodes. Equals M7's current
 * at balance, both derived from I_ref. The cascode lifts the sink's output
 * resistance so the gate follows VIN (PSR), and keeps the gate from being
 * slammed low: its pull-down is its bias, 20 uA (DR-6).
+* table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 5 -> id_w 3.83 A/m, gm/gds 60.6
+*   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 6.1 (device 6.0), gm/gds 59.3, V_DS 0.46 V, V_DSsat 0.27 V)
 XM8 s8 nb vss vss sg13_hv_nmos w=8u l=2u ng=4
+* table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 7.5 -> id_w 3.13 A/m, gm/gds 57
+*   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 8.4 (device 8.7), gm/gds 58.5, V_DS 0.55 V, V_DSsat 0.20 V; at 0.1 mA V_DS 0.81 V)
 XM9 gate nc s8 vss sg13_hv_nmos w=8u l=1u ng=4
 * EN low: d5 to VIN so M7 is firmly off (the bias lines are already off).
+* switch: sized for on-resistance/leakage, no gm/ID row (op: off, 56.5 fA)
 XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 * Estimated wire load on d5 (short, inside the stage).
 XCW1 d5 vss cparasitic c=5f

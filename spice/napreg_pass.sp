@@ -2,6 +2,10 @@
 * current-limited VOUT discharge.
 * en_hv / enb_hv: EN in the VIN domain (from napreg_ls); en_hv = VIN when on.
 * nb: the bias cell's NMOS line (unit sg13_hv_nmos w=2u l=2u carries I_ref).
+* Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
+* w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
+* transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
+* the table (and the device's own), gm/gds and V_DSsat from the device.
 .subckt napreg_pass vin vss en_hv enb_hv gate vout nb
 * Pass PMOS, sg13_hv (thick oxide: VIN up to 1.9 V across it).
 * 6 mm / 0.4 um, 600 fingers of 10 um: at VIN 1.5 V, typical, 10 mA needs
@@ -9,20 +13,31 @@
 * V_SG ~0.5 V (weak inversion, g_mp ~2.4 mS at 105 C, which sets the output
 * pole the compensation is sized from). Minimum l keeps C_gs (~12 pF) from
 * swamping the inner Miller Cc.
+* table: gmid_sg13_hv_pmos.csv tt l=0.4u gm/ID 7.5 -> id_w 2.36 A/m, gm/gds 68.6
+* table: gmid_sg13_hv_pmos.csv tt l=0.4u gm/ID 22.5 -> id_w 0.0529 A/m, gm/gds 142 (0.1 mA end)
+*   (op 10 mA: 10.1 mA / 6000 um = 1.68 A/m, gm/ID 8.7 (device 8.7), gm/gds 99.3,
+*   V_DS 0.60 V, V_DSsat 0.18 V, V_SG 0.79 V)
+*   (op 0.1 mA, + 70.8 uA bleeder: 181 uA / 6000 um = 0.0301 A/m, beyond the gm/ID 22.5 row,
+*   device gm/ID 23.9, gm/gds 149, V_DS 0.60 V, V_DSsat 0.10 V, V_SG 0.52 V)
+*   (op VIN 1.5 V, 10 mA: V_SG 0.79 V, V_SD 0.30 V, V_DSsat 0.19 V, gm/gds 31)
 XMP vout gate vin vin sg13_hv_pmos w=6000u l=0.4u ng=600
 * Gate pull-up for EN low: holds V_SG = 0 so the pass leaks only (<= 0.6 uA
 * at 105 C). 2u/0.45u: pulls the ~25 pF gate net to VIN in well under 1 us
 * while leaking nothing when off (en_hv = VIN).
+* switch: sized for on-resistance/leakage, no gm/ID row (op: off, 93.4 fA)
 XMPU gate en_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
 * VOUT discharge for EN low: a long-ish NMOS whose gate is enb_hv (= VIN),
 * so its current is limited by its own size: 22 uA (ss, -40 C, 1.5 V) to
 * 65 uA (ff, -40 C, 1.9 V), always under the 150 uA limit (DR-7), which
 * empties 50 pF from 1.2 V in 1 to 3 us. It only starts once napreg_ls has
 * switched, and ea1's clamps act on the same edge with far larger devices.
+* switch: sized for its discharge current limit, no gm/ID row (op: off, 7.21 fA)
 XMDIS vout enb_hv vss vss sg13_hv_nmos w=1u l=2u ng=1
 * Minimum load (bleeder): 14 nb units, ~70 uA (50 to 104 uA over corners).
 * At 0.1 mA the pass is in weak inversion and g_mp sets the pass stage's
 * second pole p2; 70 uA more raises g_mp ~1.7x, which the margin at ea2's
 * input needs (docs/failures.md). Off with the bias when EN is low.
+* table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 5 -> id_w 3.83 A/m, gm/gds 60.6
+*   (op: 70.8 uA / 28 um = 2.53 A/m, gm/ID 6.0 (device 5.9), gm/gds 171, V_DS 1.20 V, V_DSsat 0.27 V)
 XMBL vout nb vss vss sg13_hv_nmos w=28u l=2u ng=14
 .ends napreg_pass
