@@ -6,6 +6,11 @@
 *   case 3  EN high at 2 us, low for 1 us at 40 us, high again at 41 us
 *   case 4  VDDD absent (0 V), en held low through 1 kohm, VIN ramped 0 -> {vdd}
 *           in 1 us: the shifter must resolve to off and the cell stay dead
+* After the transient, supply rejection of the lines on case 1's copy (its
+* VIN source carries the AC stimulus, the shifter's en_hv follows VIN as in
+* the macro): EN's source is made constant high, a checked .op (the reference
+* current must match case 1's settled value), then AC at 100 kHz and 10 Hz:
+* nb against vss and (vin - pb) against vin, over VIN's ripple.
 * EN is driven through 1 kohm with 1 ns edges. Each bias line carries 0.5 pF
 * (about 20 unit gates plus wire, estimated) and the bench's own unit devices;
 * en_hv and enb_hv carry 0.5 pF each (switch gates across the macro).
@@ -17,7 +22,7 @@
 .param tstop=130u
 
 * ---------------- case 1: EN step ----------------
-vin1 vin1 0 {vdd}
+vin1 vin1 0 dc {vdd} ac 1
 vdd1 vddd1 0 {vddd}
 ven1 ens1 0 PWL(0 0 2u 0 2.001u {vddd})
 ren1 ens1 en1 1k
@@ -97,14 +102,16 @@ xwpc4 pc4 vin4 cparasitic c=0.5p
 vam4 vin4 dam4 0
 xmam4 dam4 nb4 0 0 sg13_hv_nmos w=2u l=2u ng=1
 
-* VIN level as a node, for the checks in .control
+* VIN and VDDD levels as nodes, for the checks in .control
 vref vref 0 {vdd}
 rref vref 0 1meg
+vrefd vrefd 0 {vddd}
+rrefd vrefd 0 1meg
 
 .control
 set num_threads=1
 save time i(vam1) i(vam2) i(vam3) i(vam4) i(vbs1) i(vls1) i(vdd1)
-+ v(vref) v(en1) v(en_hv1) v(enb_hv1) v(en_hv2) v(en_hv3) v(en_hv4) v(enb_hv4)
++ v(vref) v(vrefd) v(en1) v(en_hv1) v(enb_hv1) v(en_hv2) v(en_hv3) v(en_hv4) v(enb_hv4)
 + v(nb1) v(pb1) v(nc1) v(pc1) v(dn1) v(dp1) v(vin1)
 + @n.xbias1.xmsu.nsg13_hv_nmos[ids] @n.xbias1.xmx1.nsg13_hv_pmos[ids]
 + @n.xrn1.nsg13_hv_nmos[vdss] @n.xrp1.nsg13_hv_pmos[vdss]
@@ -240,5 +247,62 @@ echo "nunit_vds_over_vdsat_v = $&nmarg"
 echo "punit_vsd_over_vdsat_v = $&pmarg"
 echo "t_nc_us = $&t_nc_us"
 echo "t_pc_us = $&t_pc_us"
+
+* ---------------- supply rejection of the lines (case 1) ----------------
+* EN's source constant high: a failed .op falls back to a transient op that
+* starts from the PWL sources' t = 0 values (EN low, cell off).
+let vddd_v = v(vrefd)[0]
+alter @ven1[pwl] = [ 0 $&vddd_v 1 $&vddd_v ]
+* each analysis makes a new current plot: carry case 1's settled current
+* over as a variable; every figure starts from a value its check rejects,
+* so a failed evaluation stops the deck (one-point results are scalars)
+set iset1_v = $&iset1
+op
+let iop = 0
+let iop = i(vam1)
+if iop < 0.9*$iset1_v
+  echo "ERROR: psr: reference current off or low after the op ($&iop A)"
+  quit 1
+end
+if iop > 1.1*$iset1_v
+  echo "ERROR: psr: reference current high after the op ($&iop A)"
+  quit 1
+end
+let i_op_ua = iop*1e6
+echo "i_op_ua = $&i_op_ua"
+ac lin 1 100k 100k
+let fac = 0
+let fac = real(frequency)
+let nb_psr_db = 1e3
+let pb_psr_db = 1e3
+let nb_psr_db = db(v(nb1)/v(vin1))
+let pb_psr_db = db((v(vin1) - v(pb1))/v(vin1))
+if abs(fac - 100e3) > 1
+  echo "ERROR: psr: AC at 100 kHz did not run"
+  quit 1
+end
+if nb_psr_db > 0 | pb_psr_db > 0
+  echo "ERROR: psr: 100 kHz rejection not computed (or a line follows VIN)"
+  quit 1
+end
+echo "nb_psr_db = $&nb_psr_db"
+echo "pb_psr_db = $&pb_psr_db"
+ac lin 1 10 10
+let fdc = 0
+let fdc = real(frequency)
+let nb_psr_dc_db = 1e3
+let pb_psr_dc_db = 1e3
+let nb_psr_dc_db = db(v(nb1)/v(vin1))
+let pb_psr_dc_db = db((v(vin1) - v(pb1))/v(vin1))
+if abs(fdc - 10) > 1e-3
+  echo "ERROR: psr: AC at 10 Hz did not run"
+  quit 1
+end
+if nb_psr_dc_db > 0 | pb_psr_dc_db > 0
+  echo "ERROR: psr: 10 Hz rejection not computed (or a line follows VIN)"
+  quit 1
+end
+echo "nb_psr_dc_db = $&nb_psr_dc_db"
+echo "pb_psr_dc_db = $&pb_psr_dc_db"
 .endc
 .end
