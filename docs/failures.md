@@ -55,8 +55,15 @@ unless said otherwise.
 - **FFC gain only ~2.4 dB at ss_hot** (Cm 16 pF, g_ffc 58 nS). Causes: the
   slow corner's lower loop gain moves the notch down, and the bias lines carry
   VIN's ripple (VIN - pb at -21 dB of VIN at ss_hot), which the FFC's
-  pb-biased DC-cancel device injects into fb. Fix so far: g_ffc 1.5x (87 nS);
-  the bias cell's supply rejection is being raised (docs/review.md).
+  pb-biased DC-cancel device injects into fb. Fix: g_ffc 1.5x on paper (a
+  0.45 um-wide copy runs 1:29, not 1:56: ~110 to 130 nS measured), and the
+  bias cell's supply rejection raised from -21 to -43.5 dB at ss_hot (below).
+- **FFC cascode in triode** (r_of2 ~52 Mohm at tt): nc is set for the bias
+  units' drains, so a 2u/1u cascode held d3 at fb's own level. Fix: 0.3u/8u
+  (V_GS ~1 V): r_of2 63 Mohm to 1.8 Gohm.
+- **Comments described an older sizing** after devices were resized (mirror
+  4u/2u, Cm 10 pF, pair gm/ID 22). Fix: each device now cites its table row
+  and its measured operating point at tt.
 - **Ideal stand-in bias with reversed B-source currents** (scratch only, never
   committed): the stand-in drove nb negative and the regulator stayed off; the
   bench's own check (VOUT not regulated) caught it.
@@ -95,6 +102,16 @@ unless said otherwise.
 - **Comparator built-in offset +9 mV at hot** (96.4 % of VOUT) with 7 of 8
   pull-up fingers (moderate inversion, n U_T 42 to 67 mV). Fix: 11 of 12
   fingers (4 to 6 mV), hysteresis with 12 more.
+
+- **Bias lines carried VIN's ripple** (nb at -22.8 dB, VIN - pb at -21 dB of
+  VIN at ss_hot, 100 kHz). Cause: the beta multiplier's mirror output and its
+  K-side device each had the full VIN swing across them, and a cascode does
+  not fit under the 1.1 V pb diode at VIN 1.5 V. Fix: the loop's diode is a
+  separate low-density NMOS line (nl), the K side (32 units, 12.9 kohm) is
+  cascoded, and the nb mirror is four units two in series: -43.5 to -64 dB.
+- **A cascoded nb output mirror** left the nb unit 14 % below the pb unit
+  (V_SDsat 0.34 V plus a cascode exceed the 0.55 V there). Fix: longer mirror
+  devices instead of a cascode.
 
 ## Tables and measurement code
 
