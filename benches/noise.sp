@@ -17,6 +17,8 @@
 * Default sparse solver throughout (KLU breaks .noise).
 .param ten=1u
 .include env.inc
+* initial guess for .op: the bias cell and the soft start have other solutions
+.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.ss)=0.95
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core

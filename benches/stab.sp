@@ -18,7 +18,7 @@
 .param iload=10m
 .include env.inc
 * initial guess for .op: the bias cell also has a zero-current solution
-.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08}
+.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.ss)=0.95
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
 XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core

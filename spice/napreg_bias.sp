@@ -106,10 +106,14 @@ xmpcb tp pc vin vin sg13_hv_pmos w=1u l=10u ng=1
 *
 * ---- start-up ----
 * x high = core dead. mx1 (gate nb) pulls x up while nb is low; once the core
-* runs, mx2 (an nb unit, ~I_ref available) holds x near vss against mx1's
-* <= 0.13 uA (Vsg = vin - nb <= 1.06 V on a 20-square device).
+* runs, mx2 holds x near vss against mx1's <= 0.13 uA (Vsg = vin - nb <= 1.06 V
+* on a 20-square device). mx2 is 1/16 of an nb unit (0.5u/8u): with a full unit
+* (2u/2u) x fell at nb ~0.6 V, while the cascoded core still sat in a slow
+* partial state (nb 0.6 to 0.7 V, mc2 starved), and the macro took 5 us to
+* start at ss_cold (wake 8.8 us); now x falls only near the final nb (0.92 to
+* 0.95 V): macro start 4.3 us at ss_cold, bias t_start 0.28 to 0.41 us.
 xmx1 x nb vin vin sg13_hv_pmos w=0.5u l=10u ng=1
-xmx2 x nb vss vss sg13_hv_nmos w=2u l=2u ng=1
+xmx2 x nb vss vss sg13_hv_nmos w=0.5u l=8u ng=1
 * msu/men: inject from pb (turns on m3, mpl and m4: nl, then m2, and nb,
 * then mc2, come up) while x is high and en_hv is high; long msu limits the
 * kick to some 10 uA.

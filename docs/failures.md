@@ -113,6 +113,16 @@ unless said otherwise.
   (V_SDsat 0.34 V plus a cascode exceed the 0.55 V there). Fix: longer mirror
   devices instead of a cascode.
 
+- **The reworked bias cell started slowly in the macro** (nb creeping at 0.6 to
+  0.7 V for 5 us at ss_cold: wake 8.8 us, PG 10.2 us), though its own bench
+  read 0.19 us. Cause: the start-up released at nb ~0.6 V while the K side's
+  cascode (gate on nb) still starved the loop; the bench's lighter line load
+  hid it. Fix: the release device 1/16 of a unit, so the start-up stays on
+  until nb is near its final value (4.3 us wake at ss_cold).
+- **.op found VOUT at 0 with the bias on** (psr at ss_cold, after the bias
+  rework). Fix: nodesets for VOUT, the soft-start node and the bias lines in
+  the AC and noise benches, rshunt 1e12 for floating nodes in the stacks.
+
 ## Tables and measurement code
 
 - **fT overstated ~1.5x** from gm/(2 pi cgg): the PSP model's cgg leaves out
