@@ -13,10 +13,10 @@ Held for the plan. At the plan's size (an injection of v_in/20 Mohm plus
 topology also shows that the native VOUT/VIN is negative at low frequency
 and then rises as -a2 w^2 (40 dB per decade), so a first-order high-pass
 injection into fb either leaves 100 kHz alone or makes it worse, at any
-size. What was built: a flat transconductance (about 74 to 119 nS) that
+size. What was built: a flat transconductance (112 to 146 nS, benches/ffc.sp) that
 pulls current out of fb as VIN rises, the technique's DC term; it puts the
-zero pair near 100 kHz and gains 3 to 19 dB there over the corners
-(project row ffc_gain_100k). At 1 MHz it gains nothing (0.02 to 0.07 dB):
+zero pair near 100 kHz and gains 6.6 to 20 dB there over the corners
+(project row ffc_gain_100k). At 1 MHz it gains nothing (0.05 to 0.12 dB):
 the project row ffc_gain_1m (at least 3 dB) stays open and listed. Moving
 the zeros at 1 MHz needs an s^2 injection (two cascaded differentiators),
 which is not built.
@@ -24,7 +24,7 @@ which is not built.
 R2-2  PG rises far below 1.2 V when VREF comes up slowly after EN
 ----------------------------------------------------------------
 
-Held. Wake case F (VREF ramping over 50 us after EN) shows PG 20 to 26 us
+Held. Wake case F (VREF ramping over 50 us after EN) shows PG 20 to 25 us
 before VOUT is within 2 %. Fix taken: the pin table requires VREF to have
 settled before EN rises (README). A VREF-ready input that holds the soft
 start and PG low is the circuit fix and is not built: listed in

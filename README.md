@@ -23,7 +23,7 @@ built yet (signoff/pending lists them).
              (5 uA)     VREF, ss: out   Cc 16 pF: gate→VOUT                   │
                            ^n1 <──────── Cm 16 pF: VOUT→n1 ──────────────────┤
                            ^fb <──────────── [div] rppd 2 x 60 kohm, PG tap <─┤
-                           ^fb <── -87 nS ── [ffc] senses VIN through R_f
+                           ^fb <── -0.12 uS ─ [ffc] senses VIN through R_f
                                   pgtap ──> [pgc] ── (1.2 us rising delay) ──> PG (VDDD)
 ```
 
@@ -32,10 +32,10 @@ built yet (signoff/pending lists them).
 | napreg_ea1 | PMOS lv input pair (fb on the mirror's diode side), soft-start lv input beside VREF, hv NMOS mirror, hv tail, power-down clamps |
 | napreg_ea2 | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink |
 | napreg_ea | ea1 + ea2, Cm 16 pF (VOUT to n1), Cc 16 pF (gate to VOUT), soft start (3 pF ramp, PMOS clamp, reset) |
-| napreg_ffc | FFC: VIN sensed through a 207 kohm rppd into a diode, 1:56 copy pulls ~87 nS x v_in out of fb, cascoded (r_of2 > 47 Mohm), DC-cancelled, C_f 1 pF |
+| napreg_ffc | FFC: VIN sensed through a 207 kohm rppd into a diode, a small copy pulls 112 to 146 nS x v_in out of fb, cascoded (r_of2 65 Mohm to 1.7 Gohm), DC-cancelled, C_f 1 pF |
 | napreg_div | 38 equal rppd units: fb = VOUT/2, PG tap = 20/38 VOUT |
 | napreg_pass | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, 70 uA bleeder |
-| napreg_bias | beta multiplier with rppd, start-up, power-down; lines pb, nb, nc, pc |
+| napreg_bias | beta multiplier with rppd (separate loop diode, cascoded K side), start-up, power-down; lines pb, nb, nc, pc carry VIN's ripple at -43 dB or less |
 | napreg_pgc | hv PMOS comparator with built-in offset and hysteresis, rising-edge delay, down-shift to VDDD |
 | napreg_ls | EN up-shift VDDD to VIN; resolves to off without VDDD |
 | napreg (napreg.sp) | top; napreg_core brings out the loop's joints for the benches |
