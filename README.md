@@ -55,7 +55,49 @@ built yet (signoff/pending lists them).
 
 ## Results
 
-RESULTS_TABLE
+All figures: the worst over the row's corners (and loads, or 30 mismatch
+samples at ss_cold), from the schematic (no layout is extracted yet), made by
+`signoff run signoff/napreg.toml` inside `.ci/run` on a clean clone of commit
+0c35b5a (2026-12-22; verdict SIGNOFF OPEN, every failing item on
+signoff/pending). Rows marked extracted by the specification are judged on the
+schematic until the drawn core lands (signoff/pending: core_layout).
+
+| row | figure (worst) | where | limit | state |
+|---|---|---|---|---|
+| vout_min | 1.1990 V | ff_hot, VIN 1.5 V | >= 1.164 V (extracted) | met on the schematic |
+| vout_max | 1.2015 V | ss_cold, VIN 1.5 V | <= 1.236 V (extracted) | met on the schematic |
+| psr_100k | -49.4 dB (-61.1 to -49.4) | ss_hot | <= -36 dB (extracted) | met on the schematic |
+| psr_100k_stretch | -49.4 dB | ss_hot | <= -40 dB | met (stretch) |
+| phase_margin | 51.6 deg (51.6 to 73.6) | ff_hot, 0.1 mA | >= 45 deg | met |
+| undershoot | 84.9 mV | ss_hot | <= 120 mV (extracted) | met on the schematic |
+| iq | 157.6 uA | tt | <= 220 uA | met |
+| ipd | 0.245 uA | ff, 105 C | <= 2 uA | met |
+| wake_settle | 4.34 us | ss_cold, 0.1 mA | <= 10 us | met |
+| wake_pg | 5.73 us | ss_cold, 0.1 mA | <= 10 us | met |
+| pg_marks_wake | +424 ns | ss_hot, 10 mA | >= 0 ns | met (PG's rising delay until the filter lands) |
+| mc_vout_min | 1.1912 V | ss_cold, sample 6 of 30 | >= 1.152 V | met |
+| mc_vout_max | 1.2154 V | ss_cold, sample 9 of 30 | <= 1.248 V | met |
+| mc_phase_margin | 59.4 deg | ss_cold, 0.1 mA, sample 30 | >= 40 deg | met |
+| noise_stretch | 119.6 uVrms (91 to 120) | ss_hot | <= 100 uVrms | missed (stretch; pending: noise) |
+| lv_stress | 0.769 V | ff_hot, VIN 1.9 V | <= 1.32 V | met |
+| bias_start | 3.75 uA | ss_cold | >= 1 uA | met |
+| bias_start_time | 0.41 us | ss_cold | <= 2 us | met |
+| function_tt | 0.23 % | tt | <= 3 % | met |
+| function | 0.23 % (0.13 to 0.23) | tt | <= 3 % | met |
+| model_psr | not measured | | <= 3 dB | pending: the model is not built |
+| pgf_bench, pgf_bench_checks, pgf_reset, pgf_route, pgf_period, pgf_derate, pgf_setup/hold_slow/fast | not measured | | | pending: the PG filter is not built |
+| vout_peak (project) | 1.406 V | tt, 10 mA, VREF late | <= 1.26 V | missed, pending (EN step and re-pulse: 1.20 to 1.23 V) |
+| vout_peak_tran (project) | 1.263 V | ss_hot | <= 1.26 V | missed, pending |
+| ffc_gain_100k (project) | +6.6 dB (6.6 to 20.3) | ff_hot | >= 3 dB | met |
+| ffc_gain_1m (project) | +0.05 dB | ss_hot | >= 3 dB | missed, pending |
+| planted fault no_inner_miller | caught by phase_margin | | | passed |
+
+Block benches run outside the CI check (`signoff sim`, schematic, the same
+commit's circuit, 2026-12-22): FFC (benches/ffc.sp) r_of2 65 Mohm to 1.7 Gohm,
+output node 2 to 11 fF, DC current into fb at most 47 nA, 112 to 146 nS;
+comparator (benches/pgc.sp) rising trip 604.9 mV, falling 568.2 mV at tt,
+rising delay 1.2 us; bias lines carry VIN's ripple at -43.5 to -64 dB. PSR at
+100 kHz with the FFC disconnected: -39.4 to -46.8 dB (psr bench).
 
 ## Commands
 
