@@ -30,7 +30,7 @@ from typing import NamedTuple
 
 if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from meas.wrdata import read_table  # noqa: E402
+from meas.wrdata import read_table, run_post  # noqa: E402
 
 FILE_NAME = "stress_lv.txt"
 TERMINALS = ("d", "g", "s", "b")
@@ -118,11 +118,4 @@ def main(folder, devices=LV_DEVICES):
 
 
 if __name__ == "__main__":
-    try:
-        folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise ValueError("no folder: give one or set SIGNOFF_DIR")
-        main(folder)
-    except ValueError as exc:
-        print(f"ERROR: stress: {exc}")
-        sys.exit(1)
+    run_post("stress", main)

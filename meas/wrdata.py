@@ -1,5 +1,7 @@
 """Read a table written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
 import math
+import os
+import sys
 
 
 def read_table(path, columns):
@@ -37,3 +39,19 @@ def read_table(path, columns):
         for name in out:
             out[name].append(values[header.index(name)])
     return out
+
+
+def run_post(name, main):
+    """Run a bench's post script: main(folder) on argv[1] or $SIGNOFF_DIR.
+
+    Any ValueError (unreadable or garbled input, no folder) prints
+    "ERROR: <name>: ..." and exits 1, so no figure is printed for it.
+    """
+    try:
+        folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ValueError("no folder: give one or set SIGNOFF_DIR")
+        main(folder)
+    except ValueError as exc:
+        print(f"ERROR: {name}: {exc}")
+        sys.exit(1)

@@ -15,7 +15,6 @@ supply, each from a fully settled start (checked).
 Usage: python3 sizing/delay.py [--work sizing/work] [--out sizing/tables] [--jobs 2]
 """
 
-import argparse
 import os
 import sys
 
@@ -23,7 +22,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ngrun import (CORNERS, SizingError, check_log, corner_header, crossing,  # noqa: E402
-                   generated_header, kit_paths, parse_wrdata, run_decks, write_spiceinit)
+                   generated_header, parse_wrdata, run_decks, setup_run)
 
 SUPPLIES = (1.08, 1.2, 1.32, 1.5, 1.9)  # V: VDDD -10 %, nominal, +10 %; VIN low and high
 SIZES = {"1x": (1.0, 0.5), "4x": (4.0, 2.0)}  # (PMOS w, NMOS w) in um
@@ -151,17 +150,7 @@ def write_table(path, rows, command):
 
 
 def main(argv=None):
-    here = os.path.dirname(os.path.abspath(__file__))
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--work", default=os.path.join(here, "work"), help="ngspice run folder")
-    ap.add_argument("--out", default=os.path.join(here, "tables"), help="table folder")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (1 or 2)")
-    ap.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
-    a = ap.parse_args(argv)
-    models, osdi = kit_paths(a.pdk_root)
-    work = os.path.join(os.path.abspath(a.work), "delay")
-    write_spiceinit(work, osdi)
-    os.makedirs(a.out, exist_ok=True)
+    a, models, work = setup_run(argv, __doc__.split("\n")[0], "delay")
 
     jobs, meta = [], []
     for corner in CORNERS:

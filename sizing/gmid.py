@@ -19,7 +19,6 @@ is written as a row of 'nan', never left out.
 Usage: python3 sizing/gmid.py [--work sizing/work] [--out sizing/tables] [--jobs 2]
 """
 
-import argparse
 import math
 import os
 import sys
@@ -28,7 +27,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from ngrun import (CORNERS, SizingError, check_log, corner_header, generated_header,  # noqa: E402
-                   kit_paths, parse_wrdata, run_decks, write_spiceinit)
+                   parse_wrdata, run_decks, setup_run)
 
 GMID_GRID = (5.0, 7.5, 10.0, 12.5, 15.0, 17.5, 20.0, 22.5)
 W_UM = 10.0
@@ -223,17 +222,7 @@ def write_table(path, rows, command):
 
 
 def main(argv=None):
-    here = os.path.dirname(os.path.abspath(__file__))
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--work", default=os.path.join(here, "work"), help="ngspice run folder")
-    ap.add_argument("--out", default=os.path.join(here, "tables"), help="table folder")
-    ap.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (1 or 2)")
-    ap.add_argument("--pdk-root", default=None, help="default: $PDK_ROOT")
-    a = ap.parse_args(argv)
-    models, osdi = kit_paths(a.pdk_root)
-    work = os.path.join(os.path.abspath(a.work), "gmid")
-    write_spiceinit(work, osdi)
-    os.makedirs(a.out, exist_ok=True)
+    a, models, work = setup_run(argv, __doc__.split("\n")[0], "gmid")
 
     jobs, meta = [], []
     for device in DEVICES:

@@ -131,3 +131,11 @@ unless said otherwise.
   again): rows are taken on the strong-inversion side of the peak.
 - **hv devices above 105 C** peak near gm/ID 19 (PMOS) and 22 (NMOS): rows
   above that are written as nan, never left out.
+
+## Open
+
+- **The AC and noise benches' .op converges only through ngspice's transient
+  fallback at some corners** (signoff notes it for psr, stab and noise). The
+  benches make EN and the load constant before .op and check VOUT and nb
+  after it, so the op they use is the regulating one; a .op that converges
+  directly would be cleaner (nodesets and rshunt 1e12 were not enough).
