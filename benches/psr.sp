@@ -4,19 +4,19 @@
 * (FFC disconnected), so the FFC's gain is read on transistors.
 * First a transient after EN with a load kick: the bench stops with an error
 * if VOUT is not regulated or still rings (> 1 mV peak to peak 1 us after the
-* kick). Then .op (EN high by its DC value) is checked for a live bias and a
-* regulated VOUT before the AC analysis.
+* kick). Then .op, with EN's and the loads' PWL made constant first, is
+* checked for a live bias and a regulated VOUT before the AC analysis.
 .param ten=1u
 .param iload=10m
 .include env.inc
+* VDDD and the load current for the .control part
+.csparam vdddc={vddd} ildc={iload}
 * initial guess for .op: the bias cell also has a zero-current solution
 .nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(xoff.nb)=0.93 v(xoff.pb)={vdd-1.08}
 .nodeset v(vout)=1.2 v(vouto)=1.2 v(xdut.xea.ss)=0.95 v(xoff.xea.ss)=0.95
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
-* the load current as a node voltage, for the .control part
-VIPAR ipar 0 dc {iload}
 CL vout 0 50p
 IL vout 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
 XOFF vin 0 vddd vref en clk vouto pgo vouto fbo ffcx n1o n1o napreg_core
@@ -25,7 +25,7 @@ CLO vouto 0 50p
 ILO vouto 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
 .control
 set num_threads=1
-save v(vout) v(vouto) v(vddd) v(ipar)
+save v(vout) v(vouto)
 tran 5n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
@@ -42,11 +42,9 @@ end
 save all
 * EN's and the load's PWL start at 0; if .op falls back to its transient
 * ramp it uses those t=0 values, so both are made constant first.
-let ven_hi = v(vddd)[0]
-alter @ven[pwl] = [ 0 $&ven_hi 1 $&ven_hi ]
-let il_dc = v(ipar)[0]
-alter @il[pwl] = [ 0 $&il_dc 1 $&il_dc ]
-alter @ilo[pwl] = [ 0 $&il_dc 1 $&il_dc ]
+alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
+alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
+alter @ilo[pwl] = [ 0 $&ildc 1 $&ildc ]
 op
 let vop = v(vout)
 let nbop = v(xdut.nb)

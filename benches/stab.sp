@@ -17,6 +17,8 @@
 .param ten=1u
 .param iload=10m
 .include env.inc
+* VDDD and the load current for the .control part
+.csparam vdddc={vddd} ildc={iload}
 * initial guess for .op: the bias cell also has a zero-current solution
 .nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.ss)=0.95
 .include ../spice/napreg.sp
@@ -28,13 +30,11 @@ IB1 0 vout dc 0 ac 0
 * break 2: R = n1e2 (ea2's input), L = n1 (ea1's output with Cm)
 VB2 n1e2 n1 dc 0 ac 0
 IB2 0 n1 dc 0 ac 0
-* the load current as a node voltage, for the .control part
-VIPAR ipar 0 dc {iload}
 CL vout 0 50p
 IL vout 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload*0.9})
 .control
 set num_threads=1
-save v(vout) v(vddd) v(ipar)
+save v(vout)
 tran 5n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
@@ -49,10 +49,8 @@ end
 save all
 * EN's and the load's PWL start at 0; if .op falls back to its transient
 * ramp it uses those t=0 values, so both are made constant first.
-let ven_hi = v(vddd)[0]
-alter @ven[pwl] = [ 0 $&ven_hi 1 $&ven_hi ]
-let il_dc = v(ipar)[0]
-alter @il[pwl] = [ 0 $&il_dc 1 $&il_dc ]
+alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
+alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
 op
 let vop = v(vout)
 let nbop = v(xdut.nb)

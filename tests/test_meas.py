@@ -366,11 +366,6 @@ def test_stab_main_fails_on_bad_input(tmp_path, spoil):
     assert "pm_deg =" not in res.stdout
 
 
-def test_stab_main_without_folder():
-    res = run_script("meas/stab.py")
-    assert res.returncode != 0 and "ERROR: stab:" in res.stdout
-
-
 # ------------------------------------------------------------------ stress
 COLS = ["v_n1d", "v_fb", "v_cs", "v_n1", "v_vref", "v_ss"]
 
@@ -565,6 +560,7 @@ def test_stress_main_fails_on_bad_input(tmp_path, spoil):
     assert "lv_max" not in res.stdout
 
 
-def test_stress_main_without_folder():
-    res = run_script("meas/stress.py")
-    assert res.returncode != 0 and "ERROR: stress:" in res.stdout
+@pytest.mark.parametrize("script,name", [("meas/stab.py", "stab"), ("meas/stress.py", "stress")])
+def test_main_without_folder(script, name):
+    res = run_script(script)
+    assert res.returncode != 0 and f"ERROR: {name}:" in res.stdout
