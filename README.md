@@ -58,9 +58,9 @@ built yet (signoff/pending lists them).
 All figures: the worst over the row's corners (and loads, or 30 mismatch
 samples at ss_cold), from the schematic (no layout is extracted yet), made by
 `signoff run signoff/napreg.toml` inside `.ci/run` on a clean clone of commit
-4d9dbbf (2026-12-22, with shared/ beside it; verdict SIGNOFF OPEN, every
-failing item on signoff/pending; an earlier run on 0c35b5a, the same circuit,
-gave the same table). Rows marked extracted by the specification are judged on the
+1da79e4 (2026-12-22, with shared/ beside it; verdict SIGNOFF OPEN, every
+failing item on signoff/pending; earlier runs on 0c35b5a and 4d9dbbf, the
+same circuit, gave the same table). Rows marked extracted by the specification are judged on the
 schematic until the drawn core lands (signoff/pending: core_layout).
 
 | row | figure (worst) | where | limit | state |
