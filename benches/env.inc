@@ -2,16 +2,19 @@
 * (time of EN's rising edge).
 * VDDD from the corner's {vddd}. VREF: 0.6 V through 1 kohm (a bandgap
 * buffer's output impedance) with 10 pF of routing to the gate input.
-* EN: VDDD logic through 1 kohm with 1 ns edges; its DC value (used by .op and
-* .ac) is high, its PWL (used by .tran) starts low, rises at {ten}, falls at
-* {toff} and rises again at {ton2} (both default to after any run here).
+* EN: VDDD logic through 1 kohm with 1 ns edges; its DC value is low, so the
+* transient's initial operating point is the powered-down macro and "EN at
+* {ten}" is a cold enable (ngspice takes a source's dc value for that op). Its
+* PWL rises at {ten}, falls at {toff} and rises again at {ton2} (both default
+* to after any run here). Benches that need EN high for .op or .ac alter it
+* (dc and PWL) first.
 .param toff=1 ton2=2
 * CLK is held low: the PG filter that uses it is not built yet.
 VVDDD vddd 0 dc {vddd}
 VVREF vref_s 0 dc 0.6
 RREF vref_s vref 1k
 CREF vref 0 10p
-VEN en_s 0 dc {vddd} pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0 {ton2} 0 {ton2+1n} {vddd})
+VEN en_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0 {ton2} 0 {ton2+1n} {vddd})
 REN en_s en 1k
 CEN en 0 20f
 VCLK clk 0 dc 0

@@ -18,7 +18,7 @@
 .param ten=1u
 .include env.inc
 * initial guess for .op: the bias cell and the soft start have other solutions
-.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.ss)=0.95
+.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.x1.ss)=0.95
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
@@ -31,7 +31,7 @@ XRT nrt 0 0 rppd w=1u l=228u b=0
 CRT nrt 0 1p
 RTK ntk 0 1k
 * VDDD for the EN alter in .control
-.csparam vdddc={vddd}
+.csparam vdddc={vddd} vinc={vdd}
 .control
 set num_threads=1
 save v(vout) v(xdut.nb) v(nrt)
@@ -44,7 +44,7 @@ if vreg < 0 | vpp < 0
   echo "ERROR: noise: transient measures failed"
   quit 1
 end
-if abs(vreg - 1.2) > 0.1
+if abs(vreg - 1.2) > 0.024
   echo "ERROR: noise: VOUT not regulated after EN ($&vreg V)"
   quit 1
 end
@@ -53,6 +53,7 @@ if vpp > 1m
   quit 1
 end
 save all
+alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
 alter @il[pwl] = [ 0 10m 1 10m ]
 op
@@ -61,16 +62,22 @@ op
 * the bench, and the noise plots are named: noise1 (spectra) and noise2
 * (totals) of the regulator, noise3 and noise4 of the rppd probe.
 set opplot = $curplot
+* the op: VOUT within 24 mV of 1.2 V, the soft start ended (ss above VREF),
+* the bias lines live (nb and VIN - pb above 0.4 V)
 let vop = -1
-let nbop = -1
+let ssm = -1
+let nbm = -1
+let pbm = -1
 let vop = v(vout)
-let nbop = v(xdut.nb)
+let ssm = v(xdut.xea.x1.ss) - v(vref)
+let nbm = v(xdut.nb)
+let pbm = vinc - v(xdut.pb)
 let rrt = -1
 let tc = -300
 let rrt = v(nrt)/1u
 let tc = @rtk[temp]
-if abs(vop - 1.2) > 0.1 | nbop < 0.3
-  echo "ERROR: noise: operating point not regulated (VOUT $&vop V, nb $&nbop V)"
+if abs(vop - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
+  echo "ERROR: noise: operating point wrong (VOUT $&vop V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
   quit 1
 end
 if rrt < 30k | rrt > 120k | tc < -100

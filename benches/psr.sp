@@ -10,10 +10,10 @@
 .param iload=10m
 .include env.inc
 * VDDD and the load current for the .control part
-.csparam vdddc={vddd} ildc={iload}
+.csparam vdddc={vddd} ildc={iload} vinc={vdd}
 * initial guess for .op: the bias cell also has a zero-current solution
 .nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(xoff.nb)=0.93 v(xoff.pb)={vdd-1.08}
-.nodeset v(vout)=1.2 v(vouto)=1.2 v(xdut.xea.ss)=0.95 v(xoff.xea.ss)=0.95
+.nodeset v(vout)=1.2 v(vouto)=1.2 v(xdut.xea.x1.ss)=0.95 v(xoff.xea.x1.ss)=0.95
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
@@ -31,7 +31,7 @@ meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
 meas tran vrego find v(vouto) at=19.9u
 meas tran vppo pp v(vouto) from=21.2u to=30u
-if abs(vreg - 1.2) > 0.1 | abs(vrego - 1.2) > 0.1
+if abs(vreg - 1.2) > 0.024 | abs(vrego - 1.2) > 0.024
   echo "ERROR: psr: VOUT not regulated after EN ($&vreg V, FFC off $&vrego V)"
   quit 1
 end
@@ -42,14 +42,20 @@ end
 save all
 * EN's and the load's PWL start at 0; if .op falls back to its transient
 * ramp it uses those t=0 values, so both are made constant first.
+alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
 alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
 alter @ilo[pwl] = [ 0 $&ildc 1 $&ildc ]
 op
+* every regulator's op: VOUT within 24 mV of 1.2 V, the soft start ended
+* (ss above VREF), the bias lines live (nb and VIN - pb above 0.4 V)
 let vop = v(vout)
-let nbop = v(xdut.nb)
-if abs(vop - 1.2) > 0.1 | nbop < 0.3
-  echo "ERROR: psr: operating point not regulated (VOUT $&vop V, nb $&nbop V)"
+let vopo = v(vouto)
+let ssm = min(v(xdut.xea.x1.ss), v(xoff.xea.x1.ss)) - v(vref)
+let nbm = min(v(xdut.nb), v(xoff.nb))
+let pbm = vinc - max(v(xdut.pb), v(xoff.pb))
+if abs(vop - 1.2) > 0.024 | abs(vopo - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
+  echo "ERROR: psr: operating point wrong (VOUT $&vop V, FFC off $&vopo V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
   quit 1
 end
 ac dec 20 10 10meg

@@ -18,9 +18,9 @@
 .param iload=10m
 .include env.inc
 * VDDD and the load current for the .control part
-.csparam vdddc={vddd} ildc={iload}
+.csparam vdddc={vddd} ildc={iload} vinc={vdd}
 * initial guess for .op: the bias cell also has a zero-current solution
-.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.ss)=0.95
+.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.x1.ss)=0.95
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
 XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core
@@ -38,7 +38,7 @@ save v(vout)
 tran 5n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
-if abs(vreg - 1.2) > 0.1
+if abs(vreg - 1.2) > 0.024
   echo "ERROR: stab: VOUT not regulated after EN ($&vreg V)"
   quit 1
 end
@@ -49,13 +49,18 @@ end
 save all
 * EN's and the load's PWL start at 0; if .op falls back to its transient
 * ramp it uses those t=0 values, so both are made constant first.
+alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
 alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
 op
+* the op: VOUT within 24 mV of 1.2 V, the soft start ended (ss above VREF),
+* the bias lines live (nb and VIN - pb above 0.4 V)
 let vop = v(vout)
-let nbop = v(xdut.nb)
-if abs(vop - 1.2) > 0.1 | nbop < 0.3
-  echo "ERROR: stab: operating point not regulated (VOUT $&vop V, nb $&nbop V)"
+let ssm = v(xdut.xea.x1.ss) - v(vref)
+let nbm = v(xdut.nb)
+let pbm = vinc - v(xdut.pb)
+if abs(vop - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
+  echo "ERROR: stab: operating point wrong (VOUT $&vop V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
   quit 1
 end
 set wr_singlescale

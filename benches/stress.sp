@@ -23,7 +23,7 @@ VGL gl 0 pwl(0 0 9u 0 10u {0.1m/1.2} 20u {0.1m/1.2} 21u {10m/1.2})
 BL vout 0 i = v(vout)*v(gl)
 .control
 set num_threads=1
-save v(vout) v(xdut.x0.xea.n1d) v(xdut.fb) v(xdut.x0.xea.x1.cs) v(xdut.n1) v(vref) v(xdut.x0.xea.ss)
+save v(vout) v(xdut.x0.xea.x1.n1d) v(xdut.fb) v(xdut.x0.xea.x1.cs) v(xdut.n1) v(vref) v(xdut.x0.xea.x1.ss)
 tran 2n 75u
 meas tran v19 find v(vout) at=19u
 meas tran v49 find v(vout) at=49u
@@ -37,12 +37,12 @@ if v59 > 0.1
   echo "ERROR: stress: the power-down did not take place (VOUT $&v59 V at 59 us)"
   quit 1
 end
-let v_n1d = v(xdut.x0.xea.n1d)
+let v_n1d = v(xdut.x0.xea.x1.n1d)
 let v_fb = v(xdut.fb)
 let v_cs = v(xdut.x0.xea.x1.cs)
 let v_n1 = v(xdut.n1)
 let v_vref = v(vref)
-let v_ss = v(xdut.x0.xea.ss)
+let v_ss = v(xdut.x0.xea.x1.ss)
 set wr_singlescale
 set wr_vecnames
 wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref v_ss

@@ -10,8 +10,12 @@
 *   F  EN at 2 us, VREF ramps 0 -> 0.6 V over 50 us (a slow bandgap): outside
 *      the pin table (VREF must have settled before EN rises); its PG lag is
 *      printed for information only (pg_vref_ramp_lag_ns)
+* Every case starts cold: each EN's dc value is low, so the initial operating
+* point is the powered-down macro.
 * t_settle: EN (or VREF) to VOUT staying within 2 % of 1.2 V; t_pg: to PG
-* crossing VDDD/2 for the last time upwards; pg_lag = t_pg - t_settle. The
+* crossing VDDD/2 for the last time upwards; pg_lag: PG's first rise after
+* the case's origin less t_settle, so a PG pulse before VOUT is within 2 %
+* counts against it. The
 * figures are the worst of A, B and C. The bench stops with an error when an
 * enable did not take place (VOUT not within 2 % at the end) or when PG rises
 * in D or E.
@@ -98,6 +102,9 @@ meas tran tpa when v(pga)=vh rise=LAST
 meas tran tpb when v(pgb)=vh rise=LAST
 meas tran tpc when v(pgc)=vh rise=LAST
 meas tran tpf when v(pgf)=vh rise=LAST
+meas tran tfa when v(pga)=vh rise=1 td=2u
+meas tran tfb when v(pgb)=vh rise=1 td=31u
+meas tran tfc when v(pgc)=vh rise=1 td=10u
 meas tran pka max v(vouta)
 meas tran pkb max v(voutb)
 meas tran pkc max v(voutc)
@@ -113,7 +120,11 @@ let tpg = vector(3)
 let tpg[0] = tpa - 2u
 let tpg[1] = tpb - 31u
 let tpg[2] = tpc - 10u
-let lag = tpg - tset
+let tpf1 = vector(3)
+let tpf1[0] = tfa - 2u
+let tpf1[1] = tfb - 31u
+let tpf1[2] = tfc - 10u
+let lag = tpf1 - tset
 let pk = vector(3)
 let pk[0] = pka
 let pk[1] = pkb

@@ -2,14 +2,15 @@
 * An NMOS common source (gate at n1) whose drain current a PMOS mirror turns
 * into the pass gate's pull-up, against a cascoded NMOS sink. The PMOS mirror
 * ties the gate to VIN and the cascoded sink keeps it from ground, so the
-* gate follows VIN: most of the native supply rejection.
+* gate follows VIN: most of the native supply rejection. The inner Miller
+* capacitor Cc (gate -> VOUT) lives here too: a drawn leaf.
 * Bias: at gate nb the unit sg13_hv_nmos w=2u l=2u carries I_ref (~5 uA);
 * nc is the NMOS cascode line for w=2u l=1u cascodes on such units.
 * Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
 * transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
 * the table (and the device's own), gm/gds and V_DSsat from the device.
-.subckt napreg_ea2 vin vss en_hv enb_hv pb nb nc n1 gate
+.subckt napreg_ea2 vin vss en_hv enb_hv nb nc n1 vout gate
 * Common source: the same device as ea1's mirror (20u/1u ng=4), so with n1 at
 * n1d's level it carries ea1's 10 uA side current: no systematic offset (9.8 uA
 * at the tt op, its V_DS 0.76 V against M3's 0.69 V).
@@ -39,6 +40,17 @@ XM9 gate nc s8 vss sg13_hv_nmos w=8u l=1u ng=4
 * EN low: d5 to VIN so M7 is firmly off (the bias lines are already off).
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, 56.5 fA)
 XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+* Inner Miller Cc = 16 pF (4 x 51.6 um squares, like Cm): Cc sets the pass
+* stage's second pole p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g)) (up ~12 % from
+* 12 pF) and the loop at ea2's input crosses near g_m2/(2 pi Cc) (~2.5 MHz),
+* between f_u and p2; it also couples an output drop straight into the gate
+* on a load step.
+XCC1 gate vout cap_cmim w=51.6u l=51.6u
+XCC2 gate vout cap_cmim w=51.6u l=51.6u
+XCC3 gate vout cap_cmim w=51.6u l=51.6u
+XCC4 gate vout cap_cmim w=51.6u l=51.6u
 * Estimated wire load on d5 (short, inside the stage).
 XCW1 d5 vss cparasitic c=5f
+* gate: a long route to the pass array (~200 um)
+XCWG gate vss cparasitic c=40f
 .ends napreg_ea2
