@@ -1,4 +1,6 @@
-* napreg psr: VOUT/VIN to 10 MHz at 10 mA and 50 pF (rows psr_100k, psr_100k_stretch)
+* napreg psr: VOUT/VIN to 10 MHz at 10 mA and 50 pF (rows psr_100k, psr_100k_stretch,
+* mc_psr_100k, psr_10k, ffc_gain_100k, ffc_gain_200k, ffc_gain_1m; stretch psr_1m, psr_max)
+* Starts cold (EN's dc value low, env.inc): the transient enables from power-down.
 * Two regulators from one VIN: XDUT is napreg as built; XOFF is the same
 * circuit with the FFC's output taken off fb onto a bench node held at 0.6 V
 * (FFC disconnected), so the FFC's gain is read on transistors.
@@ -67,7 +69,10 @@ meas ac p10k find psr at=10k
 meas ac pmax max psr from=10 to=10meg
 meas ac o100k find psro at=100k
 meas ac o1m find psro at=1meg
+meas ac p200k find psr at=200k
+meas ac o200k find psro at=200k
 let g100k = o100k - p100k
+let g200k = o200k - p200k
 let g1m = o1m - p1m
 echo "psr_100k_db = $&p100k"
 echo "psr_10k_db = $&p10k"
@@ -76,7 +81,9 @@ echo "psr_max_db = $&pmax"
 echo "psr_100k_noffc_db = $&o100k"
 echo "psr_1m_noffc_db = $&o1m"
 echo "ffc_gain_100k_db = $&g100k"
+echo "ffc_gain_200k_db = $&g200k"
 echo "ffc_gain_1m_db = $&g1m"
+echo "psr_200k_db = $&p200k"
 wrdata psr_curve.txt psr psro
 .endc
 .end

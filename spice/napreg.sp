@@ -13,7 +13,7 @@
 XLS en vddd vin vss en_hv enb_hv napreg_ls
 XBIAS vin vss en_hv enb_hv pb nb nc pc napreg_bias
 XEA vin vss en_hv enb_hv pb nb nc fb vref vout gate n1 n1e2 napreg_ea
-XFFC vin vss en_hv enb_hv pb nb nc pc ffco napreg_ffc
+XFFC vin vss nb ffco napreg_ffc
 XDIV vdiv vss fb pgtap napreg_div
 XPASS vin vss en_hv enb_hv gate vout nb napreg_pass
 * Until the digital PG filter lands, PG is the comparator's output through
