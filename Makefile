@@ -1,14 +1,14 @@
 # napreg: make tables | make sim | make test
 # `make test` is what .ci/run calls: build what is generated from source
-# (the sizing tables), the project's own tests, then signoff on every
-# configuration in signoff/, then the pending list.
+# (the sizing tables, the drawn core's GDS), the project's own tests, then
+# signoff on every configuration in signoff/, then the pending list.
 PYTHON ?= python3
 SIGNOFF ?= signoff
 export PDK_ROOT ?= /opt/pdk
 # every configuration in signoff/ (the locked *.limits.toml are included by them)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables pytest sim signoff pending test clean
+.PHONY: all tables layout layout-png pytest sim signoff pending test clean
 
 all: test
 
@@ -17,14 +17,23 @@ tables:
 	$(PYTHON) sizing/gmid.py
 	$(PYTHON) sizing/delay.py
 
+# the drawn core (layout/cells.py): build/gds/CELL.gds, kit PCells through KLayout
+layout:
+	$(PYTHON) layout/cells.py
+
+# the committed layout picture, from the built GDS
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	  -rd gds=build/gds/napreg_div.gds -rd png=docs/layout_div.png -r layout/png.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # the whole regulator at the typical corner, every bench of the main function
-sim:
+sim: layout
 	$(SIGNOFF) sim signoff/napreg.toml dc psr stab tran iq wake func stress --corner tt --samples 0
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "ERROR: no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
@@ -32,7 +41,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: tables pytest signoff pending
+test: tables pytest layout signoff pending
 
 clean:
 	rm -rf build sizing/work sizing/tables
