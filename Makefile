@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # every configuration in signoff/ (the locked *.limits.toml are included by them)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout layout-png pytest sim signoff pending test clean
+.PHONY: all tables layout layout-png pytest sim crossings signoff pending test clean
 
 all: test
 
@@ -32,6 +32,18 @@ pytest:
 # the whole regulator at the typical corner, every bench of the main function
 sim: layout
 	$(SIGNOFF) sim signoff/napreg.toml dc psr stab tran iq wake func stress --corner tt --samples 0
+
+# Once before the corners count as closed, outside CI: each block's shortest
+# bench at the crossings of crossings/napreg_crossings.toml; docs/crossings.md
+# is written from its output (failures too) by crossings/table.py.
+XCORNERS := x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs
+XBENCHES := bias pgc vdet ffc dc stab psr wake
+crossings: layout
+	-$(SIGNOFF) sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) \
+	  --samples 0 -j 4 --out build/crossings > build/crossings.log 2>&1
+	$(PYTHON) crossings/table.py build/crossings.log \
+	  "make crossings (signoff sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0)" \
+	  > docs/crossings.md
 
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "ERROR: no configuration in signoff/"; exit 1; }

@@ -52,6 +52,35 @@ unless said otherwise.
   Fix: a flat transconductance that pulls current out of fb as VIN rises (the
   technique's DC term alpha), which puts the zero pair near 100 kHz: +3 to +19
   dB at 100 kHz over the corners; 0 dB at 1 MHz (pending ffc_gain_1m).
+- **The flat FFC cost 25 dB of low-frequency rejection** (first cut: -41 to
+  -44 dB from DC to 30 kHz against -66 to -69 dB with it disconnected), and a
+  25 % change of its gain against the native term moved the notch off
+  100 kHz. Cause: a DC transconductance is the technique's alpha term; it can
+  only trade the low band for a doublet. Fix: the FFC's capacitors shape the
+  injection: C_f on a PMOS sense diode, a 1:4 copy into a second diode, C_o
+  from there into fb: i_fb = -w^2 k v_in with k = C_f C_o g_mp3/(g_mp1 g_mf4)
+  ~2e-19 A s^2/V (benches/ffc.sp, tt), no DC path. psr, schematic, `signoff
+  sim ... psr --samples 0` on commit 086e9ae: psr_10k -66.6 to -68.7 dB (native),
+  +8.3 to +11.5 dB at 100 kHz and +8.2 to +11.0 dB at 200 kHz over the four
+  corners; psr_100k -49.2 (ss_cold) to -58.0 dB (ff_hot).
+- **The first s^2 FFC had the wrong sign** (C_f on an NMOS diode, a copy
+  pulling current out of an NMOS-diode node, C_o into fb): in phase with
+  v_in, it took 5.4 dB off the rejection at 100 kHz (psr_100k -38.6 dB at tt,
+  ffc_gain_100k -5.4 dB). The wanted current into fb is in antiphase with
+  v_in (s^2 k v_in). Fix: sense on a PMOS diode with C_f to ground, which
+  flips v_d3.
+- **ffc_gain_1m (at least 3 dB at 1 MHz) is not met; three recorded
+  attempts.** An injection at fb acts on VOUT only through the loop, whose
+  gain is below 1 above its f_u (0.55 to 0.78 MHz, stab); at 1 MHz what
+  reaches VOUT is the pass device's own output conductance against 50 pF
+  (architecture's high-frequency paragraph), which no current into fb can
+  cancel. Attempts, psr at the four corners, schematic:
+  1. flat transconductance (first cut): +0.05 to +0.12 dB at 1 MHz;
+  2. s^2 injection, NMOS sense (wrong sign): -4.6 dB at 1 MHz (tt);
+  3. s^2 injection, PMOS sense (built): +0.2 (ss_hot) to +1.9 dB (ff_hot).
+  The row stays pending with its best figure; the levers are at the gate
+  (cancel the pass's g_ds current with the gate's ripple), the pass's length
+  and f_u, after the specification stands.
 - **FFC gain only ~2.4 dB at ss_hot** (Cm 16 pF, g_ffc 58 nS). Causes: the
   slow corner's lower loop gain moves the notch down, and the bias lines carry
   VIN's ripple (VIN - pb at -21 dB of VIN at ss_hot), which the FFC's
