@@ -47,7 +47,7 @@ built yet (signoff/pending lists them).
 | VIN | 1.5 to 1.9 V | analog rail |
 | VSS | 0 | one ground |
 | VDDD | 1.2 V +-10 % | EN and PG logic |
-| VREF | 0.6 V, gate input | must have settled (within 1 %) before EN rises: a VREF arriving later overshoots VOUT (1.41 V at 10 mA) and a slowly rising VREF lets PG rise early (doc/design_review.rst R2-2) |
+| VREF | 0.6 V, gate input | must have settled (within 1 %) before EN rises: a VREF arriving later overshoots VOUT (1.41 V at 10 mA) and a slowly rising VREF lets PG rise early (docs/design_review.rst R2-2) |
 | EN | VDDD logic | high: on; low: off, VOUT discharged, PG low. With the PG filter: EN stays low until VDDD and CLK are up, and goes low before CLK stops |
 | CLK | 156.25 MHz | for the PG filter (not built; not connected yet); must come from a block napreg does not supply |
 | VOUT | 1.2 V, 0.1 to 10 mA | 50 pF on-die load outside the macro |
@@ -124,4 +124,4 @@ failing item is on signoff/pending).
 - signoff/: napreg.toml (configuration), napreg.limits.toml (the locked rows,
   an equal copy), pending (what is not met or not built, with reasons).
 - tests/: pytest of meas/ and sizing/; tests/faults/: planted faults (patches).
-- docs/failures.md, docs/review.md, doc/design_review.rst.
+- docs/failures.md, docs/review.md, docs/design_review.rst.

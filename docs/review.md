@@ -2,7 +2,7 @@
 
 One line for each finding of the plan's design review (DR-1 to DR-10), with
 the test or run in this project that covers it, or why it is still pending.
-The second review's cases (R2-1 to R2-3) are in doc/design_review.rst.
+The second review's cases (R2-1 to R2-3) are in docs/design_review.rst.
 "Run" means `signoff sim signoff/napreg.toml BENCH` on the schematic, or
 the whole `signoff run` in CI; a figure names its bench.
 
