@@ -5,6 +5,6 @@
 * are two ports so that the stability bench can break the loop there.
 * ssr resets the soft start (high: reset); it is enb_hv here.
 .subckt napreg_ea vin vss en_hv enb_hv pb nb nc fb vref vout gate n1 n1e2
-X1 vin vss en_hv enb_hv enb_hv pb fb vref vout n1 napreg_ea1
-X2 vin vss en_hv enb_hv nb nc n1e2 vout gate napreg_ea2
+X1 vin vss enb_hv enb_hv pb fb vref vout n1 napreg_ea1
+X2 vin vss en_hv nb nc n1e2 vout gate napreg_ea2
 .ends napreg_ea

@@ -11,7 +11,7 @@
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
 * transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
 * the table (and the device's own), gm/gds and V_DSsat from the device.
-.subckt napreg_ea1 vin vss en_hv enb_hv ssr pb fb vref vout n1
+.subckt napreg_ea1 vin vss enb_hv ssr pb fb vref vout n1
 * Tail: 4 pb units in one device (4 fingers of the unit's 4 um) -> 20 uA,
 * so each side runs 10 uA; l=2u like the unit for mirror accuracy.
 * table: gmid_sg13_hv_pmos.csv tt l=2u gm/ID 5 -> id_w 1.04 A/m, gm/gds 258

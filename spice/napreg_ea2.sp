@@ -10,7 +10,7 @@
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
 * transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
 * the table (and the device's own), gm/gds and V_DSsat from the device.
-.subckt napreg_ea2 vin vss en_hv enb_hv nb nc n1 vout gate
+.subckt napreg_ea2 vin vss en_hv nb nc n1 vout gate
 * Common source: the same device as ea1's mirror (20u/1u ng=4), so with n1 at
 * n1d's level it carries ea1's 10 uA side current: no systematic offset (9.8 uA
 * at the tt op, its V_DS 0.76 V against M3's 0.69 V).
