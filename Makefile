@@ -21,10 +21,16 @@ tables:
 layout:
 	$(PYTHON) layout/cells.py
 
-# the committed layout picture, from the built GDS
+# the committed layout pictures, one a drawn cell (docs/layout_X.png for
+# napreg_X), from the built GDS
+LAYOUT_PNGS := div ffc
 layout-png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
-	  -rd gds=build/gds/napreg_div.gds -rd png=docs/layout_div.png -r layout/png.py
+	@for c in $(LAYOUT_PNGS); do \
+	  echo "layout/png.py: docs/layout_$$c.png"; \
+	  KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	    -rd gds=build/gds/napreg_$$c.gds -rd png=docs/layout_$$c.png -r layout/png.py \
+	    || exit 1; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,9 +4,10 @@
 
 Kit devices are IHP SG13_dev PCells, written one variant a GDS file by KLayout
 in batch (layout/pcells.py) under build/pcells/, then read and placed here.
-Wires are drawn explicitly for each cell: rectangles on Metal1/Metal2 and the
+Wires are drawn explicitly for each cell: rectangles on the metals and the
 kit's via_stack. Ports are labelled on metal in the top cell (pin shape and
-text on the metal's pin purpose). Units are um.
+text on the metal's pin purpose); inner nets that benches probe are named by
+text on the metal's text purpose. Units are um.
 """
 import json
 import math
@@ -20,6 +21,9 @@ BUILD = "build"
 # IHP SG13G2 layers (GDS layer, datatype)
 M1, M1_PIN = (8, 0), (8, 2)
 M2, M2_PIN = (10, 0), (10, 2)
+M1_TXT, M2_TXT = (8, 25), (10, 25)   # net names that are no ports
+M3, M5, TM1 = (30, 0), (67, 0), (126, 0)
+POLY, NWELL, PSD, TGO = (5, 0), (31, 0), (14, 0), (44, 0)
 
 
 def pcells(cell, variants):
@@ -56,22 +60,23 @@ def place(top, dev, x, y, rotation=0):
     top.add(gdstk.Reference(dev, (x, y), rotation=rotation))
 
 
-def ptap_ring(top, dev_v, dev_h, x0, y0, x1, y1):
-    """ptap guard ring whose inner edge is the box (x0, y0, x1, y1): 0.78 um
-    ptap1 strips, the horizontal ones across the corners, the vertical ones
-    between them, and one Metal1 ring over the strips' Metal1. Returns the
-    Metal1 ring's centre lines (left, bottom, right, top)."""
-    w = 0.78
+def tap_ring(top, dev_v, dev_h, x0, y0, x1, y1, w=0.78, m1=(0.14, 0.64)):
+    """Tap guard ring (ptap1 or ntap1 strips w wide) whose inner edge is the
+    box (x0, y0, x1, y1): the horizontal strips across the corners, the
+    vertical ones between them, and one Metal1 ring over the strips' Metal1
+    (m1: its span across a strip). Returns the Metal1 ring's centre lines
+    (left, bottom, right, top)."""
     place(top, dev_h, x1 + w, y0 - w, rotation=math.pi / 2)
     place(top, dev_h, x1 + w, y1, rotation=math.pi / 2)
     place(top, dev_v, x0 - w, y0)
     place(top, dev_v, x1, y0)
-    a, b = 0.14, 0.64  # the strips' Metal1 across their 0.78 um width
+    a, b = m1
     rect(top, M1, x0 - w + a, y0 - w + a, x1 + b, y0 - w + b)
     rect(top, M1, x0 - w + a, y1 + a, x1 + b, y1 + b)
     rect(top, M1, x0 - w + a, y0 - w + a, x0 - w + b, y1 + b)
     rect(top, M1, x1 + a, y0 - w + a, x1 + b, y1 + b)
-    return x0 - w / 2, y0 - w / 2, x1 + w / 2, y1 + w / 2
+    c = (a + b) / 2
+    return x0 - w + c, y0 - w + c, x1 + c, y1 + c
 
 
 def napreg_div(lib):
@@ -134,7 +139,7 @@ def napreg_div(lib):
                 via(xc(k), ym)
             rect(top, M2, xc(lo) - 0.35, ym - 0.15, xc(hi) + 0.35, ym + 0.15)
 
-    rl, rb, rr, rt = ptap_ring(top, dev["ringv"], dev["ringh"], bx0, by0, bx1, by1)
+    rl, rb, rr, rt = tap_ring(top, dev["ringv"], dev["ringh"], bx0, by0, bx1, by1)
     # dummies: both heads to the ring; unit 0's free (bottom) head is vss too
     for h0, h1 in (hb, ht):
         rect(top, M1, rl, h0, x(0 if h0 < 0 else -1) + 0.98, h1)
@@ -155,7 +160,188 @@ def napreg_div(lib):
     return top
 
 
-CELLS = {"napreg_div": napreg_div}
+def napreg_ffc(lib):
+    """FFC (spice/napreg_ffc.sp): PMOS sense diode Mp1 and its 1:4 copy Mp3,
+    nb-biased NMOS sinks MB1 and MB3, diode MF4, C_f and C_o (cap_cmim).
+
+    Every transistor is drawn as unit fingers, each unit its own PCell (one
+    gate between a source strip and a drain strip, all in the same
+    orientation), so that each unit sees the same diffusion ends and the
+    ratios are ratios of identical units:
+      PMOS row (n-well, ntap ring on vin), 4u/1u units at 2.4 um,
+        "DBBABBD" (A Mp1, B Mp3, D dummy): Mp1 in the centre of Mp3's four
+        fingers, common centroid; the end dummies (all on vin) give the
+        outer Mp3 fingers the same neighbours as the inner ones.
+      NMOS row (ptap ring on vss), 0.5u/2u units at 3 um, "DBABBD" (A MB1,
+        B MB3): the 1:3 sinks as one group (centroids 2/3 pitch apart: four
+        units can't hold 1:3 centred in a row), dummies on vss; MF4 (2u/2u)
+        beside the row in the same ring.
+    Gates on Metal1 bars over the rows (gp over the PMOS, nb over the NMOS),
+    sources down to the tap ring's Metal1, drains through Via1 onto Metal2
+    tracks under the rows (d3; gp for MB1). Mp1's drain joins the gp bar.
+    gp and d3 run as Metal3 verticals in the channel between C_f and the
+    rows; C_f (36.5 um square, top plate gp through TopMetal1, bottom plate
+    Metal5 on vss) on the left, C_o (16.3 um square, top plate fb, bottom
+    plate d3) above the rows. Ports: vin (ntap ring), vss (ptap ring) on
+    Metal1, nb and fb on Metal2; gp and d3 named by text on Metal2."""
+    pp, np_ = 2.4, 3.0                   # PMOS and NMOS unit pitch
+    ox_n, oy_n = 43.6, 2.1               # NMOS unit 0's Activ corner
+    ox_p, oy_p = 44.0, 10.6              # PMOS unit 0's Activ corner
+    x_gp, x_d3 = 38.6, 40.2              # Metal3 verticals in the channel
+    xm = 6 * np_ + 0.9                   # MF4's Activ (NMOS row coordinates)
+    # ring inner boxes (local to each row), 1.3 um clear of the devices
+    pbox = (-1.3, -1.4, 6 * pp + 1.68 + 1.3, 5.6)
+    nbox = (-1.3, -1.9, xm + 2.68 + 1.3, 3.6)
+    dev = pcells("napreg_ffc", {
+        "pu": ("pmosHV", {"w": "4u", "l": "1u", "ng": 1}),
+        "nu": ("nmosHV", {"w": "0.5u", "l": "2u", "ng": 1}),
+        "mf4": ("nmosHV", {"w": "2u", "l": "2u", "ng": 1}),
+        "cf": ("cmim", {"w": "36.5u", "l": "36.5u"}),
+        "co": ("cmim", {"w": "16.3u", "l": "16.3u"}),
+        "gc": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1",
+                             "vn_columns": 1, "vn_rows": 1}),
+        "v12": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2",
+                              "vn_columns": 1, "vn_rows": 1}),
+        "v23": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3",
+                              "vn_columns": 1, "vn_rows": 1}),
+        "v15": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
+                              "vn_columns": 2, "vn_rows": 2}),
+        "v35": ("via_stack", {"b_layer": "Metal3", "t_layer": "Metal5",
+                              "vn_columns": 2, "vn_rows": 2}),
+        "v3t": ("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1",
+                              "vn_columns": 2, "vn_rows": 2}),
+        "v2t": ("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1",
+                              "vn_columns": 2, "vn_rows": 2}),
+        "nringv": ("ntap1", {"w": "1u", "l": f"{pbox[3] - pbox[1]:.2f}u"}),
+        "nringh": ("ntap1", {"w": "1u", "l": f"{pbox[2] - pbox[0] + 2:.2f}u"}),
+        "pringv": ("ptap1", {"w": "0.78u", "l": f"{nbox[3] - nbox[1]:.2f}u"}),
+        "pringh": ("ptap1", {"w": "0.78u", "l": f"{nbox[2] - nbox[0] + 1.56:.2f}u"}),
+    })
+    for d in dev.values():
+        lib.add(d)
+    top = lib.new_cell("napreg_ffc")
+
+    def at(ox, oy):
+        """Drawing helpers in a row's own coordinates."""
+        def r(layer, x0, y0, x1, y1):
+            rect(top, layer, ox + x0, oy + y0, ox + x1, oy + y1)
+
+        def p(name, x, y):
+            place(top, dev[name], ox + x, oy + y)
+        return r, p
+
+    # ---- PMOS row; unit Activ 1.68 x 4, poly 0.34..1.34, strips' Metal1
+    # at 0.07..0.23 (source) and 1.45..1.61 (drain)
+    r, p = at(ox_p, oy_p)
+    prow = "DBBABBD"
+    ring_top = pbox[1] - 0.08          # top of the ntap ring's bottom Metal1
+    for k, role in enumerate(prow):
+        x = k * pp
+        p("pu", x, 0)
+        r(POLY, x + 0.34, 4.0, x + 1.34, 4.62)       # gate head
+        p("gc", x + 0.84, 4.45)
+        r(M1, x + 0.07, ring_top, x + 0.23, 0.1)     # source strip to vin
+        if role == "D":                               # drain to vin too
+            r(M1, x + 1.45, ring_top, x + 1.61, 0.1)
+        elif role == "B":                             # drain onto the d3 track
+            r(M1, x + 1.45, -0.7, x + 1.61, 0.1)
+            p("v12", x + 1.53, -0.6)
+        else:                                         # Mp1: drain up to gp
+            r(M1, x + 1.45, 3.9, x + 1.61, 4.6)
+    r(M1, 0.07, 4.3, 0.97, 4.6)                       # left dummy's gate to vin
+    r(M1, 0.07, 3.9, 0.23, 4.6)
+    r(M1, 6 * pp + 0.71, 4.3, 6 * pp + 1.61, 4.6)     # right dummy's gate to vin
+    r(M1, 6 * pp + 1.45, 3.9, 6 * pp + 1.61, 4.6)
+    r(M1, pp + 0.71, 4.3, 5 * pp + 0.97, 4.6)         # gp gate bar
+    r(M2, x_d3 - ox_p - 0.15, -0.75, 5 * pp + 1.68, -0.45)   # d3 track
+    p("v12", pp + 0.84, 4.45)                         # gp off the bar
+    r(M2, x_gp - ox_p - 0.15, 4.3, pp + 0.99, 4.6)
+    # one n-well, thick oxide and pSD over the row; the ntap ring (vin)
+    r(TGO, -0.62, -0.62, 6 * pp + 2.3, 4.62)
+    r(PSD, -0.18, -0.4, 6 * pp + 1.86, 4.4)
+    x0, y0, x1, y1 = ox_p + pbox[0], oy_p + pbox[1], ox_p + pbox[2], oy_p + pbox[3]
+    _, _, pr, pt = tap_ring(top, dev["nringv"], dev["nringh"], x0, y0, x1, y1,
+                            w=1.0, m1=(0.08, 0.92))
+    rect(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
+    port(top, "vin", M1, M1_PIN, pr - 0.3, pt - 0.3, pr + 0.3, pt + 0.3)
+    top.add(gdstk.Label("gp", (x_gp, oy_p + 4.45), layer=M2_TXT[0], texttype=M2_TXT[1]))
+
+    # ---- NMOS row and MF4; unit Activ 2.68 x 0.5, poly 0.34..2.34, strips'
+    # Metal1 at 0.07..0.23 (source) and 2.45..2.61 (drain)
+    r, p = at(ox_n, oy_n)
+    nrow = "DBABBD"
+    ring_top = nbox[1] - 0.14          # top of the ptap ring's bottom Metal1
+    for k, role in enumerate(nrow):
+        x = k * np_
+        p("nu", x, 0)
+        r(POLY, x + 0.34, 0.5, x + 2.34, 1.05)
+        p("gc", x + 1.34, 0.9)
+        r(M1, x + 0.07, ring_top, x + 0.23, 0.1)     # source strip to vss
+        if role == "D":
+            r(M1, x + 2.45, ring_top, x + 2.61, 0.1)
+        elif role == "B":                             # MB3: onto the d3 track
+            r(M1, x + 2.45, -0.7, x + 2.61, 0.1)
+            p("v12", x + 2.53, -0.6)
+        else:                                         # MB1: onto the gp track
+            r(M1, x + 2.45, -1.3, x + 2.61, 0.1)
+            p("v12", x + 2.53, -1.2)
+    r(M1, 0.07, 0.75, 1.47, 1.05)                     # left dummy's gate to vss
+    r(M1, 0.07, 0.4, 0.23, 1.05)
+    r(M1, 5 * np_ + 1.21, 0.75, 5 * np_ + 2.61, 1.05)  # right dummy's gate
+    r(M1, 5 * np_ + 2.45, 0.4, 5 * np_ + 2.61, 1.05)
+    r(M1, np_ + 1.19, 0.75, 4 * np_ + 1.49, 1.05)     # nb gate bar
+    # MF4, the d3 diode: 2u/2u, gate head above, drain to gate and to d3
+    p("mf4", xm, 0)
+    r(POLY, xm + 0.34, 2.0, xm + 2.34, 2.55)
+    p("gc", xm + 1.34, 2.4)
+    r(M1, xm + 0.07, ring_top, xm + 0.23, 0.1)
+    r(M1, xm + 2.45, -0.7, xm + 2.61, 2.55)
+    r(M1, xm + 1.21, 2.25, xm + 2.61, 2.55)
+    p("v12", xm + 2.53, -0.6)
+    r(M2, x_d3 - ox_n - 0.15, -0.75, xm + 2.68, -0.45)       # d3 track
+    r(M2, x_gp - ox_n - 0.15, -1.35, 2 * np_ + 2.68, -1.05)  # gp track
+    r(TGO, -0.27, -0.52, xm + 2.95, 2.6)
+    x0, y0, x1, y1 = ox_n + nbox[0], oy_n + nbox[1], ox_n + nbox[2], oy_n + nbox[3]
+    nl, nb_, nr, _ = tap_ring(top, dev["pringv"], dev["pringh"], x0, y0, x1, y1)
+    port(top, "vss", M1, M1_PIN, nl - 0.25, nb_ - 0.25, nl + 0.25, nb_ + 0.25)
+    p("v12", 4 * np_ + 1.34, 0.9)                     # nb off the bar, out right
+    xo = nr + 1.5 - ox_n
+    r(M2, 4 * np_ + 1.19, 0.75, xo, 1.05)
+    port(top, "nb", M2, M2_PIN, ox_n + xo - 0.6, oy_n + 0.75, ox_n + xo, oy_n + 1.05)
+    top.add(gdstk.Label("d3", (x_d3 + 0.5, oy_n - 0.6), layer=M2_TXT[0], texttype=M2_TXT[1]))
+
+    # ---- channel: gp and d3 on Metal3, Via2 at the tracks' ends
+    for xv, y in ((x_gp, oy_p + 4.45), (x_gp, oy_n - 1.2),
+                  (x_d3, oy_p - 0.6), (x_d3, oy_n - 0.6)):
+        place(top, dev["v23"], xv, y)
+    rect(top, M3, x_gp - 0.15, oy_n - 1.3, x_gp + 0.15, oy_p + 4.55)
+    y_co = 19.5                                       # C_o's MIM bottom
+    rect(top, M3, x_d3 - 0.15, oy_n - 0.7, x_d3 + 0.15, y_co + 1.35)
+
+    # ---- C_f: MIM (0..36.5)^2; top plate (gp) out on TopMetal1 to the gp
+    # vertical; bottom plate (Metal5, vss) down to the ptap ring's Metal1
+    place(top, dev["cf"], 0, 0)
+    y_tab = 5.0
+    rect(top, TM1, 36.0, y_tab - 0.82, x_gp + 0.82, y_tab + 0.82)
+    place(top, dev["v3t"], x_gp, y_tab)
+    place(top, dev["v15"], 37.2, nb_)
+    rect(top, M1, 36.85, nb_ - 0.25, nl, nb_ + 0.25)
+
+    # ---- C_o: MIM at (x_co, y_co), 16.3 square; bottom plate (Metal5, d3)
+    # to the d3 vertical, top plate (fb) out right on TopMetal1, down to Metal2
+    x_co = 43.0
+    place(top, dev["co"], x_co, y_co)
+    place(top, dev["v35"], x_d3, y_co + 1.0)
+    rect(top, M5, x_d3 - 0.35, y_co + 0.7, x_co - 0.3, y_co + 1.3)
+    xf, yf = x_co + 16.3 + 1.8, y_co + 8.15
+    rect(top, TM1, x_co + 15.0, yf - 0.82, xf + 0.82, yf + 0.82)
+    place(top, dev["v2t"], xf, yf)
+    rect(top, M2, xf - 0.35, yf - 0.3, xf + 1.5, yf + 0.3)
+    port(top, "fb", M2, M2_PIN, xf + 0.9, yf - 0.3, xf + 1.5, yf + 0.3)
+    return top
+
+
+CELLS = {"napreg_div": napreg_div, "napreg_ffc": napreg_ffc}
 
 if __name__ == "__main__":
     os.makedirs(f"{BUILD}/gds", exist_ok=True)

@@ -62,7 +62,4 @@ XMF4 d3 d3 vss vss sg13_hv_nmos w=2u l=2u ng=1
 * C_o: 0.4 pF (16.3 um square of cap_cmim): the output differentiator into
 * fb. Top plate on fb (its substrate parasitic stays on the low-impedance d3).
 XCO fb d3 cap_cmim w=16.3u l=16.3u
-* Estimated wire loads: the sense node and the route to fb.
-XCW1 gp vss cparasitic c=5f
-XCW2 d3 vss cparasitic c=5f
 .ends napreg_ffc
