@@ -1,4 +1,6 @@
 * napreg dc: settled output over loads 0.1 to 10 mA (rows vout_min, vout_max)
+* Start: cold (EN's dc value is low, env.inc): the initial operating point is
+* the powered-down macro and EN at 1 us is a cold enable.
 * From a transient after EN: EN at 1 us; the load (50 pF plus a PWL current
 * sink) holds 0 until VOUT is up, then steps through 0.1, 1, 5 and 10 mA with
 * 1 us edges, each held 10 us; VOUT is averaged over the last 2 us of each.

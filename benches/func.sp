@@ -1,4 +1,6 @@
 * napreg func: the whole circuit from EN with 100 kHz ripple on VIN at 10 mA (rows function_tt, function)
+* Start: cold (EN's dc value is low, env.inc): the initial operating point is
+* the powered-down macro and EN at 1 us is a cold enable.
 * VIN = {vdd} with 50 mV (100 mV peak to peak) of 100 kHz sine, the load
 * 50 pF plus 120 ohm (10 mA at 1.2 V), EN at 1 us, VREF 0.6 V, 60 us.
 * err_pct: the worst |VOUT - 1.2 V|/1.2 V while PG is high (PG above VDDD/2),

@@ -1,4 +1,6 @@
 * napreg iq: quiescent current at 0.1 mA load, enabled and settled (row iq)
+* Start: cold (EN's dc value is low, env.inc): the initial operating point is
+* the powered-down macro and EN at 1 us is a cold enable.
 * iq = VIN current less the load current, plus VDDD current.
 * From a transient after EN (never a bare .op): EN at 1 us; the load (50 pF
 * plus a PWL current sink) holds 0 until VOUT is up, ramps to 0.1 mA from

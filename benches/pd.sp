@@ -1,4 +1,6 @@
 * napreg pd: power-down current, VIN plus VDDD, with EN low (row ipd; the row
+* Start: cold (EN's dc value is low, env.inc): the initial operating point is
+* the powered-down macro and EN at 1 us is a cold enable.
 * runs it at 105 C at each corner's process and supply)
 * The enable takes place first: EN rises at 1 us; VOUT must be regulated
 * (within 0.05 V of 1.2 V at 19.9 us) or the bench stops with an error. EN

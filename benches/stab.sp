@@ -1,4 +1,6 @@
 * napreg stab: loop stability at 50 pF, load {iload} (rows phase_margin, mc_phase_margin)
+* Start: cold (EN's dc value is low, env.inc): the check transient enables
+* from power-down; .op and the AC runs then take EN high (altered).
 * Two breaks, each measured by double injection (a series AC voltage and a
 * shunt AC current at the same joint, two AC runs; Tian's probe):
 *   main: at the divider's input (vdiv | vout): the main loop, with the Miller

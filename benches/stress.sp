@@ -1,4 +1,6 @@
 * napreg stress: largest voltage across any terminal pair of any sg13_lv device (row lv_stress, at VIN 1.9 V)
+* Start: cold (EN's dc value is low, env.inc): the initial operating point is
+* the powered-down macro and EN at 1 us is a cold enable.
 * One transient through every mode change: EN rises at 1 us; load 0.1 mA,
 * stepped to 10 mA at 20 us (1 us edge); line step VIN down 0.4 V at 30 us and
 * back at 40 us (1 us edges); EN low at 50 us from 10 mA; EN high again at

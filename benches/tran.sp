@@ -1,4 +1,6 @@
 * napreg tran: load step 0.1 -> 10 mA -> 0.1 mA with 1 us edges, 50 pF (rows undershoot, vout_peak)
+* Start: cold (EN's dc value is low, env.inc): the initial operating point is
+* the powered-down macro and EN at 1 us is a cold enable.
 * EN at 1 us; the load sink holds 0 until VOUT is up (9 us), then 0.1 mA; the
 * step starts at 30 us, the release at 50 us.
 *   undershoot_mv: VOUT before the step (mean of 28-30 us) less its least
