@@ -20,11 +20,11 @@
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
 CL vout 0 50p
-IL vout 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
+IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
 XOFF vin 0 vddd vref en clk vouto pgo vouto fbo ffcx n1o n1o napreg_core
 VFFCX ffcx 0 dc 0.6
 CLO vouto 0 50p
-ILO vouto 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
+ILO vouto 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
 .control
 set num_threads=1
 save v(vout) v(vouto)
@@ -42,11 +42,14 @@ if vpp > 1m | vppo > 1m
   quit 1
 end
 save all
-* EN's and the load's PWL start at 0; if .op falls back to its transient
-* ramp it uses those t=0 values, so both are made constant first.
+* EN's and the loads' dc values are 0 (the transient starts powered down) and
+* their PWLs start at 0; if .op falls back to its transient ramp it uses the
+* t=0 values, so both dc and PWL are made the enabled, loaded values first.
 alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
+alter @il[dc] = $&ildc
 alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
+alter @ilo[dc] = $&ildc
 alter @ilo[pwl] = [ 0 $&ildc 1 $&ildc ]
 op
 * every regulator's op: VOUT within 24 mV of 1.2 V, the soft start ended

@@ -33,7 +33,7 @@ IB1 0 vout dc 0 ac 0
 VB2 n1e2 n1 dc 0 ac 0
 IB2 0 n1 dc 0 ac 0
 CL vout 0 50p
-IL vout 0 dc {iload} pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload*0.9})
+IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload*0.9})
 .control
 set num_threads=1
 save v(vout)
@@ -49,10 +49,12 @@ if vpp > 1m
   quit 1
 end
 save all
-* EN's and the load's PWL start at 0; if .op falls back to its transient
-* ramp it uses those t=0 values, so both are made constant first.
+* EN's and the loads' dc values are 0 (the transient starts powered down) and
+* their PWLs start at 0; if .op falls back to its transient ramp it uses the
+* t=0 values, so both dc and PWL are made the enabled, loaded values first.
 alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
+alter @il[dc] = $&ildc
 alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
 op
 * the op: VOUT within 24 mV of 1.2 V, the soft start ended (ss above VREF),
