@@ -24,10 +24,10 @@ XMT cs pb vin vin sg13_hv_pmos w=16u l=2u ng=4
 * W L = 16 um2 keeps sigma(V_os) near 1 mV.
 * table: gmid_sg13_lv_pmos.csv tt l=1u gm/ID 12.5 -> id_w 0.754 A/m, gm/gds 103
 *   (op: 9.99 uA / 16 um = 0.625 A/m, gm/ID 13.5 (device 13.6), gm/gds 103, V_DS 0.37 V, V_DSsat 0.15 V)
-XM1 n1d fb cs cs sg13_lv_pmos w=16u l=1u ng=4
+XM1 n1d fb cs cs sg13_lv_pmos w=32u l=2u ng=8
 * table: gmid_sg13_lv_pmos.csv tt l=1u gm/ID 12.5 -> id_w 0.754 A/m, gm/gds 103
 *   (op: 9.99 uA / 16 um = 0.624 A/m, gm/ID 13.5 (device 13.6), gm/gds 104, V_DS 0.37 V, V_DSsat 0.15 V)
-XM2 n1 vref cs cs sg13_lv_pmos w=16u l=1u ng=4
+XM2 n1 vref cs cs sg13_lv_pmos w=32u l=2u ng=8
 * Soft-start input in parallel with M2: the pair follows the lower of VREF
 * and ss, so VOUT tracks 2 ss until ss passes VREF. The same sg13_lv device
 * as M2, so the balance is fb = ss (an hv device here would balance at
@@ -35,16 +35,16 @@ XM2 n1 vref cs cs sg13_lv_pmos w=16u l=1u ng=4
 * EN: docs/failures.md). Its gate is lv-safe because napreg_ea clamps ss to
 * one PMOS V_SG (~0.86 to 0.99 V) and resets it with ea1's clamps at EN low.
 * table: as M2 (same device); op: off once ss is clamped (ss 0.95 V), 0.84 nA
-XMSS n1 ss cs cs sg13_lv_pmos w=16u l=1u ng=4
+XMSS n1 ss cs cs sg13_lv_pmos w=32u l=2u ng=8
 * Mirror load, sg13_hv: 20u/1u at 10 uA (gm/ID ~15, V_GS 0.69 V at the tt op):
 * l=1u for output resistance (stage gain g_m1/(g_ds2 + g_ds4) ~49, 34 dB at
 * the tt op) and matching; n1 sits near this V_GS, which is also ea2's input level.
 * table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 15 -> id_w 0.468 A/m, gm/gds 91.4
 *   (op: 9.99 uA / 20 um = 0.5 A/m, gm/ID 14.7 (device 14.9), gm/gds 103, V_DS 0.69 V, V_DSsat 0.14 V)
-XM3 n1d n1d vss vss sg13_hv_nmos w=20u l=1u ng=4
+XM3 n1d n1d vss vss sg13_hv_nmos w=40u l=2u ng=8
 * table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 15 -> id_w 0.468 A/m, gm/gds 91.4
 *   (op: 9.99 uA / 20 um = 0.5 A/m, gm/ID 14.7 (device 14.9), gm/gds 103, V_DS 0.69 V, V_DSsat 0.14 V)
-XM4 n1 n1d vss vss sg13_hv_nmos w=20u l=1u ng=4
+XM4 n1 n1d vss vss sg13_hv_nmos w=40u l=2u ng=8
 * Power-down clamps (enb_hv = VIN when EN is low): tail, n-well, n1 and n1d
 * to VSS on EN's falling edge, before the VOUT discharge can kick n1 below
 * ground through Cm (DR-7). 1u/0.45u each: ~100 uA of clamp at ss_cold, far
