@@ -341,7 +341,318 @@ def napreg_ffc(lib):
     return top
 
 
-CELLS = {"napreg_div": napreg_div, "napreg_ffc": napreg_ffc}
+
+def napreg_ea1(lib):
+    """First stage (spice/napreg_ea1.sp): lv PMOS input pair M1 (fb) / M2
+    (vref) with the soft-start input MSS (ss), hv NMOS mirror M3/M4, tail XMT,
+    soft start (XMSI, XMCL, XMSR, CSS), clamps XMC1-3 and the four Cm MIMs.
+
+    The matched transistors are unit fingers, each unit its own PCell, all
+    with the source on the left and the drain on the right; the upper row of
+    each array is the lower one mirrored about x (gate heads face a channel
+    between the rows), so the current runs the same way in every unit.
+      lv pair (one n-well on cs, ntap ring on cs), 4u/2u units at 3 um, two
+        rows "DCCABBAABBACCD" / "DCCBAABBAABCCD" (A M1, B M2, C MSS, D
+        dummy): A and B interleaved ABBA against BAAB, both centroids at
+        the array's centre, C on the outside of the A/B core (its centroid
+        there too); dummies with gate, source and drain on cs.
+      mirror (ptap ring on vss), 5u/2u units at 3 um, "DABBAABBAD" /
+        "DBAABBAABD" (A M3, B M4), common centroid; dummies all on vss.
+        The clamps XMC1-3 and the reset XMSR sit in the same ring, each
+        under the Metal3 riser of its drain's net; XMCL in its own n-well
+        (on ss, with an ntap on ss) in that ring too.
+      tail (n-well and ntap ring on vin), 4u/2u units "DTTTTD" and XMSI.
+    Gates: lv gates reach three Metal2 tracks (ss, fb, vref) in the channel
+    by Metal1 stubs, the lower row's at the gate's left, the upper row's at
+    its right; the mirror's gates share one Metal1 bar (n1d); the tail's a
+    bar (pb). Drains through Via1 onto Metal2 tracks over the rows, to
+    Metal3 risers right of the arrays (n1, n1d, cs, ss, left to right).
+    Sources to the rings' Metal1. Cm: a 2x2 array of 51.6 um squares left of
+    the transistors, top plates (n1) joined on TopMetal1 and reached from
+    the n1 riser on Metal3, bottom plates one Metal5 sheet (vout). CSS
+    (44.7 um) under the transistors: top plate (ss) to the ss riser, bottom
+    plate to the ptap ring. Ports on metal: vin, vss, enb_hv, ssr, pb, fb,
+    vref, vout, n1; cs, n1d and ss named by text."""
+    M3_PIN, M5_PIN = (30, 2), (67, 2)
+    P = 53.6                             # Cm pitch (2 um between MIMs)
+    X0 = 110.0                           # the transistor column's left
+    # mirror, lv pair and tail blocks, bottom to top; the tail's ring sits
+    # 3.6 um above the pair's: both rings' ntap1 carry nBuLay, and nBuLay of
+    # different nets needs 3.2 um of p-well between (NBL.c)
+    yN, yP, yH = 48.0, 65.2, 85.5
+    xr = {"n1": 46.0, "n1d": 48.0, "cs": 50.0, "ss": 52.0}   # Metal3 risers
+    xport = 58.5                         # right end of the Metal2 ports
+    pp = 3.0                             # unit pitch in every row
+    dev = pcells("napreg_ea1", {
+        "lv": ("pmos", {"w": "4u", "l": "2u", "ng": 1}),
+        "nm": ("nmosHV", {"w": "5u", "l": "2u", "ng": 1}),
+        "pt": ("pmosHV", {"w": "4u", "l": "2u", "ng": 1}),
+        "psi": ("pmosHV", {"w": "0.5u", "l": "2u", "ng": 1}),
+        "pcl": ("pmosHV", {"w": "1u", "l": "2u", "ng": 1}),
+        "nc": ("nmosHV", {"w": "1u", "l": "0.45u", "ng": 1}),
+        "nsr": ("nmosHV", {"w": "4u", "l": "0.45u", "ng": 1}),
+        "cm": ("cmim", {"w": "51.6u", "l": "51.6u"}),
+        "css": ("cmim", {"w": "44.7u", "l": "44.7u"}),
+        "gc": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1",
+                             "vn_columns": 1, "vn_rows": 1}),
+        "v12": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2",
+                              "vn_columns": 1, "vn_rows": 1}),
+        "v23": ("via_stack", {"b_layer": "Metal2", "t_layer": "Metal3",
+                              "vn_columns": 1, "vn_rows": 1}),
+        "v13": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal3",
+                              "vn_columns": 1, "vn_rows": 1}),
+        "v15": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5",
+                              "vn_columns": 2, "vn_rows": 2}),
+        "v3t": ("via_stack", {"b_layer": "Metal3", "t_layer": "TopMetal1",
+                              "vn_columns": 2, "vn_rows": 2}),
+        "ntcl": ("ntap1", {"w": "1u", "l": "2.68u"}),
+        # rings: lv pair (cs), tail (vin): ntap 1 um wide; mirror: ptap
+        "lrv": ("ntap1", {"w": "1u", "l": "14.20u"}),
+        "lrh": ("ntap1", {"w": "1u", "l": "46.28u"}),
+        "hrv": ("ntap1", {"w": "1u", "l": "7.22u"}),
+        "hrh": ("ntap1", {"w": "1u", "l": "26.28u"}),
+        "nrv": ("ptap1", {"w": "0.78u", "l": "14.10u"}),
+        "nrh": ("ptap1", {"w": "0.78u", "l": "59.31u"}),
+    })
+    for d in dev.values():
+        lib.add(d)
+    top = lib.new_cell("napreg_ea1")
+
+    def blk(ox, oy):
+        """Drawing helpers in a block's own coordinates."""
+        def r(layer, x0, y0, x1, y1):
+            rect(top, layer, X0 + ox + x0, oy + y0, X0 + ox + x1, oy + y1)
+
+        def p(name, x, y, mirror=False, rotation=0):
+            top.add(gdstk.Reference(dev[name], (X0 + ox + x, oy + y),
+                                    rotation=rotation, x_reflection=mirror))
+        return r, p
+
+    def riser(net, y0, y1):
+        rect(top, M3, X0 + xr[net] - 0.15, y0, X0 + xr[net] + 0.15, y1)
+
+    def v13(x, y):
+        """Metal1 to Metal3, with Metal2 enough for its minimum area."""
+        place(top, dev["v13"], X0 + x, y)
+        rect(top, M2, X0 + x - 0.15, y - 0.25, X0 + x + 0.15, y + 0.25)
+
+    # ---------------- lv pair: rows at y 0..4 and Y2..Y2+4 (block coords)
+    r, p = blk(0, yP)
+    Y2 = 7.6
+    rows = ("DCCABBAABBACCD", "DCCBAABBAABCCD")
+    gate_net = {"A": "fb", "B": "vref", "C": "ss"}
+    t_gate = {"ss": 5.3, "fb": 5.95, "vref": 6.6}            # channel tracks
+    t_drn = ({"A": 1.2, "B": 2.8, "C": 2.8}, {"A": 10.4, "B": 8.8, "C": 8.8})
+    lbox = (-1.3, -1.3, 13 * pp + 2.68 + 1.3, Y2 + 4 + 1.3)
+    ring_b, ring_t = lbox[1] - 0.08, lbox[3] + 0.08        # ring Metal1 edges
+    for row, pat in enumerate(rows):
+        for k, role in enumerate(pat):
+            x = k * pp
+            if row == 0:
+                p("lv", x, 0)
+                hy0, hy1, gy, sy0, sy1 = 4.0, 4.62, 4.45, ring_b, 0.1
+            else:
+                p("lv", x, Y2 + 4, mirror=True)
+                hy0, hy1, gy, sy0, sy1 = Y2 - 0.62, Y2, Y2 - 0.45, Y2 + 3.9, ring_t
+            r(POLY, x + 0.34, hy0, x + 2.34, hy1)             # gate head
+            r(M1, x + 0.07, sy0, x + 0.23, sy1)              # source strip to cs
+            if role == "D":                                   # dummy: all on cs
+                p("gc", x + 0.75, gy)
+                r(M1, x + 2.45, sy0, x + 2.61, sy1)
+                r(M1, x + 0.07, gy - 0.15, x + 0.88, gy + 0.15)
+                if row == 0:
+                    r(M1, x + 0.07, 3.9, x + 0.23, gy + 0.15)
+                else:
+                    r(M1, x + 0.07, gy - 0.15, x + 0.23, Y2 + 0.1)
+                continue
+            t = t_gate[gate_net[role]]
+            if row == 0:                                      # stub up at the left
+                gx = x + 0.75
+                r(M1, gx - 0.13, gy - 0.08, gx + 0.13, t + 0.105)
+            else:                                             # stub down at the right
+                gx = x + 1.93
+                r(M1, gx - 0.13, t - 0.105, gx + 0.13, gy + 0.08)
+            p("gc", gx, gy)
+            p("v12", gx, t)
+            p("v12", x + 2.53, t_drn[row][role])             # drain onto its track
+    x_first = pp + 2.38
+    for row in (0, 1):
+        r(M2, x_first, t_drn[row]["A"] - 0.15, xr["n1d"] + 0.15, t_drn[row]["A"] + 0.15)
+        r(M2, x_first, t_drn[row]["B"] - 0.15, xr["n1"] + 0.15, t_drn[row]["B"] + 0.15)
+        p("v23", xr["n1d"], t_drn[row]["A"])
+        p("v23", xr["n1"], t_drn[row]["B"])
+    r(M2, pp + 0.6, t_gate["ss"] - 0.15, xr["ss"] + 0.15, t_gate["ss"] + 0.15)
+    p("v23", xr["ss"], t_gate["ss"])
+    for net in ("fb", "vref"):
+        r(M2, pp + 0.6, t_gate[net] - 0.15, xport, t_gate[net] + 0.15)
+        port(top, net, M2, M2_PIN, X0 + xport - 0.6, yP + t_gate[net] - 0.15,
+             X0 + xport, yP + t_gate[net] + 0.15)
+    top.add(gdstk.Label("ss", (X0 + xr["ss"] - 1.0, yP + t_gate["ss"]),
+                        layer=M2_TXT[0], texttype=M2_TXT[1]))
+    # one n-well over the pair and its ntap ring (cs), pSD over the rows
+    r(PSD, -0.18, -0.3, 13 * pp + 2.86, 4.3)
+    r(PSD, -0.18, Y2 - 0.3, 13 * pp + 2.86, Y2 + 4.3)
+    x0, y0, x1, y1 = X0 + lbox[0], yP + lbox[1], X0 + lbox[2], yP + lbox[3]
+    _, _, lr, _ = tap_ring(top, dev["lrv"], dev["lrh"], x0, y0, x1, y1, w=1.0, m1=(0.08, 0.92))
+    rect(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
+    # cs: ring to its riser on Metal2
+    y_cs = 4.0
+    p("v12", lr - X0, y_cs)
+    r(M2, lr - X0 - 0.15, y_cs - 0.15, xr["cs"] + 0.15, y_cs + 0.15)
+    p("v23", xr["cs"], y_cs)
+    top.add(gdstk.Label("cs", (X0 + xr["cs"] - 1.0, yP + y_cs), layer=M2_TXT[0], texttype=M2_TXT[1]))
+    # n1: riser west on Metal3 to the Cm array's top plates
+    y_w = yP + 6.0
+    rect(top, M3, 107.0 - 0.35, y_w - 0.15, X0 + xr["n1"] + 0.15, y_w + 0.15)
+    port(top, "n1", M3, M3_PIN, 108.0, y_w - 0.15, 108.6, y_w + 0.15)
+
+    # ---------------- mirror, clamps and XMCL: ptap ring on vss
+    r, p = blk(0, yN)
+    Y2 = 6.5
+    rows = ("DABBAABBAD", "DBAABBAABD")
+    t_drn = ({"A": 1.6, "B": 3.4}, {"A": 9.9, "B": 8.1})
+    nbox = (-1.3, -1.3, 56.45, Y2 + 5 + 1.3)
+    ring_b, ring_t = nbox[1] - 0.14, nbox[3] + 0.14
+    for row, pat in enumerate(rows):
+        for k, role in enumerate(pat):
+            x = k * pp
+            if row == 0:
+                p("nm", x, 0)
+                hy0, hy1, gy, sy0, sy1 = 5.0, 5.62, 5.45, ring_b, 0.1
+            else:
+                p("nm", x, Y2 + 5, mirror=True)
+                hy0, hy1, gy, sy0, sy1 = Y2 - 0.62, Y2, Y2 - 0.45, Y2 + 4.9, ring_t
+            r(POLY, x + 0.34, hy0, x + 2.34, hy1)
+            r(M1, x + 0.07, sy0, x + 0.23, sy1)              # source strip to vss
+            if role == "D":
+                p("gc", x + 0.75, gy)
+                r(M1, x + 2.45, sy0, x + 2.61, sy1)
+                r(M1, x + 0.07, gy - 0.15, x + 0.88, gy + 0.15)
+                if row == 0:
+                    r(M1, x + 0.07, 4.9, x + 0.23, gy + 0.15)
+                else:
+                    r(M1, x + 0.07, gy - 0.15, x + 0.23, Y2 + 0.1)
+                continue
+            p("gc", x + 1.34, gy)
+            p("v12", x + 2.53, t_drn[row][role])
+    r(M1, pp + 1.21, 5.32, 8 * pp + 1.47, 6.18)              # n1d gate bar, both rows
+    p("v12", 8 * pp + 1.34, 5.75)
+    r(M2, 8 * pp + 1.19, 5.6, xr["n1d"] + 0.15, 5.9)
+    p("v23", xr["n1d"], 5.75)
+    top.add(gdstk.Label("n1d", (X0 + xr["n1d"] - 1.5, yN + 5.75), layer=M2_TXT[0], texttype=M2_TXT[1]))
+    x_first = pp + 2.38
+    for row in (0, 1):
+        r(M2, x_first, t_drn[row]["A"] - 0.15, xr["n1d"] + 0.15, t_drn[row]["A"] + 0.15)
+        r(M2, x_first, t_drn[row]["B"] - 0.15, xr["n1"] + 0.15, t_drn[row]["B"] + 0.15)
+        p("v23", xr["n1d"], t_drn[row]["A"])
+        p("v23", xr["n1"], t_drn[row]["B"])
+    # clamps XMC2 (n1), XMC3 (n1d), XMC1 (cs) and the reset XMSR (ss), each
+    # drain under its riser; gates enb_hv on one Metal1 bar, ssr alone
+    for net, d, h in (("n1", "nc", 1.0), ("n1d", "nc", 1.0), ("cs", "nc", 1.0), ("ss", "nsr", 4.0)):
+        x = xr[net] - 0.98
+        p(d, x, 0)
+        r(POLY, x + 0.34, h, x + 0.79, h + 0.62)
+        p("gc", x + 0.565, h + 0.45)
+        r(M1, x + 0.07, ring_b, x + 0.23, 0.1)
+        v13(xr[net], yN + (h / 2 if h < 2 else 2.5))
+    r(M1, xr["n1"] - 0.545, 1.30, xr["cs"] - 0.285, 1.60)     # enb_hv bar
+    p("v12", xr["cs"] - 0.415, 1.45)
+    r(M2, xr["cs"] - 0.56, 1.30, xport, 1.60)
+    port(top, "enb_hv", M2, M2_PIN, X0 + xport - 0.6, yN + 1.30, X0 + xport, yN + 1.60)
+    p("v12", xr["ss"] - 0.415, 4.45)                          # ssr
+    r(M1, xr["ss"] - 0.565, 4.3, xr["ss"] - 0.265, 4.6)
+    r(M2, xr["ss"] - 0.56, 4.30, xport, 4.60)
+    port(top, "ssr", M2, M2_PIN, X0 + xport - 0.6, yN + 4.30, X0 + xport, yN + 4.60)
+    # XMCL: hv PMOS 1u/2u, source and n-well on ss (ntap below it), gate
+    # and drain to the ring's top (vss)
+    xc, yc = xr["ss"] - 0.15, 9.0
+    p("pcl", xc, yc)
+    r(POLY, xc + 0.34, yc + 1.0, xc + 2.34, yc + 1.62)
+    p("gc", xc + 1.34, yc + 1.45)
+    r(M1, xc + 1.21, yc + 1.30, xc + 2.61, yc + 1.60)
+    r(M1, xc + 2.45, yc + 0.9, xc + 2.61, ring_t)
+    p("ntcl", xc + 2.68, 7.0, rotation=math.pi / 2)
+    r(M1, xc + 0.07, 7.5, xc + 0.23, yc + 0.1)
+    v13(xr["ss"], yN + yc + 0.5)
+    r(NWELL, xc - 0.62, 6.76, xc + 3.3, yc + 1.62)
+    # thick oxide over the mirror and the clamps
+    r(TGO, -0.27, -0.52, 9 * pp + 2.95, Y2 + 5.52)
+    r(TGO, xr["n1"] - 1.25, -0.52, xr["ss"] + 0.42, 4.52)
+    x0, y0, x1, y1 = X0 + nbox[0], yN + nbox[1], X0 + nbox[2], yN + nbox[3]
+    nl, nb_, nr, _ = tap_ring(top, dev["nrv"], dev["nrh"], x0, y0, x1, y1)
+    port(top, "vss", M1, M1_PIN, nl - 0.25, nb_ - 0.25, nl + 0.25, nb_ + 0.25)
+
+    # ---------------- tail and XMSI: n-well and ntap ring on vin
+    r, p = blk(0, yH)
+    for k, role in enumerate("DTTTTD"):
+        x = k * pp
+        p("pt", x, 0)
+        r(POLY, x + 0.34, 4.0, x + 2.34, 4.62)
+        r(M1, x + 0.07, -1.38, x + 0.23, 0.1)
+        if role == "D":
+            p("gc", x + 0.75, 4.45)
+            r(M1, x + 2.45, -1.38, x + 2.61, 0.1)
+            r(M1, x + 0.07, 4.3, x + 0.88, 4.6)
+            r(M1, x + 0.07, 3.9, x + 0.23, 4.6)
+        else:
+            p("gc", x + 1.34, 4.45)
+            p("v12", x + 2.53, 2.0)
+    r(M1, pp + 1.21, 4.3, 4 * pp + 1.47, 4.6)                # pb bar
+    r(M2, pp + 2.38, 1.85, xr["cs"] + 0.15, 2.15)             # tail drains: cs
+    p("v23", xr["cs"], 2.0)
+    xs = 6 * pp + 1.0                                         # XMSI
+    p("psi", xs, 0)
+    r(POLY, xs + 0.34, 0.5, xs + 2.34, 1.12)
+    p("gc", xs + 1.34, 0.95)
+    r(M1, xs + 0.07, -1.38, xs + 0.23, 0.1)
+    r(M1, xs + 1.21, 0.82, xs + 1.47, 5.2)                    # its gate up and over
+    r(M1, 4 * pp + 1.21, 4.9, xs + 1.47, 5.2)
+    r(M1, 4 * pp + 1.21, 4.5, 4 * pp + 1.47, 5.2)
+    p("v12", xs + 2.53, 0.25)
+    r(M2, xs + 2.38, 0.1, xr["ss"] + 0.15, 0.4)               # its drain: ss
+    p("v23", xr["ss"], 0.25)
+    p("v12", 2 * pp + 1.34, 4.45)                             # pb out at the top
+    r(M2, 2 * pp + 1.19, 4.3, 2 * pp + 1.49, 8.4)
+    port(top, "pb", M2, M2_PIN, X0 + 2 * pp + 1.19, yH + 7.8, X0 + 2 * pp + 1.49, yH + 8.4)
+    r(TGO, -0.62, -0.62, xs + 3.3, 4.62)
+    r(PSD, -0.18, -0.4, xs + 2.86, 4.4)
+    hbox = (-1.3, -1.3, xs + 2.68 + 1.3, 5.92)
+    x0, y0, x1, y1 = X0 + hbox[0], yH + hbox[1], X0 + hbox[2], yH + hbox[3]
+    _, _, hr, ht = tap_ring(top, dev["hrv"], dev["hrh"], x0, y0, x1, y1, w=1.0, m1=(0.08, 0.92))
+    rect(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
+    port(top, "vin", M1, M1_PIN, hr - 0.3, ht - 0.3, hr + 0.3, ht + 0.3)
+
+    # ---------------- risers (Metal3), bottom to top
+    y_ss0 = 40.0
+    riser("n1", yN + 0.3, yP + 9.0)
+    riser("n1d", yN + 0.3, yP + 10.6)
+    riser("cs", yN + 0.3, yH + 2.2)
+    riser("ss", y_ss0, yH + 0.45)
+
+    # ---------------- CSS under the column: top plate (ss) to the ss riser,
+    # bottom plate (Metal5) up to the ptap ring
+    place(top, dev["css"], X0, 0)
+    rect(top, TM1, X0 + 44.0, y_ss0 - 0.82, X0 + xr["ss"] + 0.82, y_ss0 + 0.82)
+    place(top, dev["v3t"], X0 + xr["ss"], y_ss0)
+    rect(top, M5, X0 + 2.0, 44.0, X0 + 3.0, nb_)
+    place(top, dev["v15"], X0 + 2.5, nb_)
+
+    # ---------------- Cm: 2x2, top plates joined on TopMetal1, Metal5 sheet
+    for i in (0, 1):
+        for j in (0, 1):
+            place(top, dev["cm"], i * P, j * P)
+    rect(top, M5, -0.6, -0.6, P + 52.2, P + 52.2)
+    for a in (0, P):
+        rect(top, TM1, 51.0, a + 20.8, P + 0.6, a + 30.8)      # across the columns
+        rect(top, TM1, a + 20.8, 51.0, a + 30.8, P + 0.6)      # across the rows
+    rect(top, TM1, P + 51.0, y_w - 0.82, 107.82, y_w + 0.82)   # n1 tab
+    place(top, dev["v3t"], 107.0, y_w)
+    port(top, "vout", M5, M5_PIN, -0.6, -0.6, 0.6, 0.6)
+    return top
+
+
+CELLS = {"napreg_div": napreg_div, "napreg_ffc": napreg_ffc,
+         "napreg_ea1": napreg_ea1}
 
 if __name__ == "__main__":
     os.makedirs(f"{BUILD}/gds", exist_ok=True)

@@ -87,11 +87,4 @@ XCSS ss vss cap_cmim w=44.7u l=44.7u
 XMSR ss ssr vss vss sg13_hv_nmos w=4u l=0.45u ng=1
 * clamp: sized for its clamp voltage, no gm/ID row (op: 0.73 uA, V_SG = ss = 0.95 V)
 XMCL vss vss ss ss sg13_hv_pmos w=1u l=2u ng=1
-* Estimated wire loads (kit wire-load element): the pair's common source and
-* the two mirror nets, each a ~30 um route.
-XCW1 cs vss cparasitic c=5f
-XCW2 n1d vss cparasitic c=5f
-XCW3 n1 vss cparasitic c=8f
-* n1 to the Cm array (~60 um)
-XCWN n1 vss cparasitic c=10f
 .ends napreg_ea1
