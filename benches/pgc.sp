@@ -1,5 +1,10 @@
 * napreg_pgc block bench: thresholds, hysteresis, missing-input cases, delay, current
 *
+* The comparator runs on the macro's own cells: EN through napreg_ls (VDDD
+* logic through 1 kohm, 1 ns edges), pb and nb from napreg_bias, and vrok
+* (VREF present) from napreg_vdet on the same vref. The three run from their
+* own source at the VIN level, so that i(Vin) is the comparator's current
+* alone.
 * One transient (the operating point is never trusted); phases, in us:
 *   0..20    EN low, VIN up, vref = pgtap = 0.6    -> pg_off_v, i_off_na
 *   20       EN rises with pgtap = vref = 0.6      -> pg_equal_v (48), i_vin_ua
@@ -7,38 +12,42 @@
 *   200..380 pgtap 0.63 -> 0.54 (0.5 mV/us)        -> vth_fall_mv, hyst_mv
 *   420      pgtap step 0.58 -> 0.62 (vref + 20 mV) -> t_delay_us
 *   440      pgtap step 0.62 -> 0.548 (90 % trip - 20 mV) -> t_delay_fall_us
-*   460..470 EN pulsed low; vref = pgtap = 0; EN high -> pg_absent_v (495)
+*   460..470 EN pulsed low; vref = pgtap = 0; EN high -> pg_absent_v (495);
+*            the comparator's own decision there (VIN domain, high = good)
+*            -> cmp_absent_v, which PG no longer rests on (the detector's
+*            vrok holds the down-shift)
 *   (pg_wake_max_v: highest pg_raw over both EN rises, equal and absent inputs)
 *   500      vref 0.6, pgtap 0.65 (good)           -> pg_good_v (515, self-check)
 *   520..522 VIN falls to 0, VDDD stays            -> pg_novin_v (540)
 * pg_absent_v is taken after a fresh enable. t_delay_us steps 20 mV past vref
 * (about 16 mV past the rising trip, which carries the built-in offset).
-* VIN comes from {vdd}, VDDD from {vddd}. The stand-in bias runs from its own
-* source at the VIN level so that i(Vin) is the cell's current alone.
+* VIN comes from {vdd}, VDDD from {vddd}; EN's dc value is low, so the run
+* starts from power-down.
 
-.param iref=5u
-
-* supplies
-Vin   vin   0 PWL(0 {vdd} 520u {vdd} 522u 0)
-Vinb  vinb  0 PWL(0 {vdd} 520u {vdd} 522u 0)
+* supplies: Vin feeds the comparator alone, Vinb the shifter, bias and
+* detector
+Vin   vin   0 dc {vdd} PWL(0 {vdd} 520u {vdd} 522u 0)
+Vinb  vinb  0 dc {vdd} PWL(0 {vdd} 520u {vdd} 522u 0)
 Vddd  vddd  0 {vddd}
+* the shifter's own VDDD source, so that i(Vddd) is the comparator's alone
+Vdddl vdddl 0 {vddd}
 Vdh   vdh   0 {vddd/2}
 
-* enable control (0/1) and the VIN-domain enable lines the level shifter
-* would make (en_hv follows VIN; both fall with VIN)
-Venc  enc 0 PWL(0 0 20u 0 20.05u 1 460u 1 460.05u 0 470u 0 470.05u 1)
-Ben   en_hv  0 V = v(enc)*v(vinb)
-Benb  enb_hv 0 V = (1-v(enc))*v(vinb)
-
-* stand-in bias: I_ref into diode-connected units; the bias cell's pull of
-* pb to vin and nb to vss when EN is low is a 1 kohm conductance gated by EN
-* (smooth, so the edges do not stall the time step)
-XBp   pb pb vinb vinb sg13_hv_pmos w=4u l=2u ng=1
-Bbp   pb 0 I = {iref}*v(enc)
-XBn   nb nb 0 0 sg13_hv_nmos w=2u l=2u ng=1
-Bbn   vinb nb I = {iref}*v(enc)
-Bpbu  vinb pb I = (1-v(enc))*(v(vinb)-v(pb))*1m
-Bnbd  nb 0    I = (1-v(enc))*v(nb)*1m
+* EN: VDDD logic through 1 kohm with 1 ns edges, into the level shifter
+Ven   en_s  0 dc 0 PWL(0 0 20u 0 20.001u {vddd} 460u {vddd} 460.001u 0 470u 0 470.001u {vddd})
+Ren   en_s  en 1k
+Cen   en    0 20f
+XLS   en vdddl vinb 0 en_hv enb_hv napreg_ls
+XB    vinb 0 en_hv enb_hv pb nb nc pc napreg_bias
+XVD   vinb 0 en_hv enb_hv pb vref ssr vrok napreg_vdet
+* the macro's other gates and wire on the lines, estimated (about 20 units
+* on pb and nb, 0.5 pF each on en_hv and enb_hv as in the bias bench)
+XWpb  pb vinb cparasitic c=0.5p
+XWnb  nb 0 cparasitic c=0.5p
+Cenh  en_hv 0 0.5p
+Cenb  enb_hv 0 0.5p
+* soft-start reset input of ea1 (a 4u/0.45u gate) plus wire on ssr
+Cssr  ssr 0 30f
 
 * vref from the SoC through 10 kohm; pgtap from the divider tap (~30 kohm)
 Vvr   vr_s 0 PWL(0 0.6 460u 0.6 461u 0 500u 0 501u 0.6)
@@ -48,14 +57,14 @@ Vpt   pt_s 0 PWL(0 0.6 50u 0.6 52u 0.57 60u 0.57 180u 0.63 200u 0.63
 + 460u 0.548 461u 0 500u 0 501u 0.65)
 Rpt   pt_s pgtap 30k
 
-X1 vin vddd 0 en_hv enb_hv pb nb pgtap vref pg_raw napreg_pgc
+X1 vin vddd 0 en_hv enb_hv pb nb pgtap vref vrok pg_raw napreg_pgc
 
 * standard-cell input plus wire on pg_raw
 Cload pg_raw 0 8f
 
 .control
 set num_threads=1
-save v(pg_raw) v(pgtap) v(pt_s) i(Vin) i(Vddd) v(vdh)
+save v(pg_raw) v(pgtap) v(pt_s) i(Vin) i(Vddd) v(vdh) v(x1.g_hv) v(vin)
 tran 10n 545u 0 100n
 let half = v(vdh)[0]
 let nok = 0
@@ -70,6 +79,7 @@ let pgeq = 1e30
 let pgab = 1e30
 let pggood = 1e30
 let pgnv = 1e30
+let cmpab = 1e30
 let ion = 1e30
 let igood = 1e30
 let ioff = 1e30
@@ -83,6 +93,7 @@ meas tran tdf trig at=440.005u targ v(pg_raw) val=$&half fall=1 td=440u
 meas tran pgoff find v(pg_raw) at=15u
 meas tran pgeq find v(pg_raw) at=48u
 meas tran pgab find v(pg_raw) at=495u
+meas tran cmpab find v(x1.g_hv) at=495u
 meas tran pggood find v(pg_raw) at=515u
 meas tran pgnv find v(pg_raw) at=540u
 meas tran ion avg i(Vin) from=40u to=48u
@@ -109,7 +120,7 @@ if tdf > 1e29
   echo "pgc: ERROR t_delay_fall measure failed"
   let nok = nok + 1
 end
-if pgoff > 1e29 or pgeq > 1e29 or pgab > 1e29 or pggood > 1e29 or pgnv > 1e29
+if pgoff > 1e29 or pgeq > 1e29 or pgab > 1e29 or pggood > 1e29 or pgnv > 1e29 or cmpab > 1e29
   echo "pgc: ERROR a pg_raw level measure failed"
   let nok = nok + 1
 end
@@ -141,6 +152,7 @@ let vth_fall_mv = vf*1e3
 let hyst_mv = (vr-vf)*1e3
 let pg_equal_v = pgeq
 let pg_absent_v = pgab
+let cmp_absent_v = cmpab
 let pg_novin_v = pgnv
 let pg_off_v = pgoff
 let pg_good_v = pggood
@@ -156,6 +168,7 @@ echo "vth_fall_mv = $&vth_fall_mv"
 echo "hyst_mv = $&hyst_mv"
 echo "pg_equal_v = $&pg_equal_v"
 echo "pg_absent_v = $&pg_absent_v"
+echo "cmp_absent_v = $&cmp_absent_v"
 echo "pg_novin_v = $&pg_novin_v"
 echo "pg_off_v = $&pg_off_v"
 echo "pg_good_v = $&pg_good_v"

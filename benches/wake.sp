@@ -4,8 +4,11 @@
 *   A  EN rises at 2 us, VREF present from the start
 *   B  EN rises at 2 us, falls at 30 us, rises again at 31 us (re-pulse after
 *      1 us off); B is timed from 31 us
-*   C  EN rises at 2 us, VREF arrives at 10 us (1 us edge); timed from 10 us
+*   C  EN rises at 2 us, VREF arrives at 10 us (1 us edge); timed from 10 us:
+*      the VREF-present detector holds the loop off and the soft start in
+*      reset until VREF passes its threshold, then VOUT ramps as after EN
 *   D  VREF at 0 with VDDD and VIN up, EN rises at 2 us: PG must stay low
+*      (vout_vref0_max_v: VOUT's highest value there, printed)
 *   E  VIN at 0 with VDDD up, EN rises at 2 us: PG must stay low
 *   F  EN at 2 us, VREF ramps 0 -> 0.6 V over 50 us (a slow bandgap): outside
 *      the pin table (VREF must have settled before EN rises); its PG lag is
@@ -76,11 +79,12 @@ RLF voutf 0 {rl}
 .include ../spice/napreg.sp
 .control
 set num_threads=1
-save v(vouta) v(voutb) v(voutc) v(voutf) v(pga) v(pgb) v(pgc) v(pgd) v(pge) v(pgf) v(vddd)
+save v(vouta) v(voutb) v(voutc) v(voutd) v(voutf) v(pga) v(pgb) v(pgc) v(pgd) v(pge) v(pgf) v(vddd)
 tran 5n 60u
 let vh = v(vddd)[0]/2
 meas tran pgdmax max v(pgd)
 meas tran pgemax max v(pge)
+meas tran vodmax max v(voutd) from=2u to=60u
 if pgdmax > vh | pgemax > vh
   echo "ERROR: wake: PG rose with VREF at 0 ($&pgdmax V) or VIN at 0 ($&pgemax V)"
   quit 1
@@ -141,5 +145,6 @@ echo "vout_peak_v = $&vout_peak_v"
 echo "pg_vref_ramp_lag_ns = $&lagf"
 echo "pg_vref0_max_v = $&pgdmax"
 echo "pg_vin0_max_v = $&pgemax"
+echo "vout_vref0_max_v = $&vodmax"
 .endc
 .end

@@ -12,13 +12,21 @@
 .subckt napreg_core vin vss vddd vref en clk vout pg vdiv fb ffco n1 n1e2
 XLS en vddd vin vss en_hv enb_hv napreg_ls
 XBIAS vin vss en_hv enb_hv pb nb nc pc napreg_bias
-XEA vin vss en_hv enb_hv pb nb nc fb vref vout gate n1 n1e2 napreg_ea
+* VREF-present detector: vrok is high when EN is high and VREF is present,
+* ssr its complement. The loop (error amplifier and pass device) is enabled
+* by vrok/ssr in place of en_hv/enb_hv, and ssr also resets the soft start:
+* while VREF is absent the loop is powered down (VOUT discharged), and when
+* VREF arrives the loop starts as after EN, from a ramp at 0. The bias cell,
+* the detector, the FFC and the comparator run on EN alone. vrok also holds
+* the comparator's down-shift (PG low while VREF is absent).
+XVDET vin vss en_hv enb_hv pb vref ssr vrok napreg_vdet
+XEA vin vss vrok ssr ssr pb nb nc fb vref vout gate n1 n1e2 napreg_ea
 XFFC vin vss en_hv enb_hv pb nb nc pc ffco napreg_ffc
 XDIV vdiv vss fb pgtap napreg_div
-XPASS vin vss en_hv enb_hv gate vout nb napreg_pass
+XPASS vin vss vrok ssr gate vout nb napreg_pass
 * Until the digital PG filter lands, PG is the comparator's output through
 * its own down-shift to VDDD.
-XPGC vin vddd vss en_hv enb_hv pb nb pgtap vref pg napreg_pgc
+XPGC vin vddd vss en_hv enb_hv pb nb pgtap vref vrok pg napreg_pgc
 * Estimated wire loads of the nets between blocks (kit wire-load element):
 * VOUT and fb routes across the core, bias lines fanning out to the blocks,
 * EN lines to every power-down switch.
@@ -31,6 +39,10 @@ XCW6 nc vss cparasitic c=20f
 XCW7 pc vss cparasitic c=10f
 XCW8 en_hv vss cparasitic c=40f
 XCW9 enb_hv vss cparasitic c=40f
+* the detector's two outputs, the loop's enable lines (to the power-down
+* switches of ea1, ea2 and the pass device, and to the comparator)
+XCW10 ssr vss cparasitic c=40f
+XCW11 vrok vss cparasitic c=40f
 .ends napreg_core
 
 .subckt napreg vin vss vddd vref en clk vout pg

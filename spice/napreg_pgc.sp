@@ -20,11 +20,13 @@
 *     (PTAT) and not the bias current.
 *   Pull-up and pull-down both come from the pair, so at power-up the
 *   decision is the pair's and not a race against a separate bias.
-* Down-shift: a VDDD NAND2 of (g_d, en_hv) and a VDDD inverter (g_d is g_hv
-* after the rising-edge delay below). A VIN-domain
-* high (1.5..1.9 V) turns the VDDD PMOS hard off; VIN absent puts g_hv and
-* en_hv at 0, so pg_raw reads low ("not good"). en_hv low gives pg_raw low at
-* once, independent of the analog state.
+* Down-shift: a VDDD NAND3 of (g_d, en_hv, vrok) and a VDDD inverter (g_d is
+* g_hv after the rising-edge delay below; vrok is napreg_vdet's "EN high and
+* VREF present"). A VIN-domain high (1.5..1.9 V) turns the VDDD PMOS hard
+* off; VIN absent puts g_hv, en_hv and vrok at 0, so pg_raw reads low ("not
+* good"). en_hv low gives pg_raw low at once, independent of the analog
+* state; vrok low (VREF absent) does the same, so PG low with VREF absent
+* does not rest on the comparator's built-in offset.
 * Power-down: the bias cell pulls pb to vin (tail and every branch off); out
 * is clamped to vss, so gb = vin and the hysteresis switch is open. No static
 * path remains in either domain. nb is not used (all sinks are ratioed
@@ -34,7 +36,7 @@
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
 * transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
 * the table (and the device's own), gm/gds and V_DSsat from the device.
-.subckt napreg_pgc vin vddd vss en_hv enb_hv pb nb pgtap vref pg_raw
+.subckt napreg_pgc vin vddd vss en_hv enb_hv pb nb pgtap vref vrok pg_raw
 
 * tail: one pb unit (same w/l as the bias cell's reference unit) -> I_ref,
 * ~5 uA at tt; it may enter triode at ss_cold 1.45 V: that lowers speed only,
@@ -124,14 +126,17 @@ XD1n  yb y  vss vss sg13_hv_nmos w=1u l=1u ng=1
 XD2p  g_d yb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XD2n  g_d yb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
-* down-shift to VDDD: NAND2(g_d, en_hv) then an inverter on VDDD.
+* down-shift to VDDD: NAND3(g_d, en_hv, vrok) then an inverter on VDDD.
 * PMOS wider (hv PMOS |Vt| ~0.8 V at -40 C against VDDD 1.08 V);
-* NMOS gates see VIN-level highs and are strong.
-* delay: delay_inv_hv.csv tt 1.08 V 1x (l=0.45u; nearest row; NAND2 2u/1u, l=0.5u: no NAND row): rise/fall 5 fF 473/276 ps; 50 fF 3242/1770 ps
+* NMOS gates see VIN-level highs and are strong, so a stack of three 1u
+* devices still pulls bd down in a few ns (bd drives one inverter).
+* delay: delay_inv_hv.csv tt 1.08 V 1x (l=0.45u; nearest row; NAND3 2u/1u, l=0.5u: no NAND row): rise/fall 5 fF 473/276 ps; 50 fF 3242/1770 ps
 XNap1 bd g_d   vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
 XNap2 bd en_hv vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
+XNap3 bd vrok  vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
 XNan1 bd g_d   nm vss sg13_hv_nmos w=1u l=0.5u ng=1
-XNan2 nm en_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XNan2 nm en_hv nm2 vss sg13_hv_nmos w=1u l=0.5u ng=1
+XNan3 nm2 vrok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * output inverter drives one standard-cell input (~5 fF + wire)
 * delay: delay_inv_hv.csv tt 1.08 V 1x (l=0.45u; nearest row; this pair 2u/1u, l=0.5u): rise/fall 5 fF 473/276 ps; 50 fF 3242/1770 ps
 XOp   pg_raw bd vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1

@@ -1,0 +1,218 @@
+* napreg vdet: the VREF-present detector with VREF at 0, its threshold and delays (rows vref0_pg_low, vdet_threshold)
+* Four copies of napreg_ls + napreg_bias + napreg_vdet + napreg_pgc (the
+* comparator and its down-shift), fed as in the macro: VIN from {vdd}, VDDD
+* from {vddd}, EN (VDDD logic) through 1 kohm with 1 ns edges, VREF through
+* 1 kohm with 10 pF of routing, pgtap through 30 kohm (the divider's tap).
+* Every EN starts low (dc 0): each copy starts from power-down.
+*   A  VREF at 0, EN rises at 2 us; pgtap at 0.632 V (the divider's tap with
+*      VOUT at 1.2 V), so the comparator alone reads "good": PG must stay
+*      low by the detector alone
+*      (pg_vref0_max_v: highest PG from EN to the end; cmp_vref0_v: the
+*      comparator's own VIN-domain decision at the end, high = good)
+*   B  EN at 2 us, VREF ramps 0 -> 0.6 V over 10..70 us (10 mV/us) and back
+*      to 0 over 80..140 us: vdet_th_v is VREF where ssr falls through VIN/2
+*      (the soft-start reset lets go), vdet_th_fall_v where it rises again
+*   C  VREF present, EN rises at 2 us and falls at 120 us: t_ssr_en_us (EN to
+*      ssr released), t_ssr_off_ns (EN falling to ssr high), i_vdet_ua (the
+*      detector's VIN current, settled, VREF present), i_vdet_off_na (EN
+*      low), i_vref_pa (VREF's current into the detector's and the
+*      comparator's gates, settled); pgtap 50 mV above VREF, so PG must rise
+*      (self-check)
+*   D  EN at 2 us, VREF arrives at 10 us with a 1 us edge: t_ssr_vref_us
+*      (start of VREF's edge to ssr released)
+* The deck stops with an error when a measure fails, when C's PG never rises
+* or A's comparator does not read good (the case would not test the
+* detector), or when the bias never started.
+.param ten=2u
+
+VVDDD vddd 0 dc {vddd}
+VEN en_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
+VENC enc_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} 120u {vddd} 120.001u 0)
+VREF0 vref0_s 0 dc 0
+VREFR vrefr_s 0 dc 0 pwl(0 0 10u 0 70u 0.6 80u 0.6 140u 0)
+VREFP vrefp_s 0 dc 0.6
+VREFL vrefl_s 0 dc 0 pwl(0 0 10u 0 11u 0.6)
+* pgtap sources: A at the tap's level for VOUT 1.2 V, C 50 mV above VREF
+VPTA pta_s 0 dc 0.632
+VPTC ptc_s 0 dc 0.65
+
+* ---- A: VREF at 0 ----
+VINA vin vina 0
+RENA en_s ena 1k
+CENA ena 0 20f
+RREFA vref0_s vrefa 1k
+CREFA vrefa 0 10p
+RPTA pta_s pgtapa 30k
+XLSA ena vddd vina 0 en_hva enb_hva napreg_ls
+XBA vina 0 en_hva enb_hva pba nba nca pca napreg_bias
+XDA vina 0 en_hva enb_hva pba vrefa ssra vroka napreg_vdet
+XPA vina vddd 0 en_hva enb_hva pba nba pgtapa vrefa vroka pga napreg_pgc
+CSA ssra 0 30f
+CPA pga 0 8f
+
+* ---- B: slow VREF ramp (threshold) ----
+VINB vin vinb 0
+RENB en_s enb 1k
+CENB enb 0 20f
+RREFB vrefr_s vrefb 1k
+CREFB vrefb 0 10p
+RPTB vrefr_s pgtapb 30k
+XLSB enb vddd vinb 0 en_hvb enb_hvb napreg_ls
+XBB vinb 0 en_hvb enb_hvb pbb nbb ncb pcb napreg_bias
+XDB vinb 0 en_hvb enb_hvb pbb vrefb ssrb vrokb napreg_vdet
+XPB vinb vddd 0 en_hvb enb_hvb pbb nbb pgtapb vrefb vrokb pgb napreg_pgc
+CSB ssrb 0 30f
+CPB pgb 0 8f
+
+* ---- C: VREF present, EN pulse (delays, currents, self-check) ----
+* the detector has its own VIN ammeter
+VINC vin vinc 0
+VIDC vin vindc 0
+RENC enc_s enc 1k
+CENC enc 0 20f
+RREFC vrefp_s vrefc 1k
+CREFC vrefc 0 10p
+RPTC ptc_s pgtapc 30k
+XLSC enc vddd vinc 0 en_hvc enb_hvc napreg_ls
+XBC vinc 0 en_hvc enb_hvc pbc nbc ncc pcc napreg_bias
+XDC vindc 0 en_hvc enb_hvc pbc vrefc ssrc vrokc napreg_vdet
+XPC vinc vddd 0 en_hvc enb_hvc pbc nbc pgtapc vrefc vrokc pgc napreg_pgc
+CSC ssrc 0 30f
+CPC pgc 0 8f
+
+* ---- D: VREF late (1 us edge) ----
+VIND vin vind 0
+REND en_s end 1k
+CEND end 0 20f
+RREFD vrefl_s vrefd 1k
+CREFD vrefd 0 10p
+RPTD vrefl_s pgtapd 30k
+XLSD end vddd vind 0 en_hvd enb_hvd napreg_ls
+XBD vind 0 en_hvd enb_hvd pbd nbd ncd pcd napreg_bias
+XDD vind 0 en_hvd enb_hvd pbd vrefd ssrd vrokd napreg_vdet
+XPD vind vddd 0 en_hvd enb_hvd pbd nbd pgtapd vrefd vrokd pgd napreg_pgc
+CSD ssrd 0 30f
+CPD pgd 0 8f
+
+* the detectors' bias lines carry the macro's other pb gates (~20 units)
+* and wire, estimated
+XWA pba vina cparasitic c=0.5p
+XWB pbb vinb cparasitic c=0.5p
+XWC pbc vinc cparasitic c=0.5p
+XWD pbd vind cparasitic c=0.5p
+
+VVIN vin 0 dc {vdd}
+
+.control
+set num_threads=1
+save i(vrefp) v(vin) v(vddd) v(pga) v(ssra) v(xpa.g_hv) v(vrefb) v(ssrb) v(pgc) v(ssrc) v(enc) v(ssrd) v(nba) v(nbc) i(vidc)
+tran 10n 150u 0 50n
+let vh = v(vin)[0]/2
+let dh = v(vddd)[0]/2
+let nok = 0
+
+* sentinels: a failed measure keeps its old value, so each starts at 1e30
+let pgamax = 1e30
+let cmpa = 1e30
+let ssramin = 1e30
+let thr = 1e30
+let thf = 1e30
+let tssr = 1e30
+let tsoff = 1e30
+let tpgc = 1e30
+let ion = 1e30
+let ioff = 1e30
+let ivr = 1e30
+let tvr = 1e30
+let nbav = 1e30
+* PG's highest value after EN, from the vectors (PG sits at exactly 0 V,
+* which a measure cannot tell from an empty window); the window is checked
+let wa = (time ge 2u)
+let nwa = vecmax(wa)
+if nwa > 0.5
+  let pgamax = vecmax(v(pga)*wa)
+end
+meas tran cmpa find v(xpa.g_hv) at=110u
+meas tran ssramin min v(ssra) from=2u to=150u
+meas tran thr find v(vrefb) when v(ssrb)=$&vh fall=1 from=10u
+meas tran thf find v(vrefb) when v(ssrb)=$&vh rise=1 from=71u
+meas tran tssr when v(ssrc)=$&vh fall=1 from=2u
+meas tran tsoff when v(ssrc)=$&vh rise=1 from=119u
+meas tran tpgc when v(pgc)=$&dh rise=1 from=2u
+meas tran ion avg i(vidc) from=90u to=115u
+meas tran ioff avg i(vidc) from=0.5u to=1.9u
+meas tran ivr avg i(vrefp) from=90u to=115u
+meas tran tvr when v(ssrd)=$&vh fall=1 from=2u
+meas tran nbav find v(nba) at=110u
+
+if pgamax > 1e29 or cmpa > 1e29 or ssramin > 1e29
+  echo "vdet: ERROR a case A measure failed"
+  let nok = nok + 1
+end
+if thr > 1e29
+  echo "vdet: ERROR case B: ssr never fell on the VREF ramp (no rising threshold)"
+  let nok = nok + 1
+end
+if thf > 1e29
+  echo "vdet: ERROR case B: ssr never rose on the falling VREF ramp"
+  let nok = nok + 1
+end
+if tssr > 1e29 or tsoff > 1e29 or ion > 1e29 or ioff > 1e29 or ivr > 1e29
+  echo "vdet: ERROR a case C measure failed (ssr never released or never reset)"
+  let nok = nok + 1
+end
+if tpgc > 1e29
+  echo "vdet: ERROR case C: PG never rose with VREF present: dead chain"
+  let nok = nok + 1
+end
+if tvr > 1e29
+  echo "vdet: ERROR case D: ssr never released after VREF arrived"
+  let nok = nok + 1
+end
+if nbav > 1e29
+  echo "vdet: ERROR case A bias measure failed"
+  let nok = nok + 1
+end
+if nok = 0
+  if nbav < 0.4
+    echo "vdet: ERROR case A: the bias never started (nb $&nbav V)"
+    let nok = nok + 1
+  end
+  if cmpa < vh
+    echo "vdet: ERROR case A: the comparator does not read good ($&cmpa V), so the case does not test the detector"
+    let nok = nok + 1
+  end
+end
+if nok > 0
+  echo "vdet: FAILED with $&nok errors"
+  quit 1
+end
+
+let pg_vref0_max_v = pgamax
+let cmp_vref0_v = cmpa
+let ssr_vref0_min_v = ssramin
+let vdet_th_v = thr
+let vdet_th_fall_v = thf
+let vdet_hyst_mv = (thr - thf)*1e3
+let t_ssr_en_us = (tssr - 2u)*1e6
+let t_ssr_off_ns = (tsoff - 120u)*1e9
+let t_pg_c_us = (tpgc - 2u)*1e6
+let t_ssr_vref_us = (tvr - 10u)*1e6
+let i_vdet_ua = ion*1e6
+let i_vdet_off_na = ioff*1e9
+let i_vref_pa = -ivr*1e12
+echo "pg_vref0_max_v = $&pg_vref0_max_v"
+echo "cmp_vref0_v = $&cmp_vref0_v"
+echo "ssr_vref0_min_v = $&ssr_vref0_min_v"
+echo "vdet_th_v = $&vdet_th_v"
+echo "vdet_th_fall_v = $&vdet_th_fall_v"
+echo "vdet_hyst_mv = $&vdet_hyst_mv"
+echo "t_ssr_en_us = $&t_ssr_en_us"
+echo "t_ssr_off_ns = $&t_ssr_off_ns"
+echo "t_ssr_vref_us = $&t_ssr_vref_us"
+echo "t_pg_c_us = $&t_pg_c_us"
+echo "i_vdet_ua = $&i_vdet_ua"
+echo "i_vdet_off_na = $&i_vdet_off_na"
+echo "i_vref_pa = $&i_vref_pa"
+.endc
+.end
