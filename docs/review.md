@@ -1,8 +1,9 @@
 # Review table
 
-One line for each finding of the plan's design review (DR-1 to DR-10), with
-the test or run in this project that covers it, or why it is still pending.
-The second review's cases (R2-1 to R2-3) are in docs/design_review.rst.
+One line for each finding of the plan's design review (DR-1 to DR-10) and of
+the review of the first cut (R3-1 to R3-7), with the test or run in this
+project that covers it, or why it is still pending. The second review's cases
+(R2-1 to R2-3) are in docs/design_review.rst.
 "Run" means `signoff sim signoff/napreg.toml BENCH` on the schematic, or
 the whole `signoff run` in CI; a figure names its bench.
 
@@ -18,3 +19,15 @@ the whole `signoff run` in CI; a figure names its bench.
 | DR-8 | the PG filter's clock draws current; a d_cosim filter draws nothing | the filter is not built; CLK is held low in every bench | pending (napreg_pgf); iq and pd will carry its cells |
 | DR-9 | PG high with VOUT dead | comparator with built-in offset (pgc bench: equal and absent inputs read low); down-shift reads low with VIN absent; wake cases D (VREF 0) and E (VIN 0) stop the bench if PG rises | VREF 0 and VIN 0 covered; CLK stopped pending with the filter |
 | DR-10 | hv thresholds at ss_cold; level shifter at 1.9 V / 1.08 V | comparator PMOS pair in weak inversion (pgc bench at ss_cold and the crossings); level shifter run at ss, -40 C, VIN 1.9 V, VDDD 1.08 V (bias bench, outside signoff: 2.4 ns); stress, pd and wake stop with an error unless the enable took place | covered for the blocks' benches; the whole-macro crossings are pending (crossings) |
+
+## Review of the first cut (R3)
+
+| id | finding | covered by | state |
+|----|---------|-----------|-------|
+| R3-1 | the flat FFC costs 25 dB below 30 kHz and its notch moves off 100 kHz with a 25 % gain change; psr in no mismatch run | napreg_ffc reworked as an s^2 injection shaped by its own capacitors (C_f on a PMOS sense diode, C_o into fb; no DC path; currents from I_ref, cap_cmim like Cm and Cc); project rows psr_10k (<= -50 dB), ffc_gain_100k and ffc_gain_200k (>= 3 dB), mc_psr_100k (30 samples at ss_cold, the corner where psr_100k is worst); benches/ffc.sp and benches/ffc_core.sp (core.toml row ffc_y_100k) print the injection | covered; figures in README |
+| R3-2 | high-frequency rejection collapses above the loop's f_u | stretch project rows psr_1m and psr_max, printed by the psr bench | pending by design (signoff/pending: psr_hf, ffc_gain_1m): the levers are at the gate and the pass device |
+| R3-3 | VREF never qualified: VREF late overshoots, slow VREF lets PG rise early, VREF absent rests on the comparator's offset | napreg_vdet (VIN-domain VREF-present detector) enables the loop and releases the soft start only once VREF is there, and holds PG's down-shift low; wake case C (VREF late) is judged by vout_peak; benches/vdet.sp with VREF at 0 under 30 mismatch samples at ss_cold (row vref0_pg_low) and its threshold at every corner (row vdet_threshold) | covered; case F (slow VREF ramp) stays printed, pin table keeps "VREF settled before EN" (signoff/pending: vref_ramp) |
+| R3-4 | psr checks only one regulator's op; benches accept +-0.1 V | psr, stab and noise check every regulator's op after .op and their transient: VOUT within 24 mV of 1.2 V, ss above VREF, nb and VIN - pb above 0.4 V, else the bench stops with an error | covered |
+| R3-5 | wake's pg_lag from PG's last rise passes a PG pulse before VOUT is within 2 % | pg_lag from PG's first rise after each case's origin; t_pg keeps the last rise | covered (wake bench, row pg_marks_wake) |
+| R3-6 | every transient starts from the on state (EN's dc high) | EN's dc value low in benches/env.inc (altered high for .op), the loads' dc 0 in psr and stab; each bench's header says which start it makes | covered: the benches' logs carry no "dc value used for op" note for EN |
+| R3-7 | `make sim` ends with an error on a fresh clone | README says what make sim's exit status means and which misses are pending | covered (README, Commands) |
