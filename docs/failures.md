@@ -152,6 +152,29 @@ unless said otherwise.
   rework). Fix: nodesets for VOUT, the soft-start node and the bias lines in
   the AC and noise benches, rshunt 1e12 for floating nodes in the stacks.
 
+## Layout (layout/cells.py, signoff/core.toml)
+
+- **Minimum-area DRC errors in the first stage** (M2.d: a lone Metal1-Metal3
+  via stack leaves a 0.058 um2 Metal2 pad against 0.144; M1.d on a single
+  gate contact, 0.09 um2). Fix: a 0.3 x 0.5 um Metal2 patch on every such via
+  and a Metal1 patch on that gate.
+- **nBuLay spacing** (NBL.c, 3.2 um between the buried n-layer that the kit's
+  ntap1 cells carry on different nets): found before the first DRC run of
+  napreg_ea1; the tail's ring sits 3.6 um above the pair's.
+- **A vin tap ring cannot surround an n-well on another net** (the soft start's
+  clamp has its well on ss): the two wells merge. Fix: its own n-well and
+  ntap on ss, inside the NMOS ptap ring.
+- **LVS fails while a drawn cell's schematic keeps its estimated wire loads**
+  (cparasitic elements, which cannot be drawn). Fix: a drawn cell loses them;
+  its extraction carries the wiring instead (napreg_ffc 39.8 fF, napreg_ea1
+  301 fF).
+- **A bench servo found a false operating point** (benches/ea1_core.sp: an
+  unbounded gain-1000 source settled at fb = 688 V, n1 = 0). Fix: a tanh-bounded
+  servo (+-0.2 V) and a .nodeset.
+- **Magic gives a tap ring's diffusion area to one dummy's source** (as/ps of
+  38.5 pm2 / 0.19 mm on a dummy in the FFC and the first stage). Not mended:
+  only dummies with every terminal on one net get it, so it changes nothing.
+
 ## Tables and measurement code
 
 - **fT overstated ~1.5x** from gm/(2 pi cgg): the PSP model's cgg leaves out
