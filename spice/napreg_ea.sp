@@ -7,5 +7,5 @@
 * EN is low or VREF is absent, so the ramp starts when both are there.
 .subckt napreg_ea vin vss en_hv enb_hv ssr pb nb nc fb vref vout gate n1 n1e2
 X1 vin vss enb_hv ssr pb fb vref vout n1 napreg_ea1
-X2 vin vss en_hv nb nc n1e2 vout gate napreg_ea2
+X2 vin vss en_hv enb_hv nb nc n1e2 vout gate napreg_ea2
 .ends napreg_ea

@@ -10,13 +10,13 @@
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
 * transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
 * the table (and the device's own), gm/gds and V_DSsat from the device.
-.subckt napreg_ea2 vin vss en_hv nb nc n1 vout gate
+.subckt napreg_ea2 vin vss en_hv enb_hv nb nc n1 vout gate
 * Common source: the same device as ea1's mirror (20u/1u ng=4), so with n1 at
 * n1d's level it carries ea1's 10 uA side current: no systematic offset (9.8 uA
 * at the tt op, its V_DS 0.76 V against M3's 0.69 V).
 * table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 15 -> id_w 0.468 A/m, gm/gds 91.4
 *   (op: 9.76 uA / 20 um = 0.488 A/m, gm/ID 14.8 (device 15.0), gm/gds 108, V_DS 0.76 V, V_DSsat 0.14 V)
-XM5 d5 n1 vss vss sg13_hv_nmos w=20u l=1u ng=4
+XM5 d5 n1 vss vss sg13_hv_nmos w=40u l=2u ng=8
 * PMOS mirror 1:2 (M6 diode, M7 two of M6's fingers): M7 gives 20 uA into the
 * gate at balance; g_m2 = 2 g_m5 ~0.3 mS (architecture: ~0.3 mS). l=1u keeps
 * M7's output resistance high against the cascoded sink (gate follows VIN)
@@ -33,13 +33,24 @@ XM7 gate d5 vin vin sg13_hv_pmos w=8u l=1u ng=2
 * slammed low: its pull-down is its bias, 20 uA (DR-6).
 * table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 5 -> id_w 3.83 A/m, gm/gds 60.6
 *   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 6.1 (device 6.0), gm/gds 59.3, V_DS 0.46 V, V_DSsat 0.27 V)
-XM8 s8 nb vss vss sg13_hv_nmos w=8u l=2u ng=4
+XM8 s8 nbf vss vss sg13_hv_nmos w=8u l=2u ng=4
+XRF8 nb nbf vss rppd w=0.5u l=38.6u b=19
+XCF8 nbf vss cap_cmim w=25.8u l=25.8u
+XMFB nb gate nbf vss sg13_hv_nmos w=1u l=2u ng=1
+XMC8 nbf enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 7.5 -> id_w 3.13 A/m, gm/gds 57
 *   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 8.4 (device 8.7), gm/gds 58.5, V_DS 0.55 V, V_DSsat 0.20 V; at 0.1 mA V_DS 0.81 V)
 XM9 gate nc s8 vss sg13_hv_nmos w=8u l=1u ng=4
 * EN low: d5 to VIN so M7 is firmly off (the bias lines are already off).
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, 56.5 fA)
 XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+XMBC bc d5 vin vin sg13_hv_pmos w=1.5u l=1u ng=1
+XMBT bc nb vss vss sg13_hv_nmos w=2u l=2u ng=1
+XMBI bd bc vss vss sg13_hv_nmos w=1u l=2u ng=1
+XMBD bd bd vin vin sg13_hv_pmos w=1u l=1u ng=1
+XMBR bd vss vin vin sg13_hv_pmos w=0.5u l=20u ng=1
+XMBP gate bd vin vin sg13_hv_pmos w=4u l=1u ng=1
+XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * Inner Miller Cc = 16 pF (4 x 51.6 um squares, like Cm): Cc sets the pass
 * stage's second pole p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g)) (up ~12 % from
 * 12 pF) and the loop at ea2's input crosses near g_m2/(2 pi Cc) (~2.5 MHz),
