@@ -23,7 +23,7 @@ layout:
 
 # the committed layout pictures, one a drawn cell (docs/layout_X.png for
 # napreg_X), from the built GDS
-LAYOUT_PNGS := div ffc ea1
+LAYOUT_PNGS := div ffc ea1 ea2
 layout-png: layout
 	@for c in $(LAYOUT_PNGS); do \
 	  echo "layout/png.py: docs/layout_$$c.png"; \

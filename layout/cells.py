@@ -651,8 +651,384 @@ def napreg_ea1(lib):
     return top
 
 
+def napreg_ea2(lib):
+    """Second stage (spice/napreg_ea2.sp): hv NMOS common source M5, PMOS
+    mirror M6/M7, cascoded sink M8/M9 with its nb filter (XRF8, XCF8, XMFB,
+    XMC8), the power-down pull-up XMPU, the pull-up boost group (XMBC, XMBT,
+    XMBI, XMBD, XMBR, XMBP, XMBE) and the four Cc MIMs.
+
+    Matched devices are unit fingers, each unit its own PCell in the same
+    orientation (source left, drain right, gate head on top):
+      NMOS ring (ptap on vss), three rows:
+        row 0: M5, 5u/2u units "DAAAAAAAAD": the unit of ea1's mirror M3/M4,
+          so that n1 at n1d's level gives ea1's side current; dummies on vss.
+        row 1: XMC8, M8 2u/2u units "D8888D" (dummies on vss), then XMBT,
+          XMBE, XMBI; sources on a vss bar joining the ring's sides.
+        row 2: M9 2u/1u units "D9999D" on an s8 bar (dummies shorted on s8),
+          XMFB.
+      PMOS ring (ntap and n-well on vin), two rows:
+        row 0: XMBR (0.5u/20u), its gate to vss on Metal2.
+        row 1: 4u/1u units "DBABD" (A M6, B M7: M6 centred between M7's two
+          fingers), then XMPU, XMBC, XMBP, XMBD, top-aligned; sources on a
+          vin bar.
+    Gates: Metal1 bars over the heads of a group (n1, nbf, nc, d5, bd), other
+    gates up by Metal1 stubs to Metal2 tracks in the channel above the row.
+    Drains: Via1 onto Metal2 tracks over the row. Metal2 tracks end on
+    Metal3 risers: gate, nbf, nb left of the rings (gate on to the Cc array
+    on Metal3 and TopMetal1), d5, bc, bd right of them; n1, enb_hv, nc and
+    en_hv run on Metal2 to ports at the right edge. s8 jumps from M8's drain
+    track to M9's source bar on Metal3.
+    Below the NMOS ring: XRF8 (the kit's rppd meander, b=19) and XCF8 (top
+    plate nbf, bottom plate Metal5 to the ptap ring). Left: Cc, a 2x2 array
+    of 51.6 um squares, top plates (gate) joined on TopMetal1, bottom plates
+    one Metal5 sheet (vout). Ports on metal: vin, vss, en_hv, enb_hv, nb, nc,
+    n1, vout, gate; d5 named by text."""
+    # ---- the pull-up boost group's sizes (w, l in um): a resize is one edit
+    # here; the rows below are placed from these and the asserts say what
+    # the track plan needs.
+    MBC = (1.5, 1.0)      # XMBC  PMOS, gate d5, drain bc
+    MBT = (2.0, 2.0)      # XMBT  NMOS, gate nb, drain bc
+    MBI = (1.0, 2.0)      # XMBI  NMOS, gate bc, drain bd
+    MBD = (1.0, 1.0)      # XMBD  PMOS diode bd
+    MBR = (0.5, 20.0)     # XMBR  PMOS, gate vss, drain bd (long pull-up)
+    MBP = (4.0, 1.0)      # XMBP  PMOS, gate bd, drain gate
+    MBE = (1.0, 0.5)      # XMBE  NMOS, gate enb_hv, drain bc
+    MPU = (1.0, 0.45)     # XMPU  PMOS, gate en_hv, drain d5
+    MC8 = (1.0, 0.5)      # XMC8  NMOS, gate enb_hv, drain nbf
+    MFB = (1.0, 2.0)      # XMFB  NMOS, gate gate, drain nb, source nbf
+    assert MBT[0] >= 1.5 and max(MBE[0], MBI[0], MC8[0], MFB[0]) <= 1.9
+    assert MBI[0] >= 0.8 and MFB[0] >= 0.9 and MBC[0] >= 1.0
+    assert MBP[0] >= 3.5 and max(MBC[0], MBD[0], MPU[0]) <= 2.5
+
+    M3_PIN, M5_PIN = (30, 2), (67, 2)
+    P = 53.6                             # Cc pitch (2 um between MIMs)
+    oxn, oyn = 114.5, 45.0               # NMOS ring: row 0 unit 0's Activ corner
+    oxp, oyp = 114.5, 66.5               # PMOS ring: XMBR's Activ corner
+    xg, xf, xb = 108.0, 108.8, 109.6     # left risers: gate, nbf, nb
+    xr = {"d5": oxn + 33.0, "bc": oxn + 33.8, "bd": oxn + 34.6}  # right risers
+    xport = oxn + 36.6                   # right end of the Metal2 ports
+    y_w = 64.0                           # gate's Metal3 run west to the Cc tab
+
+    def ext(w_l):                        # Activ width of a unit (l + 2 x 0.34)
+        return w_l[1] + 0.68
+
+    def gx(x, w_l):                      # gate centre
+        return x + 0.34 + w_l[1] / 2
+
+    def dx(x, w_l):                      # drain strip centre
+        return x + w_l[1] + 0.53
+
+    V = lambda b, t, n=1: ("via_stack", {"b_layer": b, "t_layer": t,
+                                         "vn_columns": n, "vn_rows": n})
+    N = lambda w_l: ("nmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
+    Pm = lambda w_l: ("pmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
+    # ring inner boxes (local to each block)
+    nx0 = -ext(MC8) - 0.42 - 1.3
+    nbox = (nx0, -1.3, 29.68 + 1.3, 16.6)
+    yb1 = 2.1 + MBR[0] - 0.5                       # PMOS vin bar's bottom
+    T = yb1 + 4.9                                  # PMOS row 1's top
+    pbox = (-1.3, -1.3, None, T + 3.2)
+    variants = {
+        "m5": N((5.0, 2.0)), "m8": N((2.0, 2.0)), "m9": N((2.0, 1.0)),
+        "mc8": N(MC8), "mbt": N(MBT), "mbe": N(MBE), "mbi": N(MBI), "mfb": N(MFB),
+        "m6": Pm((4.0, 1.0)), "mpu": Pm(MPU), "mbc": Pm(MBC), "mbp": Pm(MBP),
+        "mbd": Pm(MBD), "mbr": Pm(MBR),
+        "rf8": ("rppd", {"w": "0.5u", "l": "38.6u", "b": 19}),
+        "cf8": ("cmim", {"w": "25.8u", "l": "25.8u"}),
+        "cc": ("cmim", {"w": "51.6u", "l": "51.6u"}),
+        "gc": V("GatPoly", "Metal1"), "v12": V("Metal1", "Metal2"),
+        "v23": V("Metal2", "Metal3"), "v13": V("Metal1", "Metal3"),
+        "v15": V("Metal1", "Metal5", 2), "v3t": V("Metal3", "TopMetal1", 2),
+    }
+    # PMOS row 1, left to right: (role, size); x from the sizes
+    prow = [("D", (4.0, 1.0)), ("B", (4.0, 1.0)), ("A", (4.0, 1.0)), ("B", (4.0, 1.0)),
+            ("D", (4.0, 1.0)), ("U", MPU), ("C", MBC), ("P", MBP), ("Dd", MBD)]
+    px, x = [], 0.0
+    for role, s in prow:
+        px.append(x)
+        x += ext(s) + 0.72
+    p_right = max(x - 0.72, ext(MBR))
+    pbox = (pbox[0], pbox[1], p_right + 1.3, pbox[3])
+    variants.update({
+        "nrv": ("ptap1", {"w": "0.78u", "l": f"{nbox[3] - nbox[1]:.2f}u"}),
+        "nrh": ("ptap1", {"w": "0.78u", "l": f"{nbox[2] - nbox[0] + 1.56:.2f}u"}),
+        "prv": ("ntap1", {"w": "1u", "l": f"{pbox[3] - pbox[1]:.2f}u"}),
+        "prh": ("ntap1", {"w": "1u", "l": f"{pbox[2] - pbox[0] + 2:.2f}u"}),
+    })
+    dev = pcells("napreg_ea2", variants)
+    for d in dev.values():
+        lib.add(d)
+    top = lib.new_cell("napreg_ea2")
+
+    def blk(ox, oy):
+        """Drawing helpers in a block's own coordinates."""
+        def r(layer, x0, y0, x1, y1):
+            rect(top, layer, ox + x0, oy + y0, ox + x1, oy + y1)
+
+        def p(name, x, y, **kw):
+            top.add(gdstk.Reference(dev[name], (ox + x, oy + y), **kw))
+
+        def track(y, x0, x1, w=0.3):               # Metal2 track
+            r(M2, min(x0, x1), y - w / 2, max(x0, x1), y + w / 2)
+
+        def stub(x, y0, y1):                       # Metal1 stub over a gc pad
+            r(M1, x - 0.13, min(y0, y1) - 0.08, x + 0.13, max(y0, y1) + 0.105)
+        return r, p, track, stub
+
+    def riser(x, y0, y1):
+        rect(top, M3, x - 0.15, y0, x + 0.15, y1)
+
+    # ================= NMOS ring (vss)
+    r, p, track, stub = blk(oxn, oyn)
+    rbn = nbox[1] - 0.14                            # ring's bottom Metal1, top edge
+    L, R = nbox[0] - 0.14, nbox[2] + 0.14
+
+    def nunit(name, x, y, w_l, role, src_to):
+        """An NMOS unit at (x, y) (Activ corner): head on top, source strip
+        down to src_to; dummies ('D') get gate and drain on the source."""
+        w, l = w_l
+        p(name, x, y)
+        r(POLY, x + 0.34, y + w, x + 0.34 + l, y + w + 0.62)
+        r(M1, x + 0.07, src_to, x + 0.23, y + 0.1)
+        gy = y + w + 0.45
+        if role == "D":
+            p("gc", x + 0.75 if l >= 1.5 else gx(x, w_l), gy)
+            r(M1, x + 0.07, gy - 0.15, gx(x, w_l) + 0.13, gy + 0.15)
+            r(M1, x + 0.07, y + w - 0.1, x + 0.23, gy + 0.15)
+            r(M1, dx(x, w_l) - 0.08, src_to, dx(x, w_l) + 0.08, y + 0.1)
+        else:
+            p("gc", gx(x, w_l), gy)
+
+    # row 0: M5
+    for k, role in enumerate("DAAAAAAAAD"):
+        nunit("m5", 3.0 * k, 0, (5.0, 2.0), role, rbn)
+        if role == "A":
+            p("v12", 3.0 * k + 2.53, 2.5)
+    r(M1, 3.0 + 1.21, 5.3, 24.0 + 1.47, 5.6)                  # n1 bar
+    p("v12", 23.84, 5.45)
+    track(5.45, 23.69, xport - oxn)                           # n1 out
+    port(top, "n1", M2, M2_PIN, xport - 0.6, oyn + 5.3, xport, oyn + 5.6)
+    track(2.5, 3.0 + 2.38, xr["d5"] - oxn + 0.15)             # d5
+    top.add(gdstk.Label("d5", (oxn + 28.5, oyn + 2.5), layer=M2_TXT[0], texttype=M2_TXT[1]))
+    r(M1, L, 6.0, R, 6.4)                                     # vss bar for row 1
+
+    # row 1: XMC8, M8, XMBT, XMBE, XMBI (top at y1 + 2)
+    y1 = 6.9
+    t1 = y1 + 2.0
+    hy1 = t1 + 0.45                                           # row 1 gc level
+    L1, L2, L3 = y1 + 3.0, y1 + 3.55, y1 + 4.1                # channel tracks
+    xc8 = -ext(MC8) - 0.42
+    nunit("mc8", xc8, t1 - MC8[0], MC8, "G", 6.0)
+    p("v12", dx(xc8, MC8), t1 - MC8[0] / 2)                   # nbf drain, left
+    track(t1 - MC8[0] / 2, dx(xc8, MC8) + 0.15, xf - oxn - 0.15)
+    stub(gx(xc8, MC8), hy1, L1)
+    p("v12", gx(xc8, MC8), L1)
+    for k, role in enumerate("D8888D"):
+        nunit("m8", 3.0 * k, y1, (2.0, 2.0), role, 6.0)
+        if role == "8":
+            p("v12", 3.0 * k + 2.53, y1 + 1.0)
+    r(M1, 2.69, hy1 - 0.15, 12.0 + 1.47, hy1 + 0.15)          # nbf bar
+    p("v12", 2.84, hy1)
+    track(hy1, 2.99, xf - oxn - 0.15)                         # nbf out, left
+    track(y1 + 1.0, 2.69, 12.0 + 2.68)                        # s8 (M8 drains)
+    p("v23", 2.84, y1 + 1.0)
+    r(M3, 2.69, y1 + 0.9, 2.99, L3 + 0.75)                    # s8 jumper
+    x_bt = 18.3
+    x_be = x_bt + ext(MBT) + 0.62
+    x_bi = x_be + ext(MBE) + 0.62
+    assert x_bi + ext(MBI) <= 29.68
+    nunit("mbt", x_bt, t1 - MBT[0], MBT, "G", 6.0)
+    nunit("mbe", x_be, t1 - MBE[0], MBE, "G", 6.0)
+    nunit("mbi", x_bi, t1 - MBI[0], MBI, "G", 6.0)
+    p("v12", dx(x_bt, MBT), y1 + 0.5)                         # XMBT: bc
+    track(y1 + 0.5, dx(x_bt, MBT) - 0.15, xr["bc"] - oxn + 0.15)
+    yi = t1 - min(MBI[0], 1.0) / 2                            # XMBI: bd
+    p("v12", dx(x_bi, MBI), yi)
+    track(yi, dx(x_bi, MBI) - 0.15, xr["bd"] - oxn + 0.15)
+    # XMBE's drain up and over to XMBI's gate (bc), then onto L3
+    r(M1, dx(x_be, MBE) - 0.08, t1 - 0.1, dx(x_be, MBE) + 0.08, L3 + 0.15)
+    r(M1, dx(x_be, MBE) - 0.08, L3 - 0.15, gx(x_bi, MBI) + 0.13, L3 + 0.15)
+    stub(gx(x_bi, MBI), hy1, L3)
+    p("v12", gx(x_bi, MBI) - 0.6, L3)
+    track(L3, gx(x_bi, MBI) - 0.75, xr["bc"] - oxn + 0.15)
+    stub(gx(x_be, MBE), hy1, L1)                              # XMBE: enb_hv
+    p("v12", gx(x_be, MBE), L1)
+    track(L1, gx(xc8, MC8) - 0.15, xport - oxn)
+    port(top, "enb_hv", M2, M2_PIN, xport - 0.6, oyn + L1 - 0.15, xport, oyn + L1 + 0.15)
+    stub(gx(x_bt, MBT), hy1, L2)                              # XMBT: nb, left
+    p("v12", gx(x_bt, MBT), L2)
+    track(L2, gx(x_bt, MBT) + 0.15, xb - oxn - 0.15)
+
+    # row 2: M9 on the s8 bar, XMFB
+    y2 = y1 + 5.4
+    hy2 = y2 + 2.45
+    C1, C2 = y2 + 3.2, y2 + 3.75                              # channel: nc, gate
+    yb = L3 + 0.6                                             # s8 bar centre
+    r(M1, 0.0, yb - 0.15, 5 * 2.4 + 1.68, yb + 0.15)
+    p("v13", 2.84, yb)
+    r(M2, 2.69, yb - 0.25, 2.99, yb + 0.25)
+    for k, role in enumerate("D9999D"):
+        nunit("m9", 2.4 * k, y2, (2.0, 1.0), role, yb - 0.15)
+        if role == "9":
+            p("v12", 2.4 * k + 1.53, y2 + 0.5)
+    track(y2 + 0.5, 4 * 2.4 + 1.68, xg - oxn - 0.15)          # M9 drains: gate, left
+    r(M1, 2.4 + 0.71, hy2 - 0.15, 4 * 2.4 + 0.97, hy2 + 0.15)  # nc bar
+    stub(6.0, hy2, C1)
+    p("v12", 6.0, C1)
+    track(C1, 5.85, xport - oxn)
+    port(top, "nc", M2, M2_PIN, xport - 0.6, oyn + C1 - 0.15, xport, oyn + C1 + 0.15)
+    x_fb = 14.5
+    yf0 = y2 + 2.0 - MFB[0]
+    nunit("mfb", x_fb, yf0, MFB, "G", yf0)
+    p("v12", x_fb + 0.15, yf0 + 0.2)                          # source: nbf, left
+    track(yf0 + 0.2, x_fb + 0.3, xf - oxn - 0.15)
+    p("v12", dx(x_fb, MFB), y2 + 1.8)                         # drain: nb, left
+    track(y2 + 1.8, dx(x_fb, MFB) + 0.15, xb - oxn - 0.15)
+    stub(gx(x_fb, MFB), hy2, C2)                              # gate: gate, left
+    p("v12", gx(x_fb, MFB), C2)
+    track(C2, gx(x_fb, MFB) + 0.15, xg - oxn - 0.15)
+    # thick oxide over the rows; the ring
+    r(TGO, xc8 - 0.27, -0.52, 29.68 + 0.27, y2 + 2.52)
+    x0, y0, x1, y1_ = oxn + nbox[0], oyn + nbox[1], oxn + nbox[2], oyn + nbox[3]
+    nl, nbot, _, ntop = tap_ring(top, dev["nrv"], dev["nrh"], x0, y0, x1, y1_)
+    port(top, "vss", M1, M1_PIN, nl - 0.25, nbot - 0.25, nl + 0.25, nbot + 0.25)
+    # Via2 onto the risers
+    for xv, yv in ((xr["d5"], 2.5), (xr["bc"], y1 + 0.5), (xr["bc"], L3),
+                   (xr["bd"], yi), (xf, t1 - MC8[0] / 2), (xf, hy1), (xf, yf0 + 0.2),
+                   (xb, L2), (xb, y2 + 1.8), (xg, y2 + 0.5), (xg, C2)):
+        place(top, dev["v23"], xv, oyn + yv)
+
+    # ================= PMOS ring (vin)
+    r, p, track, stub = blk(oxp, oyp)
+    rbp = pbox[1] - 0.08
+    # row 0: XMBR, gate to vss on Metal2 down to the ptap ring
+    wr = MBR[0]
+    p("mbr", 0, 0)
+    r(POLY, 0.34, wr, 0.34 + MBR[1], wr + 0.62)
+    p("gc", 1.0, wr + 0.45)
+    r(M1, 0.07, rbp, 0.23, 0.1)
+    stub(1.0, wr + 0.45, wr + 1.1)
+    p("v12", 1.0, wr + 1.1)
+    track(wr + 1.1, 1.15, -0.75)
+    r(M2, -0.75, ntop - oyp, -0.45, wr + 1.25)
+    place(top, dev["v12"], oxp - 0.6, ntop)
+    p("v12", dx(0, MBR), wr / 2)                              # drain: bd
+    track(wr / 2, dx(0, MBR) - 0.15, xr["bd"] - oxp + 0.15, w=min(0.3, wr))
+    r(M1, pbox[0] - 0.08, yb1, pbox[2] + 0.08, yb1 + 0.4)    # vin bar for row 1
+    # row 1 (top at T), heads on top
+    hy = T + 0.45
+    T1, T2, T3 = T + 1.3, T + 1.85, T + 2.4                   # channel: d5, bd, en_hv
+    ygt = T - 3.0                                             # gate track
+    pos = {}
+    for (role, s), x in zip(prow, px):
+        w, l = s
+        name = {"U": "mpu", "C": "mbc", "P": "mbp", "Dd": "mbd"}.get(role, "m6")
+        yd = T - w
+        p(name, x, yd)
+        r(POLY, x + 0.34, T, x + 0.34 + l, T + 0.62)
+        r(M1, x + 0.07, yb1, x + 0.23, yd + 0.1)
+        pos[role] = (x, s)
+        if role == "D":
+            p("gc", gx(x, s), hy)
+            r(M1, x + 0.07, hy - 0.15, gx(x, s) + 0.13, hy + 0.15)
+            r(M1, x + 0.07, T - 0.1, x + 0.23, hy + 0.15)
+            r(M1, dx(x, s) - 0.08, yb1, dx(x, s) + 0.08, yd + 0.1)
+            continue
+        p("gc", gx(x, s), hy)
+        if role in ("B", "P"):                                # drains: gate
+            p("v12", dx(x, s), ygt)
+        elif role in ("A", "Dd"):                             # diodes: up to the bar
+            r(M1, dx(x, s) - 0.08, T - 0.1, dx(x, s) + 0.08, hy + 0.15)
+    xa = [x for (role, _), x in zip(prow, px) if role == "B"]
+    r(M1, gx(xa[0], (4, 1)) - 0.13, hy - 0.15, gx(xa[1], (4, 1)) + 0.13, hy + 0.15)  # d5 bar
+    xA = pos["A"][0]
+    xm = (gx(xA, (4, 1)) + gx(xa[1], (4, 1))) / 2
+    stub(xm, hy, T1)
+    p("v12", xm, T1)
+    track(T1, xm - 0.15, xr["d5"] - oxp + 0.15)
+    track(ygt, pos["P"][0] + ext(MBP), xg - oxp - 0.15)       # gate, left
+    # XMPU's drain up and over to XMBC's gate (d5), on T1
+    xu, xc = pos["U"][0], pos["C"][0]
+    r(M1, dx(xu, MPU) - 0.08, T - 0.1, dx(xu, MPU) + 0.08, T1 + 0.15)
+    r(M1, dx(xu, MPU) - 0.08, T1 - 0.15, gx(xc, MBC) + 0.13, T1 + 0.15)
+    stub(gx(xc, MBC), hy, T1)
+    p("v12", (dx(xu, MPU) + gx(xc, MBC)) / 2, T1)
+    stub(gx(xu, MPU), hy, T3)                                 # XMPU: en_hv
+    p("v12", gx(xu, MPU), T3)
+    track(T3, gx(xu, MPU) - 0.15, xport - oxp)
+    port(top, "en_hv", M2, M2_PIN, xport - 0.6, oyp + T3 - 0.15, xport, oyp + T3 + 0.15)
+    yc = T - MBC[0] / 2                                       # XMBC: bc
+    p("v12", dx(xc, MBC), yc)
+    track(yc, dx(xc, MBC) - 0.15, xr["bc"] - oxp + 0.15)
+    xp_, xd_ = pos["P"][0], pos["Dd"][0]
+    r(M1, gx(xp_, MBP) - 0.13, hy - 0.15, dx(xd_, MBD) + 0.08, hy + 0.15)  # bd bar
+    xm = (gx(xp_, MBP) + gx(xd_, MBD)) / 2
+    stub(xm, hy, T2)
+    p("v12", xm, T2)
+    track(T2, xm - 0.15, xr["bd"] - oxp + 0.15)
+    # n-well, thick oxide and pSD over the rows; the ring
+    r(TGO, -0.62, -0.62, p_right + 0.62, T + 0.62)
+    r(PSD, -0.18, -0.4, p_right + 0.18, wr + 0.4)
+    r(PSD, -0.18, T - 4.4, p_right + 0.18, T + 0.4)
+    x0, y0, x1, y1_ = oxp + pbox[0], oyp + pbox[1], oxp + pbox[2], oyp + pbox[3]
+    _, _, pr, pt = tap_ring(top, dev["prv"], dev["prh"], x0, y0, x1, y1_, w=1.0, m1=(0.08, 0.92))
+    rect(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1_ + 1.24)
+    port(top, "vin", M1, M1_PIN, pr - 0.3, pt - 0.3, pr + 0.3, pt + 0.3)
+    for xv, yv in ((xr["d5"], T1), (xr["bc"], yc), (xr["bd"], T2), (xr["bd"], wr / 2),
+                   (xg, ygt)):
+        place(top, dev["v23"], xv, oyp + yv)
+
+    # ================= risers
+    riser(xr["d5"], oyn + 2.35, oyp + T1 + 0.1)
+    riser(xr["bc"], oyn + y1 + 0.35, oyp + yc + 0.1)
+    riser(xr["bd"], oyn + yi - 0.1, oyp + T2 + 0.1)
+    riser(xg, oyn + y2 + 0.4, oyp + ygt + 0.1)
+    # ================= XRF8 and XCF8 below the NMOS ring
+    xrf, yrf = 112.0, 40.0             # the meander reflected: terminals on top
+    top.add(gdstk.Reference(dev["rf8"], (xrf, yrf), x_reflection=True))
+    y_nb, y_nbf = yrf + 1.5, yrf + 2.1
+    xt1, xt2 = xrf + 0.25, xrf + 13.17                       # nb, nbf terminals
+    rect(top, M1, xt1 - 0.23, yrf + 0.13, xt1 + 0.23, y_nb + 0.11)
+    place(top, dev["v12"], xt1, y_nb)
+    rect(top, M2, xb - 0.15, y_nb - 0.15, xt1 + 0.15, y_nb + 0.15)
+    rect(top, M1, xt2 - 0.23, yrf + 0.23, xt2 + 0.23, y_nbf + 0.11)
+    place(top, dev["v12"], xt2, y_nbf)
+    x_cf, y_cf = 127.0, 5.0
+    x_tab = x_cf + 1.3
+    rect(top, M2, xf - 0.15, y_nbf - 0.15, x_tab + 0.15, y_nbf + 0.15)
+    for xv, yv in ((xb, y_nb), (xf, y_nbf), (x_tab, y_nbf)):
+        place(top, dev["v23"], xv, yv)
+    riser(xb, y_nb - 0.1, oyn + y2 + 1.9)
+    riser(xf, y_nbf - 0.1, oyn + yf0 + 0.3)
+    port(top, "nb", M3, M3_PIN, xb - 0.15, y_nb + 0.5, xb + 0.15, y_nb + 1.1)
+    place(top, dev["cf8"], x_cf, y_cf)
+    y_t = y_cf + 25.8 + 2.2                                   # XCF8's top plate tab
+    rect(top, TM1, x_tab - 0.82, y_cf + 25.0, x_tab + 0.82, y_t + 0.82)
+    place(top, dev["v3t"], x_tab, y_t)
+    riser(x_tab, y_t, y_nbf + 0.1)
+    x_b5 = oxn + 25.6                                         # bottom plate to vss
+    rect(top, M5, x_b5 - 0.5, y_cf + 25.0, x_b5 + 0.5, nbot + 0.35)
+    place(top, dev["v15"], x_b5, nbot)
+
+    # ================= Cc: 2x2, top plates joined on TopMetal1, Metal5 sheet
+    for i in (0, 1):
+        for j in (0, 1):
+            place(top, dev["cc"], i * P, j * P)
+    rect(top, M5, -0.6, -0.6, P + 52.2, P + 52.2)
+    for a in (0, P):
+        rect(top, TM1, 51.0, a + 20.8, P + 0.6, a + 30.8)      # across the columns
+        rect(top, TM1, a + 20.8, 51.0, a + 30.8, P + 0.6)      # across the rows
+    rect(top, TM1, P + 51.0, y_w - 0.82, 107.82, y_w + 0.82)   # gate tab
+    place(top, dev["v3t"], 107.0, y_w)
+    rect(top, M3, 107.0, y_w - 0.35, xg + 0.15, y_w + 0.35)
+    port(top, "gate", M3, M3_PIN, xg - 0.15, oyp + ygt + 0.5, xg + 0.15, oyp + ygt + 1.1)
+    riser(xg, oyp + ygt - 0.1, oyp + ygt + 1.1)
+    port(top, "vout", M5, M5_PIN, -0.6, -0.6, 0.6, 0.6)
+    return top
+
+
 CELLS = {"napreg_div": napreg_div, "napreg_ffc": napreg_ffc,
-         "napreg_ea1": napreg_ea1}
+         "napreg_ea1": napreg_ea1, "napreg_ea2": napreg_ea2}
 
 if __name__ == "__main__":
     os.makedirs(f"{BUILD}/gds", exist_ok=True)

@@ -60,8 +60,4 @@ XCC1 gate vout cap_cmim w=51.6u l=51.6u
 XCC2 gate vout cap_cmim w=51.6u l=51.6u
 XCC3 gate vout cap_cmim w=51.6u l=51.6u
 XCC4 gate vout cap_cmim w=51.6u l=51.6u
-* Estimated wire load on d5 (short, inside the stage).
-XCW1 d5 vss cparasitic c=5f
-* gate: a long route to the pass array (~200 um)
-XCWG gate vss cparasitic c=40f
 .ends napreg_ea2
