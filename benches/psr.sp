@@ -16,6 +16,8 @@
 * initial guess for .op: the bias cell also has a zero-current solution
 .nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(xoff.nb)=0.93 v(xoff.pb)={vdd-1.08}
 .nodeset v(vout)=1.2 v(vouto)=1.2 v(xdut.xea.x1.ss)=0.95 v(xoff.xea.x1.ss)=0.95
+* the pull-up boost idles with bc near VSS and bd near VIN
+.nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4} v(xoff.xea.x2.bc)=0.1 v(xoff.xea.x2.bd)={vdd-0.4}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core

@@ -23,6 +23,8 @@
 .csparam vdddc={vddd} ildc={iload} vinc={vdd}
 * initial guess for .op: the bias cell also has a zero-current solution
 .nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.x1.ss)=0.95
+* the pull-up boost idles with bc near VSS and bd near VIN
+.nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
 XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core

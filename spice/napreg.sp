@@ -43,6 +43,8 @@ XCW9 enb_hv vss cparasitic c=40f
 * switches of ea1, ea2 and the pass device, and to the comparator)
 XCW10 ssr vss cparasitic c=40f
 XCW11 vrok vss cparasitic c=40f
+* the pass gate: ea2's output routed ~200 um to the pass array
+XCW12 gate vss cparasitic c=40f
 .ends napreg_core
 
 .subckt napreg vin vss vddd vref en clk vout pg

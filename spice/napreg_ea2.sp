@@ -11,11 +11,11 @@
 * transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
 * the table (and the device's own), gm/gds and V_DSsat from the device.
 .subckt napreg_ea2 vin vss en_hv enb_hv nb nc n1 vout gate
-* Common source: the same device as ea1's mirror (20u/1u ng=4), so with n1 at
-* n1d's level it carries ea1's 10 uA side current: no systematic offset (9.8 uA
-* at the tt op, its V_DS 0.76 V against M3's 0.69 V).
-* table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 15 -> id_w 0.468 A/m, gm/gds 91.4
-*   (op: 9.76 uA / 20 um = 0.488 A/m, gm/ID 14.8 (device 15.0), gm/gds 108, V_DS 0.76 V, V_DSsat 0.14 V)
+* Common source: the same device as ea1's mirror (40u/2u ng=8, eight 5u/2u
+* units), so with n1 at n1d's level it carries ea1's 10 uA side current: no
+* systematic offset; l=2u and 80 um2 as the mirror, whose area was raised for
+* flicker noise (noise row).
+* table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 12.5 -> id_w 0.355 A/m (10 uA / 40 um = 0.25 A/m)
 XM5 d5 n1 vss vss sg13_hv_nmos w=40u l=2u ng=8
 * PMOS mirror 1:2 (M6 diode, M7 two of M6's fingers): M7 gives 20 uA into the
 * gate at balance; g_m2 = 2 g_m5 ~0.3 mS (architecture: ~0.3 mS). l=1u keeps
@@ -33,23 +33,37 @@ XM7 gate d5 vin vin sg13_hv_pmos w=8u l=1u ng=2
 * slammed low: its pull-down is its bias, 20 uA (DR-6).
 * table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 5 -> id_w 3.83 A/m, gm/gds 60.6
 *   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 6.1 (device 6.0), gm/gds 59.3, V_DS 0.46 V, V_DSsat 0.27 V)
-XM8 s8 nbf vss vss sg13_hv_nmos w=8u l=2u ng=4
-XRF8 nb nbf vss rppd w=0.5u l=38.6u b=19
-XCF8 nbf vss cap_cmim w=25.8u l=25.8u
-XMFB nb gate nbf vss sg13_hv_nmos w=1u l=2u ng=1
-XMC8 nbf enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XM8 s8 nb vss vss sg13_hv_nmos w=8u l=2u ng=4
 * table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 7.5 -> id_w 3.13 A/m, gm/gds 57
 *   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 8.4 (device 8.7), gm/gds 58.5, V_DS 0.55 V, V_DSsat 0.20 V; at 0.1 mA V_DS 0.81 V)
 XM9 gate nc s8 vss sg13_hv_nmos w=8u l=1u ng=4
 * EN low: d5 to VIN so M7 is firmly off (the bias lines are already off).
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, 56.5 fA)
 XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
+* Pull-up boost for a load release: when VOUT jumps, n1 rises and M5/M6 carry
+* more than at balance; the gate must rise fast to shut the pass device, and
+* M7 alone gives it only twice M6's current. MBC, a 1.5/4 copy of M6, is
+* compared with one nb unit (MBT, I_ref ~5 uA): at balance MBC gives ~3.75 uA,
+* bc sits near VSS and the boost is off; above ~1.3 x M6's balance current bc
+* rises, MBI pulls on the diode MBD and MBP (4 x MBD) pushes extra current into
+* the gate. Result (tran, schematic, four corners): vout_peak_tran 1.220 to
+* 1.229 V against 1.264 V at ss_hot without it; undershoot and margins as before.
+* switch-like sizes, no gm/ID rows (the boost idles off):
+* MBC: 1.5u/1u, l as M6 so the copy ratio holds
 XMBC bc d5 vin vin sg13_hv_pmos w=1.5u l=1u ng=1
+* MBT: one nb unit (2u/2u): the threshold current
 XMBT bc nb vss vss sg13_hv_nmos w=2u l=2u ng=1
+* MBI: 1u/2u, drives the boost mirror once bc rises
 XMBI bd bc vss vss sg13_hv_nmos w=1u l=2u ng=1
+* MBD: the boost mirror's diode, 1u/1u
 XMBD bd bd vin vin sg13_hv_pmos w=1u l=1u ng=1
+* MBR: 0.5u/20u, gate at VSS: a weak pull-up that holds bd at VIN (MBP off)
+* while MBI is off
 XMBR bd vss vin vin sg13_hv_pmos w=0.5u l=20u ng=1
+* MBP: 4u/1u, four times MBD: the boost current into the gate
 XMBP gate bd vin vin sg13_hv_pmos w=4u l=1u ng=1
+* MBE: holds bc at VSS while the loop is disabled (enb_hv high), so the boost
+* cannot turn on during power-down or before VREF is found
 XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * Inner Miller Cc = 16 pF (4 x 51.6 um squares, like Cm): Cc sets the pass
 * stage's second pole p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g)) (up ~12 % from
