@@ -8,19 +8,25 @@
 *       after EN starts the same ramp as an EN step.
 * VREF is a gate input only (one sg13_hv PMOS).
 *
-* Threshold. VREF is compared with vx = (I_ref/4) x 10 rppd units of
-* w=1u l=100u, i.e. the bias cell's own r (w=1u l=50u) twenty times at a
-* quarter of its current: vx = 5 I_ref R = 5 dVgs, where dVgs = I_ref R is
-* the bias cell's Vgs step (a ratio of like resistors times the beta
-* multiplier's own voltage). dVgs read across the bias cell's r: 51.5 mV
-* (ss_cold) to 82.4 mV (ff_hot), 64.5 mV at tt; vx 0.28 to 0.43 V. A
-* built-in offset (below) adds 15 to 21 mV: rising thresholds 0.30 V
-* (ss_cold) to 0.45 V (ff_hot), under 0.57 V (VREF 5 % low) everywhere.
-* The spread is dVgs's temperature slope (PTAT); a CTAT term from an NMOS
-* V_GS would flatten it but add some +-40 mV of process spread, and rhigh
-* (negative tempco) has +-25 % of sheet spread, so neither is used.
+* Threshold. VREF is compared with vx = I_x x 10 rppd units of w=1u l=100u
+* (the bias cell's own r, w=1u l=50u, twenty times), with I_x = 0.235 I_ref
+* from a pb copy at a quarter of the unit's W/L: vx = 4.8 I_ref R = 4.8 dVgs,
+* where dVgs = I_ref R is the bias cell's Vgs step (a ratio of like
+* resistors times the beta multiplier's own voltage). dVgs read across the
+* bias cell's r: 51.5 mV (ss_cold) to 82.4 mV (ff_hot), 64.5 mV at tt; vx 0.25 to
+* 0.40 V. A built-in offset (below) adds 15 to 21 mV: rising thresholds
+* 0.26 V (ss_cold) to 0.42 V (ff_hot), 0.33 V at tt.
+* The spread over corners is dVgs's temperature slope (PTAT); a CTAT term
+* from an NMOS V_GS would flatten it but add some +-40 mV of process spread,
+* and rhigh (negative tempco) has +-25 % of sheet spread, so neither is used.
+* Mismatch: the threshold carries dVgs's own mismatch (the Vt of the bias
+* cell's two loop devices, ~5 % of dVgs): 30 samples at ss_cold give 0.24
+* to 0.30 V, sigma 15.6 mV. The level is set so that both ends keep room:
+* at ff_hot, +4 sigma (scaled with the threshold, ~25 mV) is ~0.52 V, under
+* VREF 5 % low (0.57 V); at ss_cold -4 sigma is ~0.2 V, twice the 0.1 V that
+* an absent VREF may sit at.
 * Hysteresis: once present, XMH shorts the bottom unit, vx falls to 9/10,
-* and the falling threshold sits 33 to 46 mV lower.
+* and the falling threshold sits 30 to 43 mV lower.
 *
 * Comparator: symmetric OTA, open loop (as napreg_pgc's): hv PMOS pair in
 * weak inversion, n-well on its common source; each drain into an NMOS
@@ -33,8 +39,8 @@
 * branch off), XCL clamps out to vss (absent), and the NAND's en_hv input
 * forces ssr high at once: no static current. VIN absent: every node at 0,
 * vrok = 0, which napreg_pgc's down-shift reads as "not present".
-* Current with VREF present: 2.5 uA (ss_cold) to 4.6 uA (ff_hot), 3.3 uA at
-* tt (vdet bench); 0.07 to 0.21 nA with EN low.
+* Current with VREF present: 2.4 uA (ss_cold) to 4.5 uA (ff_hot), 3.2 uA at
+* tt (vdet bench); 0.08 to 0.39 nA with EN low.
 *
 * Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
@@ -43,11 +49,14 @@
 .subckt napreg_vdet vin vss en_hv enb_hv pb vref ssr vrok
 
 * ---- threshold reference vx ----
-* quarter pb unit (W/4 at the unit's L, as the bias cell's own quarter
-* branches): I_ref/4; V_SD = VIN - vx >= 1.0 V keeps it saturated at 1.45 V
-* table: gmid_sg13_hv_pmos.csv tt l=2u gm/ID 5 -> id_w 1.04 A/m, gm/gds 258
-*   (op: 1.34 uA / 1 um = 1.34 A/m, beyond the gm/ID 5 row, device gm/ID 4.6, gm/gds 1164, V_DS 1.49 V, V_DSsat 0.29 V)
-XMR vx pb vin vin sg13_hv_pmos w=1u l=2u ng=1
+* pb copy at a quarter of the unit's W/L (2u/4u: a quarter unit's W/L at
+* twice the L, four times its area, for matching): 0.235 I_ref (1.21 uA at
+* tt);
+* V_SD = VIN - vx >= 1.0 V keeps it saturated at 1.45 V. Its mismatch with
+* the unit is 1.4 % of vx (12 samples; 2.4 % with a 1u/2u quarter unit)
+* table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=4u) gm/ID 5 -> id_w 1.04 A/m, gm/gds 258
+*   (op: 1.21 uA / 2 um = 0.60 A/m at l=4u, device gm/ID 4.7, gm/gds 1934, V_DS 1.52 V, V_DSsat 0.29 V)
+XMR vx pb vin vin sg13_hv_pmos w=2u l=4u ng=1
 * ten units of the bias cell's rppd (same width, twice its 50 squares, so
 * the ratio holds over the res corners); ~258 kohm at tt
 XR1 vx r1 vss rppd w=1u l=100u b=0
@@ -62,36 +71,36 @@ XR9 r8 h vss rppd w=1u l=100u b=0
 XR10 h vss vss rppd w=1u l=100u b=0
 * hysteresis: shorts the bottom unit while present (vx to 9/10); its
 * on-resistance (~3 kohm) is 1/8 of the unit's 26 kohm
-* switch: sized for on-resistance/leakage, no gm/ID row (op: on, 1.21 uA, V_DS 3 mV)
+* switch: sized for on-resistance/leakage, no gm/ID row (op: on, 1.09 uA, V_DS 3 mV)
 XMH h pres vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
 * ---- comparator ----
 * tail: quarter pb unit, I_ref/4 (1.3 uA at tt): enough to slew out's
 * ~30 fF in tens of ns; cs ~1.03 V at ss_cold leaves it 0.42 V at VIN 1.45 V
 * table: gmid_sg13_hv_pmos.csv tt l=2u gm/ID 5 -> id_w 1.04 A/m, gm/gds 258
-*   (op: 1.33 uA / 1 um = 1.33 A/m, beyond the gm/ID 5 row, device gm/ID 4.6, gm/gds 605, V_DS 0.82 V, V_DSsat 0.29 V)
+*   (op: 1.33 uA / 1 um = 1.33 A/m, beyond the gm/ID 5 row, device gm/ID 4.6, gm/gds 635, V_DS 0.85 V, V_DSsat 0.29 V)
 XMT cs pb vin vin sg13_hv_pmos w=1u l=2u ng=1
 * input pair: 16u/1u keeps 0.67 uA a side (at the trip) in weak inversion,
 * so the built-in offset is n UT ln(4/3) and not a bias ratio; 16 um2 each:
 * sigma(Vt) ~1.1 mV (Avt 4.5 mV um), small beside a 0.15 V window. Gates
 * at 0.3 to 0.6 V leave the pair ~0.27 V of V_SD above the NMOS diodes.
 * table: gmid_sg13_hv_pmos.csv tt l=1u gm/ID 20 -> id_w 0.0401 A/m, gm/gds 807 (balanced at the trip: 0.67 uA / 16 um = 0.042 A/m)
-*   (op: off in the decided state, 1.6 nA, V_SG 0.38 V)
+*   (op: off in the decided state, 0.8 nA, V_SG 0.35 V)
 XMA da vref cs cs sg13_hv_pmos w=16u l=1u ng=4
 * table: gmid_sg13_hv_pmos.csv tt l=1u gm/ID 20 -> id_w 0.0401 A/m, gm/gds 807 (balanced at the trip)
-*   (op: 1.33 uA / 16 um = 0.083 A/m, gm/ID 17.1 (row 17.5: 0.0752 A/m), gm/gds 420, V_DS 0.29 V, V_DSsat 0.12 V)
+*   (op: 1.33 uA / 16 um = 0.083 A/m, gm/ID 17.1 (row 17.5: 0.0752 A/m), gm/gds 349, V_DS 0.26 V, V_DSsat 0.12 V)
 XMB db vx cs cs sg13_hv_pmos w=16u l=1u ng=4
 * NMOS diodes: 2 x 2u/2u, moderate inversion (V_GS ~0.69 V at tt, 0.76 V
 * at ss_cold), low enough for the pair's drains; their gm/ID is below the
 * pair's, so their mismatch divides down at the input
 * table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 15 -> id_w 0.204 A/m, gm/gds 165 (at the trip: 0.67 uA / 4 um = 0.167 A/m)
-*   (op: off in the decided state, 1.6 nA, V_GS 0.40 V)
+*   (op: off in the decided state, 0.8 nA, V_GS 0.37 V)
 XNA da da vss vss sg13_hv_nmos w=4u l=2u ng=2
 * table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 12.5 -> id_w 0.355 A/m, gm/gds 144
 *   (op: 1.33 uA / 4 um = 0.332 A/m, gm/ID 12.9 (device 12.9), gm/gds 158, V_DS 0.69 V, V_DSsat 0.15 V)
 XNB db db vss vss sg13_hv_nmos w=4u l=2u ng=2
 * pull-down of out: one finger of XNA's two (1/2)
-* table: as XNA (same finger); op: off in the decided state, 0.9 nA, V_DS 1.80 V
+* table: as XNA (same finger); op: off in the decided state, 0.4 nA, V_DS 1.80 V
 XNAO out da vss vss sg13_hv_nmos w=2u l=2u ng=1
 * vx side into the PMOS mirror: one finger of XNB's two (1/2)
 * table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 12.5 -> id_w 0.355 A/m, gm/gds 144
@@ -103,7 +112,7 @@ XNBO dp db vss vss sg13_hv_nmos w=2u l=2u ng=1
 *   (op: 0.68 uA / 4 um = 0.169 A/m, gm/ID 10.8 by the l=2u table, 8.3 in the device, gm/gds 2020, V_DS 0.85 V, V_DSsat 0.18 V)
 XPD dp dp vin vin sg13_hv_pmos w=4u l=4u ng=4
 * pull-up of out: 3 of XPD's 4 fingers: the built-in offset toward "absent"
-* table: as XPD (same finger); op: triode in the decided state (out high), 0.9 nA, V_DS 0.0 V
+* table: as XPD (same finger); op: triode in the decided state (out high), 0.4 nA, V_DS 0.0 V
 XPO out dp vin vin sg13_hv_pmos w=3u l=4u ng=3
 * power-down clamp: out to vss (absent) while enb_hv is high
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, V_DS 1.80 V)
@@ -129,7 +138,7 @@ XNn2 sn pres vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * output buffers, as napreg_ls's: vrok drives the pull-ups of ea2 and the
 * pass gate, the ssr buffer and napreg_pgc's down-shift; ssr drives ea1's
 * clamps and soft-start reset and the VOUT discharge: ~0.1 pF each with
-* wire, a few ns at 1.45 V ss (EN falling to ssr high: 2.7 to 4.9 ns)
+* wire, a few ns at 1.45 V ss (EN falling to ssr high: 3.2 to 5.8 ns)
 * delay: delay_inv_hv.csv tt 1.5 V 4x 50 fF: rise/fall 423/240 ps (nearest row: 4u/2u, l=0.45u; this pair 6u/3u, l=0.5u)
 XI3p vrok nq vin vin sg13_hv_pmos w=6u l=0.5u ng=2
 XI3n vrok nq vss vss sg13_hv_nmos w=3u l=0.5u ng=1
