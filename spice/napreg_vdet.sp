@@ -20,11 +20,11 @@
 * from an NMOS V_GS would flatten it but add some +-40 mV of process spread,
 * and rhigh (negative tempco) has +-25 % of sheet spread, so neither is used.
 * Mismatch: the threshold carries dVgs's own mismatch (the Vt of the bias
-* cell's two loop devices, ~5 % of dVgs): 30 samples at ss_cold give 0.24
-* to 0.30 V, sigma 15.6 mV. The level is set so that both ends keep room:
-* at ff_hot, +4 sigma (scaled with the threshold, ~25 mV) is ~0.52 V, under
-* VREF 5 % low (0.57 V); at ss_cold -4 sigma is ~0.2 V, twice the 0.1 V that
-* an absent VREF may sit at.
+* cell's two loop devices, ~5 % of dVgs): 30 samples give 0.24 to 0.30 V
+* at ss_cold (sigma 15.6 mV) and 0.40 to 0.45 V at ff_hot (sigma 15.4 mV).
+* The level is set so that both ends keep room: +4 sigma at ff_hot is
+* 0.48 V, under VREF 5 % low (0.57 V); -4 sigma at ss_cold is 0.20 V,
+* twice the 0.1 V that an absent VREF may sit at.
 * Hysteresis: once present, XMH shorts the bottom unit, vx falls to 9/10,
 * and the falling threshold sits 30 to 43 mV lower.
 *
