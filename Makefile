@@ -44,11 +44,13 @@ sim: layout
 # is written from its output (failures too) by crossings/table.py.
 XCORNERS := x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs
 XBENCHES := bias pgc vdet ffc dc stab psr wake
+# XFLAGS=--schematic runs the drawn cells as schematics
+XFLAGS ?=
 crossings: layout
 	-$(SIGNOFF) sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) \
-	  --samples 0 -j 4 --out build/crossings > build/crossings.log 2>&1
+	  --samples 0 -j 4 $(XFLAGS) --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) crossings/table.py build/crossings.log \
-	  "make crossings (signoff sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0)" \
+	  "make crossings (signoff sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 $(XFLAGS))" \
 	  > docs/crossings.md
 
 signoff: layout

@@ -17,7 +17,10 @@
 * The reference current is read through a bench-side nb unit
 * (sg13_hv_nmos w=2u l=2u) whose drain goes to VIN through a 0 V ammeter.
 * Replica checks: an nb unit under an nc cascode (w=2u l=1u) and a pb unit over
-* a pc cascode (w=4u l=1u), their drain voltages printed.
+* a pc cascode (w=16u l=1u ng=4 in its own n-well), their drain voltages
+* printed, and each unit's margin over its saturation voltage (PSP vdss):
+* nunit_vds_over_vdsat_v and punit_vsd_over_vdsat_v (the nc and pc lines'
+* margins).
 
 .param tstop=130u
 
@@ -42,9 +45,9 @@ xmam1 dam1 nb1 0 0 sg13_hv_nmos w=2u l=2u ng=1
 * replica: nb unit under an nc cascode, drain to VIN
 xrn1 dn1 nb1 0 0 sg13_hv_nmos w=2u l=2u ng=1
 xrnc1 vin1 nc1 dn1 0 sg13_hv_nmos w=2u l=1u ng=1
-* replica: pb unit over a pc cascode, drain to ground
+* replica: pb unit over a pc cascode (own n-well), drain to ground
 xrp1 dp1 pb1 vin1 vin1 sg13_hv_pmos w=4u l=2u ng=1
-xrpc1 0 pc1 dp1 vin1 sg13_hv_pmos w=4u l=1u ng=1
+xrpc1 0 pc1 dp1 dp1 sg13_hv_pmos w=16u l=1u ng=4
 
 * ---------------- case 2: slow VIN ramp, EN high ----------------
 vin2 vin2 0 PWL(0 0 1u 0 101u {vdd})
@@ -64,7 +67,7 @@ xmam2 dam2 nb2 0 0 sg13_hv_nmos w=2u l=2u ng=1
 xrn2 dn2 nb2 0 0 sg13_hv_nmos w=2u l=2u ng=1
 xrnc2 vin2 nc2 dn2 0 sg13_hv_nmos w=2u l=1u ng=1
 xrp2 dp2 pb2 vin2 vin2 sg13_hv_pmos w=4u l=2u ng=1
-xrpc2 0 pc2 dp2 vin2 sg13_hv_pmos w=4u l=1u ng=1
+xrpc2 0 pc2 dp2 dp2 sg13_hv_pmos w=16u l=1u ng=4
 
 * ---------------- case 3: EN re-pulse ----------------
 vin3 vin3 0 {vdd}
@@ -84,7 +87,7 @@ xmam3 dam3 nb3 0 0 sg13_hv_nmos w=2u l=2u ng=1
 xrn3 dn3 nb3 0 0 sg13_hv_nmos w=2u l=2u ng=1
 xrnc3 vin3 nc3 dn3 0 sg13_hv_nmos w=2u l=1u ng=1
 xrp3 dp3 pb3 vin3 vin3 sg13_hv_pmos w=4u l=2u ng=1
-xrpc3 0 pc3 dp3 vin3 sg13_hv_pmos w=4u l=1u ng=1
+xrpc3 0 pc3 dp3 dp3 sg13_hv_pmos w=16u l=1u ng=4
 
 * ---------------- case 4: VDDD absent, VIN comes up ----------------
 vin4 vin4 0 PWL(0 0 1u 0 2u {vdd})

@@ -10,10 +10,16 @@
 *   nc  NMOS cascode gate: a sg13_hv_nmos w=2u l=1u ng=1 (bulk vss) stacked on
 *       an nb unit holds the unit's drain ~0.35 to 0.6 V, i.e. 0.08 (ss_hot)
 *       to 0.24 V (ff_hot) above the unit's Vdsat.
-*   pc  PMOS cascode gate: a sg13_hv_pmos w=4u l=1u ng=1 (bulk vin) under a pb
-*       unit holds the unit's drain ~0.3 to 0.6 V below vin (0.1 to 0.2 V
-*       above Vsdsat at 1.8/1.9 V; at VIN 1.5 V, ss_hot, pc bottoms out near
-*       vss and the unit sits at its Vsdsat: no margin left there).
+*   pc  PMOS cascode gate: a sg13_hv_pmos w=16u l=1u ng=4 in its own n-well
+*       (bulk on its source) under a pb unit holds the unit's drain 0.15
+*       (ss_hot) to 0.20 V (ff_hot) above the unit's Vsdsat (PSP vdss; bias
+*       bench, punit_vsd_over_vdsat_v); pc sits at 0.26 (ss_cold) to 0.67 V
+*       (ff_hot). Not 4u/1u on vin's well: that cascode needs Vsg 1.15 V at
+*       I_ref (ss, 105 C, body effect), and with the unit's Vsdsat of 0.35 V
+*       it fits VIN 1.5 V only with pc below vss: pc bottomed out and the unit
+*       sat 14 mV under Vsdsat. 16u/1u in its own well needs 0.74 V there.
+*       A cascode at another current takes the same current density (W/L
+*       per unit of I_ref) and its own well.
 * Copies scale in whole units (repeat the instance; no m=).
 * Every line has its own diode: m1 (nb), m3 (pb), mnct (nc), mpct (pc).
 *
@@ -97,12 +103,17 @@ xmncb tn nc vss vss sg13_hv_nmos w=0.5u l=10u ng=1
 * ---- PMOS cascode gate pc: branch at I_ref/4 ----
 * sink: quarter nb unit (W/4 at the same L)
 xmpcs pc nb vss vss sg13_hv_nmos w=0.5u l=2u ng=1
-* mpct: replica of the 4u/1u cascode at the same current density (W/4)
-xmpct pc pc tp vin sg13_hv_pmos w=1u l=1u ng=1
-* mpcb: long PMOS in triode, gate pc: vin - v(tp) ~ Vsdsat(unit) + 0.1..0.2 V
-*       at 1.8/1.9 V; at VIN 1.5 V pc bottoms out (~0.07 V) and the 4u/1u
-*       cascode's own Vsg (body effect) leaves the unit just at Vdsat (ss_hot)
-xmpcb tp pc vin vin sg13_hv_pmos w=1u l=10u ng=1
+* mpct: replica of the 16u/1u cascode at the same current density (W/4),
+*       in its own n-well like it (bulk tp); op tt: 1.59 uA, V_SG 0.78 V
+xmpct pc pc tp tp sg13_hv_pmos w=4u l=1u ng=1
+* mpcb: PMOS at I_ref/4, gate pc: its V_SD (vin - v(tp)) is the unit's drain
+*       below vin, Vsdsat(unit) + 0.15 (ss_hot) to 0.20 V (ff_hot); op tt:
+*       V_SD 0.44 V, just above its own V_DSsat (0.37 V). l = 10u (the 4u/1u
+*       cascode's generator) drops too much here and bottoms pc out again
+*       (0.08 V at ss_hot); 5u gave 0.25 to 0.28 V of margin, 3u 0.15 to 0.20 V
+*       with pc >= 0.26 V, where the quarter-unit sink mpcs stays saturated
+*       (op tt: V_DS 0.58 V, V_DSsat 0.27 V).
+xmpcb tp pc vin vin sg13_hv_pmos w=1u l=3u ng=1
 *
 * ---- start-up ----
 * x high = core dead. mx1 (gate nb) pulls x up while nb is low; once the core
