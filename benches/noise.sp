@@ -8,7 +8,8 @@
 * value (EN low, no load) and lands in power-down.
 * .noise of v(vout) with VIN as the input source, 20 points a decade from
 * 10 Hz to 1 MHz: vn_uvrms is the integrated output noise over that band;
-* density figures at 1 kHz and 100 kHz in nV/sqrt(Hz).
+* density figures at 1 kHz and 100 kHz in nV/sqrt(Hz). Each block's share
+* (vn_<block>_uvrms, pct_<block>) comes from the post script meas/noiseshare.py.
 * rppd check: a lone 60 kohm rppd (w=1u, l = 19 x 12u, the divider's lower
 * leg in one piece) from node nrt to ground with 1 pF, biased by an ideal
 * (noiseless) 1 uA source, gets a second .noise. Its density at 1 kHz must
@@ -25,7 +26,7 @@
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
 CL vout 0 50p
-IL vout 0 dc 10m pwl(0 0 9u 0 10u 10m 20u 10m 20.2u 9m 30u 9m)
+IL vout 0 dc 0 pwl(0 0 9u 0 10u 10m 20u 10m 20.2u 9m 30u 9m)
 * rppd noise probe (not part of the regulator); RTK is an ideal resistor
 * read only for the run's temperature (@rtk[temp], deg C).
 IRT 0 nrt dc 1u ac 1
@@ -57,6 +58,7 @@ end
 save all
 alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
+alter @il[dc] = 10m
 alter @il[pwl] = [ 0 10m 1 10m ]
 op
 * the figures live in the op plot (each analysis makes a new current plot);
@@ -87,7 +89,12 @@ if rrt < 30k | rrt > 120k | tc < -100
   quit 1
 end
 * output noise of the regulator
-noise v(vout) vvin dec 20 10 1meg
+noise v(vout) vvin dec 20 10 1meg 1
+* every device's own output density (the last argument asks for them), for
+* the post script's per-block shares: noise1 as an ascii raw file
+setplot noise1
+set filetype=ascii
+write noise_dev.raw
 setplot $opplot
 let i1k = -1
 let i100k = -1
