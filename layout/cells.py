@@ -653,33 +653,31 @@ def napreg_ea1(lib):
 
 def napreg_ea2(lib):
     """Second stage (spice/napreg_ea2.sp): hv NMOS common source M5, PMOS
-    mirror M6/M7, cascoded sink M8/M9 with its nb filter (XRF8, XCF8, XMFB,
-    XMC8), the power-down pull-up XMPU, the pull-up boost group (XMBC, XMBT,
-    XMBI, XMBD, XMBR, XMBP, XMBE) and the four Cc MIMs.
+    mirror M6/M7, cascoded sink M8/M9 (M8's gate on nb), the power-down
+    pull-up XMPU, the pull-up boost group (XMBC, XMBT, XMBI, XMBD, XMBR,
+    XMBP, XMBE) and the four Cc MIMs.
 
     Matched devices are unit fingers, each unit its own PCell in the same
     orientation (source left, drain right, gate head on top):
       NMOS ring (ptap on vss), three rows:
         row 0: M5, 5u/2u units "DAAAAAAAAD": the unit of ea1's mirror M3/M4,
           so that n1 at n1d's level gives ea1's side current; dummies on vss.
-        row 1: XMC8, M8 2u/2u units "D8888D" (dummies on vss), then XMBT,
-          XMBE, XMBI; sources on a vss bar joining the ring's sides.
-        row 2: M9 2u/1u units "D9999D" on an s8 bar (dummies shorted on s8),
-          XMFB.
+        row 1: M8 2u/2u units "D8888D" (dummies on vss), then XMBT, XMBE,
+          XMBI; sources on a vss bar joining the ring's sides.
+        row 2: M9 2u/1u units "D9999D" on an s8 bar (dummies shorted on s8).
       PMOS ring (ntap and n-well on vin), two rows:
         row 0: XMBR (0.5u/20u), its gate to vss on Metal2.
         row 1: 4u/1u units "DBABD" (A M6, B M7: M6 centred between M7's two
           fingers), then XMPU, XMBC, XMBP, XMBD, top-aligned; sources on a
           vin bar.
-    Gates: Metal1 bars over the heads of a group (n1, nbf, nc, d5, bd), other
+    Gates: Metal1 bars over the heads of a group (n1, nb, nc, d5, bd), other
     gates up by Metal1 stubs to Metal2 tracks in the channel above the row.
     Drains: Via1 onto Metal2 tracks over the row. Metal2 tracks end on
-    Metal3 risers: gate, nbf, nb left of the rings (gate on to the Cc array
-    on Metal3 and TopMetal1), d5, bc, bd right of them; n1, enb_hv, nc and
-    en_hv run on Metal2 to ports at the right edge. s8 jumps from M8's drain
-    track to M9's source bar on Metal3.
-    Below the NMOS ring: XRF8 (the kit's rppd meander, b=19) and XCF8 (top
-    plate nbf, bottom plate Metal5 to the ptap ring). Left: Cc, a 2x2 array
+    Metal3 risers: gate, nb left of the rings (gate on to the Cc array on
+    Metal3 and TopMetal1; M8's bar and XMBT's gate join on the nb riser,
+    which carries the nb port), d5, bc, bd right of them; n1, enb_hv, nc
+    and en_hv run on Metal2 to ports at the right edge. s8 jumps from M8's
+    drain track to M9's source bar on Metal3. Left: Cc, a 2x2 array
     of 51.6 um squares, top plates (gate) joined on TopMetal1, bottom plates
     one Metal5 sheet (vout). Ports on metal: vin, vss, en_hv, enb_hv, nb, nc,
     n1, vout, gate; d5 named by text."""
@@ -694,17 +692,15 @@ def napreg_ea2(lib):
     MBP = (4.0, 1.0)      # XMBP  PMOS, gate bd, drain gate
     MBE = (1.0, 0.5)      # XMBE  NMOS, gate enb_hv, drain bc
     MPU = (1.0, 0.45)     # XMPU  PMOS, gate en_hv, drain d5
-    MC8 = (1.0, 0.5)      # XMC8  NMOS, gate enb_hv, drain nbf
-    MFB = (1.0, 2.0)      # XMFB  NMOS, gate gate, drain nb, source nbf
-    assert MBT[0] >= 1.5 and max(MBE[0], MBI[0], MC8[0], MFB[0]) <= 1.9
-    assert MBI[0] >= 0.8 and MFB[0] >= 0.9 and MBC[0] >= 1.0
+    assert MBT[0] >= 1.5 and max(MBE[0], MBI[0]) <= 1.9
+    assert MBI[0] >= 0.8 and MBC[0] >= 1.0
     assert MBP[0] >= 3.5 and max(MBC[0], MBD[0], MPU[0]) <= 2.5
 
     M3_PIN, M5_PIN = (30, 2), (67, 2)
     P = 53.6                             # Cc pitch (2 um between MIMs)
     oxn, oyn = 114.5, 45.0               # NMOS ring: row 0 unit 0's Activ corner
     oxp, oyp = 114.5, 66.5               # PMOS ring: XMBR's Activ corner
-    xg, xf, xb = 108.0, 108.8, 109.6     # left risers: gate, nbf, nb
+    xg, xb = 108.0, 109.6                # left risers: gate, nb
     xr = {"d5": oxn + 33.0, "bc": oxn + 33.8, "bd": oxn + 34.6}  # right risers
     xport = oxn + 36.6                   # right end of the Metal2 ports
     y_w = 64.0                           # gate's Metal3 run west to the Cc tab
@@ -723,22 +719,19 @@ def napreg_ea2(lib):
     N = lambda w_l: ("nmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
     Pm = lambda w_l: ("pmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
     # ring inner boxes (local to each block)
-    nx0 = -ext(MC8) - 0.42 - 1.3
-    nbox = (nx0, -1.3, 29.68 + 1.3, 16.6)
+    nbox = (-1.3, -1.3, 29.68 + 1.3, 16.6)
     yb1 = 2.1 + MBR[0] - 0.5                       # PMOS vin bar's bottom
     T = yb1 + 4.9                                  # PMOS row 1's top
     pbox = (-1.3, -1.3, None, T + 3.2)
     variants = {
         "m5": N((5.0, 2.0)), "m8": N((2.0, 2.0)), "m9": N((2.0, 1.0)),
-        "mc8": N(MC8), "mbt": N(MBT), "mbe": N(MBE), "mbi": N(MBI), "mfb": N(MFB),
+        "mbt": N(MBT), "mbe": N(MBE), "mbi": N(MBI),
         "m6": Pm((4.0, 1.0)), "mpu": Pm(MPU), "mbc": Pm(MBC), "mbp": Pm(MBP),
         "mbd": Pm(MBD), "mbr": Pm(MBR),
-        "rf8": ("rppd", {"w": "0.5u", "l": "38.6u", "b": 19}),
-        "cf8": ("cmim", {"w": "25.8u", "l": "25.8u"}),
         "cc": ("cmim", {"w": "51.6u", "l": "51.6u"}),
         "gc": V("GatPoly", "Metal1"), "v12": V("Metal1", "Metal2"),
         "v23": V("Metal2", "Metal3"), "v13": V("Metal1", "Metal3"),
-        "v15": V("Metal1", "Metal5", 2), "v3t": V("Metal3", "TopMetal1", 2),
+        "v3t": V("Metal3", "TopMetal1", 2),
     }
     # PMOS row 1, left to right: (role, size); x from the sizes
     prow = [("D", (4.0, 1.0)), ("B", (4.0, 1.0)), ("A", (4.0, 1.0)), ("B", (4.0, 1.0)),
@@ -812,24 +805,18 @@ def napreg_ea2(lib):
     top.add(gdstk.Label("d5", (oxn + 28.5, oyn + 2.5), layer=M2_TXT[0], texttype=M2_TXT[1]))
     r(M1, L, 6.0, R, 6.4)                                     # vss bar for row 1
 
-    # row 1: XMC8, M8, XMBT, XMBE, XMBI (top at y1 + 2)
+    # row 1: M8, XMBT, XMBE, XMBI (top at y1 + 2)
     y1 = 6.9
     t1 = y1 + 2.0
     hy1 = t1 + 0.45                                           # row 1 gc level
     L1, L2, L3 = y1 + 3.0, y1 + 3.55, y1 + 4.1                # channel tracks
-    xc8 = -ext(MC8) - 0.42
-    nunit("mc8", xc8, t1 - MC8[0], MC8, "G", 6.0)
-    p("v12", dx(xc8, MC8), t1 - MC8[0] / 2)                   # nbf drain, left
-    track(t1 - MC8[0] / 2, dx(xc8, MC8) + 0.15, xf - oxn - 0.15)
-    stub(gx(xc8, MC8), hy1, L1)
-    p("v12", gx(xc8, MC8), L1)
     for k, role in enumerate("D8888D"):
         nunit("m8", 3.0 * k, y1, (2.0, 2.0), role, 6.0)
         if role == "8":
             p("v12", 3.0 * k + 2.53, y1 + 1.0)
-    r(M1, 2.69, hy1 - 0.15, 12.0 + 1.47, hy1 + 0.15)          # nbf bar
+    r(M1, 2.69, hy1 - 0.15, 12.0 + 1.47, hy1 + 0.15)          # nb bar (M8)
     p("v12", 2.84, hy1)
-    track(hy1, 2.99, xf - oxn - 0.15)                         # nbf out, left
+    track(hy1, 2.99, xb - oxn - 0.15)                         # nb, left
     track(y1 + 1.0, 2.69, 12.0 + 2.68)                        # s8 (M8 drains)
     p("v23", 2.84, y1 + 1.0)
     r(M3, 2.69, y1 + 0.9, 2.99, L3 + 0.75)                    # s8 jumper
@@ -853,16 +840,16 @@ def napreg_ea2(lib):
     track(L3, gx(x_bi, MBI) - 0.75, xr["bc"] - oxn + 0.15)
     stub(gx(x_be, MBE), hy1, L1)                              # XMBE: enb_hv
     p("v12", gx(x_be, MBE), L1)
-    track(L1, gx(xc8, MC8) - 0.15, xport - oxn)
+    track(L1, gx(x_be, MBE) - 0.15, xport - oxn)
     port(top, "enb_hv", M2, M2_PIN, xport - 0.6, oyn + L1 - 0.15, xport, oyn + L1 + 0.15)
     stub(gx(x_bt, MBT), hy1, L2)                              # XMBT: nb, left
     p("v12", gx(x_bt, MBT), L2)
     track(L2, gx(x_bt, MBT) + 0.15, xb - oxn - 0.15)
 
-    # row 2: M9 on the s8 bar, XMFB
+    # row 2: M9 on the s8 bar
     y2 = y1 + 5.4
     hy2 = y2 + 2.45
-    C1, C2 = y2 + 3.2, y2 + 3.75                              # channel: nc, gate
+    C1 = y2 + 3.2                                             # channel: nc
     yb = L3 + 0.6                                             # s8 bar centre
     r(M1, 0.0, yb - 0.15, 5 * 2.4 + 1.68, yb + 0.15)
     p("v13", 2.84, yb)
@@ -877,25 +864,14 @@ def napreg_ea2(lib):
     p("v12", 6.0, C1)
     track(C1, 5.85, xport - oxn)
     port(top, "nc", M2, M2_PIN, xport - 0.6, oyn + C1 - 0.15, xport, oyn + C1 + 0.15)
-    x_fb = 14.5
-    yf0 = y2 + 2.0 - MFB[0]
-    nunit("mfb", x_fb, yf0, MFB, "G", yf0)
-    p("v12", x_fb + 0.15, yf0 + 0.2)                          # source: nbf, left
-    track(yf0 + 0.2, x_fb + 0.3, xf - oxn - 0.15)
-    p("v12", dx(x_fb, MFB), y2 + 1.8)                         # drain: nb, left
-    track(y2 + 1.8, dx(x_fb, MFB) + 0.15, xb - oxn - 0.15)
-    stub(gx(x_fb, MFB), hy2, C2)                              # gate: gate, left
-    p("v12", gx(x_fb, MFB), C2)
-    track(C2, gx(x_fb, MFB) + 0.15, xg - oxn - 0.15)
     # thick oxide over the rows; the ring
-    r(TGO, xc8 - 0.27, -0.52, 29.68 + 0.27, y2 + 2.52)
+    r(TGO, -0.52, -0.52, 29.68 + 0.27, y2 + 2.52)
     x0, y0, x1, y1_ = oxn + nbox[0], oyn + nbox[1], oxn + nbox[2], oyn + nbox[3]
     nl, nbot, _, ntop = tap_ring(top, dev["nrv"], dev["nrh"], x0, y0, x1, y1_)
     port(top, "vss", M1, M1_PIN, nl - 0.25, nbot - 0.25, nl + 0.25, nbot + 0.25)
     # Via2 onto the risers
     for xv, yv in ((xr["d5"], 2.5), (xr["bc"], y1 + 0.5), (xr["bc"], L3),
-                   (xr["bd"], yi), (xf, t1 - MC8[0] / 2), (xf, hy1), (xf, yf0 + 0.2),
-                   (xb, L2), (xb, y2 + 1.8), (xg, y2 + 0.5), (xg, C2)):
+                   (xr["bd"], yi), (xb, hy1), (xb, L2), (xg, y2 + 0.5)):
         place(top, dev["v23"], xv, oyn + yv)
 
     # ================= PMOS ring (vin)
@@ -983,32 +959,8 @@ def napreg_ea2(lib):
     riser(xr["bc"], oyn + y1 + 0.35, oyp + yc + 0.1)
     riser(xr["bd"], oyn + yi - 0.1, oyp + T2 + 0.1)
     riser(xg, oyn + y2 + 0.4, oyp + ygt + 0.1)
-    # ================= XRF8 and XCF8 below the NMOS ring
-    xrf, yrf = 112.0, 40.0             # the meander reflected: terminals on top
-    top.add(gdstk.Reference(dev["rf8"], (xrf, yrf), x_reflection=True))
-    y_nb, y_nbf = yrf + 1.5, yrf + 2.1
-    xt1, xt2 = xrf + 0.25, xrf + 13.17                       # nb, nbf terminals
-    rect(top, M1, xt1 - 0.23, yrf + 0.13, xt1 + 0.23, y_nb + 0.11)
-    place(top, dev["v12"], xt1, y_nb)
-    rect(top, M2, xb - 0.15, y_nb - 0.15, xt1 + 0.15, y_nb + 0.15)
-    rect(top, M1, xt2 - 0.23, yrf + 0.23, xt2 + 0.23, y_nbf + 0.11)
-    place(top, dev["v12"], xt2, y_nbf)
-    x_cf, y_cf = 127.0, 5.0
-    x_tab = x_cf + 1.3
-    rect(top, M2, xf - 0.15, y_nbf - 0.15, x_tab + 0.15, y_nbf + 0.15)
-    for xv, yv in ((xb, y_nb), (xf, y_nbf), (x_tab, y_nbf)):
-        place(top, dev["v23"], xv, yv)
-    riser(xb, y_nb - 0.1, oyn + y2 + 1.9)
-    riser(xf, y_nbf - 0.1, oyn + yf0 + 0.3)
-    port(top, "nb", M3, M3_PIN, xb - 0.15, y_nb + 0.5, xb + 0.15, y_nb + 1.1)
-    place(top, dev["cf8"], x_cf, y_cf)
-    y_t = y_cf + 25.8 + 2.2                                   # XCF8's top plate tab
-    rect(top, TM1, x_tab - 0.82, y_cf + 25.0, x_tab + 0.82, y_t + 0.82)
-    place(top, dev["v3t"], x_tab, y_t)
-    riser(x_tab, y_t, y_nbf + 0.1)
-    x_b5 = oxn + 25.6                                         # bottom plate to vss
-    rect(top, M5, x_b5 - 0.5, y_cf + 25.0, x_b5 + 0.5, nbot + 0.35)
-    place(top, dev["v15"], x_b5, nbot)
+    riser(xb, oyn + hy1 - 0.1, oyn + L2 + 0.1)                # nb: M8's bar, XMBT
+    port(top, "nb", M3, M3_PIN, xb - 0.15, oyn + hy1 + 0.2, xb + 0.15, oyn + L2 - 0.2)
 
     # ================= Cc: 2x2, top plates joined on TopMetal1, Metal5 sheet
     for i in (0, 1):
