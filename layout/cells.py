@@ -958,6 +958,9 @@ def napreg_ea2(lib):
     riser(xr["d5"], oyn + 2.35, oyp + T1 + 0.1)
     riser(xr["bc"], oyn + y1 + 0.35, oyp + yc + 0.1)
     riser(xr["bd"], oyn + yi - 0.1, oyp + T2 + 0.1)
+    # the boost's inner nets, named for the benches' nodesets
+    for net, ya, yb in (("bc", oyn + y1 + 0.35, oyp + yc + 0.1), ("bd", oyn + yi - 0.1, oyp + T2 + 0.1)):
+        top.add(gdstk.Label(net, (xr[net], (ya + yb) / 2), layer=M3[0], texttype=25))
     riser(xg, oyn + y2 + 0.4, oyp + ygt + 0.1)
     riser(xb, oyn + hy1 - 0.1, oyn + L2 + 0.1)                # nb: M8's bar, XMBT
     port(top, "nb", M3, M3_PIN, xb - 0.15, oyn + hy1 + 0.2, xb + 0.15, oyn + L2 - 0.2)
