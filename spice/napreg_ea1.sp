@@ -19,14 +19,16 @@
 XMT cs pb vin vin sg13_hv_pmos w=16u l=2u ng=4
 * Input pair, sg13_lv: the only lv devices of the macro. n-well on the common
 * source cs, so gate-bulk and drain-bulk stay under ~0.6 V in every mode.
-* 16u/1u at 10 uA: moderate inversion, gm/ID ~13.6 -> g_m1 ~0.136 mS (tt op),
-* which sets f_u = beta g_m1/(2 pi Cm) ~0.67 MHz with napreg_ea's Cm = 16 pF;
-* W L = 16 um2 keeps sigma(V_os) near 1 mV.
-* table: gmid_sg13_lv_pmos.csv tt l=1u gm/ID 12.5 -> id_w 0.754 A/m, gm/gds 103
-*   (op: 9.99 uA / 16 um = 0.625 A/m, gm/ID 13.5 (device 13.6), gm/gds 103, V_DS 0.37 V, V_DSsat 0.15 V)
+* 32u/2u (eight 4u/2u units) at 10 uA: the same W/L as the first cut's
+* 16u/1u, so moderate inversion and g_m1 stay (gm/ID ~13.5, g_m1 ~0.135 mS;
+* f_u = beta g_m1/(2 pi Cm) 0.52 to 0.79 MHz over the corners with Cm 16 pF,
+* stab), at four times the area: the pair's flicker noise falls 6 dB (noise
+* row: 97 uVrms at ss_hot against 120) and sigma(V_os) to about 0.5 mV.
+* table: gmid_sg13_lv_pmos.csv tt l=2u, same current density as l=1u's gm/ID 12.5 row
+*   (first cut at 16u/1u: 9.99 uA / 16 um = 0.625 A/m, gm/ID 13.5, gm/gds 103, V_DS 0.37 V; the
+*   current per um halves at 32 um)
 XM1 n1d fb cs cs sg13_lv_pmos w=32u l=2u ng=8
-* table: gmid_sg13_lv_pmos.csv tt l=1u gm/ID 12.5 -> id_w 0.754 A/m, gm/gds 103
-*   (op: 9.99 uA / 16 um = 0.624 A/m, gm/ID 13.5 (device 13.6), gm/gds 104, V_DS 0.37 V, V_DSsat 0.15 V)
+* table: as M1 (the pair's other half, the same units)
 XM2 n1 vref cs cs sg13_lv_pmos w=32u l=2u ng=8
 * Soft-start input in parallel with M2: the pair follows the lower of VREF
 * and ss, so VOUT tracks 2 ss until ss passes VREF. The same sg13_lv device
@@ -36,14 +38,14 @@ XM2 n1 vref cs cs sg13_lv_pmos w=32u l=2u ng=8
 * one PMOS V_SG (~0.86 to 0.99 V) and resets it with ea1's clamps at EN low.
 * table: as M2 (same device); op: off once ss is clamped (ss 0.95 V), 0.84 nA
 XMSS n1 ss cs cs sg13_lv_pmos w=32u l=2u ng=8
-* Mirror load, sg13_hv: 20u/1u at 10 uA (gm/ID ~15, V_GS 0.69 V at the tt op):
-* l=1u for output resistance (stage gain g_m1/(g_ds2 + g_ds4) ~49, 34 dB at
-* the tt op) and matching; n1 sits near this V_GS, which is also ea2's input level.
-* table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 15 -> id_w 0.468 A/m, gm/gds 91.4
-*   (op: 9.99 uA / 20 um = 0.5 A/m, gm/ID 14.7 (device 14.9), gm/gds 103, V_DS 0.69 V, V_DSsat 0.14 V)
+* Mirror load, sg13_hv: 40u/2u (eight 5u/2u units) at 10 uA: the first cut's
+* W/L (20u/1u), so V_GS (~0.69 V at tt, n1's level and ea2's input) and
+* gm/ID ~15 stay, at four times the area against its flicker noise (the
+* mirror's share is g_m3/g_m1 of the pair's); l=2u also raises the output
+* resistance (ea1_core: 38.3 to 39.0 dB of stage gain over the corners).
+* table: gmid_sg13_hv_nmos.csv tt l=2u, same current density as l=1u's gm/ID 15 row (0.468 A/m)
 XM3 n1d n1d vss vss sg13_hv_nmos w=40u l=2u ng=8
-* table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 15 -> id_w 0.468 A/m, gm/gds 91.4
-*   (op: 9.99 uA / 20 um = 0.5 A/m, gm/ID 14.7 (device 14.9), gm/gds 103, V_DS 0.69 V, V_DSsat 0.14 V)
+* table: as M3 (the mirror's other half, the same units)
 XM4 n1 n1d vss vss sg13_hv_nmos w=40u l=2u ng=8
 * Power-down clamps (enb_hv = VIN when EN is low): tail, n-well, n1 and n1d
 * to VSS on EN's falling edge, before the VOUT discharge can kick n1 below
@@ -71,7 +73,7 @@ XCM4 n1 vout cap_cmim w=51.6u l=51.6u
 * PMOS of 1/8 the unit's width (0.73 uA at the tt op) charges 3 pF (44.7 um
 * square): ~0.24 V/us, slow enough for the loop to track it in its linear
 * range (the gate's pull-down is its 20 uA sink), so ss passes VREF ~2.5 us
-* after EN (tt run). Reset to VSS while ssr is high (EN low; napreg_ea ties ssr to enb_hv) by a small NMOS; an EN
+* after EN (tt run). Reset to VSS while ssr is high (EN low or VREF absent: napreg_vdet) by a small NMOS; an EN
 * re-pulse starts the same ramp again; 4u/0.45u empties 3 pF in a few ns, as
 * fast as ea1's clamps, so ss never stands high over a clamped cs (lv
 * stress). One hv PMOS diode (1u/2u, source and well on ss) clamps ss at
