@@ -35,12 +35,53 @@ unless said otherwise.
   ~1.3 V, slow 1u/0.45u reset): ss stood high over a cs already clamped to VSS.
   Fix: one PMOS diode clamp (ss <= 1 V) and a 4u/0.45u reset: 0.77 V worst.
 - **Start-up overshoot with VREF arriving after EN** (1.37 to 1.41 V at 10 mA):
-  the soft start has already ended, so VOUT follows VREF's own 1 us edge. Not
-  fixed: pending (vout_peak); the pin table asks for VREF settled before EN.
+  the soft start has already ended, so VOUT follows VREF's own 1 us edge.
+  Fixed by napreg_vdet (below): case C peaks at 1.215 V or less at every
+  corner (wake, schematic).
+- **A VREF detector that only reset the soft start left case C at 1.342 V**
+  (ss_cold, 10 mA). Cause: ea1's pair is starved while ss is below ~0.35 V;
+  held 8 us at VOUT = 0, the pass gate wound up to ~1.24 V and the loop slewed
+  out of saturation when ss left that zone. Fix: the detector's vrok/ssr also
+  enable ea1, ea2 and the pass device, so a late VREF starts the loop from
+  power-down, exactly like an EN step.
+- **Detector threshold spread** (sigma 18 mV, 0.45 V at the top at ff_hot): the
+  bias cell's V_GS step varies ~5 % between samples and a 1u/2u copy added
+  2.4 %. Fix: a 2u/4u copy: 0.26 to 0.42 V, sigma 15.5 mV (30 samples).
+- **The detector bench's VREF-at-0 case did not test the detector** (pgtap
+  50 mV above VREF = 0: the comparator cannot read good with both inputs near
+  0). Fix: pgtap at its 1.2 V level (0.632 V) and a check that the comparator
+  alone reads good there.
+- **ngspice: `let pga = ...` overwrote node pga's vector** in the detector
+  bench, and a measure of exactly 0 is refused. Fix: scalar names apart from
+  node names, PG's maximum from the vectors over a checked window.
 - **PG before VOUT within 2 %** (pg_lag -750 ns): the comparator trips at 95 %
   and, with no filter yet, PG followed at once; func also read 4.4 % at
   ss_cold while PG was high. Fix until the filter lands: a rising-edge delay in
   napreg_pgc (1 pF charged by ~0.6 uA; ~1.2 us at tt), "not good" still in ns.
+
+- **vout_peak_tran 1.263 V at ss_hot** (load release 10 to 0.1 mA in 1 us):
+  the gate's pull-up is M7's current only (twice M6's), so the pass device
+  shuts slowly at the slow corner's lower f_u. Attempts: a 90 uA bleeder
+  (1.2599 V, 0.1 mV of margin for 20 uA, not taken); a pull-up boost in ea2
+  (MBC compares a copy of M6's current with one I_ref unit and turns on a
+  4:1 PMOS mirror into the gate): 1.220 to 1.229 V at the four corners,
+  undershoot 62 to 87 mV, margins 51.5 deg or more (schematic). Taken.
+- **An RC filter on the ea2 sink's bias stopped the loop from starting** (tried
+  with the boost: an rppd and a MIM on M8's gate, a switch on enb_hv and a
+  helper device from nb): since enb_hv is the detector's ssr, the switch
+  grounded the filter node while the gate was at VIN, the helper then pulled
+  the shared nb line down, the bias collapsed and ssr and nb toggled (nb 0.03
+  to 0.33 V): VOUT never regulated at tt. Fix: the filter is gone; the boost
+  alone meets the row.
+- **The boost made psr's AC operating point fail at ss_cold** (its idle nodes
+  bc and bd have a second solution; .op converged by its transient fallback,
+  the AC analysis's own op did not). Fix: nodesets bc near VSS and bd near
+  VIN in psr, stab and noise; bc and bd are labelled in ea2's layout so the
+  nodesets reach the extracted cell.
+- **Two of 30 mismatch samples stopped with "timestep too small" at the
+  comparator's output** (psr at ss_cold, samples 5 and 11, first comparator).
+  With the reworked comparator (down-shift NAND3 with the detector) both
+  samples converge (-49.8 and -49.7 dB, schematic).
 
 ## Supply rejection and FFC
 
@@ -96,6 +137,21 @@ unless said otherwise.
 - **Ideal stand-in bias with reversed B-source currents** (scratch only, never
   committed): the stand-in drove nb negative and the regulator stayed off; the
   bench's own check (VOUT not regulated) caught it.
+
+## Noise
+
+- **noise_stretch 91 to 120 uVrms** (first cut): flicker of ea1's pair
+  (16u/1u) and mirror (20u/1u). Fix: the same W/L at four times the area (pair
+  32u/2u, mirror 40u/2u, ea2's common source as the mirror's unit): 80.7 uVrms
+  at tt, 97.4 at ss_hot (schematic/extracted ea1). Shares at tt (noise bench,
+  meas/noiseshare.py): ea1 49 %, divider 25 %, bias cell 21 %, FFC 2.4 %,
+  ea2 1.8 %. Nine times the area (48u/3u, 60u/3u) was tried too and not taken:
+  the row is met and ea1 was drawn at 32u/2u.
+- **A per-device noise split that listed devices by name** broke on the new FFC
+  (old device names) and would break on any extracted cell (devices are
+  renumbered). Fix: meas/noiseshare.py groups ngspice's per-device densities by
+  instance path (xdut.xea.x1 is ea1, ...), the same for schematic and
+  extracted cells, and fails when the blocks do not add up to the output.
 
 ## Benches
 
