@@ -8,8 +8,11 @@ optical-link transceiver. Its headline is supply rejection at 100 kHz and
 amplifier. An enable powers everything down; power-good (PG) marks the end of
 wake-up.
 
-This is a first cut: every analog block is transistors (schematic), working
-at the four corners; the drawn core, the model and the PG filter are not
+Every analog block is transistors. The error amplifier's two stages (with
+their Miller capacitors and the soft start), the FFC and the divider are drawn
+(layout/cells.py) and pass DRC and LVS; the whole-regulator benches simulate
+their extracted netlists, with the pass device, bias cell, VREF detector,
+comparator and level shifter as schematics. The model and the PG filter are not
 built yet (signoff/pending lists them).
 
 ## Block diagram
@@ -19,26 +22,28 @@ built yet (signoff/pending lists them).
         │          │              │                │                  │
  EN─[ls]─en_hv─>[bias]─pb,nb─>[ea1]──n1──>[ea2]──gate──>[pass]─────────┴──> VOUT ── 50 pF
  (VDDD→VIN)  β-mult +   PMOS lv pair   hv NMOS CS +    sg13_hv PMOS 6 mm      │
-             start-up   fb: diode side PMOS mirror     + 70 uA bleeder        │
-             (5 uA)     VREF, ss: out   Cc 16 pF: gate→VOUT                   │
+             start-up   fb: diode side PMOS mirror,    + 70 uA bleeder        │
+             (5 uA)     VREF, ss: out  pull-up boost   Cc 16 pF: gate→VOUT    │
                            ^n1 <──────── Cm 16 pF: VOUT→n1 ──────────────────┤
                            ^fb <──────────── [div] rppd 2 x 60 kohm, PG tap <─┤
-                           ^fb <── -0.12 uS ─ [ffc] senses VIN through R_f
+                           ^fb <── C_o ── [ffc] C_f on a sense diode: -w^2 k VIN
+   VREF ─> [vdet] ─ vrok/ssr: enables ea1, ea2, pass, releases the soft start
                                   pgtap ──> [pgc] ── (1.2 us rising delay) ──> PG (VDDD)
 ```
 
-| cell (spice/) | what it is |
-|---|---|
-| napreg_ea1 | PMOS lv input pair (fb on the mirror's diode side), soft-start lv input beside VREF, hv NMOS mirror, hv tail, power-down clamps |
-| napreg_ea2 | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink |
-| napreg_ea | ea1 + ea2, Cm 16 pF (VOUT to n1), Cc 16 pF (gate to VOUT), soft start (3 pF ramp, PMOS clamp, reset) |
-| napreg_ffc | FFC: VIN sensed through a 207 kohm rppd into a diode, a small copy pulls 112 to 146 nS x v_in out of fb, cascoded (r_of2 65 Mohm to 1.7 Gohm), DC-cancelled, C_f 1 pF |
-| napreg_div | 38 equal rppd units: fb = VOUT/2, PG tap = 20/38 VOUT |
-| napreg_pass | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, 70 uA bleeder |
-| napreg_bias | beta multiplier with rppd (separate loop diode, cascoded K side), start-up, power-down; lines pb, nb, nc, pc carry VIN's ripple at -43 dB or less |
-| napreg_pgc | hv PMOS comparator with built-in offset and hysteresis, rising-edge delay, down-shift to VDDD |
-| napreg_ls | EN up-shift VDDD to VIN; resolves to off without VDDD |
-| napreg (napreg.sp) | top; napreg_core brings out the loop's joints for the benches |
+| cell (spice/) | drawn | what it is |
+|---|---|---|
+| napreg_ea1 | yes | PMOS lv input pair 32u/2u (common centroid, fb on the mirror's diode side), soft-start lv input beside VREF with its 3 pF ramp, clamp and reset, hv NMOS mirror 40u/2u, hv tail, Cm 16 pF (VOUT to n1), power-down clamps |
+| napreg_ea2 | yes | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink, pull-up boost for load releases, Cc 16 pF (gate to VOUT) |
+| napreg_ea | | wires ea1 and ea2 |
+| napreg_ffc | yes | FFC: C_f 2 pF on a PMOS sense diode, a 1:4 copy into a second diode, C_o 0.4 pF into fb: an injection -w^2 k v_in, k ~2e-19 A s^2/V, no DC path |
+| napreg_div | yes | 38 equal rppd units, interleaved with dummies: fb = VOUT/2, PG tap = 20/38 VOUT |
+| napreg_pass | | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, 70 uA bleeder |
+| napreg_bias | | beta multiplier with rppd (separate loop diode, cascoded K side), start-up, power-down; lines pb, nb, nc, pc carry VIN's ripple at -43 dB or less |
+| napreg_vdet | | VREF-present detector (VIN domain, threshold 0.26 to 0.42 V): enables the loop and the soft start, and holds PG low, until VREF is there |
+| napreg_pgc | | hv PMOS comparator with built-in offset and hysteresis, rising-edge delay, down-shift to VDDD gated by EN and the detector |
+| napreg_ls | | EN up-shift VDDD to VIN; resolves to off without VDDD |
+| napreg (napreg.sp) | | top; napreg_core brings out the loop's joints for the benches |
 
 ## Pins and conditions of use
 
@@ -47,7 +52,7 @@ built yet (signoff/pending lists them).
 | VIN | 1.5 to 1.9 V | analog rail |
 | VSS | 0 | one ground |
 | VDDD | 1.2 V +-10 % | EN and PG logic |
-| VREF | 0.6 V, gate input | must have settled (within 1 %) before EN rises: a VREF arriving later overshoots VOUT (1.41 V at 10 mA) and a slowly rising VREF lets PG rise early (docs/design_review.rst R2-2) |
+| VREF | 0.6 V, gate input (pA) | a VREF that arrives after EN starts the loop as EN does (the detector); a VREF that rises slowly (tens of us) lets PG rise before VOUT is within 2 %, so VREF must have settled (within 1 %) before EN rises, or PG must be ignored until it has (signoff/pending: vref_ramp) |
 | EN | VDDD logic | high: on; low: off, VOUT discharged, PG low. With the PG filter: EN stays low until VDDD and CLK are up, and goes low before CLK stops |
 | CLK | 156.25 MHz | for the PG filter (not built; not connected yet); must come from a block napreg does not supply |
 | VOUT | 1.2 V, 0.1 to 10 mA | 50 pF on-die load outside the macro |
