@@ -66,6 +66,15 @@ unless said otherwise.
   (MBC compares a copy of M6's current with one I_ref unit and turns on a
   4:1 PMOS mirror into the gate): 1.220 to 1.229 V at the four corners,
   undershoot 62 to 87 mV, margins 51.5 deg or more (schematic). Taken.
+  Also tried and not taken: a 1:3 ea2 mirror with a 30 uA sink (1.2526 V;
+  its higher g_m2 improved the native rejection at 100 kHz and detuned the
+  FFC, ffc_gain_100k -2.0 dB at ff_hot); bleeders of 18 to 26 units alone
+  (1.2602 to 1.2546 V for 20 to 60 uA more); Cc 20 pF (1.2686 V, worse).
+- **Bias-line noise through ea2's sink** (~41 uVrms at ss_hot, the second
+  share): an RC filter on the sink's gate cut it to ~9 uVrms but its slow
+  turn-on let VOUT overshoot on wake (1.41 to 1.49 V); 5 pF from pb to VIN
+  halved it but bias_start_time reached 2.51 us at ss_hot. Neither taken: the
+  sink must follow the bias within ~0.3 us.
 - **An RC filter on the ea2 sink's bias stopped the loop from starting** (tried
   with the boost: an rppd and a MIM on M8's gate, a switch on enb_hv and a
   helper device from nb): since enb_hv is the detector's ssr, the switch
@@ -177,8 +186,12 @@ unless said otherwise.
   3.6 to 7.4 uA over the corners).
 - **Bias: cascode margins** 0.02 V (NMOS) and -0.04 V (PMOS) above V_DSsat at
   ss_hot with 6u/5u long devices under the cascode replicas. Fix: l = 10u on
-  both; the NMOS margin is 0.08 to 0.24 V. The PMOS line (pc) still has no
-  margin at VIN 1.5 V hot (open, docs/review.md).
+  both; the NMOS margin is 0.08 to 0.24 V.
+- **The pc line bottomed out at VIN 1.5 V hot** (a pb unit 14 mV under
+  V_SDsat at ss_hot): the 4u/1u cascode on vin's well needs V_SG 1.15 V there
+  (body effect). Fix: a 16u/1u cascode in its own n-well (V_SG 0.74 V) and a
+  1u/3u generator: 0.150 (ss_hot) to 0.199 V (ff_hot) of margin (bias bench,
+  punit_vsd_over_vdsat_v, schematic). No block uses pc since the FFC's rework.
 - **Comparator pair without headroom at ss_cold** (20u/4u hv PMOS at 2.5 uA:
   V_SG 0.94 V, the hv slope factor is ~1.8). Fix: W/L = 80 (80u/1u): V_SG 0.75 V.
 - **Comparator output race at EN** with a plain two-stage comparator (its second
