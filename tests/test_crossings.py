@@ -38,3 +38,8 @@ def test_a_failed_run_is_kept_as_a_failure():
 def test_a_log_with_no_run_fails(text):
     with pytest.raises(SystemExit):
         xtable.parse(text.splitlines())
+
+
+def test_a_shortened_line_is_a_run_not_a_failure():
+    runs, _ = xtable.parse(["bias x_tt_bcs: i_min_ua=5.98, t_start_us=0.28, nb_v=0.94 and 12 more"])
+    assert runs[0][3] == {"i_min_ua": "5.98", "t_start_us": "0.28", "nb_v": "0.94"}
