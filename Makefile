@@ -46,12 +46,14 @@ XCORNERS := x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_t
 XBENCHES := bias pgc vdet ffc dc stab psr wake
 # XFLAGS=--schematic runs the drawn cells as schematics
 XFLAGS ?=
+# the commit the run is made at, taken when make starts
+XCOMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches signoff layout || echo ' (with uncommitted changes)')
 crossings: layout
 	-$(SIGNOFF) sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) \
 	  --samples 0 -j 4 $(XFLAGS) --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) crossings/table.py build/crossings.log \
 	  "make crossings (signoff sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 $(XFLAGS))" \
-	  > docs/crossings.md
+	  "$(XCOMMIT)" > docs/crossings.md
 
 signoff: layout
 	@test -n "$(CONFIGS)" || { echo "ERROR: no configuration in signoff/"; exit 1; }

@@ -1,6 +1,9 @@
 """Write docs/crossings.md from the output of `make crossings`.
 
-    python3 crossings/table.py LOG COMMAND > docs/crossings.md
+    python3 crossings/table.py LOG COMMAND [COMMIT] > docs/crossings.md
+
+COMMIT is the commit the run was made at (make crossings takes it when the
+run starts); without it, HEAD at the time the table is written.
 
 LOG is what `signoff sim crossings/napreg_crossings.toml ...` printed: one
 line a run, "BENCH CORNER[ at]: name=value, ..." (signoff may end a long one
@@ -79,10 +82,13 @@ def markdown(runs, rows, command, commit):
 
 
 def main(argv):
-    if len(argv) != 3:
-        raise SystemExit("usage: table.py LOG COMMAND")
+    if len(argv) not in (3, 4):
+        raise SystemExit("usage: table.py LOG COMMAND [COMMIT]")
     with open(argv[1]) as f:
         runs, rows = parse(f)
+    if len(argv) == 4:
+        sys.stdout.write(markdown(runs, rows, argv[2], argv[3]))
+        return
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],

@@ -7,7 +7,7 @@ Netlists: schematics where the command has --schematic; otherwise the drawn cell
 A row with its own `at` (dc's vdd = 1.5 V) keeps it at every crossing.
 
 Command: `make crossings XFLAGS=--schematic (signoff sim crossings/napreg_crossings.toml bias pgc vdet ffc dc stab psr wake --corner x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs --samples 0 --schematic)`
-Commit: 5b73b79 (with uncommitted changes)
+Commit: a7cf360
 
 ## bias
 
