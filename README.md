@@ -60,50 +60,39 @@ built yet (signoff/pending lists them).
 
 ## Results
 
-All figures: the worst over the row's corners (and loads, or 30 mismatch
-samples at ss_cold), from the schematic (no layout is extracted yet), made by
-`signoff run signoff/napreg.toml` inside `.ci/run` on a clean clone of commit
-1da79e4 (2026-12-22, with shared/ beside it; verdict SIGNOFF OPEN, every
-failing item on signoff/pending; earlier runs on 0c35b5a and 4d9dbbf, the
-same circuit, gave the same table). Rows marked extracted by the specification are judged on the
-schematic until the drawn core lands (signoff/pending: core_layout).
+Figures from `signoff sim signoff/napreg.toml BENCH --corner C --samples 0`
+runs on 2026-12-23 while designing (commits 086e9ae to 148c890; each run
+named below), worst over the four corners unless said. "extracted" means the
+four drawn cells (napreg_ea1, napreg_ea2, napreg_ffc, napreg_div) were
+simulated from their extracted layouts (C only) with the other cells as
+schematics; "schematic" means every cell was a schematic. The CI run of
+b4c0567 (`.ci/run`, clean clone) judges every row at every corner on the
+extracted core; its verdict is in the closing note of that session, and the
+next README update copies its table.
 
-| row | figure (worst) | where | limit | state |
+| row | figure (worst) | where | limit | view, run |
 |---|---|---|---|---|
-| vout_min | 1.1990 V | ff_hot, VIN 1.5 V | >= 1.164 V (extracted) | met on the schematic |
-| vout_max | 1.2015 V | ss_cold, VIN 1.5 V | <= 1.236 V (extracted) | met on the schematic |
-| psr_100k | -49.4 dB (-61.1 to -49.4) | ss_hot | <= -36 dB (extracted) | met on the schematic |
-| psr_100k_stretch | -49.4 dB | ss_hot | <= -40 dB | met (stretch) |
-| phase_margin | 51.6 deg (51.6 to 73.6) | ff_hot, 0.1 mA | >= 45 deg | met |
-| undershoot | 84.9 mV | ss_hot | <= 120 mV (extracted) | met on the schematic |
-| iq | 157.6 uA | tt | <= 220 uA | met |
-| ipd | 0.245 uA | ff, 105 C | <= 2 uA | met |
-| wake_settle | 4.34 us | ss_cold, 0.1 mA | <= 10 us | met |
-| wake_pg | 5.73 us | ss_cold, 0.1 mA | <= 10 us | met |
-| pg_marks_wake | +424 ns | ss_hot, 10 mA | >= 0 ns | met (PG's rising delay until the filter lands) |
-| mc_vout_min | 1.1912 V | ss_cold, sample 6 of 30 | >= 1.152 V | met |
-| mc_vout_max | 1.2154 V | ss_cold, sample 9 of 30 | <= 1.248 V | met |
-| mc_phase_margin | 59.4 deg | ss_cold, 0.1 mA, sample 30 | >= 40 deg | met |
-| noise_stretch | 119.6 uVrms (91 to 120) | ss_hot | <= 100 uVrms | missed (stretch; pending: noise) |
-| lv_stress | 0.769 V | ff_hot, VIN 1.9 V | <= 1.32 V | met |
-| bias_start | 3.75 uA | ss_cold | >= 1 uA | met |
-| bias_start_time | 0.41 us | ss_cold | <= 2 us | met |
-| function_tt | 0.23 % | tt | <= 3 % | met |
-| function | 0.23 % (0.13 to 0.23) | tt | <= 3 % | met |
-| model_psr | not measured | | <= 3 dB | pending: the model is not built |
-| pgf_bench, pgf_bench_checks, pgf_reset, pgf_route, pgf_period, pgf_derate, pgf_setup/hold_slow/fast | not measured | | | pending: the PG filter is not built |
-| vout_peak (project) | 1.406 V | tt, 10 mA, VREF late | <= 1.26 V | missed, pending (EN step and re-pulse: 1.20 to 1.23 V) |
-| vout_peak_tran (project) | 1.263 V | ss_hot | <= 1.26 V | missed, pending |
-| ffc_gain_100k (project) | +6.6 dB (6.6 to 20.3) | ff_hot | >= 3 dB | met |
-| ffc_gain_1m (project) | +0.05 dB | ss_hot | >= 3 dB | missed, pending |
-| planted fault no_inner_miller | caught by phase_margin | | | passed |
+| vout_min / vout_max | 1.1993 / 1.2015 V | ff_hot / ss_cold | 1.164 / 1.236 V | schematic, dc at the four corners; extracted at tt 1.2000 V |
+| psr_100k | -48.7 dB | ss_cold | <= -36 dB | extracted, psr ss_cold (schematic -48.8) |
+| psr_10k (project) | -66.6 dB | ss_cold | <= -50 dB | schematic, psr |
+| ffc_gain_100k / 200k (project) | +8.0 / +7.6 dB | ss_cold | >= 3 dB | extracted, psr ss_cold |
+| mc_psr_100k (project) | -47.0 dB | ss_cold, 28 of 30 samples (two stopped before the comparator's rework) | <= -36 dB | schematic, psr --samples 30 |
+| phase_margin | 51.5 deg | ff_hot, 0.1 mA | >= 45 deg | schematic, stab (extracted at tt: 55.9 deg) |
+| undershoot | 87.4 mV | ss_hot | <= 120 mV | schematic, tran |
+| vout_peak_tran (project) | 1.229 V | tt | <= 1.26 V | schematic, tran |
+| vout_peak (project) | 1.215 V | ss_cold | <= 1.26 V | schematic, wake (VREF late 1.2015 V) |
+| wake_settle / wake_pg | 4.62 / 5.97 us | ss_cold | <= 10 us | schematic, wake |
+| iq | 167.7 uA | tt | <= 220 uA | schematic, iq |
+| vref0_pg_low (project) | 3.0 mV | ss_cold, 30 samples | <= 0.1 V | schematic, vdet |
+| vdet_threshold (project) | 0.26 to 0.42 V | ss_cold to ff_hot | 0.2 to 0.5 V | schematic, vdet |
+| noise_stretch | 97.4 uVrms (tt 81.0) | ss_hot | <= 100 uVrms | extracted ea1, noise |
+| ffc_gain_1m (project) | +0.2 dB | ss_hot | >= 3 dB | schematic, psr; missed, pending |
+| psr_1m, psr_max (stretch) | -4.2 dB, +0.86 dB | ss_hot, ss_cold | -20, -10 dB | schematic, psr; missed, pending |
+| core: div_ratio_err, ffc_y_100k, ea1_gain, ea2_gm | 0.239 %, 74 to 126 nS, 38.3 to 39.0 dB, 224 to 292 uS | 30 samples; four corners | 0.3 %; 40-160 nS; 35-42 dB; 190-340 uS | extracted, signoff run signoff/core.toml (SIGNOFF PASS, DRC and LVS clean) |
 
-Block benches run outside the CI check (`signoff sim`, schematic, the same
-commit's circuit, 2026-12-22): FFC (benches/ffc.sp) r_of2 65 Mohm to 1.7 Gohm,
-output node 2 to 11 fF, DC current into fb at most 47 nA, 112 to 146 nS;
-comparator (benches/pgc.sp) rising trip 604.9 mV, falling 568.2 mV at tt,
-rising delay 1.2 us; bias lines carry VIN's ripple at -43.5 to -64 dB. PSR at
-100 kHz with the FFC disconnected: -39.4 to -46.8 dB (psr bench).
+Noise at tt by block (noise bench, meas/noiseshare.py, extracted): ea1 49 %,
+divider 25 %, bias cell 21 %, FFC 2.4 %, ea2 1.8 %. The crossings are in
+docs/crossings.md.
 
 ## Commands
 
