@@ -14,7 +14,7 @@ IL vout 0 pwl(0 0 9u 0 10u 0.1m 20u 0.1m 21u 1m 31u 1m 32u 5m 42u 5m 43u 10m 53u
 .control
 set num_threads=1
 save v(vout) v(pg)
-tran 5n 53u
+tran 20n 53u
 meas tran v01 avg v(vout) from=18u to=20u
 meas tran v1 avg v(vout) from=29u to=31u
 meas tran v5 avg v(vout) from=40u to=42u

@@ -38,7 +38,7 @@ RTK ntk 0 1k
 .control
 set num_threads=1
 save v(vout) v(xdut.nb) v(nrt)
-tran 5n 30u
+tran 20n 30u
 let vreg = -1
 let vpp = -1
 meas tran vreg find v(vout) at=19.9u

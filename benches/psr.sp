@@ -1,46 +1,46 @@
 * napreg psr: VOUT/VIN to 10 MHz at 10 mA and 50 pF (rows psr_100k, psr_100k_stretch,
 * mc_psr_100k, psr_10k, ffc_gain_100k, ffc_gain_200k, ffc_gain_1m; stretch psr_1m, psr_max)
 * Starts cold (EN's dc value low, env.inc): the transient enables from power-down.
-* Two regulators from one VIN: XDUT is napreg as built; XOFF is the same
-* circuit with the FFC's output taken off fb onto a bench node held at 0.6 V
-* (FFC disconnected), so the FFC's gain is read on transistors.
+* One regulator; the FFC's output port (ffco) reaches fb through RFON (1 mohm)
+* and a bench node held at 0.6 V through RFOFF (1 Tohm). Two AC runs from the
+* same .op: FFC connected (RFON closed, RFOFF open), then FFC disconnected
+* (RFON open, RFOFF closed: ffco held at fb's DC level), so the FFC's gain is
+* read on transistors. The FFC has no DC path (C_o), so both runs have the
+* same op.
 * First a transient after EN with a load kick: the bench stops with an error
 * if VOUT is not regulated or still rings (> 1 mV peak to peak 1 us after the
-* kick). Then .op, with EN's and the loads' PWL made constant first, is
-* checked for a live bias and a regulated VOUT before the AC analysis.
+* kick). Then the two AC runs, with EN's and the load's PWL made constant
+* first; the .op that each solves is kept (keepopinfo) and checked for a live
+* bias and a regulated VOUT before any figure is printed.
 .param ten=1u
 .param iload=10m
 .include env.inc
 * VDDD and the load current for the .control part
 .csparam vdddc={vddd} ildc={iload} vinc={vdd}
 * initial guess for .op: the bias cell also has a zero-current solution
-.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(xoff.nb)=0.93 v(xoff.pb)={vdd-1.08}
-.nodeset v(vout)=1.2 v(vouto)=1.2 v(xdut.xea.x1.ss)=0.95 v(xoff.xea.x1.ss)=0.95
+.nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.x1.ss)=0.95
 * the pull-up boost idles with bc near VSS and bd near VIN
-.nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4} v(xoff.xea.x2.bc)=0.1 v(xoff.xea.x2.bd)={vdd-0.4}
+.nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
-XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vout fb ffco n1 n1 napreg_core
+RFON ffco fb 1m
+RFOFF ffco ffcx 1T
+VFFCX ffcx 0 dc 0.6
 CL vout 0 50p
 IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
-XOFF vin 0 vddd vref en clk vouto pgo vouto fbo ffcx n1o n1o napreg_core
-VFFCX ffcx 0 dc 0.6
-CLO vouto 0 50p
-ILO vouto 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*iload})
 .control
 set num_threads=1
-save v(vout) v(vouto)
-tran 5n 30u
+save v(vout)
+tran 20n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
-meas tran vrego find v(vouto) at=19.9u
-meas tran vppo pp v(vouto) from=21.2u to=30u
-if abs(vreg - 1.2) > 0.024 | abs(vrego - 1.2) > 0.024
-  echo "ERROR: psr: VOUT not regulated after EN ($&vreg V, FFC off $&vrego V)"
+if abs(vreg - 1.2) > 0.024
+  echo "ERROR: psr: VOUT not regulated after EN ($&vreg V)"
   quit 1
 end
-if vpp > 1m | vppo > 1m
-  echo "ERROR: psr: VOUT rings after the load kick ($&vpp V, FFC off $&vppo V peak to peak)"
+if vpp > 1m
+  echo "ERROR: psr: VOUT rings after the load kick ($&vpp V peak to peak)"
   quit 1
 end
 save all
@@ -51,31 +51,46 @@ alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
 alter @il[dc] = $&ildc
 alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
-alter @ilo[dc] = $&ildc
-alter @ilo[pwl] = [ 0 $&ildc 1 $&ildc ]
-op
-* every regulator's op: VOUT within 24 mV of 1.2 V, the soft start ended
-* (ss above VREF), the bias lines live (nb and VIN - pb above 0.4 V)
-let vop = v(vout)
-let vopo = v(vouto)
-let ssm = min(v(xdut.xea.x1.ss), v(xoff.xea.x1.ss)) - v(vref)
-let nbm = min(v(xdut.nb), v(xoff.nb))
-let pbm = vinc - max(v(xdut.pb), v(xoff.pb))
-if abs(vop - 1.2) > 0.024 | abs(vopo - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
-  echo "ERROR: psr: operating point wrong (VOUT $&vop V, FFC off $&vopo V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
-  quit 1
-end
+* each AC run solves its own .op; keepopinfo keeps it as plot opN beside
+* acN, and both are checked at the end
+option keepopinfo
+* run 1 (plot ac1): FFC connected
 ac dec 20 10 10meg
 let psr = db(v(vout))
-let psro = db(v(vouto))
 meas ac p100k find psr at=100k
 meas ac p1m find psr at=1meg
 meas ac p10k find psr at=10k
 meas ac pmax max psr from=10 to=10meg
+meas ac p200k find psr at=200k
+* run 2 (plot ac2): FFC disconnected, the same op
+alter @rfon[resistance] = 1e12
+alter @rfoff[resistance] = 1e-3
+ac dec 20 10 10meg
+let psro = db(v(vout))
 meas ac o100k find psro at=100k
 meas ac o1m find psro at=1meg
-meas ac p200k find psr at=200k
 meas ac o200k find psro at=200k
+* each AC run's op: VOUT within 24 mV of 1.2 V, the soft start ended (ss
+* above VREF), the bias lines live (nb and VIN - pb above 0.4 V); a wrong
+* one stops the bench before any figure is printed; then back to ac2
+foreach opp op1 op2
+  setplot $opp
+  let vop = v(vout)
+  let ssm = v(xdut.xea.x1.ss) - v(vref)
+  let nbm = v(xdut.nb)
+  let pbm = vinc - v(xdut.pb)
+  if abs(vop - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
+    echo "ERROR: psr: operating point wrong in $opp (VOUT $&vop V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
+    quit 1
+  end
+end
+setplot ac2
+let psr = ac1.psr
+let p100k = ac1.p100k
+let p1m = ac1.p1m
+let p10k = ac1.p10k
+let pmax = ac1.pmax
+let p200k = ac1.p200k
 let g100k = o100k - p100k
 let g200k = o200k - p200k
 let g1m = o1m - p1m

@@ -15,7 +15,8 @@
 * The post script (meas/stab.py) reads T for both breaks and prints pm_deg,
 * the least phase margin over every 0 dB crossing of both, and gm_db.
 * Before the AC runs: a transient after EN with a load kick (error if VOUT is
-* not regulated or rings > 1 mV pp 1 us after it) and a checked .op.
+* not regulated or rings > 1 mV pp 1 us after it); the .op of every AC run
+* is checked (error if wrong).
 .param ten=1u
 .param iload=10m
 .include env.inc
@@ -39,7 +40,7 @@ IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload
 .control
 set num_threads=1
 save v(vout)
-tran 5n 30u
+tran 20n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
 if abs(vreg - 1.2) > 0.024
@@ -58,17 +59,9 @@ alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
 alter @il[dc] = $&ildc
 alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
-op
-* the op: VOUT within 24 mV of 1.2 V, the soft start ended (ss above VREF),
-* the bias lines live (nb and VIN - pb above 0.4 V)
-let vop = v(vout)
-let ssm = v(xdut.xea.x1.ss) - v(vref)
-let nbm = v(xdut.nb)
-let pbm = vinc - v(xdut.pb)
-if abs(vop - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
-  echo "ERROR: stab: operating point wrong (VOUT $&vop V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
-  quit 1
-end
+* each AC run solves its own .op; keepopinfo keeps it as plot opN beside
+* acN, and every one of them is checked at the end
+option keepopinfo
 set wr_singlescale
 set wr_vecnames
 * main loop, run 1 then run 2
@@ -79,7 +72,7 @@ let zr = v(vdiv)/(-i(vb1))
 alter @vb1[acmag] = 0
 alter @ib1[acmag] = 1
 ac dec 40 10 100meg
-* run 1's vectors live in plot ac1 (tran1, op1 came before)
+* run 1's vectors live in plot ac1 (tran1 and its op1 came before)
 let zl = v(vout)*(1 + ac1.tv)
 let t = (ac1.tv*ac1.zr - zl)/(ac1.zr + zl)
 let t_re = real(t)
@@ -100,5 +93,19 @@ let t = (ac3.tv*ac3.zr - zl)/(ac3.zr + zl)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata stab_ea2.txt t_re t_im
+* every AC run's op: VOUT within 24 mV of 1.2 V, the soft start ended (ss
+* above VREF), the bias lines live (nb and VIN - pb above 0.4 V); a wrong
+* one stops the bench, so no margin is read from it
+foreach opp op1 op2 op3 op4
+  setplot $opp
+  let vop = v(vout)
+  let ssm = v(xdut.xea.x1.ss) - v(vref)
+  let nbm = v(xdut.nb)
+  let pbm = vinc - v(xdut.pb)
+  if abs(vop - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
+    echo "ERROR: stab: operating point wrong in $opp (VOUT $&vop V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
+    quit 1
+  end
+end
 .endc
 .end

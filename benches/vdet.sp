@@ -1,14 +1,9 @@
-* napreg vdet: the VREF-present detector with VREF at 0, its threshold and delays (rows vref0_pg_low, vdet_threshold)
-* Four copies of napreg_ls + napreg_bias + napreg_vdet + napreg_pgc (the
+* napreg vdet: the VREF-present detector's threshold and delays (row vdet_threshold)
+* Three copies of napreg_ls + napreg_bias + napreg_vdet + napreg_pgc (the
 * comparator and its down-shift), fed as in the macro: VIN from {vdd}, VDDD
 * from {vddd}, EN (VDDD logic) through 1 kohm with 1 ns edges, VREF through
 * 1 kohm with 10 pF of routing, pgtap through 30 kohm (the divider's tap).
 * Every EN starts low (dc 0): each copy starts from power-down.
-*   A  VREF at 0, EN rises at 2 us; pgtap at 0.632 V (the divider's tap with
-*      VOUT at 1.2 V), so the comparator alone reads "good": PG must stay
-*      low by the detector alone
-*      (pg_vref0_max_v: highest PG from EN to the end; cmp_vref0_v: the
-*      comparator's own VIN-domain decision at the end, high = good)
 *   B  EN at 2 us, VREF ramps 0 -> 0.6 V over 10..70 us (10 mV/us) and back
 *      to 0 over 80..140 us: vdet_th_v is VREF where ssr falls through VIN/2
 *      (the soft-start reset lets go), vdet_th_fall_v where it rises again
@@ -20,35 +15,19 @@
 *      (self-check)
 *   D  EN at 2 us, VREF arrives at 10 us with a 1 us edge: t_ssr_vref_us
 *      (start of VREF's edge to ssr released)
-* The deck stops with an error when a measure fails, when C's PG never rises
-* or A's comparator does not read good (the case would not test the
-* detector), or when the bias never started.
+* The deck stops with an error when a measure fails, when C's PG never rises,
+* or when the bias never started. VREF at 0 (PG held low by the detector
+* alone) is benches/vref0.sp.
 .param ten=2u
 
 VVDDD vddd 0 dc {vddd}
 VEN en_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd})
 VENC enc_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} 120u {vddd} 120.001u 0)
-VREF0 vref0_s 0 dc 0
 VREFR vrefr_s 0 dc 0 pwl(0 0 10u 0 70u 0.6 80u 0.6 140u 0)
 VREFP vrefp_s 0 dc 0.6
 VREFL vrefl_s 0 dc 0 pwl(0 0 10u 0 11u 0.6)
-* pgtap sources: A at the tap's level for VOUT 1.2 V, C 50 mV above VREF
-VPTA pta_s 0 dc 0.632
+* pgtap source: C 50 mV above VREF
 VPTC ptc_s 0 dc 0.65
-
-* ---- A: VREF at 0 ----
-VINA vin vina 0
-RENA en_s ena 1k
-CENA ena 0 20f
-RREFA vref0_s vrefa 1k
-CREFA vrefa 0 10p
-RPTA pta_s pgtapa 30k
-XLSA ena vddd vina 0 en_hva enb_hva napreg_ls
-XBA vina 0 en_hva enb_hva pba nba nca pca napreg_bias
-XDA vina 0 en_hva enb_hva pba vrefa ssra vroka napreg_vdet
-XPA vina vddd 0 en_hva enb_hva pba nba pgtapa vrefa vroka pga napreg_pgc
-CSA ssra 0 30f
-CPA pga 0 8f
 
 * ---- B: slow VREF ramp (threshold) ----
 VINB vin vinb 0
@@ -96,7 +75,6 @@ CPD pgd 0 8f
 
 * the detectors' bias lines carry the macro's other pb gates (~20 units)
 * and wire, estimated
-XWA pba vina cparasitic c=0.5p
 XWB pbb vinb cparasitic c=0.5p
 XWC pbc vinc cparasitic c=0.5p
 XWD pbd vind cparasitic c=0.5p
@@ -105,16 +83,13 @@ VVIN vin 0 dc {vdd}
 
 .control
 set num_threads=1
-save i(vrefp) v(vin) v(vddd) v(pga) v(ssra) v(xpa.g_hv) v(vrefb) v(ssrb) v(pgc) v(ssrc) v(enc) v(ssrd) v(nba) v(nbc) i(vidc)
+save i(vrefp) v(vin) v(vddd) v(vrefb) v(ssrb) v(pgc) v(ssrc) v(enc) v(ssrd) v(nbc) i(vidc)
 tran 10n 150u 0 50n
 let vh = v(vin)[0]/2
 let dh = v(vddd)[0]/2
 let nok = 0
 
 * sentinels: a failed measure keeps its old value, so each starts at 1e30
-let pgamax = 1e30
-let cmpa = 1e30
-let ssramin = 1e30
 let thr = 1e30
 let thf = 1e30
 let tssr = 1e30
@@ -125,15 +100,6 @@ let ioff = 1e30
 let ivr = 1e30
 let tvr = 1e30
 let nbav = 1e30
-* PG's highest value after EN, from the vectors (PG sits at exactly 0 V,
-* which a measure cannot tell from an empty window); the window is checked
-let wa = (time ge 2u)
-let nwa = vecmax(wa)
-if nwa > 0.5
-  let pgamax = vecmax(v(pga)*wa)
-end
-meas tran cmpa find v(xpa.g_hv) at=110u
-meas tran ssramin min v(ssra) from=2u to=150u
 meas tran thr find v(vrefb) when v(ssrb)=$&vh fall=1 from=10u
 meas tran thf find v(vrefb) when v(ssrb)=$&vh rise=1 from=71u
 meas tran tssr when v(ssrc)=$&vh fall=1 from=2u
@@ -143,12 +109,8 @@ meas tran ion avg i(vidc) from=90u to=115u
 meas tran ioff avg i(vidc) from=0.5u to=1.9u
 meas tran ivr avg i(vrefp) from=90u to=115u
 meas tran tvr when v(ssrd)=$&vh fall=1 from=2u
-meas tran nbav find v(nba) at=110u
+meas tran nbav find v(nbc) at=110u
 
-if pgamax > 1e29 or cmpa > 1e29 or ssramin > 1e29
-  echo "vdet: ERROR a case A measure failed"
-  let nok = nok + 1
-end
 if thr > 1e29
   echo "vdet: ERROR case B: ssr never fell on the VREF ramp (no rising threshold)"
   let nok = nok + 1
@@ -170,16 +132,12 @@ if tvr > 1e29
   let nok = nok + 1
 end
 if nbav > 1e29
-  echo "vdet: ERROR case A bias measure failed"
+  echo "vdet: ERROR case C bias measure failed"
   let nok = nok + 1
 end
 if nok = 0
   if nbav < 0.4
-    echo "vdet: ERROR case A: the bias never started (nb $&nbav V)"
-    let nok = nok + 1
-  end
-  if cmpa < vh
-    echo "vdet: ERROR case A: the comparator does not read good ($&cmpa V), so the case does not test the detector"
+    echo "vdet: ERROR case C: the bias never started (nb $&nbav V)"
     let nok = nok + 1
   end
 end
@@ -188,9 +146,6 @@ if nok > 0
   quit 1
 end
 
-let pg_vref0_max_v = pgamax
-let cmp_vref0_v = cmpa
-let ssr_vref0_min_v = ssramin
 let vdet_th_v = thr
 let vdet_th_fall_v = thf
 let vdet_hyst_mv = (thr - thf)*1e3
@@ -201,9 +156,6 @@ let t_ssr_vref_us = (tvr - 10u)*1e6
 let i_vdet_ua = ion*1e6
 let i_vdet_off_na = ioff*1e9
 let i_vref_pa = -ivr*1e12
-echo "pg_vref0_max_v = $&pg_vref0_max_v"
-echo "cmp_vref0_v = $&cmp_vref0_v"
-echo "ssr_vref0_min_v = $&ssr_vref0_min_v"
 echo "vdet_th_v = $&vdet_th_v"
 echo "vdet_th_fall_v = $&vdet_th_fall_v"
 echo "vdet_hyst_mv = $&vdet_hyst_mv"

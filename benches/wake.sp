@@ -22,6 +22,10 @@
 * figures are the worst of A, B and C. The bench stops with an error when an
 * enable did not take place (VOUT not within 2 % at the end) or when PG rises
 * in D or E.
+* Time step: at most 50 ns (ngspice's error control takes shorter steps on
+* every edge). Against 5 ns at tt, 10 mA (drawn cells extracted): t_settle
+* +3.6 ns, t_pg -31 ns, pg_lag -38 ns, vout_peak the same to 0.1 mV, for
+* under half the run time; pg_lag's least figure over the corners is ~720 ns.
 .param iload=10m
 .param rl={1.2/iload}
 VVIN vin 0 dc {vdd}
@@ -80,7 +84,7 @@ RLF voutf 0 {rl}
 .control
 set num_threads=1
 save v(vouta) v(voutb) v(voutc) v(voutd) v(voutf) v(pga) v(pgb) v(pgc) v(pgd) v(pge) v(pgf) v(vddd)
-tran 5n 60u
+tran 50n 60u
 let vh = v(vddd)[0]/2
 meas tran pgdmax max v(pgd)
 meas tran pgemax max v(pge)

@@ -20,7 +20,8 @@ import sys
 SHOWN = {
     "bias": ["i_min_ua", "t_start_us", "iq_bias_ua"],
     "pgc": ["vth_rise_mv", "vth_fall_mv", "pg_equal_v", "pg_absent_v", "t_delay_us"],
-    "vdet": ["vdet_th_v", "pg_vref0_max_v"],
+    "vdet": ["vdet_th_v", "t_ssr_en_us"],
+    "vref0": ["pg_vref0_max_v", "cmp_vref0_v"],
     "ffc": ["ffc_y_100k_ns", "i_fb_dc_na"],
     "dc": ["vout_min_v", "vout_max_v"],
     "stab": ["pm_deg", "gm_db", "fu_main_hz"],
