@@ -46,11 +46,13 @@ XCORNERS := x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_t
 XBENCHES := bias pgc vdet vref0 ffc dc stab psr wake
 # XFLAGS=--schematic runs the drawn cells as schematics
 XFLAGS ?=
+# cores for the crossing runs
+XJOBS ?= 4
 # the commit the run is made at, taken when make starts
 XCOMMIT := $(shell git rev-parse --short HEAD)$(shell git diff --quiet HEAD -- spice benches signoff layout || echo ' (with uncommitted changes)')
 crossings: layout
 	-$(SIGNOFF) sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) \
-	  --samples 0 -j 4 $(XFLAGS) --out build/crossings > build/crossings.log 2>&1
+	  --samples 0 -j $(XJOBS) $(XFLAGS) --out build/crossings > build/crossings.log 2>&1
 	$(PYTHON) crossings/table.py build/crossings.log \
 	  "make crossings (signoff sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 $(XFLAGS))" \
 	  "$(XCOMMIT)" > docs/crossings.md
