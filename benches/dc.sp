@@ -14,6 +14,7 @@ IL vout 0 pwl(0 0 9u 0 10u 0.1m 20u 0.1m 21u 1m 31u 1m 32u 5m 42u 5m 43u 10m 53u
 .control
 set num_threads=1
 save v(vout) v(pg)
+* steps of at most 20 ns; against 5 ns at tt: every level the same to 0.1 mV
 tran 20n 53u
 meas tran v01 avg v(vout) from=18u to=20u
 meas tran v1 avg v(vout) from=29u to=31u

@@ -16,7 +16,8 @@ RL vout 0 120
 .control
 set num_threads=1
 save v(vout) v(pg) v(vddd)
-tran 5n 60u
+* steps of at most 20 ns; against 5 ns at tt: err_pct 0.0186 against 0.0182 %
+tran 20n 60u
 let vh = v(vddd)[0]/2
 meas tran pgmax max v(pg) from=1u to=60u
 meas tran vend avg v(vout) from=50u to=60u

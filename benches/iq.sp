@@ -19,7 +19,8 @@ IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m)
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vvddd)
-tran 5n 30u
+* steps of at most 20 ns; against 5 ns at tt: iq_ua the same (167.88 uA)
+tran 20n 30u
 * every figure starts at -1 so that a failed measure stops the bench
 let vmin = -1
 let vmax = -1

@@ -38,6 +38,7 @@ RTK ntk 0 1k
 .control
 set num_threads=1
 save v(vout) v(xdut.nb) v(nrt)
+* steps of at most 20 ns (this transient only checks that VOUT settles)
 tran 20n 30u
 let vreg = -1
 let vpp = -1

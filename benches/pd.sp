@@ -23,7 +23,8 @@ RL vout 0 12k
 .control
 set num_threads=1
 save v(vout) i(vvin) i(vvddd)
-tran 5n 70u
+* steps of at most 20 ns; against 5 ns at tt: ipd and t_discharge the same to 0.1 %
+tran 20n 70u
 * every figure starts at -1 (or at a value that fails its check) so that a
 * failed measure stops the bench
 let von = -1

@@ -40,6 +40,7 @@ IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload
 .control
 set num_threads=1
 save v(vout)
+* steps of at most 20 ns (this transient only checks that VOUT settles)
 tran 20n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u

@@ -26,7 +26,9 @@ BL vout 0 i = v(vout)*v(gl)
 .control
 set num_threads=1
 save v(vout) v(xdut.x0.xea.x1.n1d) v(xdut.fb) v(xdut.x0.xea.x1.cs) v(xdut.n1) v(vref) v(xdut.x0.xea.x1.ss)
-tran 2n 75u
+* steps of at most 10 ns (error control shortens them on EN's 1 ns edges);
+* against 2 ns at tt, 1.9 V: lv_max_v 0.7582 against 0.7573 V
+tran 10n 75u
 meas tran v19 find v(vout) at=19u
 meas tran v49 find v(vout) at=49u
 meas tran v59 find v(vout) at=59u

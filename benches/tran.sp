@@ -16,7 +16,9 @@ IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m 31u 10m 50u 10m 51u 0.1m 70u 0.1m)
 .control
 set num_threads=1
 save v(vout)
-tran 2n 70u
+* steps of at most 20 ns (error control shortens them on every edge); against
+* 2 ns at tt (drawn cells extracted): undershoot 65.5 against 64.9 mV, peak the same to 0.1 mV
+tran 20n 70u
 meas tran vpre avg v(vout) from=28u to=30u
 meas tran vmin min v(vout) from=30u to=50u
 meas tran vpk max v(vout) from=50u to=70u
