@@ -6,52 +6,63 @@ crossings/napreg_crossings.toml (the four signed-off corners are in signoff/napr
 Netlists: schematics where the command has --schematic; otherwise the drawn cells extracted.
 A row with its own `at` (dc's vdd = 1.5 V) keeps it at every crossing.
 
-Command: `make crossings XFLAGS=--schematic (signoff sim crossings/napreg_crossings.toml bias pgc vdet ffc dc stab psr wake --corner x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs --samples 0 --schematic)`
-Commit: a7cf360
+Command: `make crossings (signoff sim crossings/napreg_crossings.toml bias pgc vdet vref0 ffc dc stab psr wake --corner x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs --samples 0 )`
+Commit: 8d4100a
 
 ## bias
 
 | corner | i_min_ua | t_start_us | iq_bias_ua |
 |---|---|---|---|
-| x_ss_cold_1v45 | 3.7444 | 0.41063 | 10.49 |
-| x_ss_cold_1v9 | 3.819 | 0.36025 | 10.846 |
-| x_ff_cold_1v5 | 4.9742 | 0.27331 | 14.057 |
+| x_ss_cold_1v45 | 3.7444 | 0.41111 | 10.49 |
+| x_ss_cold_1v9 | 3.819 | 0.35983 | 10.846 |
+| x_ff_cold_1v5 | 4.9742 | 0.27323 | 14.057 |
 | x_ff_hot_1v5 | 7.1034 | 0.1717 | 18.735 |
-| x_tt_wcs | 4.5094 | 0.37439 | 12.478 |
-| x_tt_bcs | 5.9855 | 0.28125 | 16.537 |
+| x_tt_wcs | 4.5094 | 0.37435 | 12.478 |
+| x_tt_bcs | 5.9855 | 0.27865 | 16.537 |
 
 ## pgc
 
 | corner | vth_rise_mv | vth_fall_mv | pg_equal_v | pg_absent_v | t_delay_us |
 |---|---|---|---|---|---|
-| x_ss_cold_1v45 | 604.37 | 576.2 | 6.4373e-12 | 6.4373e-12 | 1.5096 |
-| x_ss_cold_1v9 | 604.32 | 575.23 | 6.4372e-12 | 6.4372e-12 | 1.766 |
-| x_ff_cold_1v5 | 604 | 574.73 | 6.2543e-12 | 6.2545e-12 | 0.93025 |
-| x_ff_hot_1v5 | 605.94 | 558.55 | 3.8395e-07 | 3.8395e-07 | 0.75569 |
-| x_tt_wcs | 605 | 568.77 | 4.2818e-10 | 4.2818e-10 | 1.509 |
-| x_tt_bcs | 604.9 | 566.89 | 4.2818e-10 | 4.2818e-10 | 0.97452 |
+| x_ss_cold_1v45 | 604.37 | 576.07 | 6.4373e-12 | 6.4372e-12 | 1.5097 |
+| x_ss_cold_1v9 | 604.32 | 575.23 | 6.4373e-12 | 6.4372e-12 | 1.766 |
+| x_ff_cold_1v5 | 603.99 | 574.75 | 6.2543e-12 | 6.2543e-12 | 0.92994 |
+| x_ff_hot_1v5 | 605.94 | 558.52 | 3.8395e-07 | 3.8395e-07 | 0.7557 |
+| x_tt_wcs | 605 | 568.4 | 4.2818e-10 | 4.2818e-10 | 1.5087 |
+| x_tt_bcs | 604.9 | 567.48 | 4.2818e-10 | 4.2818e-10 | 0.97456 |
 
 ## vdet
 
-| corner | vdet_th_v | pg_vref0_max_v |
+| corner | vdet_th_v | t_ssr_en_us |
 |---|---|---|
-| x_ss_cold_1v45 | 0.26376 | 0.002533 |
-| x_ss_cold_1v9 | 0.26379 | 0.0030005 |
-| x_ff_cold_1v5 | 0.28239 | 0.0031328 |
-| x_ff_hot_1v5 | 0.4175 | 0.003548 |
-| x_tt_wcs | 0.31536 | 0.0040969 |
-| x_tt_bcs | 0.34394 | 0.004097 |
+| x_ss_cold_1v45 | 0.26376 | 0.2487 |
+| x_ss_cold_1v9 | 0.26379 | 0.19902 |
+| x_ff_cold_1v5 | 0.28239 | 0.15335 |
+| x_ff_hot_1v5 | 0.4175 | 0.22297 |
+| x_tt_wcs | 0.31536 | 0.2011 |
+| x_tt_bcs | 0.34394 | 0.17019 |
+
+## vref0
+
+| corner | pg_vref0_max_v | cmp_vref0_v |
+|---|---|---|
+| x_ss_cold_1v45 | 0.0025331 | 1.45 |
+| x_ss_cold_1v9 | 0.0030005 | 1.9 |
+| x_ff_cold_1v5 | 0.0031329 | 1.5 |
+| x_ff_hot_1v5 | 0.003548 | 1.5 |
+| x_tt_wcs | 0.0040973 | 1.8 |
+| x_tt_bcs | 0.0040973 | 1.8 |
 
 ## ffc
 
 | corner | ffc_y_100k_ns | i_fb_dc_na |
 |---|---|---|
-| x_ss_cold_1v45 | 100.67 | -0.0011955 |
-| x_ss_cold_1v9 | 89.254 | -0.0011955 |
-| x_ff_cold_1v5 | 52.077 | -0.001199 |
-| x_ff_hot_1v5 | 64.557 | -0.001199 |
-| x_tt_wcs | 100.44 | -0.0011955 |
-| x_tt_bcs | 58.057 | -0.0011937 |
+| x_ss_cold_1v45 | 101.72 | -0.0011961 |
+| x_ss_cold_1v9 | 90.178 | -0.0011972 |
+| x_ff_cold_1v5 | 52.769 | -0.0011995 |
+| x_ff_hot_1v5 | 65.384 | -0.0012004 |
+| x_tt_wcs | 101.46 | -0.0011966 |
+| x_tt_bcs | 58.804 | -0.0011965 |
 
 ## dc
 
@@ -68,64 +79,78 @@ Commit: a7cf360
 
 | corner | pm_deg | gm_db | fu_main_hz |
 |---|---|---|---|
-| x_ss_cold_1v45 iload=100u | 59.609 | 16.459 | 5.6789e+05 |
-| x_ss_cold_1v45 iload=10m | 67.271 | 22.134 | 5.5489e+05 |
-| x_ss_cold_1v9 iload=100u | 59.607 | 16.329 | 5.7209e+05 |
-| x_ss_cold_1v9 iload=10m | 68.302 | 22.047 | 5.6144e+05 |
-| x_ff_cold_1v5 iload=100u | 55.55 | 14.563 | 8.4249e+05 |
-| x_ff_cold_1v5 iload=10m | 67.035 | 20.414 | 8.2114e+05 |
-| x_ff_hot_1v5 iload=100u | 51.614 | 13.519 | 7.828e+05 |
-| x_ff_hot_1v5 iload=10m | 67.556 | 21.046 | 7.6175e+05 |
-| x_tt_wcs iload=100u | 58.248 | 16.061 | 5.4882e+05 |
-| x_tt_wcs iload=10m | 69.241 | 22.632 | 5.378e+05 |
-| x_tt_bcs iload=100u | 53.741 | 14.311 | 8.0634e+05 |
-| x_tt_bcs iload=10m | 68.42 | 21.167 | 7.8586e+05 |
+| x_ss_cold_1v45 iload=100u | 59.289 | 16.171 | 5.6694e+05 |
+| x_ss_cold_1v45 iload=10m | 66.937 | 21.544 | 5.539e+05 |
+| x_ss_cold_1v9 iload=100u | 59.302 | 16.052 | 5.7113e+05 |
+| x_ss_cold_1v9 iload=10m | 67.969 | 21.478 | 5.6044e+05 |
+| x_ff_cold_1v5 iload=100u | 55.262 | 14.321 | 8.4073e+05 |
+| x_ff_cold_1v5 iload=10m | 66.654 | 19.902 | 8.1931e+05 |
+| x_ff_hot_1v5 iload=100u | 51.318 | 13.3 | 7.812e+05 |
+| x_ff_hot_1v5 iload=10m | 67.182 | 20.49 | 7.6007e+05 |
+| x_tt_wcs iload=100u | 57.965 | 15.805 | 5.4791e+05 |
+| x_tt_wcs iload=10m | 68.925 | 22.05 | 5.3684e+05 |
+| x_tt_bcs iload=100u | 53.444 | 14.072 | 8.0471e+05 |
+| x_tt_bcs iload=10m | 68.043 | 20.604 | 7.8414e+05 |
 
 ## psr
 
 | corner | psr_100k_db | psr_10k_db | ffc_gain_100k_db | ffc_gain_200k_db |
 |---|---|---|---|---|
-| x_ss_cold_1v45 | -47.768 | -72.114 | 7.3243 | 7.221 |
-| x_ss_cold_1v9 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log | | | |
-| x_ff_cold_1v5 | -55.392 | -75.374 | 7.8761 | 8.0586 |
-| x_ff_hot_1v5 | -57.577 | -84.679 | 11.295 | 10.287 |
-| x_tt_wcs | -51.036 | -77.184 | 10.079 | 8.6341 |
-| x_tt_bcs | -57.38 | -77.163 | 10.06 | 9.5845 |
+| x_ss_cold_1v45 | -47.609 | -71.899 | 7.2326 | 7.1488 |
+| x_ss_cold_1v9 | -50.01 | -76.783 | 8.7847 | 7.9703 |
+| x_ff_cold_1v5 | -55.288 | -75.315 | 7.8356 | 8.0352 |
+| x_ff_hot_1v5 | -57.6 | -85.166 | 11.383 | 10.259 |
+| x_tt_wcs | -50.959 | -77.119 | 10.057 | 8.582 |
+| x_tt_bcs | -57.288 | -77.127 | 10.032 | 9.5456 |
+| x_ss_cold_1v45 vdd=1.9 | -50.01 | -76.783 | 8.7847 | 7.9703 |
+| x_ss_cold_1v9 vdd=1.9 | -50.01 | -76.783 | 8.7847 | 7.9703 |
+| x_ff_cold_1v5 vdd=1.9 | -56.164 | -77.275 | 8.2475 | 8.1519 |
+| x_ff_hot_1v5 vdd=1.9 | -58.477 | -80.031 | 11.45 | 10.26 |
+| x_tt_wcs vdd=1.9 | -50.996 | -77.672 | 10.043 | 8.5699 |
+| x_tt_bcs vdd=1.9 | -57.332 | -77.385 | 10.019 | 9.5158 |
 
 ## wake
 
 | corner | t_settle_us | t_pg_us | pg_lag_ns | vout_peak_v |
 |---|---|---|---|---|
-| x_ss_cold_1v45 iload=100u | 4.5192 | 5.8517 | 1332.4 | 1.2032 |
-| x_ss_cold_1v45 iload=10m | 4.0664 | 5.5945 | 1196 | 1.2003 |
-| x_ss_cold_1v9 iload=100u | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.09525e-06, timestep = 6.25e-21: trouble with node "xa.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_100u/run.log | | | |
-| x_ss_cold_1v9 iload=10m | 4.04 | 5.8176 | 1390.5 | 1.2003 |
-| x_ff_cold_1v5 iload=100u | 3.0409 | 3.8584 | 817.48 | 1.2027 |
-| x_ff_cold_1v5 iload=10m | 2.7607 | 3.7155 | 954.87 | 1.2003 |
-| x_ff_hot_1v5 iload=100u | 3.1408 | 3.7344 | 593.15 | 1.2041 |
-| x_ff_hot_1v5 iload=10m | 3.1438 | 3.732 | 587.86 | 1.1997 |
-| x_tt_wcs iload=100u | 4.379 | 5.6972 | 1318.2 | 1.2025 |
-| x_tt_wcs iload=10m | 4.3781 | 5.6898 | 1310.1 | 1.2003 |
-| x_tt_bcs iload=100u | 3.0275 | 3.887 | 859.46 | 1.2031 |
-| x_tt_bcs iload=10m | 3.027 | 3.8761 | 845.38 | 1.2003 |
+| x_ss_cold_1v45 iload=100u | 4.5437 | 5.8689 | 1317.2 | 1.2032 |
+| x_ss_cold_1v45 iload=10m | 4.1089 | 5.6131 | 1152.5 | 1.2002 |
+| x_ss_cold_1v9 iload=100u | 4.5208 | 6.0864 | 1554.8 | 1.202 |
+| x_ss_cold_1v9 iload=10m | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log | | | |
+| x_ff_cold_1v5 iload=100u | 3.0519 | 3.8418 | 789.82 | 1.2027 |
+| x_ff_cold_1v5 iload=10m | 2.7776 | 3.717 | 939.39 | 1.2003 |
+| x_ff_hot_1v5 iload=100u | 3.1463 | 3.7214 | 574.34 | 1.2041 |
+| x_ff_hot_1v5 iload=10m | 3.1618 | 3.7196 | 557.71 | 1.1996 |
+| x_tt_wcs iload=100u | 4.3794 | 5.6769 | 1294.8 | 1.2025 |
+| x_tt_wcs iload=10m | 4.3914 | 5.6546 | 1263.2 | 1.2002 |
+| x_tt_bcs iload=100u | 3.037 | 3.8777 | 840.77 | 1.203 |
+| x_tt_bcs iload=10m | 3.0389 | 3.8655 | 824.03 | 1.2003 |
+| x_ss_cold_1v45 iload=100u vdd=1.9 | 4.5208 | 6.0864 | 1554.8 | 1.202 |
+| x_ss_cold_1v9 iload=100u vdd=1.9 | 4.5208 | 6.0864 | 1554.8 | 1.202 |
+| x_ff_cold_1v5 iload=100u vdd=1.9 | 3.051 | 4.0094 | 958.32 | 1.2018 |
+| x_ff_hot_1v5 iload=100u vdd=1.9 | 3.1508 | 3.8649 | 707.36 | 1.2028 |
+| x_tt_wcs iload=100u vdd=1.9 | 4.3855 | 5.7487 | 1363.3 | 1.2023 |
+| x_tt_bcs iload=100u vdd=1.9 | 3.0366 | 3.914 | 877.38 | 1.2028 |
 
 ## Row verdicts at the crossings
 
 - vout_min, met on the schematic: 1.19935 V (at least 1.164) at x_ff_hot_1v5 vdd=1.5; 6 values from 1.1993 to 1.2
-- vout_max, met on the schematic: 1.2 V (at most 1.236) at x_ss_cold_1v45 vdd=1.5; 6 values from 1.1995 to 1.2
-- psr_100k, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
-- psr_100k_stretch, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
-- phase_margin, met on the schematic: 51.614 deg (at least 45) at x_ff_hot_1v5 iload=100u; 12 values from 51.614 to 69.241
-- wake_settle, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.09525e-06, timestep = 6.25e-21: trouble with node "xa.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_100u/run.log
-- wake_pg, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.09525e-06, timestep = 6.25e-21: trouble with node "xa.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_100u/run.log
-- pg_marks_wake, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.09525e-06, timestep = 6.25e-21: trouble with node "xa.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_100u/run.log
+- vout_max, met on the schematic: 1.20001 V (at most 1.236) at x_ss_cold_1v45 vdd=1.5; 6 values from 1.1995 to 1.2
+- psr_100k, met on the schematic: -47.6095 dB (at most -36) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
+- psr_100k_stretch, met on the schematic: -47.6095 dB (at most -40) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
+- phase_margin, met on the schematic: 51.318 deg (at least 45) at x_ff_hot_1v5 iload=100u; 12 values from 51.318 to 68.925
+- wake_settle, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
+- wake_pg, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
+- pg_marks_wake, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
 - bias_start, met on the schematic: 3.74441 uA (at least 1) at x_ss_cold_1v45; 6 values from 3.7444 to 7.1034
-- bias_start_time, met on the schematic: 0.410634 us (at most 2) at x_ss_cold_1v45; 6 values from 0.1717 to 0.41063
-- vout_peak, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.09525e-06, timestep = 6.25e-21: trouble with node "xa.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_100u/run.log
-- ffc_gain_100k, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
-- ffc_gain_200k, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
-- psr_10k, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
-- psr_1m, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
-- psr_max, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
-- ffc_gain_1m, not measured: 1 of 6 runs gave no value: at x_ss_cold_1v9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 8 more; see build/crossings/spec/psr/x_ss_cold_1v9/run.log
+- bias_start_time, met on the schematic: 0.411113 us (at most 2) at x_ss_cold_1v45; 6 values from 0.1717 to 0.41111
+- vout_peak, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
+- ffc_gain_100k, met on the schematic: 7.23258 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.2326 to 11.383
+- ffc_gain_200k, met on the schematic: 7.14876 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.1488 to 10.259
+- psr_10k, met on the schematic: -71.8989 dB (at most -50) at x_ss_cold_1v45; 6 values from -85.166 to -71.899
+- psr_1m, missed on the schematic: -4.9893 dB (at most -20) at x_ss_cold_1v45; 6 values from -11.706 to -4.9893, 6 outside
+- psr_max, missed on the schematic: 0.890288 dB (at most -10) at x_ff_cold_1v5; 6 values from 0.73181 to 0.89029, 6 outside
+- ffc_gain_1m, missed on the schematic: 0.244967 dB (at least 3) at x_tt_wcs; 6 values from 0.24497 to 2.2826, 6 outside
 - vdet_threshold, met on the schematic: 0.263755 V (at least 0.2, at most 0.5) at x_ss_cold_1v45; 6 values from 0.26376 to 0.4175
+- psr_100k_ss_1v9, met on the schematic: -50.0103 dB (at most -36) at x_ss_cold_1v45 vdd=1.9; 6 values from -58.477 to -50.01
+- wake_settle_ss_1v9, met on the schematic: 4.52082 us (at most 10) at x_ss_cold_1v45 iload=100u vdd=1.9; 6 values from 3.0366 to 4.5208

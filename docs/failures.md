@@ -253,10 +253,58 @@ unless said otherwise.
 - **hv devices above 105 C** peak near gm/ID 19 (PMOS) and 22 (NMOS): rows
   above that are written as nan, never left out.
 
+## Simulator stops and CI time (this round)
+
+- **"Timestep too small" at the PG comparator** (CI on b4c0567: mismatch
+  sample 25 of 30 of the VREF-at-0 run, at xpa.da 0.7 us after EN; the
+  crossing ss/-40 C/1.9 V with VDDD 1.08 V: psr's AC op and wake at 0.1 mA, at
+  xpgc.out). Cause: with one input far from the other (VREF at 0, or the
+  decided state) one diode of the comparator idles at pA, and as the
+  hysteresis fingers switch Newton cannot settle its current to ngspice's
+  default abstol of 1 pA. Tried on the stopped runs: itl4 40, rshunt 1e11 and
+  reltol 1e-3 (no change); gmin 1e-11 (mended the sample, not the crossing's
+  wake). First fix: abstol 10 pA; the sample, the crossing's psr and its
+  0.1 mA wake then ran (schematic), but `make crossings` at 8d4100a (drawn
+  cells extracted) stopped the same way in the 10 mA wake at that crossing
+  (xb.x0.xpgc.out, 6.0 us; docs/crossings.md). On that run abstol 100 pA,
+  reltol 2e-4, rshunt 1e10 and gmin 1e-11 each let it finish (t_settle 4.09
+  to 4.10 us); itl4 50 and maxord 2 did not. Fix: abstol 100 pA in
+  signoff/napreg.toml (under 0.3 % of the least current a row reads, pd's
+  40 nA; reltol and gmin stay, so accuracy and leakage are unchanged). The
+  crossing is kept as rows psr_100k_ss_1v9 and wake_settle_ss_1v9 (both
+  loads) on the ss_cold corner at VIN 1.9 V, so CI runs it. Not mended in
+  the circuit: the comparator's output still switches its hysteresis
+  through its own inverter in a fraction of a ns.
+- **The inner-Miller fault was no catch** (CI on b4c0567): without Cc the
+  loop rings, the stab bench stops with its own error (VOUT not regulated
+  after EN; with 20 ns steps, no op from the transient ramp either), and
+  signoff counts an error as no catch. Fix: the fault is aimed at the
+  undershoot row, which Cc also sets (it couples an output drop into the
+  gate): 326 mV against 120 mV at tt, drawn cells extracted with the patch.
+- **CI took 73 min on 8 cores** (b4c0567). Causes, in CPU time: stab 9100 s
+  (68 runs, each .op and the .op before each of four AC runs converging only
+  through ngspice's transient ramp after gmin and source stepping fail, about
+  10 s each), psr 7800 s (two whole regulators, FFC on and off, in one deck),
+  wake 7400 s (six regulators over 60 us at a 5 ns step), vdet 2200 s (the
+  VREF-at-0 mismatch row ran the whole 150 us detector bench 30 times).
+  Fixes: psr on one regulator whose FFC output is switched from fb to a
+  0.6 V bench node between its two AC runs (figures unchanged at tt and
+  ss_cold: psr_100k -54.03 and -48.70 dB, ffc_gain_100k 10.09 and 7.99 dB);
+  the explicit .op dropped from psr and stab, each AC run's own op kept by
+  keepopinfo and checked instead; 20 ns transient steps in psr, stab, noise
+  and dc (stab's margins and noise unchanged at tt), 50 ns in wake (against
+  5 ns at tt: t_pg -31 ns, pg_lag -38 ns); benches/vref0.sp (case A alone,
+  30 us) for the mismatch row. Tried and dropped: nodesets for every latch
+  and bias node (Newton then converges at tt only; at ss_cold it fails even
+  from the exact solution of all 1785 nodes); optran skipping gmin and
+  source stepping (the transient ramp then fails at ss_cold); a 5 us ramp
+  (converged to VOUT 0.11 V, which the op check caught).
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
-  fallback at some corners** (signoff notes it for psr, stab and noise). The
-  benches make EN and the load constant before .op and check VOUT and nb
-  after it, so the op they use is the regulating one; a .op that converges
-  directly would be cleaner (nodesets and rshunt 1e12 were not enough).
+  fallback** (signoff notes it for psr, stab and noise). The benches make EN
+  and the load constant first and check VOUT, ss, nb and pb of every op they
+  use, so the op is the regulating one; a .op that converges directly would
+  be cleaner and about 10 s faster a run (nodesets and rshunt 1e12 were not
+  enough; see above).

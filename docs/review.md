@@ -9,7 +9,7 @@ the whole `signoff run` in CI; a figure names its bench.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out) reads 87 deg at the divider but 7 deg at ea2's input, and fails phase_margin | covered (rows phase_margin, fault no_inner_miller); mc_phase_margin runs in CI |
+| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out of the schematic and the drawn ea2) rings: stab stops with its own error there (no margin to read), and the fault is caught by the undershoot row (326 mV against 120 mV at tt, extracted) | covered (rows phase_margin and mc_phase_margin; fault no_inner_miller on undershoot) |
 | DR-2 | f_u too high for the 0.1 mA output pole | f_u set at 0.5 to 0.8 MHz (stab fu_main_hz) (Cm 16 pF), Cc 16 pF, 70 uA bleeder, sized from 0.1 mA at 105 C and ff_hot (docs/failures.md); stab prints gm_db at both loads | covered (phase_margin at 0.1 and 10 mA, every corner) |
 | DR-3 | FFC output resistance; FFC adds error at 100 kHz; g_mf3 = 0 is not "no FFC" | the FFC now reaches fb only through its capacitor C_o (no resistive path: benches/ffc.sp prints r_of2 ~24 Gohm, fb's load ~0.4 pF, DC current into fb ~1 pA, the rshunt option's); its injection at 10 kHz is 1.1 nS (ffc bench); psr compares the regulator with the FFC connected and disconnected (psr_100k_noffc_db, ffc_gain_100k/200k_db) | covered on transistors; the model's g_mf3 = 0 curve is pending (model not built) |
 | DR-4 | AC benches can pass a ringing regulator | psr, stab and noise first run a transient after EN with a load kick and stop with an error if VOUT is not regulated or rings > 1 mV pp 1 us after it; stab's margin is over every crossing; the planted fault | covered |
@@ -17,8 +17,8 @@ the whole `signoff run` in CI; a figure names its bench.
 | DR-6 | re-enable or late VREF slams the gate and VOUT runs high | ea2's pull-down is its 20 uA sink; soft start on an lv input, reset while EN is low or VREF is absent (napreg_vdet), which also holds the loop off until VREF is there; wake prints vout_peak_v for EN step, EN re-pulse and VREF late; tran prints it for the load release, met with ea2's pull-up boost | covered (rows vout_peak, vout_peak_tran) |
 | DR-7 | power-down kicks n1 below ground under a live tail | ea1's clamps on enb_hv, soft-start reset as fast, VOUT discharge 22 to 65 uA; stress steps EN low from 10 mA at 1.9 V every corner | covered (lv_stress, 0.77 V worst) |
 | DR-8 | the PG filter's clock draws current; a d_cosim filter draws nothing | the filter is not built; CLK is held low in every bench | pending (napreg_pgf); iq and pd will carry its cells |
-| DR-9 | PG high with VOUT dead | comparator with built-in offset (pgc bench: equal and absent inputs read low); down-shift gated by EN and by the VREF detector (PG low with VREF absent does not rest on the offset: vdet bench, row vref0_pg_low over 30 mismatch samples); down-shift reads low with VIN absent; wake cases D (VREF 0) and E (VIN 0) stop the bench if PG rises | VREF 0 and VIN 0 covered; CLK stopped pending with the filter |
-| DR-10 | hv thresholds at ss_cold; level shifter at 1.9 V / 1.08 V | comparator PMOS pair in weak inversion; level shifter at ss, -40 C, VIN 1.9 V, VDDD 1.08 V; stress, pd and wake stop with an error unless the enable took place; docs/crossings.md runs bias, pgc, vdet, ffc, dc, stab, psr and wake at six crossings including ss/-40 C/1.45 V and ss/-40 C/1.9 V with VDDD 1.08 V | covered at five crossings; at ss/-40 C/1.9 V/VDDD 1.08 V psr's op and one wake run stop in the simulator (signoff/pending: crossings) |
+| DR-9 | PG high with VOUT dead | comparator with built-in offset (pgc bench: equal and absent inputs read low); down-shift gated by EN and by the VREF detector (PG low with VREF absent does not rest on the offset: vref0 bench, row vref0_pg_low over 30 mismatch samples); down-shift reads low with VIN absent; wake cases D (VREF 0) and E (VIN 0) stop the bench if PG rises | VREF 0 and VIN 0 covered; CLK stopped pending with the filter |
+| DR-10 | hv thresholds at ss_cold; level shifter at 1.9 V / 1.08 V | comparator PMOS pair in weak inversion; level shifter at ss, -40 C, VIN 1.9 V, VDDD 1.08 V; stress, pd and wake stop with an error unless the enable took place; docs/crossings.md runs bias, pgc, vdet, vref0, ffc, dc, stab, psr and wake at six crossings including ss/-40 C/1.45 V and ss/-40 C/1.9 V with VDDD 1.08 V | covered: docs/crossings.md (make crossings at 8d4100a, drawn cells extracted) meets every row at the six crossings but for one wake run (10 mA, ss/-40 C/1.9 V/VDDD 1.08 V) that stopped in the simulator; mended by abstol 100 pA and judged in CI as rows psr_100k_ss_1v9 and wake_settle_ss_1v9 (ss_cold at VIN 1.9 V, both loads); the table is not rerun since |
 
 ## Review of the first cut (R3)
 
@@ -26,8 +26,8 @@ the whole `signoff run` in CI; a figure names its bench.
 |----|---------|-----------|-------|
 | R3-1 | the flat FFC costs 25 dB below 30 kHz and its notch moves off 100 kHz with a 25 % gain change; psr in no mismatch run | napreg_ffc reworked as an s^2 injection shaped by its own capacitors (C_f on a PMOS sense diode, C_o into fb; no DC path; currents from I_ref, cap_cmim like Cm and Cc); project rows psr_10k (<= -50 dB), ffc_gain_100k and ffc_gain_200k (>= 3 dB), mc_psr_100k (30 samples at ss_cold, the corner where psr_100k is worst); benches/ffc.sp and benches/ffc_core.sp (core.toml row ffc_y_100k) print the injection | covered; figures in README |
 | R3-2 | high-frequency rejection collapses above the loop's f_u | stretch project rows psr_1m and psr_max, printed by the psr bench | pending by design (signoff/pending: psr_hf, ffc_gain_1m): the levers are at the gate and the pass device |
-| R3-3 | VREF never qualified: VREF late overshoots, slow VREF lets PG rise early, VREF absent rests on the comparator's offset | napreg_vdet (VIN-domain VREF-present detector) enables the loop and releases the soft start only once VREF is there, and holds PG's down-shift low; wake case C (VREF late) is judged by vout_peak; benches/vdet.sp with VREF at 0 under 30 mismatch samples at ss_cold (row vref0_pg_low) and its threshold at every corner (row vdet_threshold) | covered; case F (slow VREF ramp) stays printed, pin table keeps "VREF settled before EN" (signoff/pending: vref_ramp) |
-| R3-4 | psr checks only one regulator's op; benches accept +-0.1 V | psr, stab and noise check every regulator's op after .op and their transient: VOUT within 24 mV of 1.2 V, ss above VREF, nb and VIN - pb above 0.4 V, else the bench stops with an error | covered |
+| R3-3 | VREF never qualified: VREF late overshoots, slow VREF lets PG rise early, VREF absent rests on the comparator's offset | napreg_vdet (VIN-domain VREF-present detector) enables the loop and releases the soft start only once VREF is there, and holds PG's down-shift low; wake case C (VREF late) is judged by vout_peak; benches/vref0.sp with VREF at 0 under 30 mismatch samples at ss_cold (row vref0_pg_low) and benches/vdet.sp with its threshold at every corner (row vdet_threshold) | covered; case F (slow VREF ramp) stays printed, pin table keeps "VREF settled before EN" (signoff/pending: vref_ramp) |
+| R3-4 | psr checks only one regulator's op; benches accept +-0.1 V | psr, stab and noise check the op of every analysis they read (psr and stab: each AC run's own op, kept by keepopinfo; noise: its .op) and their transient: VOUT within 24 mV of 1.2 V, ss above VREF, nb and VIN - pb above 0.4 V, else the bench stops with an error; psr now reads the FFC on and off on one regulator | covered |
 | R3-5 | wake's pg_lag from PG's last rise passes a PG pulse before VOUT is within 2 % | pg_lag from PG's first rise after each case's origin; t_pg keeps the last rise | covered (wake bench, row pg_marks_wake) |
 | R3-6 | every transient starts from the on state (EN's dc high) | EN's dc value low in benches/env.inc (altered high for .op), the loads' dc 0 in psr and stab; each bench's header says which start it makes | covered: the benches' logs carry no "dc value used for op" note for EN |
 | R3-7 | `make sim` ends with an error on a fresh clone | README says what make sim's exit status means and which misses are pending | covered (README, Commands) |
