@@ -1,8 +1,10 @@
 * napreg psr: VOUT/VIN to 10 MHz at 10 mA and 50 pF (rows psr_100k, psr_100k_stretch,
 * mc_psr_100k, psr_10k, ffc_gain_100k, ffc_gain_200k, ffc_gain_1m; stretch psr_1m, psr_max)
 * Starts cold (EN's dc value low, env.inc): the transient enables from power-down.
-* One regulator; the FFC's output port (ffco) reaches fb through RFON (1 mohm)
-* and a bench node held at 0.6 V through RFOFF (1 Tohm). Two AC runs from the
+* One regulator; the FFC's output port (ffco) reaches fb through RFON (1 ohm,
+* in series with C_o's 0.4 pF a pole at 400 GHz) and a bench node held at
+* 0.6 V through RFOFF (1 Tohm). (1 mohm switches stopped ngspice's .op at tt:
+* 1000 S beside the pA currents of the comparators' idle diodes.) Two AC runs from the
 * same .op: FFC connected (RFON closed, RFOFF open), then FFC disconnected
 * (RFON open, RFOFF closed: ffco held at fb's DC level), so the FFC's gain is
 * read on transistors. The FFC has no DC path (C_o), so both runs have the
@@ -24,7 +26,7 @@
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb ffco n1 n1 napreg_core
-RFON ffco fb 1m
+RFON ffco fb 1
 RFOFF ffco ffcx 1T
 VFFCX ffcx 0 dc 0.6
 CL vout 0 50p
@@ -65,7 +67,7 @@ meas ac pmax max psr from=10 to=10meg
 meas ac p200k find psr at=200k
 * run 2 (plot ac2): FFC disconnected, the same op
 alter @rfon[resistance] = 1e12
-alter @rfoff[resistance] = 1e-3
+alter @rfoff[resistance] = 1
 ac dec 20 10 10meg
 let psro = db(v(vout))
 meas ac o100k find psro at=100k

@@ -142,4 +142,16 @@ XNan3 nm2 vrok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 XOp   pg_raw bd vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
 XOn   pg_raw bd vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1
 
+* Estimated capacitance of the switching nodes (the schematic's devices carry
+* no AS/AD, so their drains add none, and this cell is not drawn): out ~20 fF
+* (15 drain fingers of Mpo, Mna, Msw, Mcl and ~30 um of wire), gb ~10 fF
+* (two inverter drains, three gates), xh ~10 fF (12 drain fingers of Mpx).
+* With a few fF there, the hysteresis loop (out -> gb -> Msw -> out) switched
+* faster than ngspice could follow and stopped it ("timestep too small" at
+* out, gb and da: in .op's transient ramp, in wake at ss/-40 C/1.9 V and in
+* one VREF-at-0 mismatch sample).
+XCWO out vss cparasitic c=20f
+XCWG gb  vss cparasitic c=10f
+XCWH xh  vss cparasitic c=10f
+
 .ends napreg_pgc

@@ -272,9 +272,18 @@ unless said otherwise.
   signoff/napreg.toml (under 0.3 % of the least current a row reads, pd's
   40 nA; reltol and gmin stay, so accuracy and leakage are unchanged). The
   crossing is kept as rows psr_100k_ss_1v9 and wake_settle_ss_1v9 (both
-  loads) on the ss_cold corner at VIN 1.9 V, so CI runs it. Not mended in
-  the circuit: the comparator's output still switches its hysteresis
-  through its own inverter in a fraction of a ns.
+  loads) on the ss_cold corner at VIN 1.9 V, so CI runs it.
+- **The same stop in psr's .op** (CI on db2933b, abstol 100 pA: psr at tt,
+  "Transient op failed", trouble at vref; with the FFC switch at 1 ohm in
+  place of 1 mohm tt ran but mismatch samples 3, 6 and 7 of 30 stopped, at
+  xpgc.gb and xpgc.out). Every tolerance tried had moved the stop, not
+  removed it: the comparator's hysteresis loop (out -> gb -> Msw -> out)
+  switched with only a few fF on its nodes, because the schematic's devices
+  carry no AS/AD and the cell is not drawn. Fix (spice/napreg_pgc.sp):
+  estimated drain and wire capacitance on out (20 fF), gb and xh (10 fF
+  each); the four stopped runs then finished (psr_100k -54.03 dB at tt,
+  -47.6 to -50.7 dB in the three samples); the pgc bench's trip points and
+  delay are unchanged at tt (605.1 / 567.9 mV, 1.26 us).
 - **The inner-Miller fault was no catch** (CI on b4c0567): without Cc the
   loop rings, the stab bench stops with its own error (VOUT not regulated
   after EN; with 20 ns steps, no op from the transient ramp either), and
