@@ -127,7 +127,9 @@ unless said otherwise.
   cancel. Attempts, psr at the four corners, schematic:
   1. flat transconductance (first cut): +0.05 to +0.12 dB at 1 MHz;
   2. s^2 injection, NMOS sense (wrong sign): -4.6 dB at 1 MHz (tt);
-  3. s^2 injection, PMOS sense (built): +0.2 (ss_hot) to +1.9 dB (ff_hot).
+  3. s^2 injection, PMOS sense (built): +0.2 (ss_hot) to +1.9 dB (ff_hot);
+     with the drawn core extracted (CI on b5a7ddb) -0.14 (ss_hot) to
+     +1.42 dB (ff_hot).
   The row stays pending with its best figure; the levers are at the gate
   (cancel the pass's g_ds current with the gate's ripple), the pass's length
   and f_u, after the specification stands.
