@@ -7,40 +7,40 @@ Netlists: schematics where the command has --schematic; otherwise the drawn cell
 A row with its own `at` (dc's vdd = 1.5 V) keeps it at every crossing.
 
 Command: `make crossings (signoff sim crossings/napreg_crossings.toml bias pgc vdet vref0 ffc dc stab psr wake --corner x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs --samples 0 )`
-Commit: 8d4100a
+Commit: b5a7ddb
 
 ## bias
 
 | corner | i_min_ua | t_start_us | iq_bias_ua |
 |---|---|---|---|
-| x_ss_cold_1v45 | 3.7444 | 0.41111 | 10.49 |
-| x_ss_cold_1v9 | 3.819 | 0.35983 | 10.846 |
-| x_ff_cold_1v5 | 4.9742 | 0.27323 | 14.057 |
-| x_ff_hot_1v5 | 7.1034 | 0.1717 | 18.735 |
-| x_tt_wcs | 4.5094 | 0.37435 | 12.478 |
-| x_tt_bcs | 5.9855 | 0.27865 | 16.537 |
+| x_ss_cold_1v45 | 3.7444 | 0.40999 | 10.49 |
+| x_ss_cold_1v9 | 3.819 | 0.36175 | 10.846 |
+| x_ff_cold_1v5 | 4.9742 | 0.27237 | 14.057 |
+| x_ff_hot_1v5 | 7.1034 | 0.16941 | 18.735 |
+| x_tt_wcs | 4.5094 | 0.37502 | 12.478 |
+| x_tt_bcs | 5.9855 | 0.28442 | 16.537 |
 
 ## pgc
 
 | corner | vth_rise_mv | vth_fall_mv | pg_equal_v | pg_absent_v | t_delay_us |
 |---|---|---|---|---|---|
-| x_ss_cold_1v45 | 604.37 | 576.07 | 6.4373e-12 | 6.4372e-12 | 1.5097 |
-| x_ss_cold_1v9 | 604.32 | 575.23 | 6.4373e-12 | 6.4372e-12 | 1.766 |
-| x_ff_cold_1v5 | 603.99 | 574.75 | 6.2543e-12 | 6.2543e-12 | 0.92994 |
-| x_ff_hot_1v5 | 605.94 | 558.52 | 3.8395e-07 | 3.8395e-07 | 0.7557 |
-| x_tt_wcs | 605 | 568.4 | 4.2818e-10 | 4.2818e-10 | 1.5087 |
-| x_tt_bcs | 604.9 | 567.48 | 4.2818e-10 | 4.2818e-10 | 0.97456 |
+| x_ss_cold_1v45 | 604.66 | 575.82 | 6.4373e-12 | 6.4373e-12 | 1.5634 |
+| x_ss_cold_1v9 | 604.54 | 574.87 | 6.4372e-12 | 6.4374e-12 | 1.8265 |
+| x_ff_cold_1v5 | 604.18 | 574.93 | 6.2544e-12 | 6.2543e-12 | 0.97294 |
+| x_ff_hot_1v5 | 606.12 | 558.44 | 3.8395e-07 | 3.8395e-07 | 0.8072 |
+| x_tt_wcs | 605.21 | 568.4 | 4.2818e-10 | 4.2818e-10 | 1.5889 |
+| x_tt_bcs | 605.05 | 567.21 | 4.2818e-10 | 4.2818e-10 | 0.99968 |
 
 ## vdet
 
 | corner | vdet_th_v | t_ssr_en_us |
 |---|---|---|
-| x_ss_cold_1v45 | 0.26376 | 0.2487 |
+| x_ss_cold_1v45 | 0.26375 | 0.24866 |
 | x_ss_cold_1v9 | 0.26379 | 0.19902 |
-| x_ff_cold_1v5 | 0.28239 | 0.15335 |
-| x_ff_hot_1v5 | 0.4175 | 0.22297 |
+| x_ff_cold_1v5 | 0.28239 | 0.15338 |
+| x_ff_hot_1v5 | 0.4175 | 0.22299 |
 | x_tt_wcs | 0.31536 | 0.2011 |
-| x_tt_bcs | 0.34394 | 0.17019 |
+| x_tt_bcs | 0.34394 | 0.1702 |
 
 ## vref0
 
@@ -80,9 +80,9 @@ Commit: 8d4100a
 | corner | pm_deg | gm_db | fu_main_hz |
 |---|---|---|---|
 | x_ss_cold_1v45 iload=100u | 59.289 | 16.171 | 5.6694e+05 |
-| x_ss_cold_1v45 iload=10m | 66.937 | 21.544 | 5.539e+05 |
+| x_ss_cold_1v45 iload=10m | 66.937 | 21.544 | 5.5389e+05 |
 | x_ss_cold_1v9 iload=100u | 59.302 | 16.052 | 5.7113e+05 |
-| x_ss_cold_1v9 iload=10m | 67.969 | 21.478 | 5.6044e+05 |
+| x_ss_cold_1v9 iload=10m | 67.969 | 21.478 | 5.6043e+05 |
 | x_ff_cold_1v5 iload=100u | 55.262 | 14.321 | 8.4073e+05 |
 | x_ff_cold_1v5 iload=10m | 66.654 | 19.902 | 8.1931e+05 |
 | x_ff_hot_1v5 iload=100u | 51.318 | 13.3 | 7.812e+05 |
@@ -96,14 +96,14 @@ Commit: 8d4100a
 
 | corner | psr_100k_db | psr_10k_db | ffc_gain_100k_db | ffc_gain_200k_db |
 |---|---|---|---|---|
-| x_ss_cold_1v45 | -47.609 | -71.899 | 7.2326 | 7.1488 |
-| x_ss_cold_1v9 | -50.01 | -76.783 | 8.7847 | 7.9703 |
+| x_ss_cold_1v45 | -47.609 | -71.902 | 7.2324 | 7.1483 |
+| x_ss_cold_1v9 | -50.01 | -76.784 | 8.7825 | 7.9678 |
 | x_ff_cold_1v5 | -55.288 | -75.315 | 7.8356 | 8.0352 |
 | x_ff_hot_1v5 | -57.6 | -85.166 | 11.383 | 10.259 |
 | x_tt_wcs | -50.959 | -77.119 | 10.057 | 8.582 |
 | x_tt_bcs | -57.288 | -77.127 | 10.032 | 9.5456 |
-| x_ss_cold_1v45 vdd=1.9 | -50.01 | -76.783 | 8.7847 | 7.9703 |
-| x_ss_cold_1v9 vdd=1.9 | -50.01 | -76.783 | 8.7847 | 7.9703 |
+| x_ss_cold_1v45 vdd=1.9 | -50.01 | -76.784 | 8.7825 | 7.9678 |
+| x_ss_cold_1v9 vdd=1.9 | -50.01 | -76.784 | 8.7825 | 7.9678 |
 | x_ff_cold_1v5 vdd=1.9 | -56.164 | -77.275 | 8.2475 | 8.1519 |
 | x_ff_hot_1v5 vdd=1.9 | -58.477 | -80.031 | 11.45 | 10.26 |
 | x_tt_wcs vdd=1.9 | -50.996 | -77.672 | 10.043 | 8.5699 |
@@ -113,44 +113,50 @@ Commit: 8d4100a
 
 | corner | t_settle_us | t_pg_us | pg_lag_ns | vout_peak_v |
 |---|---|---|---|---|
-| x_ss_cold_1v45 iload=100u | 4.5437 | 5.8689 | 1317.2 | 1.2032 |
-| x_ss_cold_1v45 iload=10m | 4.1089 | 5.6131 | 1152.5 | 1.2002 |
-| x_ss_cold_1v9 iload=100u | 4.5208 | 6.0864 | 1554.8 | 1.202 |
-| x_ss_cold_1v9 iload=10m | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log | | | |
-| x_ff_cold_1v5 iload=100u | 3.0519 | 3.8418 | 789.82 | 1.2027 |
-| x_ff_cold_1v5 iload=10m | 2.7776 | 3.717 | 939.39 | 1.2003 |
-| x_ff_hot_1v5 iload=100u | 3.1463 | 3.7214 | 574.34 | 1.2041 |
-| x_ff_hot_1v5 iload=10m | 3.1618 | 3.7196 | 557.71 | 1.1996 |
-| x_tt_wcs iload=100u | 4.3794 | 5.6769 | 1294.8 | 1.2025 |
-| x_tt_wcs iload=10m | 4.3914 | 5.6546 | 1263.2 | 1.2002 |
-| x_tt_bcs iload=100u | 3.037 | 3.8777 | 840.77 | 1.203 |
-| x_tt_bcs iload=10m | 3.0389 | 3.8655 | 824.03 | 1.2003 |
-| x_ss_cold_1v45 iload=100u vdd=1.9 | 4.5208 | 6.0864 | 1554.8 | 1.202 |
-| x_ss_cold_1v9 iload=100u vdd=1.9 | 4.5208 | 6.0864 | 1554.8 | 1.202 |
-| x_ff_cold_1v5 iload=100u vdd=1.9 | 3.051 | 4.0094 | 958.32 | 1.2018 |
-| x_ff_hot_1v5 iload=100u vdd=1.9 | 3.1508 | 3.8649 | 707.36 | 1.2028 |
-| x_tt_wcs iload=100u vdd=1.9 | 4.3855 | 5.7487 | 1363.3 | 1.2023 |
-| x_tt_bcs iload=100u vdd=1.9 | 3.0366 | 3.914 | 877.38 | 1.2028 |
+| x_ss_cold_1v45 iload=100u | 4.5198 | 5.9128 | 1393 | 1.2032 |
+| x_ss_cold_1v45 iload=10m | 4.1048 | 5.6831 | 1205.5 | 1.2002 |
+| x_ss_cold_1v9 iload=100u | 4.5286 | 6.1341 | 1605.4 | 1.202 |
+| x_ss_cold_1v9 iload=10m | 4.0976 | 5.86 | 1404.9 | 1.2003 |
+| x_ff_cold_1v5 iload=100u | 3.0482 | 3.866 | 817.74 | 1.2027 |
+| x_ff_cold_1v5 iload=10m | 2.7687 | 3.7563 | 970.6 | 1.2003 |
+| x_ff_hot_1v5 iload=100u | 3.1551 | 3.7279 | 572.77 | 1.2041 |
+| x_ff_hot_1v5 iload=10m | 3.1559 | 3.7431 | 587.12 | 1.1996 |
+| x_tt_wcs iload=100u | 4.3806 | 5.7206 | 1340 | 1.2025 |
+| x_tt_wcs iload=10m | 4.3892 | 5.7089 | 1319.7 | 1.2002 |
+| x_tt_bcs iload=100u | 3.016 | 3.8908 | 874.58 | 1.203 |
+| x_tt_bcs iload=10m | 3.0349 | 3.8771 | 833.46 | 1.2003 |
+| x_ss_cold_1v45 iload=100u vdd=1.9 | 4.5286 | 6.1341 | 1605.4 | 1.202 |
+| x_ss_cold_1v45 iload=10m vdd=1.9 | 4.0976 | 5.86 | 1404.9 | 1.2003 |
+| x_ss_cold_1v9 iload=100u vdd=1.9 | 4.5286 | 6.1341 | 1605.4 | 1.202 |
+| x_ss_cold_1v9 iload=10m vdd=1.9 | 4.0976 | 5.86 | 1404.9 | 1.2003 |
+| x_ff_cold_1v5 iload=100u vdd=1.9 | 3.0423 | 4.0318 | 968.23 | 1.2018 |
+| x_ff_cold_1v5 iload=10m vdd=1.9 | 2.769 | 3.8823 | 921.63 | 1.2004 |
+| x_ff_hot_1v5 iload=100u vdd=1.9 | 3.1488 | 3.9002 | 742.63 | 1.2028 |
+| x_ff_hot_1v5 iload=10m vdd=1.9 | 3.1529 | 3.8959 | 732.5 | 1.1997 |
+| x_tt_wcs iload=100u vdd=1.9 | 4.3791 | 5.7873 | 1408.1 | 1.2023 |
+| x_tt_wcs iload=10m vdd=1.9 | 4.3852 | 5.7764 | 1391.3 | 1.2003 |
+| x_tt_bcs iload=100u vdd=1.9 | 3.0173 | 3.9285 | 891 | 1.2028 |
+| x_tt_bcs iload=10m vdd=1.9 | 3.0351 | 3.9063 | 871.19 | 1.2003 |
 
 ## Row verdicts at the crossings
 
 - vout_min, met on the schematic: 1.19935 V (at least 1.164) at x_ff_hot_1v5 vdd=1.5; 6 values from 1.1993 to 1.2
 - vout_max, met on the schematic: 1.20001 V (at most 1.236) at x_ss_cold_1v45 vdd=1.5; 6 values from 1.1995 to 1.2
-- psr_100k, met on the schematic: -47.6095 dB (at most -36) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
-- psr_100k_stretch, met on the schematic: -47.6095 dB (at most -40) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
+- psr_100k, met on the schematic: -47.6091 dB (at most -36) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
+- psr_100k_stretch, met on the schematic: -47.6091 dB (at most -40) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
 - phase_margin, met on the schematic: 51.318 deg (at least 45) at x_ff_hot_1v5 iload=100u; 12 values from 51.318 to 68.925
-- wake_settle, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
-- wake_pg, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
-- pg_marks_wake, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
+- wake_settle, met on the schematic: 4.52863 us (at most 10) at x_ss_cold_1v9 iload=100u; 12 values from 2.7687 to 4.5286
+- wake_pg, met on the schematic: 6.13407 us (at most 10) at x_ss_cold_1v9 iload=100u; 12 values from 3.7279 to 6.1341
+- pg_marks_wake, met on the schematic: 572.77 ns (at least 0) at x_ff_hot_1v5 iload=100u; 12 values from 572.77 to 1605.4
 - bias_start, met on the schematic: 3.74441 uA (at least 1) at x_ss_cold_1v45; 6 values from 3.7444 to 7.1034
-- bias_start_time, met on the schematic: 0.411113 us (at most 2) at x_ss_cold_1v45; 6 values from 0.1717 to 0.41111
-- vout_peak, not measured: 1 of 12 runs gave no value: at x_ss_cold_1v9 iload=10m, ngspice: doAnalyses: TRAN:  Timestep too small; time = 6.00929e-06, timestep = 6.25e-20: trouble with node "xb.x0.xpgc.out", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ss_cold_1v9_iload_10m/run.log
-- ffc_gain_100k, met on the schematic: 7.23258 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.2326 to 11.383
-- ffc_gain_200k, met on the schematic: 7.14876 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.1488 to 10.259
-- psr_10k, met on the schematic: -71.8989 dB (at most -50) at x_ss_cold_1v45; 6 values from -85.166 to -71.899
-- psr_1m, missed on the schematic: -4.9893 dB (at most -20) at x_ss_cold_1v45; 6 values from -11.706 to -4.9893, 6 outside
-- psr_max, missed on the schematic: 0.890288 dB (at most -10) at x_ff_cold_1v5; 6 values from 0.73181 to 0.89029, 6 outside
-- ffc_gain_1m, missed on the schematic: 0.244967 dB (at least 3) at x_tt_wcs; 6 values from 0.24497 to 2.2826, 6 outside
-- vdet_threshold, met on the schematic: 0.263755 V (at least 0.2, at most 0.5) at x_ss_cold_1v45; 6 values from 0.26376 to 0.4175
-- psr_100k_ss_1v9, met on the schematic: -50.0103 dB (at most -36) at x_ss_cold_1v45 vdd=1.9; 6 values from -58.477 to -50.01
-- wake_settle_ss_1v9, met on the schematic: 4.52082 us (at most 10) at x_ss_cold_1v45 iload=100u vdd=1.9; 6 values from 3.0366 to 4.5208
+- bias_start_time, met on the schematic: 0.409988 us (at most 2) at x_ss_cold_1v45; 6 values from 0.16941 to 0.40999
+- vout_peak, met on the schematic: 1.20406 V (at most 1.26) at x_ff_hot_1v5 iload=100u; 12 values from 1.1996 to 1.2041
+- ffc_gain_100k, met on the schematic: 7.23235 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.2324 to 11.383
+- ffc_gain_200k, met on the schematic: 7.1483 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.1483 to 10.259
+- psr_10k, met on the schematic: -71.9018 dB (at most -50) at x_ss_cold_1v45; 6 values from -85.166 to -71.902
+- psr_1m, missed on the schematic: -4.98921 dB (at most -20) at x_ss_cold_1v45; 6 values from -11.706 to -4.9892, 6 outside
+- psr_max, missed on the schematic: 0.890287 dB (at most -10) at x_ff_cold_1v5; 6 values from 0.73181 to 0.89029, 6 outside
+- ffc_gain_1m, missed on the schematic: 0.244955 dB (at least 3) at x_tt_wcs; 6 values from 0.24496 to 2.2825, 6 outside
+- vdet_threshold, met on the schematic: 0.263747 V (at least 0.2, at most 0.5) at x_ss_cold_1v45; 6 values from 0.26375 to 0.4175
+- psr_100k_ss_1v9, met on the schematic: -50.0095 dB (at most -36) at x_ss_cold_1v45 vdd=1.9; 6 values from -58.477 to -50.01
+- wake_settle_ss_1v9, met on the schematic: 4.52863 us (at most 10) at x_ss_cold_1v45 iload=100u vdd=1.9; 12 values from 2.769 to 4.5286

@@ -285,7 +285,9 @@ unless said otherwise.
   estimated drain and wire capacitance on out (20 fF), gb and xh (10 fF
   each); the four stopped runs then finished (psr_100k -54.03 dB at tt,
   -47.6 to -50.7 dB in the three samples); the pgc bench's trip points and
-  delay are unchanged at tt (605.1 / 567.9 mV, 1.26 us).
+  delay are unchanged at tt (605.1 / 567.9 mV, 1.26 us). CI on b5a7ddb ran
+  every run through (napreg.toml SIGNOFF OPEN, 27 min), and `make crossings`
+  at b5a7ddb meets every row at the six crossings (docs/crossings.md).
 - **The inner-Miller fault was no catch** (CI on b4c0567): without Cc the
   loop rings, the stab bench stops with its own error (VOUT not regulated
   after EN; with 20 ns steps, no op from the transient ramp either), and

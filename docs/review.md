@@ -18,7 +18,7 @@ the whole `signoff run` in CI; a figure names its bench.
 | DR-7 | power-down kicks n1 below ground under a live tail | ea1's clamps on enb_hv, soft-start reset as fast, VOUT discharge 22 to 65 uA; stress steps EN low from 10 mA at 1.9 V every corner | covered (lv_stress, 0.77 V worst) |
 | DR-8 | the PG filter's clock draws current; a d_cosim filter draws nothing | the filter is not built; CLK is held low in every bench | pending (napreg_pgf); iq and pd will carry its cells |
 | DR-9 | PG high with VOUT dead | comparator with built-in offset (pgc bench: equal and absent inputs read low); down-shift gated by EN and by the VREF detector (PG low with VREF absent does not rest on the offset: vref0 bench, row vref0_pg_low over 30 mismatch samples); down-shift reads low with VIN absent; wake cases D (VREF 0) and E (VIN 0) stop the bench if PG rises | VREF 0 and VIN 0 covered; CLK stopped pending with the filter |
-| DR-10 | hv thresholds at ss_cold; level shifter at 1.9 V / 1.08 V | comparator PMOS pair in weak inversion; level shifter at ss, -40 C, VIN 1.9 V, VDDD 1.08 V; stress, pd and wake stop with an error unless the enable took place; docs/crossings.md runs bias, pgc, vdet, vref0, ffc, dc, stab, psr and wake at six crossings including ss/-40 C/1.45 V and ss/-40 C/1.9 V with VDDD 1.08 V | covered: docs/crossings.md (make crossings at 8d4100a, drawn cells extracted) meets every row at the six crossings but for one wake run (10 mA, ss/-40 C/1.9 V/VDDD 1.08 V) that stopped in the simulator; mended by abstol 100 pA and judged in CI as rows psr_100k_ss_1v9 and wake_settle_ss_1v9 (ss_cold at VIN 1.9 V, both loads); the table is not rerun since |
+| DR-10 | hv thresholds at ss_cold; level shifter at 1.9 V / 1.08 V | comparator PMOS pair in weak inversion; level shifter at ss, -40 C, VIN 1.9 V, VDDD 1.08 V; stress, pd and wake stop with an error unless the enable took place; docs/crossings.md runs bias, pgc, vdet, vref0, ffc, dc, stab, psr and wake at six crossings including ss/-40 C/1.45 V and ss/-40 C/1.9 V with VDDD 1.08 V | covered: docs/crossings.md (make crossings at b5a7ddb, drawn cells extracted) meets every row at the six crossings; the one wake run that had stopped in the simulator there (10 mA, ss/-40 C/1.9 V/VDDD 1.08 V, at 8d4100a) runs since the comparator carries its node capacitance, and that crossing is judged in CI as rows psr_100k_ss_1v9 and wake_settle_ss_1v9 (ss_cold at VIN 1.9 V, both loads) |
 
 ## Review of the first cut (R3)
 
