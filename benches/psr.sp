@@ -3,9 +3,9 @@
 * Starts cold (EN's dc value low, env.inc): the transient enables from power-down.
 * One regulator; the FFC's output port (ffco) reaches fb through RFON (1 ohm,
 * in series with C_o's 0.4 pF a pole at 400 GHz) and a bench node held at
-* 0.6 V through RFOFF (1 Tohm). (1 mohm switches stopped ngspice's .op at tt:
-* 1000 S beside the pA currents of the comparators' idle diodes.) Two AC runs from the
-* same .op: FFC connected (RFON closed, RFOFF open), then FFC disconnected
+* 0.6 V through RFOFF (1 Tohm). (With 1 mohm switches the .op at tt stopped
+* once in CI; the stops were the PG comparator's, mended in napreg_pgc.sp,
+* and 1 ohm stayed.) Two AC runs from the same .op: FFC connected (RFON closed, RFOFF open), then FFC disconnected
 * (RFON open, RFOFF closed: ffco held at fb's DC level), so the FFC's gain is
 * read on transistors. The FFC has no DC path (C_o), so both runs have the
 * same op.
