@@ -8,8 +8,14 @@
 * PWL rises at {ten}, falls at {toff} and rises again at {ton2} (both default
 * to after any run here). Benches that need EN high for .op or .ac alter it
 * (dc and PWL) first.
-.param toff=1 ton2=2
-* CLK is held low: the PG filter that uses it is not built yet.
+.param toff=1 ton2=2 tclk=1
+* CLK: VDDD logic at 156.25 MHz (6.4 ns, 100 ps edges) through 50 ohm with
+* 20 fF of routing, from {tclk} on; the default {tclk} is after any run here,
+* so CLK is held low. Only benches whose run has the PG filter acting set
+* {tclk}: iq and pd (napreg with the filter's cell transistors); wake and
+* func clock their co-simulated filter in the event-driven domain
+* (benches/pgf_cosim.inc). The others instantiate napreg_core, which has no
+* logic, and CLK's node only ends there.
 VVDDD vddd 0 dc {vddd}
 VVREF vref_s 0 dc 0.6
 RREF vref_s vref 1k
@@ -17,4 +23,6 @@ CREF vref 0 10p
 VEN en_s 0 dc 0 pwl(0 0 {ten} 0 {ten+1n} {vddd} {toff} {vddd} {toff+1n} 0 {ton2} 0 {ton2+1n} {vddd})
 REN en_s en 1k
 CEN en 0 20f
-VCLK clk 0 dc 0
+VCLK clk_s 0 dc 0 pulse(0 {vddd} {tclk} 100p 100p 3.1n 6.4n)
+RCLK clk_s clk 50
+CCLK clk 0 20f

@@ -6,15 +6,29 @@
 * err_pct: the worst |VOUT - 1.2 V|/1.2 V while PG is high (PG above VDDD/2),
 * from PG's first rise to the end. The bench stops with an error if PG never
 * rises or VOUT is not regulated at the end.
+* PG is the PG filter's (the RTL co-simulated through Verilator, with CLK at
+* 156.25 MHz: benches/pgf_cosim.inc), so err_pct covers VOUT from the end of
+* the filter's release window.
 .param ten=1u
 .include env.inc
 .include ../spice/napreg.sp
+.include pgf_cosim.inc
 VVIN vin 0 dc {vdd} sin({vdd} 0.05 100k 0 0 0)
-XDUT vin 0 vddd vref en clk vout pg napreg
+* the macro with its PG filter co-simulated (benches/pgf_cosim.inc), clocked
+* at 156.25 MHz from the start by an event-driven clock
+XDUT vin 0 vddd vref en vout pg den dpr dpq napreg_cosim
+VCTL ctl 0 dc 1
+ACLK ctl dclk clk156
+.model clk156 d_osc(cntl_array=[0 2] freq_array=[156.25e6 156.25e6] duty_cycle=0.5 init_phase=0 rise_delay=1e-12 fall_delay=1e-12)
+AF [dclk den dpr] [dpq] pgf_one
+.model pgf_one d_cosim simulation="$ROOT/build/pgf/vl/pgf_one.so"
 CL vout 0 50p
 RL vout 0 120
 .control
 set num_threads=1
+* XSPICE devices (the co-simulated filter) make ngspice lower trtol from 7
+* to 1; xtrtol keeps every other bench's 7 (benches/wake.sp)
+set xtrtol=7
 save v(vout) v(pg) v(vddd)
 * steps of at most 20 ns; against 5 ns at tt: err_pct 0.0186 against 0.0182 %
 tran 20n 60u

@@ -10,7 +10,7 @@
 .include env.inc
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref en clk vout pg napreg
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
 CL vout 0 50p
 IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m 31u 10m 50u 10m 51u 0.1m 70u 0.1m)
 .control
@@ -34,5 +34,7 @@ echo "undershoot_mv = $&us"
 echo "vout_peak_v = $&vpk"
 echo "overshoot_mv = $&os"
 echo "vout_step_end_v = $&vhi"
+* the waveform for the datasheet (docs/plots.py), in this run's folder
+wrdata tran_wave.txt v(vout)
 .endc
 .end

@@ -1,8 +1,16 @@
 * napreg: top level. Wires the cells; .included by every bench, never listed
 * to signoff (its leaf cells are, in signoff/napreg.toml).
 * Pins: VIN (1.5-1.9 V analog rail), VSS, VDDD (1.2 V logic), VREF (0.6 V),
-* EN (VDDD logic), CLK (PG filter clock; the filter is not built yet, so CLK
-* is not connected inside), VOUT (1.2 V), PG (VDDD logic).
+* EN (VDDD logic), CLK (156.25 MHz, the PG filter's clock), VOUT (1.2 V), PG
+* (VDDD logic).
+* Two levels: napreg_core is every analog block, whose PG output is the
+* comparator's pg_raw (the filter's input; its clk port is not connected
+* inside); napreg is the macro, napreg_core with the PG filter napreg_pgf on
+* VDDD (the synthesised netlist as the kit's cell transistors, built from
+* rtl/napreg_pgf.sv by `make pgf`). Benches whose run has no logic acting
+* (CLK held low, PG not read) instantiate napreg_core; wake and func carry the
+* filter as a co-simulation of the same RTL (benches/pgf_cosim.inc); iq and pd
+* carry napreg, cell transistors and all.
 .include napreg_ea.sp
 
 * napreg_core: the whole regulator with the loop's three joints brought out
@@ -24,8 +32,7 @@ XEA vin vss vrok ssr ssr pb nb nc fb vref vout gate n1 n1e2 napreg_ea
 XFFC vin vss nb ffco napreg_ffc
 XDIV vdiv vss fb pgtap napreg_div
 XPASS vin vss vrok ssr gate vout nb napreg_pass
-* Until the digital PG filter lands, PG is the comparator's output through
-* its own down-shift to VDDD.
+* the comparator's decision, shifted down to VDDD: the PG filter's input
 XPGC vin vddd vss en_hv enb_hv pb nb pgtap vref vrok pg napreg_pgc
 * Estimated wire loads of the nets between blocks (kit wire-load element):
 * VOUT and fb routes across the core, bias lines fanning out to the blocks,
@@ -48,5 +55,10 @@ XCW12 gate vss cparasitic c=40f
 .ends napreg_core
 
 .subckt napreg vin vss vddd vref en clk vout pg
-X0 vin vss vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+X0 vin vss vddd vref en clk vout pg_raw vout fb fb n1 n1 napreg_core
+* PG filter on VDDD: CLK stopped at its pin by EN, cleared without CLK by EN
+* low and pg_raw low, PG high once pg_raw has held high for its release window
+XPGF vddd vss clk en pg_raw pg napreg_pgf
+* pg_raw's route from the comparator's down-shift to the filter's input
+XCW13 pg_raw vss cparasitic c=10f
 .ends napreg

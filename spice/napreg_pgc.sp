@@ -20,9 +20,11 @@
 *     (PTAT) and not the bias current.
 *   Pull-up and pull-down both come from the pair, so at power-up the
 *   decision is the pair's and not a race against a separate bias.
-* Down-shift: a VDDD NAND3 of (g_d, en_hv, vrok) and a VDDD inverter (g_d is
-* g_hv after the rising-edge delay below; vrok is napreg_vdet's "EN high and
-* VREF present"). A VIN-domain high (1.5..1.9 V) turns the VDDD PMOS hard
+* Down-shift: a VDDD NAND3 of (g_hv, en_hv, vrok) and a VDDD inverter (vrok
+* is napreg_vdet's "EN high and VREF present"). pg_raw is the comparator's
+* decision with no delay of its own: the PG filter (napreg_pgf) holds PG low
+* until pg_raw has stayed high for its release window, so that PG rises
+* after VOUT is within 2 % and not at the 95 % trip. A VIN-domain high (1.5..1.9 V) turns the VDDD PMOS hard
 * off; VIN absent puts g_hv, en_hv and vrok at 0, so pg_raw reads low ("not
 * good"). en_hv low gives pg_raw low at once, independent of the analog
 * state; vrok low (VREF absent) does the same, so PG low with VREF absent
@@ -106,35 +108,15 @@ XI1n  gb out vss vss sg13_hv_nmos w=1u l=1u ng=1
 XI2p  g_hv gb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XI2n  g_hv gb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
-* rising-edge delay: until the digital PG filter lands, this holds "good"
-* back ~1.5 us (1 to 2.5 us over corners) so that PG rises after VOUT is
-* within 2 %, not at the 95 % trip (pg_marks_wake); "not good" passes in ns.
-* y is held at vss by XMdn while gb is high (not good); when good, a pb
-* PMOS at 1/8 of the unit (~0.7 uA, as XMSI in napreg_ea) charges 1 pF (25.8 um square) up to
-* XD1's threshold (~VIN/2). With EN low pb is at vin (no current) and gb is
-* high, so y stays low.
-* table: as XMSI in napreg_ea (same 0.5u/2u device on pb, 0.73 uA there at the tt op); op here: idle (y at VIN, V_SD 0)
-XMdp  y  pb vin vin sg13_hv_pmos w=0.5u l=2u ng=1
-* switch: sized for on-resistance/leakage, no gm/ID row (op: off, 25.5 fA)
-XMdn  y  gb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-XCd   y  vss cap_cmim w=25.8u l=25.8u
-* two VIN-domain inverters restore the slow ramp on y to an edge (g_d)
-* delay: delay_inv_hv.csv tt 1.5 V 1x (l=0.45u; nearest row; this pair 1u/1u, l=1u): rise/fall 5 fF 210/138 ps; 50 fF 1332/802 ps
-XD1p  yb y  vin vin sg13_hv_pmos w=1u l=1u ng=1
-XD1n  yb y  vss vss sg13_hv_nmos w=1u l=1u ng=1
-* delay: delay_inv_hv.csv tt 1.5 V 1x (l=0.45u; nearest row; this pair 1u/1u, l=0.5u): rise/fall 5 fF 210/138 ps; 50 fF 1332/802 ps
-XD2p  g_d yb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
-XD2n  g_d yb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-
-* down-shift to VDDD: NAND3(g_d, en_hv, vrok) then an inverter on VDDD.
+* down-shift to VDDD: NAND3(g_hv, en_hv, vrok) then an inverter on VDDD.
 * PMOS wider (hv PMOS |Vt| ~0.8 V at -40 C against VDDD 1.08 V);
 * NMOS gates see VIN-level highs and are strong, so a stack of three 1u
 * devices still pulls bd down in a few ns (bd drives one inverter).
 * delay: delay_inv_hv.csv tt 1.08 V 1x (l=0.45u; nearest row; NAND3 2u/1u, l=0.5u: no NAND row): rise/fall 5 fF 473/276 ps; 50 fF 3242/1770 ps
-XNap1 bd g_d   vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
+XNap1 bd g_hv  vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
 XNap2 bd en_hv vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
 XNap3 bd vrok  vddd vddd sg13_hv_pmos w=2u l=0.5u ng=1
-XNan1 bd g_d   nm vss sg13_hv_nmos w=1u l=0.5u ng=1
+XNan1 bd g_hv  nm vss sg13_hv_nmos w=1u l=0.5u ng=1
 XNan2 nm en_hv nm2 vss sg13_hv_nmos w=1u l=0.5u ng=1
 XNan3 nm2 vrok vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * output inverter drives one standard-cell input (~5 fF + wire)
