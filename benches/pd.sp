@@ -5,22 +5,24 @@
 * The enable takes place first: EN rises at 1 us; VOUT must be regulated
 * (within 0.05 V of 1.2 V at 19.9 us) or the bench stops with an error. EN
 * falls at 20 us; VOUT must then fall below 0.1 V (else error: no power-down).
-* ipd is the average of VIN plus VDDD current from 60 to 61.92 us (40 us
-* after EN falls, 300 periods of CLK), with CLK running at 156.25 MHz through
-* 50 ohm (env.inc) from 59 us: the PG filter is napreg's cell transistors
+* ipd is the average of VIN plus VDDD current from 61 to 61.64 us (41 us
+* after EN falls, 100 periods of CLK), with CLK running at 156.25 MHz through
+* 50 ohm (env.inc) from 60.5 us: the PG filter is napreg's cell transistors
 * (napreg_pgf, synthesised from rtl/napreg_pgf.sv), so the clock's current
-* into its pin gate and the cells' leakage count. CLK runs only from 59 us
-* because each simulated microsecond of it costs ~30 s of ngspice; with EN
+* into its pin gate and the cells' leakage count. CLK runs only from 60.5 us
+* because each simulated microsecond of it costs ~2.5 min of ngspice; with EN
 * low the filter is held cleared and its clock stopped at the pin, so what
-* it did before 59 us does not change the figure.
+* it did before 60.5 us does not change the figure.
 * Load: 50 pF plus 12 kohm (0.1 mA at 1.2 V); a current sink would pull VOUT
 * below ground with EN low.
 * EN (env.inc): high from {ten} to {toff}.
 .param ten=1u
 .include env.inc
 * after env.inc, whose default this replaces
-.param toff=20u tclk=59u
+.param toff=20u tclk=60.5u
 .include ../spice/napreg.sp
+* the PG filter as the kit's cell transistors (`make pgf`)
+.include $ROOT/build/pgf/napreg_pgf.sp
 VVIN vin 0 dc {vdd}
 XDUT vin 0 vddd vref en clk vout pg napreg
 CL vout 0 50p
@@ -31,7 +33,7 @@ save v(vout) i(vvin) i(vvddd)
 * steps of at most 20 ns (ngspice takes shorter ones on every clock edge);
 * against 5 ns at tt, before the filter and the clock: ipd and t_discharge
 * the same to 0.1 %
-tran 20n 62u
+tran 20n 61.7u
 * every figure starts at -1 (or at a value that fails its check) so that a
 * failed measure stops the bench
 let von = -1
@@ -42,12 +44,12 @@ let ivin = -1
 let ivddd = -1
 meas tran von find v(vout) at=19.9u
 meas tran tdis trig at=20u targ v(vout) val=0.1 fall=1
-meas tran voff avg v(vout) from=50u to=61.92u
-meas tran vofmax max v(vout) from=50u to=61.92u
+meas tran voff avg v(vout) from=50u to=61.64u
+meas tran vofmax max v(vout) from=50u to=61.64u
 let isvin = -i(vvin)
 let isvddd = -i(vvddd)
-meas tran ivin avg isvin from=60u to=61.92u
-meas tran ivddd avg isvddd from=60u to=61.92u
+meas tran ivin avg isvin from=61u to=61.64u
+meas tran ivddd avg isvddd from=61u to=61.64u
 if abs(von - 1.2) > 0.05
   echo "ERROR: pd: VOUT not regulated before EN falls ($&von V): no enable"
   quit 1
