@@ -1,6 +1,7 @@
 # napreg: make tables | make sim | make test
 # `make test` is what .ci/run calls: build what is generated from source
-# (the sizing tables, the drawn core's GDS), the project's own tests, then
+# (the sizing tables, the drawn core's GDS, the PG filter's flow and netlist),
+# the project's own tests, then
 # signoff on every configuration in signoff/, then the pending list.
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -8,7 +9,7 @@ export PDK_ROOT ?= /opt/pdk
 # every configuration in signoff/ (the locked *.limits.toml are included by them)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout layout-png pytest sim crossings signoff pending test clean
+.PHONY: all tables layout layout-png pytest sim crossings pgf pgf-cells signoff pending test clean
 
 all: test
 
@@ -57,7 +58,28 @@ crossings: layout
 	  "make crossings (signoff sim crossings/napreg_crossings.toml $(XBENCHES) --corner $(XCORNERS) --samples 0 $(XFLAGS))" \
 	  "$(XCOMMIT)" > docs/crossings.md
 
-signoff: layout
+# napreg_pgf, the PG filter (rtl/napreg_pgf.sv): the stock OpenROAD flow in
+# build/pgf with its timing at the slow and fast corners (flow/pgf/run.sh), and
+# the routed netlist as the kit's cell transistors, build/pgf/napreg_pgf.sp
+# (.subckt napreg_pgf vddd vss clk en pg_raw pg; it .includes the kit's
+# sg13g2_stdcell.spice itself)
+PGF_DIR := build/pgf/results/ihp-sg13g2/pgf/base
+PGF_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+pgf: build/pgf/napreg_pgf.sp
+build/pgf/napreg_pgf.sp: rtl/napreg_pgf.sv $(wildcard flow/pgf/*.*)
+	bash flow/pgf/run.sh
+	$(PYTHON) flow/pgf/netlist_sp.py $(PGF_DIR)/6_final.v $(PGF_CELLS) $@
+
+# the filter's transistors once in ngspice (tt, 27 C, 1.2 V; benches/pgf_cells.sp):
+# PG's window and fall, VDDD current with EN low and idle; about 12 minutes
+pgf-cells: pgf
+	printf '* the kit'"'"'s MOS models, typical (make pgf-cells)\n.lib "%s" mos_tt\n' \
+	  $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib > build/pgf/pgf_models.inc
+	cd benches && ngspice -b pgf_cells.sp > ../build/pgf/pgf_cells.log 2>&1 \
+	  || { tail -20 ../build/pgf/pgf_cells.log; exit 1; }
+	@grep -E '^(i_|t_)' build/pgf/pgf_cells.log
+
+signoff: layout pgf
 	@test -n "$(CONFIGS)" || { echo "ERROR: no configuration in signoff/"; exit 1; }
 	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
 
@@ -65,7 +87,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: tables pytest layout signoff pending
+test: tables pytest layout pgf signoff pending
 
 clean:
 	rm -rf build sizing/work sizing/tables
