@@ -21,9 +21,6 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-if __package__ in (None, ""):
-    sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from meas.noiseshare import read_raw_ascii  # noqa: E402
 
 OUT = os.path.dirname(os.path.abspath(__file__))
 
@@ -53,22 +50,58 @@ def save(fig, name):
     print(f"docs/plots.py: {os.path.relpath(path, os.path.dirname(OUT))}")
 
 
-def plot_psr(spec, run, commit, model_csv=None):
-    f, psr, _, psro = columns(os.path.join(spec, "psr", "tt", "psr_curve.txt"), 4)
+def read_csv(path, need):
+    """Columns of a CSV with a header row; fails on a missing column."""
+    try:
+        with open(path) as fh:
+            rows = [ln.strip().split(",") for ln in fh if ln.strip()]
+    except OSError as exc:
+        sys.exit(f"ERROR: {path}: {exc}")
+    head = rows[0]
+    missing = [n for n in need if n not in head]
+    if missing or len(rows) < 10:
+        sys.exit(f"ERROR: {path}: no column {missing} or too few rows")
+    return {n: [float(r[head.index(n)]) for r in rows[1:]] for n in need}
+
+
+def plot_psr(spec, run, commit):
+    c = read_csv(os.path.join(spec, "model", "tt", "psr_curves.csv"),
+                 ["freq_hz", "tran_ffc_db", "tran_ffc_off_db", "model_ffc_db",
+                  "model_gmf3_0_db", "model_ffc_off_db"])
+    f = c["freq_hz"]
     fig, ax = plt.subplots(figsize=(5.2, 3.4))
-    ax.semilogx(f, psr, label="transistors, FFC connected (extracted core)")
-    ax.semilogx(f, psro, "--", label="transistors, FFC disconnected (extracted core)")
-    if model_csv:
-        m = model_csv
-        ax.semilogx(m["f"], m["with"], ":", label="model, FFC as built")
-        ax.semilogx(m["f"], m["gmf0"], "-.", label="model, g_mf3 = 0")
+    ax.semilogx(f, c["tran_ffc_db"], lw=1.6, label="transistors, FFC as built (extracted core)")
+    ax.semilogx(f, c["tran_ffc_off_db"], "--", label="transistors, FFC disconnected (extracted core)")
+    ax.semilogx(f, c["model_gmf3_0_db"], ":", lw=1.4, label="model, g_mf3 = 0")
     ax.axhline(-36, color="k", lw=0.6)
-    ax.annotate("limit -36 dB at 100 kHz", (1e2, -34), fontsize=6)
+    ax.annotate("limit -36 dB at 100 kHz", (20, -34), fontsize=6)
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("VOUT/VIN (dB), 10 mA, 50 pF")
     ax.legend(fontsize=6)
-    stamp(ax, run, commit, "PSR, tt")
+    stamp(ax, run, commit, "PSR, tt (model bench's curves)")
     save(fig, "ds_psr.png")
+
+
+def plot_model(spec, run, commit):
+    c = read_csv(os.path.join(spec, "model", "tt", "psr_curves.csv"),
+                 ["freq_hz", "tran_ffc_db", "model_ffc_db", "tran_ffc_off_db", "model_ffc_off_db"])
+    n = read_csv(os.path.join(spec, "model", "tt", "noise_curves.csv"),
+                 ["freq_hz", "model_nv_rthz", "tran_nv_rthz"])
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.2, 4.6))
+    a1.semilogx(c["freq_hz"], c["tran_ffc_db"], lw=1.6, label="transistors, FFC")
+    a1.semilogx(c["freq_hz"], c["model_ffc_db"], "--", label="model, FFC")
+    a1.semilogx(c["freq_hz"], c["tran_ffc_off_db"], lw=1.0, label="transistors, FFC disconnected")
+    a1.semilogx(c["freq_hz"], c["model_ffc_off_db"], ":", label="model, FFC disconnected")
+    a1.set_ylabel("VOUT/VIN (dB)")
+    a1.legend(fontsize=6)
+    stamp(a1, run, commit, "model against transistors, tt")
+    a2.loglog(n["freq_hz"], n["tran_nv_rthz"], lw=1.6, label=".noise (transistors)")
+    a2.loglog(n["freq_hz"], n["model_nv_rthz"], "--", label="model")
+    a2.set_xlabel("frequency (Hz)")
+    a2.set_ylabel("output noise (nV/rtHz), 10 mA")
+    a2.legend(fontsize=6)
+    a2.grid(True, which="both", lw=0.3)
+    save(fig, "ds_model.png")
 
 
 def plot_tran(spec, run, commit):
@@ -99,17 +132,10 @@ def plot_wake(spec, run, commit):
 
 
 def plot_noise(spec, run, commit):
-    path = os.path.join(spec, "noise", "tt", "noise_dev.raw")
-    try:
-        names, cols = read_raw_ascii(path)
-    except ValueError as exc:
-        sys.exit(f"ERROR: {exc}")
-    if "onoise_spectrum" not in names:
-        sys.exit(f"ERROR: {path}: no onoise_spectrum")
-    f = cols[names.index("frequency")]
-    n = cols[names.index("onoise_spectrum")]
+    n = read_csv(os.path.join(spec, "model", "tt", "noise_curves.csv"),
+                 ["freq_hz", "tran_nv_rthz"])
     fig, ax = plt.subplots(figsize=(5.2, 3.0))
-    ax.loglog(f, [x * 1e9 for x in n])
+    ax.loglog(n["freq_hz"], n["tran_nv_rthz"])
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output noise (nV/rtHz), 10 mA")
     stamp(ax, run, commit, ".noise, tt, extracted core")
@@ -124,6 +150,7 @@ def main(argv):
     plot_tran(spec, run, commit)
     plot_wake(spec, run, commit)
     plot_noise(spec, run, commit)
+    plot_model(spec, run, commit)
 
 
 if __name__ == "__main__":
