@@ -68,7 +68,7 @@ PGF_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 pgf: build/pgf/napreg_pgf.sp
 build/pgf/napreg_pgf.sp: rtl/napreg_pgf.sv $(wildcard flow/pgf/*.*)
 	bash flow/pgf/run.sh
-	$(PYTHON) flow/pgf/netlist_sp.py $(PGF_DIR)/6_final.v $(PGF_CELLS) $@
+	$(PYTHON) flow/pgf/netlist_sp.py $(PGF_DIR)/6_final.v $(PGF_CELLS) $@ $(PGF_DIR)/6_final.spef
 
 # the filter's transistors once in ngspice (tt, 27 C, 1.2 V; benches/pgf_cells.sp):
 # PG's window and fall, VDDD current with EN low and idle; about 12 minutes

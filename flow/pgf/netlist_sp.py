@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The routed napreg_pgf as the kit's cell transistors.
 
-    python3 flow/pgf/netlist_sp.py NETLIST.v CELLS.spice OUT.sp
+    python3 flow/pgf/netlist_sp.py NETLIST.v CELLS.spice OUT.sp [ROUTED.spef]
 
 Reads the flat gate-level Verilog the flow routed (6_final.v) and the kit's
 cell subcircuits (sg13g2_stdcell.spice), and writes
@@ -9,6 +9,7 @@ cell subcircuits (sg13g2_stdcell.spice), and writes
     .include CELLS.spice
     .subckt napreg_pgf vddd vss clk en pg_raw pg
     X<inst> <nets in the kit subcircuit's port order> <cell>
+    XCW<n> <net> vss cparasitic c=<the net's SPEF capacitance>   (with a SPEF)
     .ends
 
 Each cell's VDD is vddd and its VSS vss. Cells whose kit subcircuit holds no
@@ -106,7 +107,29 @@ def node(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", net)
 
 
-def convert(vtext, ctext, top="napreg_pgf", include=None):
+def spef_caps(text):
+    """{node: total capacitance in F} of each *D_NET of a SPEF (its wire and
+    pin loads, as the flow extracted them from the routed layout)."""
+    unit = re.search(r"^\*C_UNIT\s+([0-9.eE+-]+)\s+(PF|FF|NF)\s*$", text, re.M)
+    if not unit:
+        raise NetlistError("SPEF: no *C_UNIT line")
+    scale = float(unit.group(1)) * {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}[unit.group(2)]
+    names = {}
+    m = re.search(r"^\*NAME_MAP\s*$(.*?)^\*(?:PORTS|D_NET)", text, re.M | re.S)
+    if m:
+        for line in m.group(1).split("\n"):
+            f = line.split()
+            if len(f) == 2 and f[0].startswith("*"):
+                names[f[0]] = f[1].replace("\\", "")
+    caps = {}
+    for key, c in re.findall(r"^\*D_NET\s+(\S+)\s+([0-9.eE+-]+)", text, re.M):
+        caps[node(names.get(key, key))] = float(c) * scale
+    if not caps:
+        raise NetlistError("SPEF: no *D_NET")
+    return caps
+
+
+def convert(vtext, ctext, top="napreg_pgf", include=None, caps=None):
     cells = read_cells(ctext)
     ports, insts = read_verilog(vtext, top)
     if sorted(ports) != sorted(PORTS[2:]):
@@ -145,20 +168,33 @@ def convert(vtext, ctext, top="napreg_pgf", include=None):
                                        if dropped else "")]
     if include:
         head.append(f'.include "{include}"')
-    return "\n".join(head + [f".subckt {top} {' '.join(PORTS)}"] + lines + [".ends", ""])
+    wires = []
+    if caps:
+        # each routed net's extracted capacitance to VSS (kit wire-load
+        # element), for the nets of this netlist; supplies carry none
+        used = {n for ln in lines for n in ln.split()[1:-1]}
+        for i, (n, c) in enumerate(sorted(caps.items())):
+            if n in used and n not in SUPPLY.values() and c > 0:
+                wires.append(f"XCW{i} {n} vss cparasitic c={c * 1e15:.3f}f")
+        head.append(f"* {len(wires)} nets with their routed capacitance from the flow's SPEF")
+    return "\n".join(head + [f".subckt {top} {' '.join(PORTS)}"] + lines + wires + [".ends", ""])
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
         return 2
-    vfile, cfile, out = argv[1:]
+    vfile, cfile, out = argv[1:4]
     try:
         with open(vfile) as f:
             vtext = f.read()
         with open(cfile) as f:
             ctext = f.read()
-        text = convert(vtext, ctext, include=cfile)
+        caps = None
+        if len(argv) == 5:
+            with open(argv[4]) as f:
+                caps = spef_caps(f.read())
+        text = convert(vtext, ctext, include=cfile, caps=caps)
     except (OSError, NetlistError) as e:
         print(f"ERROR: netlist_sp: {e}", file=sys.stderr)
         return 1
