@@ -8,7 +8,7 @@ export PDK_ROOT ?= /opt/pdk
 # every configuration in signoff/ (the locked *.limits.toml are included by them)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables layout layout-png pytest sim crossings signoff pending test clean
+.PHONY: all tables layout layout-png pytest sim model crossings signoff pending test clean
 
 all: test
 
@@ -38,6 +38,18 @@ pytest:
 # the whole regulator at the typical corner, every bench of the main function
 sim: layout
 	$(SIGNOFF) sim signoff/napreg.toml dc psr stab tran iq wake func stress --corner tt --samples 0
+
+# The model against the transistors (model/, model/README.md) at the four
+# corners, one corner at a time (each run keeps two ngspice busy): figures in
+# build/model_CORNER/spec/model/CORNER/command.log, the PSR and noise curves
+# (psr_curves.csv, noise_curves.csv) and the parameters (model_params.json)
+# beside it.
+MODEL_CORNERS := tt ss_cold ss_hot ff_hot
+model: layout
+	@for c in $(MODEL_CORNERS); do \
+	  $(SIGNOFF) sim signoff/napreg.toml model --corner $$c --samples 0 --out build/model_$$c \
+	    || exit 1; \
+	done
 
 # Once before the corners count as closed, outside CI: each block's shortest
 # bench at the crossings of crossings/napreg_crossings.toml; docs/crossings.md
