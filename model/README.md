@@ -38,7 +38,7 @@ Run: `make model` (the four corners, one after the other) or
    psr_curves.csv and noise_curves.csv written.
 
 At most two ngspice run at once; every deck has `set num_threads=1`; 35 to
-65 s a corner on this machine.
+90 s a corner on this machine.
 
 ## Nodes and elements
 
@@ -118,17 +118,24 @@ truncation the other 0.6 dB.
 
 ## Results
 
-`signoff sim signoff/napreg.toml model --corner C --samples 0`, drawn cells
-extracted (ea1, ea2, FFC, divider), the rest schematic; working tree of
-branch model (see the commit that adds this file). Transistor figures are
-the psr, noise and dc decks run inside the same command.
+`make model` at commit 1c82b5b (`signoff sim signoff/napreg.toml model
+--corner C --samples 0` a corner), drawn cells extracted (ea1, ea2, FFC,
+divider), the rest schematic. Transistor figures are the psr, noise and dc
+decks run inside the same command. Run times are this machine's, shared
+with other simulations (the same runs took 34 to 62 s when it was quieter).
 
 | corner | PSR 100 kHz model / transistors (dB) | psr_err_db | largest curve error 10 kHz-10 MHz (dB, deg) | FFC off, model / transistors (dB) | g_mf3 = 0, model (dB) | VOUT 10 mA model / dc bench (V) | noise model / .noise (uVrms) | run time |
 |---|---|---|---|---|---|---|---|---|
-| tt | -54.12 / -54.03 | 0.09 | 0.14, 1.5 | -43.94 / -43.94 | -43.83 | 1.19995 / 1.19995 | 80.8 / 81.0 | 56 s |
-| ss_cold | -48.80 / -48.69 | 0.10 | 0.14, 0.5 | -40.73 / -40.71 | -40.59 | 1.20000 / 1.20000 | 76.1 / 76.2 | 62 s |
-| ss_hot | -51.08 / -50.94 | 0.14 | 0.15, 1.7 | -39.42 / -39.39 | -39.31 | 1.19988 / 1.19988 | 98.5 / 98.6 | 49 s |
-| ff_hot | -58.53 / -58.48 | 0.06 | 0.15, 3.4 | -47.01 / -47.03 | -46.90 | 1.19934 / 1.19933 | 86.7 / 86.8 | 34 s |
+| tt | -54.12 / -54.03 | 0.09 | 0.14, 1.5 | -43.94 / -43.94 | -43.83 | 1.19995 / 1.19995 | 80.8 / 81.0 | 88 s |
+| ss_cold | -48.80 / -48.69 | 0.10 | 0.14, 0.5 | -40.73 / -40.71 | -40.59 | 1.20000 / 1.20000 | 76.1 / 76.2 | 88 s |
+| ss_hot | -51.08 / -50.94 | 0.14 | 0.15, 1.7 | -39.42 / -39.39 | -39.31 | 1.19988 / 1.19988 | 98.5 / 98.6 | 59 s |
+| ff_hot | -58.53 / -58.48 | 0.06 | 0.15, 3.4 | -47.01 / -47.03 | -46.90 | 1.19934 / 1.19933 | 86.7 / 86.8 | 40 s |
+
+VOUT agrees at 0.1 mA too (vout_err_diff_pct at most 0.0004 %); the dc
+bench prints six digits, 10 uV, which is the resolution of that comparison.
+The output error is small at every corner (largest |VOUT - 1.2 V| 0.056 %,
+ff_hot, mostly ea1's offset of -0.33 mV there); the model's split prints it
+as ratio_err_pct, offset_10m_mv and loadreg_model_mv.
 
 ## What building it showed
 
