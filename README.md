@@ -12,8 +12,13 @@ Every analog block is transistors. The error amplifier's two stages (with
 their Miller capacitors and the soft start), the FFC and the divider are drawn
 (layout/cells.py) and pass DRC and LVS; the whole-regulator benches simulate
 their extracted netlists, with the pass device, bias cell, VREF detector,
-comparator and level shifter as schematics. The model and the PG filter are not
-built yet (signoff/pending lists them).
+comparator and level shifter as schematics. The PG filter napreg_pgf is
+synthesisable SystemVerilog (rtl/) through the kit's stock OpenROAD flow;
+the whole-circuit benches carry it as the routed netlist's cell transistors
+(pd) or as its RTL co-simulated in ngspice (wake, func). A Python model
+(model/) of rejection, output error and noise takes its parameters from block
+benches at the same corner and agrees with the transistors (model bench).
+The datasheet is docs/datasheet.md.
 
 ## Block diagram
 
@@ -28,7 +33,8 @@ built yet (signoff/pending lists them).
                            ^fb <──────────── [div] rppd 2 x 60 kohm, PG tap <─┤
                            ^fb <── C_o ── [ffc] C_f on a sense diode: -w^2 k VIN
    VREF ─> [vdet] ─ vrok/ssr: enables ea1, ea2, pass, releases the soft start
-                                  pgtap ──> [pgc] ── (1.2 us rising delay) ──> PG (VDDD)
+                                  pgtap ──> [pgc] ── pg_raw ──> [pgf] ──> PG (VDDD)
+                                                          CLK ──> (stopped by EN)
 ```
 
 | cell (spice/) | drawn | what it is |
@@ -41,7 +47,8 @@ built yet (signoff/pending lists them).
 | napreg_pass | | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, 70 uA bleeder |
 | napreg_bias | | beta multiplier with rppd (separate loop diode, cascoded K side), start-up, power-down; lines pb, nb, nc, pc carry VIN's ripple at -43 dB or less |
 | napreg_vdet | | VREF-present detector (VIN domain, threshold 0.26 to 0.42 V): enables the loop and the soft start, and holds PG low, until VREF is there |
-| napreg_pgc | | hv PMOS comparator with built-in offset and hysteresis, rising-edge delay, down-shift to VDDD gated by EN and the detector |
+| napreg_pgc | | hv PMOS comparator with built-in offset and hysteresis, down-shift to VDDD gated by EN and the detector (pg_raw) |
+| napreg_pgf (rtl/napreg_pgf.sv) | stock flow | PG filter on VDDD: CLK stopped at its pin by one AND gate on EN, cleared without CLK by EN low or pg_raw low (also through VDDD's rise), a clock-gating cell clocks it only while pg_raw differs from PG, PG after 320 periods (2.048 us) of pg_raw high, falls at once; 9-bit LFSR, reset synchroniser; 29 cells |
 | napreg_ls | | EN up-shift VDDD to VIN; resolves to off without VDDD |
 | napreg (napreg.sp) | | top; napreg_core brings out the loop's joints for the benches |
 
@@ -54,7 +61,7 @@ built yet (signoff/pending lists them).
 | VDDD | 1.2 V +-10 % | EN and PG logic |
 | VREF | 0.6 V, gate input (pA) | a VREF that arrives after EN starts the loop as EN does (the detector); a VREF that rises slowly (tens of us) lets PG rise before VOUT is within 2 %, so VREF must have settled (within 1 %) before EN rises, or PG must be ignored until it has (signoff/pending: vref_ramp) |
 | EN | VDDD logic | high: on; low: off, VOUT discharged, PG low. With the PG filter: EN stays low until VDDD and CLK are up, and goes low before CLK stops |
-| CLK | 156.25 MHz | for the PG filter (not built; not connected yet); must come from a block napreg does not supply |
+| CLK | 156.25 MHz | for the PG filter; must come from a block napreg does not supply; with CLK stopped PG stays low |
 | VOUT | 1.2 V, 0.1 to 10 mA | 50 pF on-die load outside the macro |
 | PG | VDDD logic | high once VOUT is within 2 % after wake-up |
 
@@ -146,8 +153,10 @@ machine; `signoff help`). It is the project's sign-off: its last line is the
 verdict, and only **SIGNOFF PASS** is signed off (SIGNOFF OPEN means every
 failing item is on signoff/pending).
 
-- `make test`: what .ci/run calls: build the sizing tables and the drawn
-  core's GDS from source (`make tables`, `make layout`), run pytest on the
+- `make test`: what .ci/run calls: build the sizing tables, the drawn
+  core's GDS, the PG filter through the stock flow with its cell netlist and
+  its co-simulation libraries from source (`make tables`, `make layout`,
+  `make pgf`, `make cosim`), run pytest on the
   project's own code, run `signoff run` on every configuration in signoff/
   (napreg.toml: the whole regulator; core.toml: DRC, LVS and extraction of the
   drawn cells), and print signoff/pending. It exits 0 when every verdict is
@@ -166,6 +175,18 @@ failing item is on signoff/pending).
   crossings/napreg_crossings.toml, outside CI (XJOBS=N sets its cores, 4 by
   default; about 20 min on 8 cores); writes docs/crossings.md
   (crossings/table.py), failures included.
+- `make pgf`: napreg_pgf through the kit's stock OpenROAD flow in build/pgf
+  (flow/pgf/run.sh, about a minute), timed at the slow and fast corners, and
+  its routed netlist as the kit's cell transistors with each net's SPEF
+  capacitance, build/pgf/napreg_pgf.sp (flow/pgf/netlist_sp.py). `bash
+  rtl/sim.sh` is its self-checking Icarus bench and reset test; `make
+  pgf-cells` runs its transistors once in ngspice (about 12 min).
+- `make cosim`: the filter's RTL for the benches that co-simulate it (wake,
+  func) through ngspice's vlnggen (Verilator).
+- `make model`: the model bench at the four corners (model/, about 5 min).
+- `make datasheet-plots SPEC=... RUN=...`: docs/ds_*.png from a run's spec
+  folder (docs/plots.py; needs matplotlib); docs/ds_table.py writes the
+  datasheet's table from its values.csv.
 - `make tables`: the gm/ID and delay tables in sizing/tables/ (generated by
   sizing/gmid.py and sizing/delay.py from ngspice sweeps of the kit).
 
@@ -177,12 +198,22 @@ failing item is on signoff/pending).
 - benches/: plain ngspice decks, one for each row (env.inc holds the supplies
   and driven pins); meas/: the project's own measurements (stab margins, lv
   stress), tested in tests/.
+- rtl/: napreg_pgf.sv (the PG filter), its bench rtl/tb/ and rtl/sim.sh;
+  flow/pgf/: the stock-flow script, its configuration and SDC, the netlist
+  converter.
+- model/: the nodal model (nodal.py, regulator.py), parameter extraction
+  (params.py, decks.py), closed forms (closed_form.py), the command bench
+  (bench.py); README.md says where the closed forms differ from the
+  reference circuit.
 - signoff/: napreg.toml (the whole regulator, kind models), core.toml (the
   drawn cells, kind analog), napreg.limits.toml (the locked rows, an equal
   copy), pending (what is not met or not built, with reasons).
 - crossings/: the crossing corners and the table generator for docs/crossings.md.
-- tests/: pytest of meas/, sizing/ and crossings/; tests/faults/: planted
-  faults (patches).
-- docs/: failures.md (design failures, cause and fix), review.md (each review
+- tests/: pytest of meas/, sizing/, crossings/, model/ and the netlist
+  converter; tests/faults/: planted faults (patches: no_inner_miller and
+  ffc_co_half in circuits, div_pgtap_off in the layout, pgf_window_short in
+  the logic).
+- docs/: datasheet.md with its plots (docs/plots.py, ds_table.py),
+  failures.md (design failures, cause and fix), review.md (each review
   finding and the test that covers it), design_review.rst, crossings.md,
   layout pictures.

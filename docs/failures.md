@@ -313,6 +313,63 @@ unless said otherwise.
   source stepping (the transient ramp then fails at ss_cold); a 5 us ramp
   (converged to VOUT 0.11 V, which the op check caught).
 
+## PG filter, model and the filter in the whole circuit
+
+- **PDN-0185 at the filter's floorplan:** a 40 x 40 um core was too narrow
+  for the platform's TopMetal1 straps. Fix: 60 x 60 um core, 100 x 100 um die
+  (flow/pgf/config.mk).
+- **Reset test read PG unknown on every copy:** in the RTL the edge-triggered
+  clear never fired, since the inputs sat at 0 from time 0. Fix: the bench
+  holds the inputs unknown until VDDD is up at 0.5 ns, as at a power-up.
+- **Bench flagged "AND output moved with EN low":** EN's own fall during a
+  high CLK moves the gate. Fix: only a move at any other time is a failure.
+- **The filter's EN-low leakage at ff, 105 C, 1.32 V was 0.83 uA:** a binary
+  incrementer and port buffers leaked ~0.2 uA of it. Fix: a 9-bit LFSR and
+  no port buffers: 0.63 uA, still over DR-8's 0.3 uA because of the 12 flops
+  (signoff/pending: pgf_leakage; ipd holds at 0.887 uA at ff_hot).
+- **Stale flow after a configuration change:** the stock flow's make does not
+  follow its configuration. Fix: flow/pgf/run.sh starts over when the
+  configuration, SDC or RTL is newer than its result.
+- **Yosys rejected `return {...}` in a function.** Fix: assign to the
+  function's name.
+- **Analog CLK at 156.25 MHz is too slow for wake and func:** with CLK through
+  50 ohm and 100 ps edges, one regulator ran ~30 s a simulated microsecond
+  (pulse breakpoints hold ngspice to ~20 to 30 steps a period; /tmp run,
+  tt, 2026-12-23). Fix: wake and func co-simulate the RTL with an
+  event-driven clock (benches/pgf_cosim.inc), which cost no analog step; iq
+  and pd carry the cell transistors with CLK over 100 periods only.
+- **Icarus as the co-simulator stopped the wake run's figures:** (1) one
+  libvvp simulation a process ("This VVP simulation has already run"), so
+  eight d_cosim instances failed; fix: one instance for all eight filters
+  (benches/pgf_wake.v); (2) then "Error: time reversal ... in Icarus Shim
+  VPI" at 34 us, where ngspice backed up a step after Icarus had advanced
+  (~14 ns), and an ngspice error voids the run. Fix: Verilator through
+  ngspice's vlnggen (no time of its own; make cosim), with the kit's Verilog
+  models of the two cells the RTL instantiates.
+- **XSPICE devices lower trtol from 7 to 1 for the whole circuit** (ngspice:
+  "Reducing trtol to 1 for xspice 'A' devices"): wake took 7.0 min against
+  4.5 min. Fix: `set xtrtol=7` in wake and func, the trtol of every other
+  bench (t_pg 5.826 against 5.884 us at tt, 10 mA).
+- **iq with the filter's cell transistors clocked stopped ngspice**
+  ("timestep too small" at xdut.xpgf._00_, the LFSR's feedback node, as the
+  counter started: 4.64 us; 4.31 us once the routed nets carried their SPEF
+  capacitance, which flow/pgf/netlist_sp.py now adds). Not mended: iq is
+  judged on the analog blocks, pending iq_filter.
+- **Model: bias lines as independent Thevenin sources** put nb's ripple 5 dB
+  low at 100 kHz (ss_cold): the loads on pb move VIN - pb and m4 copies it
+  into nb. Fix: the bias cell as a three-port of its lines.
+- **Model: PG comparator left out** gave 1 dB at 100 kHz and 22 deg from 10
+  to 30 kHz (ss_cold): its 80u/1u input pair on the divider tap couples VIN
+  into fb (~1 dB of PSR at ss_cold: -49.64 dB with the tap held by a source
+  against -48.69 dB). Fix: a comparator bench (benches/model_pgc.sp) and the
+  divider with its tap.
+- **Model: C_f read at 10 MHz came out 3 % low** (Mp3's C_gd feeds d3's swing
+  back into gp). Fix: a gp-d3 capacitance of its own; C_f read at 100 kHz.
+- **Model: ea1's tail carried ripple into fb through M1's C_gs** (1 dB and 8
+  deg at 10 kHz, ss_hot). Fix: an element for that path (tau_fb).
+- **Model: divider noise read with the tap held** counted the tap unit's
+  thermal current (116 uVrms at ss_cold). Fix: the tap free in the noise run.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
