@@ -19,7 +19,7 @@ VREF vref 0 dc {op_vref} ac 0
 VDDDS vddd 0 dc {vddd}
 VENB enb 0 dc {op_enb_hv}
 X1 vin vddd 0 vin enb pb nb pgtap vref vin pg napreg_pgc
-.nodeset v(x1.out)={op_pgc_out} v(x1.gb)={op_pgc_gb} v(x1.y)={op_pgc_y}
+.nodeset v(x1.out)={op_pgc_out} v(x1.gb)={op_pgc_gb}
 .csparam op_cs_c={op_pgc_cs} op_out_c={op_pgc_out}
 .control
 set num_threads=1

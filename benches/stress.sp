@@ -25,7 +25,7 @@ VGL gl 0 pwl(0 0 9u 0 10u {0.1m/1.2} 20u {0.1m/1.2} 21u {10m/1.2})
 BL vout 0 i = v(vout)*v(gl)
 .control
 set num_threads=1
-save v(vout) v(xdut.x0.xea.x1.n1d) v(xdut.fb) v(xdut.x0.xea.x1.cs) v(xdut.n1) v(vref) v(xdut.x0.xea.x1.ss)
+save v(vout) v(xdut.xea.x1.n1d) v(fb) v(xdut.xea.x1.cs) v(n1) v(vref) v(xdut.xea.x1.ss)
 * steps of at most 10 ns (error control shortens them on EN's 1 ns edges);
 * against 2 ns at tt, 1.9 V: lv_max_v 0.7582 against 0.7573 V
 tran 10n 75u
@@ -41,12 +41,12 @@ if v59 > 0.1
   echo "ERROR: stress: the power-down did not take place (VOUT $&v59 V at 59 us)"
   quit 1
 end
-let v_n1d = v(xdut.x0.xea.x1.n1d)
-let v_fb = v(xdut.fb)
-let v_cs = v(xdut.x0.xea.x1.cs)
-let v_n1 = v(xdut.n1)
+let v_n1d = v(xdut.xea.x1.n1d)
+let v_fb = v(fb)
+let v_cs = v(xdut.xea.x1.cs)
+let v_n1 = v(n1)
 let v_vref = v(vref)
-let v_ss = v(xdut.x0.xea.x1.ss)
+let v_ss = v(xdut.xea.x1.ss)
 set wr_singlescale
 set wr_vecnames
 wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref v_ss

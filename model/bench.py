@@ -55,7 +55,7 @@ OP_NODES = {
     "enb_hv": "xdut.enb_hv", "n1d": "xdut.xea.x1.n1d", "cs": "xdut.xea.x1.cs",
     "d5": "xdut.xea.x2.d5", "gp": "xdut.xffc.gp", "d3": "xdut.xffc.d3",
     "pgtap": "xdut.pgtap", "pgc_cs": "xdut.xpgc.cs", "pgc_out": "xdut.xpgc.out",
-    "pgc_gb": "xdut.xpgc.gb", "pgc_y": "xdut.xpgc.y",
+    "pgc_gb": "xdut.xpgc.gb",
 }
 
 

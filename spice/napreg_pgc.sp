@@ -133,6 +133,9 @@ XOn   pg_raw bd vss  vss  sg13_hv_nmos w=1u l=0.5u ng=1
 * out, gb and da: in .op's transient ramp, in wake at ss/-40 C/1.9 V and in
 * one VREF-at-0 mismatch sample).
 XCWO out vss cparasitic c=20f
+* g_hv, the comparator's VIN-domain decision, runs ~20 um to the VDDD
+* down-shift's NAND3 (two gates there): ~5 fF
+XCWD g_hv vss cparasitic c=5f
 XCWG gb  vss cparasitic c=10f
 XCWH xh  vss cparasitic c=10f
 
