@@ -67,9 +67,9 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-Made by `.ci/run` (`make test`) on a clean clone of commit b5a7ddb with shared/
-beside it and an empty HOME, 2026-12-23, in 27 min 14 s on 8 cores: `signoff run
-signoff/napreg.toml` ended SIGNOFF OPEN and `signoff run signoff/core.toml`
+Made by `.ci/run` (`make test`) on a clean clone of commit 520d19b with shared/
+beside it and an empty HOME, 2026-12-23, in 43 min on 8 cores: `signoff run
+signoff/napreg.toml` ended SIGNOFF FAIL (lv_stress and the four model rows gave no value, noise_stretch at tt not measured; signoff/pending: ci_520d19b says why and what was mended after) and `signoff run signoff/core.toml`
 ended SIGNOFF PASS. The tables are signoff's own (build/signoff/*/spec/table.md
 of that run), copied unchanged: each row's worst figure over its corners
 (and loads, or 30 mismatch samples), where it was found, and its status.
@@ -77,7 +77,10 @@ of that run), copied unchanged: each row's worst figure over its corners
 schematics: in napreg.toml the four drawn cells (napreg_ea1, napreg_ea2,
 napreg_ffc, napreg_div) are simulated from their extracted layouts (C only)
 and napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls are
-schematics; so vout_min, vout_max, psr_100k and undershoot, which the
+schematics; the PG filter is the routed netlist's cell transistors in pd and
+its RTL co-simulated (Verilator) in wake and func, pgf_* rows judge its RTL,
+routed netlist and routed layout, and model_* rows compare the model with
+the transistors. So vout_min, vout_max, psr_100k and undershoot, which the
 specification judges extracted, are judged with the drawn core extracted and
 the rest schematic. Rows missed and not met are on signoff/pending with their
 reasons; stretch rows gate nothing.
@@ -88,48 +91,51 @@ reasons; stretch rows gate nothing.
 |---|---|---|---|---|---|---|---|
 | least settled output over loads 0.1 to 10 mA, VIN 1.5 V | at least 1.164 | 1.1993 | V | ff_hot vdd=1.5 | 1.1993 | 1.2 | met on the schematic |
 | greatest settled output over loads 0.1 to 10 mA, VIN 1.5 V | at most 1.236 | 1.2 | V | ss_cold vdd=1.5 | 1.1995 | 1.2 | met on the schematic |
-| VOUT/VIN at 100 kHz, 10 mA load, 50 pF | at most -36 | -48.691 | dB | ss_cold | -58.477 | -48.691 | met on the schematic |
-| stretch: VOUT/VIN at 100 kHz, 10 mA load, 50 pF | at most -40 | -48.691 | dB | ss_cold | -58.477 | -48.691 | met on the schematic (stretch) |
+| VOUT/VIN at 100 kHz, 10 mA load, 50 pF | at most -36 | -48.699 | dB | ss_cold | -58.478 | -48.699 | met on the schematic |
+| stretch: VOUT/VIN at 100 kHz, 10 mA load, 50 pF | at most -40 | -48.699 | dB | ss_cold | -58.478 | -48.699 | met on the schematic (stretch) |
 | main loop phase margin, 50 pF load | at least 45 | 51.264 | deg | ff_hot iload=100u | 51.264 | 68.534 | met on the schematic |
 | output drop for a 0.1 to 10 mA load step with a 1 us edge, 50 pF | at most 120 | 88.514 | mV | ss_hot | 62.694 | 88.514 | met on the schematic |
 | VIN current less load current plus VDDD current, 0.1 mA load, enabled, settled | at most 220 | 167.88 | uA | tt | 167.88 | 167.88 | met on the schematic |
-| VIN plus VDDD current with EN low, at 105 C | at most 2 | 0.25882 | uA | ff_hot temp=105 | 0.041228 | 0.25882 | met on the schematic |
-| EN rising to VOUT staying within 2 % of 1.2 V | at most 10 | 4.5377 | us | ss_cold iload=100u | 3.1461 | 4.5377 | met on the schematic |
-| EN rising to PG high | at most 10 | 5.9273 | us | ss_cold iload=100u | 3.8873 | 5.9273 | met on the schematic |
-| PG rises no earlier than VOUT is within 2 %: t_pg minus t_settle | at least 0 | 733.15 | ns | ff_hot iload=10m | 733.15 | 1389.6 | met on the schematic |
+| VIN plus VDDD current with EN low, at 105 C | at most 2 | 0.88635 | uA | ff_hot temp=105 | 0.053211 | 0.88635 | met on the schematic |
+| EN rising to VOUT staying within 2 % of 1.2 V | at most 10 | 4.9373 | us | ss_cold iload=100u | 3.1457 | 4.9373 | met on the schematic |
+| EN rising to PG high | at most 10 | 7.0166 | us | ss_cold iload=100u | 5.1734 | 7.0166 | met on the schematic |
+| PG rises no earlier than VOUT is within 2 %: t_pg minus t_settle | at least 0 | 2010.3 | ns | ss_hot iload=10m | 2010.3 | 2195.5 | met on the schematic |
 | mismatch: least output, within -4 % of 1.2 V | at least 1.152 | 1.1939 | V | ss_cold vdd=1.5 sample 1 | 1.1939 | 1.2058 | met on the schematic |
 | mismatch: greatest output, within +4 % of 1.2 V | at most 1.248 | 1.2058 | V | ss_cold vdd=1.5 sample 27 | 1.1939 | 1.2058 | met on the schematic |
 | mismatch: main loop phase margin | at least 40 | 58.631 | deg | ss_cold iload=100u vdd=1.5 sample 12 | 58.631 | 67.936 | met on the schematic |
-| stretch: output noise 10 Hz to 1 MHz at 10 mA, from .noise | at most 100 | 98.606 | uVrms | ss_hot | 76.223 | 98.606 | met on the schematic (stretch) |
-| largest voltage across any terminal pair of any sg13_lv device through enable, disable, load and line steps | at most 1.32 | 0.76896 | V | ff_hot vdd=1.9 | 0.73481 | 0.76896 | met on the schematic |
+| stretch: output noise 10 Hz to 1 MHz at 10 mA, from .noise | at most 100 |  | uVrms |  |  |  | not measured (stretch) |
+| largest voltage across any terminal pair of any sg13_lv device through enable, disable, load and line steps | at most 1.32 |  | V |  |  |  | not measured |
 | least reference current reached after each start-up case: EN step, slow VIN ramp with EN high, EN re-pulse | at least 1 | 3.7539 | uA | ss_cold | 3.7539 | 7.1933 | met on the schematic |
 | EN rising to the reference current within 10 % of its settled value | at most 2 | 0.39812 | us | ss_cold | 0.27222 | 0.39812 | met on the schematic |
-| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.016679 | % | tt | 0.016679 | 0.016679 | met on the schematic |
-| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.2246 | % | ff_hot | 0.016679 | 0.2246 | met on the schematic |
+| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.013183 | % | tt | 0.013183 | 0.013183 | met on the schematic |
+| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.066437 | % | ff_hot | 0.013183 | 0.066437 | met on the schematic |
 | \|model - transistors\| PSR at 100 kHz, 10 mA, same corner | at most 3 |  | dB |  |  |  | not measured |
-| self-checking bench around the reference model, Icarus | at most 0 |  |  |  |  |  | not measured |
-| comparisons the bench made against its reference model | at least 200 |  |  |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| routing DRC violations of the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| clock period the slack is measured at: 156.25 MHz | at most 6.4 |  | ns |  |  |  | not measured |
-| on-chip-variation derate applied in the slack figures | at least 5 |  | % |  |  |  | not measured |
-| pgf_setup_slow | at least 0 |  | ns |  |  |  | not measured |
-| pgf_hold_slow | at least 0 |  | ns |  |  |  | not measured |
-| pgf_setup_fast | at least 0 |  | ns |  |  |  | not measured |
-| pgf_hold_fast | at least 0 |  | ns |  |  |  | not measured |
+| self-checking bench around the reference model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| comparisons the bench made against its reference model | at least 200 | 3.4914e+05 |  | tt | 3.4914e+05 | 3.4914e+05 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| routing DRC violations of the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
+| clock period the slack is measured at: 156.25 MHz | at most 6.4 | 6.4 | ns | tt | 6.4 | 6.4 | met |
+| on-chip-variation derate applied in the slack figures | at least 5 | 5 | % | tt | 5 | 5 | met |
+| pgf_setup_slow | at least 0 | 5.2762 | ns | tt | 5.2762 | 5.2762 | met |
+| pgf_hold_slow | at least 0 | 0.2951 | ns | tt | 0.2951 | 0.2951 | met |
+| pgf_setup_fast | at least 0 | 5.9335 | ns | tt | 5.9335 | 5.9335 | met |
+| pgf_hold_fast | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
 | project row: greatest VOUT through wake-up (EN step, EN re-pulse, VREF late), 50 pF | at most 1.26 | 1.2049 | V | ss_hot iload=100u | 1.1997 | 1.2049 | met on the schematic |
 | project row: greatest VOUT after a 10 to 0.1 mA load release with a 1 us edge, 50 pF | at most 1.26 | 1.2309 | V | ss_hot | 1.2098 | 1.2309 | met on the schematic |
-| project row: PSR gained at 100 kHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | 7.9825 | dB | ss_cold | 7.9825 | 11.544 | met on the schematic |
-| project row: PSR gained at 200 kHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | 7.6066 | dB | ss_cold | 7.6066 | 10.26 | met on the schematic |
-| project row: VOUT/VIN at 10 kHz, 10 mA load, 50 pF: the FFC costs no low-frequency rejection | at most -50 | -73.356 | dB | ss_cold | -80.031 | -73.356 | met on the schematic |
-| project row: VOUT/VIN at 100 kHz, 10 mA, under mismatch (the FFC's doublet against the native zeros) | at most -36 | -46.159 | dB | ss_cold sample 10 | -51.196 | -46.159 | met on the schematic |
-| project stretch row: VOUT/VIN at 1 MHz, 10 mA; above the loop's f_u the pass's own output conductance sets it | at most -20 | -4.1715 | dB | ss_hot | -10.724 | -4.1715 | missed on the schematic (stretch) |
-| project stretch row: worst VOUT/VIN from 10 Hz to 10 MHz, 10 mA | at most -10 | 0.86433 | dB | ss_cold | 0.763 | 0.86433 | missed on the schematic (stretch) |
-| project row: PSR gained at 1 MHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | -0.13859 | dB | ss_hot | -0.13859 | 1.4241 | missed on the schematic |
-| project row: greatest PG after EN with VREF at 0 and the comparator's inputs set to read good (10 % of VDDD 1.08 V); the VREF-present detector alone holds PG low | at most 0.1 | 0.0030019 | V | ss_cold sample 16 | 0.0026498 | 0.0030019 | met on the schematic |
-| project row: VREF level at which the detector releases the loop and the soft-start reset (rising); at most 0.5 V so a VREF 5 % low (0.57 V) starts with margin, at least 0.2 V, twice the ~0.1 V at which an absent VREF (the bandgap's buffer off) may sit, so that it is never taken as present | at least 0.2, at most 0.5 | 0.26374 | V | ss_cold | 0.26374 | 0.41815 | met on the schematic |
-| project row: psr_100k at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (the psr bench's AC operating point stopped there once) | at most -36 | -50.01 | dB | ss_cold vdd=1.9 | -50.01 | -50.01 | met on the schematic |
-| project row: wake_settle at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (wake runs stopped there at the comparator's output: 0.1 mA with abstol 1 pA, 10 mA with 10 pA) | at most 10 | 4.5286 | us | ss_cold iload=100u vdd=1.9 | 4.0976 | 4.5286 | met on the schematic |
+| project row: PSR gained at 100 kHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | 7.989 | dB | ss_cold | 7.989 | 11.545 | met on the schematic |
+| project row: PSR gained at 200 kHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | 7.6155 | dB | ss_cold | 7.6155 | 10.263 | met on the schematic |
+| project row: VOUT/VIN at 10 kHz, 10 mA load, 50 pF: the FFC costs no low-frequency rejection | at most -50 | -73.35 | dB | ss_cold | -80.031 | -73.35 | met on the schematic |
+| project row: VOUT/VIN at 100 kHz, 10 mA, under mismatch (the FFC's doublet against the native zeros) | at most -36 | -46.165 | dB | ss_cold sample 10 | -51.198 | -46.165 | met on the schematic |
+| project stretch row: VOUT/VIN at 1 MHz, 10 mA; above the loop's f_u the pass's own output conductance sets it | at most -20 | -4.1771 | dB | ss_hot | -10.732 | -4.1771 | missed on the schematic (stretch) |
+| project stretch row: worst VOUT/VIN from 10 Hz to 10 MHz, 10 mA | at most -10 | 0.86469 | dB | ss_cold | 0.7626 | 0.86469 | missed on the schematic (stretch) |
+| project row: PSR gained at 1 MHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | -0.13748 | dB | ss_hot | -0.13748 | 1.4267 | missed on the schematic |
+| project row: greatest PG after EN with VREF at 0 and the comparator's inputs set to read good (10 % of VDDD 1.08 V); the VREF-present detector alone holds PG low | at most 0.1 | 0.00294 | V | ss_cold sample 21 | 0.0026137 | 0.00294 | met on the schematic |
+| project row: VREF level at which the detector releases the loop and the soft-start reset (rising); at most 0.5 V so a VREF 5 % low (0.57 V) starts with margin, at least 0.2 V, twice the ~0.1 V at which an absent VREF (the bandgap's buffer off) may sit, so that it is never taken as present | at least 0.2, at most 0.5 | 0.26373 | V | ss_cold | 0.26373 | 0.41815 | met on the schematic |
+| project row: psr_100k at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (the psr bench's AC operating point stopped there once) | at most -36 | -50.014 | dB | ss_cold vdd=1.9 | -50.014 | -50.014 | met on the schematic |
+| project row: wake_settle at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (wake runs stopped there at the comparator's output: 0.1 mA with abstol 1 pA, 10 mA with 10 pA) | at most 10 | 4.8897 | us | ss_cold iload=100u vdd=1.9 | 4.8425 | 4.8897 | met on the schematic |
+| project row: largest \|model - transistors\| VOUT/VIN from 10 kHz to 10 MHz, 10 mA, same corner: the datasheet prints the model's curves over that band, so the 3 dB of model_psr holds across it | at most 3 |  | dB |  |  |  | not measured |
+| project row: largest \|VOUT from the model's DC chain (block benches) - VOUT from the dc bench\| at 0.1 and 10 mA, in % of 1.2 V: a tenth of the +-3 % window, so that the model's error budget (offset, divider ratio, load regulation) can be read against that window | at most 0.3 |  | % |  |  |  | not measured |
+| project row: \|model - .noise\| output noise 10 Hz to 1 MHz, 10 mA, same corner: within 1 dB, since the stretch row's 100 uVrms stands 1 to 2 dB above the worst corner and the model's split by block is read against it | at most 1 |  | dB |  |  |  | not measured |
 
 ### The drawn cells alone (signoff/core.toml: DRC, LVS, extraction)
 
@@ -140,11 +146,10 @@ reasons; stretch rows gate nothing.
 | \|v(n1)/v(fb)\| at 1 Hz, ea1 alone: pb from a 5 uA diode unit, VREF 0.6 V, VOUT 1.2 V, n1 held at ea2's input level by a DC servo on fb and loaded by ea2's input stand-in (schematic 38.3 to 39.0 dB over the corners) | at least 35, at most 42 | 39.032 | dB | ss_hot | 38.285 | 39.032 | met |
 | \|i(ea2 into gate)/v(n1)\| at 1 kHz, ea2 alone: nb from a 5 uA diode unit, nc from the bias cell's cascode-gate pair at 1.25 uA, n1 at ea1's n1d level (10 uA into a replica of M5), gate held at VIN - 0.6 V, VOUT 1.2 V (schematic 224 to 292 uS over the corners) | at least 190, at most 340 | 223.51 | uS | ss_hot | 223.51 | 291.74 | met |
 
-Noise at tt by block, from the same CI run (noise bench, meas/noiseshare.py,
-drawn cells extracted): ea1 48.9 %, divider 25.3 %, bias cell 20.8 %, FFC
-2.4 %, ea2 1.8 %. The planted faults: no_inner_miller (Cc left out of
-schematic and layout) fails undershoot, div_pgtap_off (a layout slip) fails
-LVS; both caught in that run. The crossings are in docs/crossings.md.
+Earlier figures from single-corner runs while designing
+(`signoff sim ... --samples 0`, commits named in docs/failures.md): noise at tt
+by block (meas/noiseshare.py): ea1 49 %, divider 25 %, bias cell 21 %, FFC
+2.4 %, ea2 1.8 %; the crossings are in docs/crossings.md.
 
 ## Commands
 

@@ -32,15 +32,79 @@ Temperature -40 to 105 C. No trim: every error is untrimmed.
 ## Figures
 
 <!-- table -->
+Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 520d19b, 2026-12-23; rows with no figure there gave no value in that run (signoff/pending: ci_520d19b). Worst is over the row's corners (and its loads or 30 mismatch samples).
+
+| row | limit | tt | worst (where) | unit | view |
+|---|---|---|---|---|---|
+| vout_min | >= 1.164 | 1.2 | 1.199 (ff_hot vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
+| vout_max | <= 1.236 | 1.2 | 1.2 (ss_cold vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
+| psr_100k | <= -36 | -54.03 | -48.7 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| psr_100k_stretch | <= -40 (stretch) | -54.03 | -48.7 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| phase_margin | >= 45 | 55.91 | 51.26 (ff_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
+| undershoot | <= 120 | 65.53 | 88.51 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
+| iq | <= 220 | 167.9 | 167.9 (tt) | uA | transistors: drawn core extracted, rest schematic |
+| ipd | <= 2 | 0.1918 | 0.8863 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
+| wake_settle | <= 10 | 3.765 | 4.937 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| wake_pg | <= 10 | 5.839 | 7.017 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| pg_marks_wake | >= 0 | 2055 | 2010 (ss_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
+| mc_vout_min | >= 1.152 |  | 1.194 (ss_cold vdd=1.5 sample 1) | V | transistors: drawn core extracted, rest schematic |
+| mc_vout_max | <= 1.248 |  | 1.206 (ss_cold vdd=1.5 sample 27) | V | transistors: drawn core extracted, rest schematic |
+| mc_phase_margin | >= 40 |  | 58.63 (ss_cold iload=100u vdd=1.5 sample 12) | deg | transistors: drawn core extracted, rest schematic |
+| noise_stretch | <= 100 (stretch) | | not measured | uVrms | transistors: drawn core extracted, rest schematic |
+| lv_stress | <= 1.32 | | not measured | V | transistors: drawn core extracted, rest schematic |
+| bias_start | >= 1 | 5.153 | 3.754 (ss_cold) | uA | transistors: drawn core extracted, rest schematic |
+| bias_start_time | <= 2 | 0.3307 | 0.3981 (ss_cold) | us | transistors: drawn core extracted, rest schematic |
+| function_tt | <= 3 | 0.01318 | 0.01318 (tt) | % | transistors: drawn core extracted, rest schematic |
+| function | <= 3 | 0.01318 | 0.06644 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
+| model_psr | <= 3 | | not measured | dB | model against transistors (drawn core extracted) |
+| pgf_bench | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
+| pgf_bench_checks | >= 200 | 3.491e+05 | 3.491e+05 (tt) |  | RTL and routed netlist, Icarus |
+| pgf_reset | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
+| pgf_route | <= 0 | 0 | 0 (tt) |  | routed layout, OpenSTA (slow and fast Liberty) |
+| pgf_period | <= 6.4 | 6.4 | 6.4 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
+| pgf_derate | >= 5 | 5 | 5 (tt) | % | routed layout, OpenSTA (slow and fast Liberty) |
+| pgf_setup_slow | >= 0 | 5.276 | 5.276 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
+| pgf_hold_slow | >= 0 | 0.2951 | 0.2951 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
+| pgf_setup_fast | >= 0 | 5.934 | 5.934 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
+| pgf_hold_fast | >= 0 | 0.1229 | 0.1229 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
+| vout_peak | <= 1.26 | 1.203 | 1.205 (ss_hot iload=100u) | V | transistors: drawn core extracted, rest schematic |
+| vout_peak_tran | <= 1.26 | 1.227 | 1.231 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
+| ffc_gain_100k | >= 3 | 10.1 | 7.989 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| ffc_gain_200k | >= 3 | 9.103 | 7.616 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| psr_10k | <= -50 | -77.1 | -73.35 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| mc_psr_100k | <= -36 |  | -46.17 (ss_cold sample 10) | dB | transistors: drawn core extracted, rest schematic |
+| psr_1m | <= -20 (stretch) | -8.058 | -4.177 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| psr_max | <= -10 (stretch) | 0.7712 | 0.8647 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| ffc_gain_1m | >= 3 | 0.8899 | -0.1375 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| vref0_pg_low | <= 0.1 |  | 0.00294 (ss_cold sample 21) | V | transistors: drawn core extracted, rest schematic |
+| vdet_threshold | >= 0.2 and <= 0.5 | 0.3282 | 0.4181 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
+| psr_100k_ss_1v9 | <= -36 |  | -50.01 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
+| wake_settle_ss_1v9 | <= 10 |  | 4.89 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
+| model_psr_curve | <= 3 | | not measured | dB | model against transistors (drawn core extracted) |
+| model_vout | <= 0.3 | | not measured | % | model against transistors (drawn core extracted) |
+| model_noise | <= 1 | | not measured | dB | model against transistors (drawn core extracted) |
 <!-- /table -->
 
 The model's agreement with the transistors at each corner (model_psr is
 |model - transistors| of VOUT/VIN at 100 kHz, 10 mA):
 
 <!-- model -->
+| corner | PSR 100 kHz, model / transistors (dB) | psr_err_db | run |
+|---|---|---|---|
+| tt | -54.12 / -54.03 | 0.09 | `make model` at 1c82b5b; again 0.086 in `signoff sim signoff/napreg.toml model --corner tt` at 6cb4a8b's tree |
+| ss_cold | -48.80 / -48.69 | 0.10 | `make model` at 1c82b5b |
+| ss_hot | -51.08 / -50.94 | 0.14 | `make model` at 1c82b5b |
+| ff_hot | -58.53 / -58.48 | 0.06 | `make model` at 1c82b5b |
+
+In CI on 520d19b the model bench gave no value (it read a comparator node
+that this commit removed; mended after it). Model and transistors agree
+within 0.15 dB and 3.4 deg from 10 kHz to 10 MHz at every corner, output
+error within 0.0004 % and noise within 0.02 dB (`make model` at 1c82b5b).
 <!-- /model -->
 
-Open items (signoff/pending): ffc_gain_1m (an injection at fb cannot act
+Open items (signoff/pending): ci_520d19b (what failed in the last CI run:
+lv_stress, whose stress run now stops at the comparator's hysteresis node,
+and the model rows, mended after it), ffc_gain_1m (an injection at fb cannot act
 above the loop's unity-gain frequency; three attempts recorded), psr_1m and
 psr_max (stretch; the pass device's own output conductance above f_u),
 vref_ramp (a slowly rising VREF lets PG rise early; VREF must settle before
