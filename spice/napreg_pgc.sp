@@ -24,9 +24,9 @@
 * is napreg_vdet's "EN high and VREF present"). pg_raw is the comparator's
 * decision with no delay of its own: the PG filter (napreg_pgf) holds PG low
 * until pg_raw has stayed high for its release window, so that PG rises
-* after VOUT is within 2 % and not at the 95 % trip. A VIN-domain high (1.5..1.9 V) turns the VDDD PMOS hard
-* off; VIN absent puts g_hv, en_hv and vrok at 0, so pg_raw reads low ("not
-* good"). en_hv low gives pg_raw low at once, independent of the analog
+* after VOUT is within 2 % and not at the 95 % trip. A VIN-domain high
+* (1.5..1.9 V) turns the VDDD PMOS hard off; VIN absent puts g_hv, en_hv
+* and vrok at 0, so pg_raw reads low ("not good"). en_hv low gives pg_raw low at once, independent of the analog
 * state; vrok low (VREF absent) does the same, so PG low with VREF absent
 * does not rest on the comparator's built-in offset.
 * Power-down: the bias cell pulls pb to vin (tail and every branch off); out
