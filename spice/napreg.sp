@@ -52,6 +52,11 @@ XCW10 ssr vss cparasitic c=40f
 XCW11 vrok vss cparasitic c=40f
 * the pass gate: ea2's output routed ~200 um to the pass array
 XCW12 gate vss cparasitic c=40f
+* pg (the comparator's down-shifted decision, pg_raw in napreg): its route
+* to the PG filter's input; without it the down-shift's output inverter
+* drives a node with no capacitance at all (the kit's devices carry no
+* drain areas here) in benches that end at this port
+XCW13 pg vss cparasitic c=10f
 .ends napreg_core
 
 .subckt napreg vin vss vddd vref en clk vout pg
@@ -59,6 +64,4 @@ X0 vin vss vddd vref en clk vout pg_raw vout fb fb n1 n1 napreg_core
 * PG filter on VDDD: CLK stopped at its pin by EN, cleared without CLK by EN
 * low and pg_raw low, PG high once pg_raw has held high for its release window
 XPGF vddd vss clk en pg_raw pg napreg_pgf
-* pg_raw's route from the comparator's down-shift to the filter's input
-XCW13 pg_raw vss cparasitic c=10f
 .ends napreg

@@ -350,6 +350,16 @@ unless said otherwise.
   "Reducing trtol to 1 for xspice 'A' devices"): wake took 7.0 min against
   4.5 min. Fix: `set xtrtol=7` in wake and func, the trtol of every other
   bench (t_pg 5.826 against 5.884 us at tt, 10 mA).
+- **stress stopped with "timestep too small" at xdut.xpgc.xh (63 us, the
+  re-enable at 10 mA)** once the comparator lost its rising-edge delay:
+  stress, like every analog-only bench, ends at napreg_core's pg port, and
+  the 10 fF route of pg_raw sat only in the napreg top and in the cosim
+  wrapper, so the down-shift's output inverter drove a node with no
+  capacitance (the kit's devices carry no drain areas here). Fix: that
+  wire load (XCW13) moved into napreg_core, written once; stress then met
+  lv_stress at all four corners (0.73 to 0.77 V), and model, noise, psr and
+  tran gave the same figures as before at tt (signoff sim, working tree
+  after d7806c6).
 - **iq with the filter's cell transistors clocked stopped ngspice**
   ("timestep too small" at xdut.xpgf._00_, the LFSR's feedback node, as the
   counter started: 4.64 us; 4.31 us once the routed nets carried their SPEF
