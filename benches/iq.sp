@@ -4,48 +4,69 @@
 * iq = VIN current less the load current, plus VDDD current.
 * From a transient after EN (never a bare .op): EN at 1 us; the load (50 pF
 * plus a PWL current sink) holds 0 until VOUT is up, ramps to 0.1 mA from
-* 9 to 10 us and stays. Currents are averaged from 25 to 30 us, well after
-* settling; the bench stops with an error unless VOUT stays within 0.05 V of
-* 1.2 V over that window (else the enable failed and the figure means nothing).
-* The analog blocks only (napreg_core), CLK held low (env.inc): the PG
-* filter's current is not in this figure. With its cell transistors and CLK
-* running (napreg), ngspice stopped ("timestep too small" at the filter's
-* counter feedback node, xdut.xpgf._00_, as the counter started: at 4.64 us
-* without the routed wire loads, at 4.31 us with them; working tree after
-* 2bc3452); signoff/pending: iq_filter. The filter alone draws 4.49 uA from
-* VDDD idle with CLK running at tt (make pgf-cells).
+* 9 to 10 us and stays. The whole macro (napreg): the PG filter is the kit's
+* cell transistors (napreg_pgf, synthesised from rtl/napreg_pgf.sv), and CLK
+* runs at 156.25 MHz through 50 ohm (env.inc) from 20 us, so the filter
+* counts its release window (2.05 us), raises PG and then idles, its clock
+* stopped inside by the clock gate while pg_raw equals PG, the pin's AND gate
+* still toggling. Currents are averaged over 100 periods of CLK, 23 to
+* 23.64 us, with the filter idle: the bench stops with an error unless VOUT
+* stays within 0.05 V of 1.2 V from 22 us and PG is high over the window.
+* CLK runs only from 20 us because each simulated microsecond of the filter
+* counting costs ~8 min of ngspice (tt, a scratch deck, 2026-12-23); what
+* the filter did before does not change the idle figure.
+* Run option cshunt (0.1 fF from every node to ground): without it ngspice
+* stopped with "timestep too small" at the filter's internal nodes as the
+* counter started (xdut.xpgf._00_ and x_09_.net1, the kit cells' internal
+* nets carry no capacitance in their netlists); 0.1 fF is below any routed
+* net's capacitance here (the filter's routed nets carry 0.2 to 7 fF from its
+* SPEF).
 .param ten=1u
 .include env.inc
+* after env.inc, whose default this replaces
+.param tclk=20u
+.option cshunt=1e-16
 .include ../spice/napreg.sp
+* the PG filter as the kit's cell transistors (`make pgf`)
+.include $ROOT/build/pgf/napreg_pgf.sp
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg napreg
 CL vout 0 50p
 IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m)
 .control
 set num_threads=1
-save v(vout) i(vvin) i(vvddd)
-* steps of at most 20 ns; against 5 ns at tt: iq_ua the same (167.88 uA)
-tran 20n 30u
+save v(vout) v(pg) v(vddd) i(vvin) i(vvddd)
+* steps of at most 20 ns (ngspice takes shorter ones on every clock edge);
+* against 5 ns at tt, before the filter and the clock: iq_ua the same
+tran 20n 23.7u
 * every figure starts at -1 so that a failed measure stops the bench
 let vmin = -1
 let vmax = -1
 let vavg = -1
 let ivin = -1
 let ivddd = -1
-meas tran vmin min v(vout) from=25u to=30u
-meas tran vmax max v(vout) from=25u to=30u
-meas tran vavg avg v(vout) from=25u to=30u
+let pgmin = -1
+let vdddv = -1
+meas tran vmin min v(vout) from=22u to=23.64u
+meas tran vmax max v(vout) from=22u to=23.64u
+meas tran vavg avg v(vout) from=23u to=23.64u
+meas tran pgmin min v(pg) from=23u to=23.64u
+meas tran vdddv avg v(vddd) from=23u to=23.64u
 * source currents flow into the + terminal: the supplied current is -i
 let isvin = -i(vvin)
 let isvddd = -i(vvddd)
-meas tran ivin avg isvin from=25u to=30u
-meas tran ivddd avg isvddd from=25u to=30u
+meas tran ivin avg isvin from=23u to=23.64u
+meas tran ivddd avg isvddd from=23u to=23.64u
 if vmin < 0 | vmax < 0 | vavg < 0
   echo "ERROR: iq: VOUT measures failed"
   quit 1
 end
 if abs(vmin - 1.2) > 0.05 | abs(vmax - 1.2) > 0.05
   echo "ERROR: iq: VOUT not regulated in the window (min $&vmin V, max $&vmax V): no enable"
+  quit 1
+end
+if pgmin < 0.9*vdddv
+  echo "ERROR: iq: PG not high over the window (min $&pgmin V): the filter is not idle"
   quit 1
 end
 if ivin < 0.1m | ivddd < -1u

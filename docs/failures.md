@@ -363,8 +363,16 @@ unless said otherwise.
 - **iq with the filter's cell transistors clocked stopped ngspice**
   ("timestep too small" at xdut.xpgf._00_, the LFSR's feedback node, as the
   counter started: 4.64 us; 4.31 us once the routed nets carried their SPEF
-  capacitance, which flow/pgf/netlist_sp.py now adds). Not mended: iq is
-  judged on the analog blocks, pending iq_filter.
+  capacitance, which flow/pgf/netlist_sp.py now adds). Tried at tt with CLK
+  from 4 us (scratch decks, 2026-12-23): abstol 1 pA went on to 5.2 us and
+  stopped at _00_ again; method trap stopped at 4.37 us in the level
+  shifter (xls.enl), with or without cshunt; gear with cshunt 0.1 fF ran
+  through the count (PG high at 6.3 us) in 24 min. Fix: iq carries napreg
+  (the filter's cell transistors) with the run option cshunt=1e-16 and CLK
+  from 20 us, and reads its currents over 100 periods with the filter idle
+  (PG high): 173.2 uA at tt, 5.3 uA of it from VDDD, against 167.9 uA
+  for the analog blocks alone (signoff sim iq --corner tt, working tree
+  after 5ec8e8d).
 - **Model: bias lines as independent Thevenin sources** put nb's ripple 5 dB
   low at 100 kHz (ss_cold): the loads on pb move VIN - pb and m4 copies it
   into nb. Fix: the bias cell as a three-port of its lines.

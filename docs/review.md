@@ -16,7 +16,7 @@ the whole `signoff run` in CI; a figure names its bench.
 | DR-5 | a model on the paper's small-signal circuit misses 3 dB | nodal model on the real nodes, each element on its real rail (model/), parameters from seven block benches (benches/model_*.sp) run by the command bench model at the same corner through the extracted drawn cells; the paper's equations 1, 5 and 8 re-derived beside it (model/closed_form.py, model/README.md); the command runs the psr, noise and dc decks itself and compares | covered (row model_psr, every corner: 0.06 to 0.14 dB in `make model` at 1c82b5b; project rows model_psr_curve, model_vout, model_noise; fault ffc_co_half moves the model's C_o and fails ffc_gain_100k) |
 | DR-6 | re-enable or late VREF slams the gate and VOUT runs high | ea2's pull-down is its 20 uA sink; soft start on an lv input, reset while EN is low or VREF is absent (napreg_vdet), which also holds the loop off until VREF is there; wake prints vout_peak_v for EN step, EN re-pulse and VREF late; tran prints it for the load release, met with ea2's pull-up boost | covered (rows vout_peak, vout_peak_tran) |
 | DR-7 | power-down kicks n1 below ground under a live tail | ea1's clamps on enb_hv, soft-start reset as fast, VOUT discharge 22 to 65 uA; stress steps EN low from 10 mA at 1.9 V every corner | covered (lv_stress, 0.77 V worst) |
-| DR-8 | the PG filter's clock draws current; a d_cosim filter draws nothing | CLK stopped at the filter's pin by one AND gate on EN, a clock-gating cell clocks the filter only while pg_raw differs from PG (rtl/napreg_pgf.sv); pd carries the filter as the kit's cell transistors (napreg, build/pgf/napreg_pgf.sp with the routed nets' SPEF capacitance) with CLK at 156.25 MHz through 50 ohm over 100 periods; the filter alone: 4.49 uA idle, 0.019 uA with EN low at tt (make pgf-cells) | pd covered (row ipd: 0.887 uA at ff_hot, 105 C, signoff sim before CI); iq pending (iq_filter: ngspice stopped at the filter's counter node with CLK running); the filter's EN-low budget of 0.3 uA missed at ff, 105 C (0.63 uA; pending pgf_leakage) |
+| DR-8 | the PG filter's clock draws current; a d_cosim filter draws nothing | CLK stopped at the filter's pin by one AND gate on EN, a clock-gating cell clocks the filter only while pg_raw differs from PG (rtl/napreg_pgf.sv); pd carries the filter as the kit's cell transistors (napreg, build/pgf/napreg_pgf.sp with the routed nets' SPEF capacitance) with CLK at 156.25 MHz through 50 ohm over 100 periods, and so does iq (CLK from 20 us: the filter counts its window, raises PG, and its idle current is read over 100 periods with PG high); the filter alone: 4.49 uA idle, 0.019 uA with EN low at tt (make pgf-cells) | covered: ipd (0.887 uA at ff_hot, 105 C) and iq (173.2 uA at tt, 5.3 uA of it from VDDD; signoff sim iq --corner tt after 5ec8e8d), both in CI; the filter's EN-low budget of 0.3 uA is missed at ff, 105 C (0.63 uA; pending pgf_leakage) |
 | DR-9 | PG high with VOUT dead | comparator with built-in offset (pgc bench: equal and absent inputs read low); down-shift gated by EN and by the VREF detector (PG low with VREF absent does not rest on the offset: vref0 bench, row vref0_pg_low over 30 mismatch samples); down-shift reads low with VIN absent; wake cases D (VREF 0) and E (VIN 0) stop the bench if PG rises ; the filter (rtl/napreg_pgf.sv) keeps PG low without CLK and clears it without CLK; wake case G (CLK stopped with EN high: PG stays low while VOUT is good, rises once CLK runs, holds when it stops, falls without CLK when VREF goes) and case I (VDDD rising with EN tied to it) stop the bench if PG does otherwise | covered (wake bench, filter co-simulated) |
 | DR-10 | hv thresholds at ss_cold; level shifter at 1.9 V / 1.08 V | comparator PMOS pair in weak inversion; level shifter at ss, -40 C, VIN 1.9 V, VDDD 1.08 V; stress, pd and wake stop with an error unless the enable took place; docs/crossings.md runs bias, pgc, vdet, vref0, ffc, dc, stab, psr and wake at six crossings including ss/-40 C/1.45 V and ss/-40 C/1.9 V with VDDD 1.08 V | covered: docs/crossings.md (make crossings at b5a7ddb, drawn cells extracted) meets every row at the six crossings; the one wake run that had stopped in the simulator there (10 mA, ss/-40 C/1.9 V/VDDD 1.08 V, at 8d4100a) runs since the comparator carries its node capacitance, and that crossing is judged in CI as rows psr_100k_ss_1v9 and wake_settle_ss_1v9 (ss_cold at VIN 1.9 V, both loads) |
 
