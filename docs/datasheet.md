@@ -102,16 +102,14 @@ within 0.15 dB and 3.4 deg from 10 kHz to 10 MHz at every corner, output
 error within 0.0004 % and noise within 0.02 dB (`make model` at 1c82b5b).
 <!-- /model -->
 
-Open items (signoff/pending): ci_520d19b (what failed in the last CI run:
-lv_stress, whose stress run now stops at the comparator's hysteresis node,
-and the model rows, mended after it), ffc_gain_1m (an injection at fb cannot act
-above the loop's unity-gain frequency; three attempts recorded), psr_1m and
-psr_max (stretch; the pass device's own output conductance above f_u),
-vref_ramp (a slowly rising VREF lets PG rise early; VREF must settle before
-EN), iq_filter (iq does not yet carry the filter's cell transistors),
-pgf_leakage (the filter's EN-low leakage budget of 0.3 uA is missed at ff,
-105 C; ipd holds), pgc_fb_coupling (the comparator couples VIN into fb,
-~1 dB of psr_100k at ss_cold).
+Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
+cores), ffc_gain_1m (an injection at fb cannot act above the loop's
+unity-gain frequency; three attempts recorded), psr_1m and psr_max (stretch;
+the pass device's own output conductance above f_u), vref_ramp (a slowly
+rising VREF lets PG rise early; VREF must settle before EN), pgf_leakage
+(the filter's EN-low leakage budget of 0.3 uA is missed at ff, 105 C; ipd
+holds), pgc_fb_coupling (the comparator couples VIN into fb, ~1 dB of
+psr_100k at ss_cold).
 
 ## Curves
 
