@@ -67,17 +67,18 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-Made by `.ci/run` (`make test`) on a clean clone of commit 520d19b with shared/
-beside it and an empty HOME, 2026-12-23, in 43 min on 8 cores: `signoff run
-signoff/napreg.toml` ended SIGNOFF FAIL (lv_stress and the four model rows gave no value, noise_stretch at tt not measured; signoff/pending: ci_520d19b says why and what was mended after) and `signoff run signoff/core.toml`
-ended SIGNOFF PASS. The tables are signoff's own (build/signoff/*/spec/table.md
+Made by `.ci/run` (`make test`) on a clean clone of commit 01fb4b2 with shared/
+beside it and an empty HOME, 2026-12-23, in 31 min (1870 s) on 8 cores, exit 0:
+`signoff run signoff/napreg.toml` ended SIGNOFF OPEN (42 of 43 spec items
+met; ffc_gain_1m missed and on signoff/pending; faults 3 of 3 caught) and
+`signoff run signoff/core.toml` ended SIGNOFF PASS. The tables are signoff's own (build/signoff/*/spec/table.md
 of that run), copied unchanged: each row's worst figure over its corners
 (and loads, or 30 mismatch samples), where it was found, and its status.
 "On the schematic" is signoff's word for a run in which some cells are
 schematics: in napreg.toml the four drawn cells (napreg_ea1, napreg_ea2,
 napreg_ffc, napreg_div) are simulated from their extracted layouts (C only)
 and napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls are
-schematics; the PG filter is the routed netlist's cell transistors in pd and
+schematics; the PG filter is the routed netlist's cell transistors in pd and iq and
 its RTL co-simulated (Verilator) in wake and func, pgf_* rows judge its RTL,
 routed netlist and routed layout, and model_* rows compare the model with
 the transistors. So vout_min, vout_max, psr_100k and undershoot, which the
@@ -95,21 +96,21 @@ reasons; stretch rows gate nothing.
 | stretch: VOUT/VIN at 100 kHz, 10 mA load, 50 pF | at most -40 | -48.699 | dB | ss_cold | -58.478 | -48.699 | met on the schematic (stretch) |
 | main loop phase margin, 50 pF load | at least 45 | 51.264 | deg | ff_hot iload=100u | 51.264 | 68.534 | met on the schematic |
 | output drop for a 0.1 to 10 mA load step with a 1 us edge, 50 pF | at most 120 | 88.514 | mV | ss_hot | 62.694 | 88.514 | met on the schematic |
-| VIN current less load current plus VDDD current, 0.1 mA load, enabled, settled | at most 220 | 167.88 | uA | tt | 167.88 | 167.88 | met on the schematic |
+| VIN current less load current plus VDDD current, 0.1 mA load, enabled, settled | at most 220 | 173.22 | uA | tt | 173.22 | 173.22 | met on the schematic |
 | VIN plus VDDD current with EN low, at 105 C | at most 2 | 0.88635 | uA | ff_hot temp=105 | 0.053211 | 0.88635 | met on the schematic |
-| EN rising to VOUT staying within 2 % of 1.2 V | at most 10 | 4.9373 | us | ss_cold iload=100u | 3.1457 | 4.9373 | met on the schematic |
-| EN rising to PG high | at most 10 | 7.0166 | us | ss_cold iload=100u | 5.1734 | 7.0166 | met on the schematic |
-| PG rises no earlier than VOUT is within 2 %: t_pg minus t_settle | at least 0 | 2010.3 | ns | ss_hot iload=10m | 2010.3 | 2195.5 | met on the schematic |
+| EN rising to VOUT staying within 2 % of 1.2 V | at most 10 | 4.9044 | us | ss_cold iload=100u | 3.1481 | 4.9044 | met on the schematic |
+| EN rising to PG high | at most 10 | 7.023 | us | ss_cold iload=100u | 5.154 | 7.023 | met on the schematic |
+| PG rises no earlier than VOUT is within 2 %: t_pg minus t_settle | at least 0 | 1914.2 | ns | ss_cold iload=10m | 1914.2 | 2055 | met on the schematic |
 | mismatch: least output, within -4 % of 1.2 V | at least 1.152 | 1.1939 | V | ss_cold vdd=1.5 sample 1 | 1.1939 | 1.2058 | met on the schematic |
 | mismatch: greatest output, within +4 % of 1.2 V | at most 1.248 | 1.2058 | V | ss_cold vdd=1.5 sample 27 | 1.1939 | 1.2058 | met on the schematic |
 | mismatch: main loop phase margin | at least 40 | 58.631 | deg | ss_cold iload=100u vdd=1.5 sample 12 | 58.631 | 67.936 | met on the schematic |
-| stretch: output noise 10 Hz to 1 MHz at 10 mA, from .noise | at most 100 |  | uVrms |  |  |  | not measured (stretch) |
-| largest voltage across any terminal pair of any sg13_lv device through enable, disable, load and line steps | at most 1.32 |  | V |  |  |  | not measured |
+| stretch: output noise 10 Hz to 1 MHz at 10 mA, from .noise | at most 100 | 98.621 | uVrms | ss_hot | 76.228 | 98.621 | met on the schematic (stretch) |
+| largest voltage across any terminal pair of any sg13_lv device through enable, disable, load and line steps | at most 1.32 | 0.76894 | V | ff_hot vdd=1.9 | 0.73481 | 0.76894 | met on the schematic |
 | least reference current reached after each start-up case: EN step, slow VIN ramp with EN high, EN re-pulse | at least 1 | 3.7539 | uA | ss_cold | 3.7539 | 7.1933 | met on the schematic |
 | EN rising to the reference current within 10 % of its settled value | at most 2 | 0.39812 | us | ss_cold | 0.27222 | 0.39812 | met on the schematic |
-| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.013183 | % | tt | 0.013183 | 0.013183 | met on the schematic |
-| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.066437 | % | ff_hot | 0.013183 | 0.066437 | met on the schematic |
-| \|model - transistors\| PSR at 100 kHz, 10 mA, same corner | at most 3 |  | dB |  |  |  | not measured |
+| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.013184 | % | tt | 0.013184 | 0.013184 | met on the schematic |
+| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.066437 | % | ff_hot | 0.013184 | 0.066437 | met on the schematic |
+| \|model - transistors\| PSR at 100 kHz, 10 mA, same corner | at most 3 | 0.14027 | dB | ss_hot | 0.054792 | 0.14027 | met on the schematic |
 | self-checking bench around the reference model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | comparisons the bench made against its reference model | at least 200 | 3.4914e+05 |  | tt | 3.4914e+05 | 3.4914e+05 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -129,13 +130,13 @@ reasons; stretch rows gate nothing.
 | project stretch row: VOUT/VIN at 1 MHz, 10 mA; above the loop's f_u the pass's own output conductance sets it | at most -20 | -4.1771 | dB | ss_hot | -10.732 | -4.1771 | missed on the schematic (stretch) |
 | project stretch row: worst VOUT/VIN from 10 Hz to 10 MHz, 10 mA | at most -10 | 0.86469 | dB | ss_cold | 0.7626 | 0.86469 | missed on the schematic (stretch) |
 | project row: PSR gained at 1 MHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | -0.13748 | dB | ss_hot | -0.13748 | 1.4267 | missed on the schematic |
-| project row: greatest PG after EN with VREF at 0 and the comparator's inputs set to read good (10 % of VDDD 1.08 V); the VREF-present detector alone holds PG low | at most 0.1 | 0.00294 | V | ss_cold sample 21 | 0.0026137 | 0.00294 | met on the schematic |
+| project row: greatest PG after EN with VREF at 0 and the comparator's inputs set to read good (10 % of VDDD 1.08 V); the VREF-present detector alone holds PG low | at most 0.1 | 0.0029449 | V | ss_cold sample 21 | 0.0026183 | 0.0029449 | met on the schematic |
 | project row: VREF level at which the detector releases the loop and the soft-start reset (rising); at most 0.5 V so a VREF 5 % low (0.57 V) starts with margin, at least 0.2 V, twice the ~0.1 V at which an absent VREF (the bandgap's buffer off) may sit, so that it is never taken as present | at least 0.2, at most 0.5 | 0.26373 | V | ss_cold | 0.26373 | 0.41815 | met on the schematic |
 | project row: psr_100k at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (the psr bench's AC operating point stopped there once) | at most -36 | -50.014 | dB | ss_cold vdd=1.9 | -50.014 | -50.014 | met on the schematic |
-| project row: wake_settle at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (wake runs stopped there at the comparator's output: 0.1 mA with abstol 1 pA, 10 mA with 10 pA) | at most 10 | 4.8897 | us | ss_cold iload=100u vdd=1.9 | 4.8425 | 4.8897 | met on the schematic |
-| project row: largest \|model - transistors\| VOUT/VIN from 10 kHz to 10 MHz, 10 mA, same corner: the datasheet prints the model's curves over that band, so the 3 dB of model_psr holds across it | at most 3 |  | dB |  |  |  | not measured |
-| project row: largest \|VOUT from the model's DC chain (block benches) - VOUT from the dc bench\| at 0.1 and 10 mA, in % of 1.2 V: a tenth of the +-3 % window, so that the model's error budget (offset, divider ratio, load regulation) can be read against that window | at most 0.3 |  | % |  |  |  | not measured |
-| project row: \|model - .noise\| output noise 10 Hz to 1 MHz, 10 mA, same corner: within 1 dB, since the stretch row's 100 uVrms stands 1 to 2 dB above the worst corner and the model's split by block is read against it | at most 1 |  | dB |  |  |  | not measured |
+| project row: wake_settle at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (wake runs stopped there at the comparator's output: 0.1 mA with abstol 1 pA, 10 mA with 10 pA) | at most 10 | 4.8886 | us | ss_cold iload=100u vdd=1.9 | 4.8483 | 4.8886 | met on the schematic |
+| project row: largest \|model - transistors\| VOUT/VIN from 10 kHz to 10 MHz, 10 mA, same corner: the datasheet prints the model's curves over that band, so the 3 dB of model_psr holds across it | at most 3 | 0.1455 | dB | ss_hot | 0.13163 | 0.1455 | met on the schematic |
+| project row: largest \|VOUT from the model's DC chain (block benches) - VOUT from the dc bench\| at 0.1 and 10 mA, in % of 1.2 V: a tenth of the +-3 % window, so that the model's error budget (offset, divider ratio, load regulation) can be read against that window | at most 0.3 | 0.00042179 | % | ff_hot | 7.7519e-05 | 0.00042179 | met on the schematic |
+| project row: \|model - .noise\| output noise 10 Hz to 1 MHz, 10 mA, same corner: within 1 dB, since the stretch row's 100 uVrms stands 1 to 2 dB above the worst corner and the model's split by block is read against it | at most 1 | 0.020712 | dB | tt | 0.0099584 | 0.020712 | met on the schematic |
 
 ### The drawn cells alone (signoff/core.toml: DRC, LVS, extraction)
 

@@ -32,7 +32,7 @@ Temperature -40 to 105 C. No trim: every error is untrimmed.
 ## Figures
 
 <!-- table -->
-Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 520d19b, 2026-12-23; rows with no figure there gave no value in that run (signoff/pending: ci_520d19b). Worst is over the row's corners (and its loads or 30 mismatch samples).
+Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 01fb4b2, 2026-12-23. Worst is over the row's corners (and its loads or 30 mismatch samples).
 
 | row | limit | tt | worst (where) | unit | view |
 |---|---|---|---|---|---|
@@ -42,21 +42,21 @@ Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 5
 | psr_100k_stretch | <= -40 (stretch) | -54.03 | -48.7 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
 | phase_margin | >= 45 | 55.91 | 51.26 (ff_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
 | undershoot | <= 120 | 65.53 | 88.51 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
-| iq | <= 220 | 167.9 | 167.9 (tt) | uA | transistors: drawn core extracted, rest schematic |
+| iq | <= 220 | 173.2 | 173.2 (tt) | uA | transistors: drawn core extracted, rest schematic |
 | ipd | <= 2 | 0.1918 | 0.8863 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
-| wake_settle | <= 10 | 3.765 | 4.937 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
-| wake_pg | <= 10 | 5.839 | 7.017 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
-| pg_marks_wake | >= 0 | 2055 | 2010 (ss_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
+| wake_settle | <= 10 | 3.764 | 4.904 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| wake_pg | <= 10 | 5.839 | 7.023 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| pg_marks_wake | >= 0 | 2055 | 1914 (ss_cold iload=10m) | ns | transistors: drawn core extracted, rest schematic |
 | mc_vout_min | >= 1.152 |  | 1.194 (ss_cold vdd=1.5 sample 1) | V | transistors: drawn core extracted, rest schematic |
 | mc_vout_max | <= 1.248 |  | 1.206 (ss_cold vdd=1.5 sample 27) | V | transistors: drawn core extracted, rest schematic |
 | mc_phase_margin | >= 40 |  | 58.63 (ss_cold iload=100u vdd=1.5 sample 12) | deg | transistors: drawn core extracted, rest schematic |
-| noise_stretch | <= 100 (stretch) | | not measured | uVrms | transistors: drawn core extracted, rest schematic |
-| lv_stress | <= 1.32 | | not measured | V | transistors: drawn core extracted, rest schematic |
+| noise_stretch | <= 100 (stretch) | 80.97 | 98.62 (ss_hot) | uVrms | transistors: drawn core extracted, rest schematic |
+| lv_stress | <= 1.32 | 0.7581 | 0.7689 (ff_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
 | bias_start | >= 1 | 5.153 | 3.754 (ss_cold) | uA | transistors: drawn core extracted, rest schematic |
 | bias_start_time | <= 2 | 0.3307 | 0.3981 (ss_cold) | us | transistors: drawn core extracted, rest schematic |
 | function_tt | <= 3 | 0.01318 | 0.01318 (tt) | % | transistors: drawn core extracted, rest schematic |
 | function | <= 3 | 0.01318 | 0.06644 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
-| model_psr | <= 3 | | not measured | dB | model against transistors (drawn core extracted) |
+| model_psr | <= 3 | 0.08556 | 0.1403 (ss_hot) | dB | model against transistors (drawn core extracted) |
 | pgf_bench | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_bench_checks | >= 200 | 3.491e+05 | 3.491e+05 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_reset | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
@@ -76,13 +76,13 @@ Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 5
 | psr_1m | <= -20 (stretch) | -8.058 | -4.177 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
 | psr_max | <= -10 (stretch) | 0.7712 | 0.8647 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
 | ffc_gain_1m | >= 3 | 0.8899 | -0.1375 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
-| vref0_pg_low | <= 0.1 |  | 0.00294 (ss_cold sample 21) | V | transistors: drawn core extracted, rest schematic |
+| vref0_pg_low | <= 0.1 |  | 0.002945 (ss_cold sample 21) | V | transistors: drawn core extracted, rest schematic |
 | vdet_threshold | >= 0.2 and <= 0.5 | 0.3282 | 0.4181 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
 | psr_100k_ss_1v9 | <= -36 |  | -50.01 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
-| wake_settle_ss_1v9 | <= 10 |  | 4.89 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
-| model_psr_curve | <= 3 | | not measured | dB | model against transistors (drawn core extracted) |
-| model_vout | <= 0.3 | | not measured | % | model against transistors (drawn core extracted) |
-| model_noise | <= 1 | | not measured | dB | model against transistors (drawn core extracted) |
+| wake_settle_ss_1v9 | <= 10 |  | 4.889 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
+| model_psr_curve | <= 3 | 0.1316 | 0.1455 (ss_hot) | dB | model against transistors (drawn core extracted) |
+| model_vout | <= 0.3 | 7.752e-05 | 0.0004218 (ff_hot) | % | model against transistors (drawn core extracted) |
+| model_noise | <= 1 | 0.02071 | 0.02071 (tt) | dB | model against transistors (drawn core extracted) |
 <!-- /table -->
 
 The model's agreement with the transistors at each corner (model_psr is
@@ -91,15 +91,17 @@ The model's agreement with the transistors at each corner (model_psr is
 <!-- model -->
 | corner | PSR 100 kHz, model / transistors (dB) | psr_err_db | run |
 |---|---|---|---|
-| tt | -54.12 / -54.03 | 0.09 | `make model` at 1c82b5b; again 0.086 in `signoff sim signoff/napreg.toml model --corner tt` at 6cb4a8b's tree |
-| ss_cold | -48.80 / -48.69 | 0.10 | `make model` at 1c82b5b |
-| ss_hot | -51.08 / -50.94 | 0.14 | `make model` at 1c82b5b |
-| ff_hot | -58.53 / -58.48 | 0.06 | `make model` at 1c82b5b |
+| tt | -54.12 / -54.03 | 0.09 | CI on 01fb4b2 (model bench) |
+| ss_cold | -48.80 / -48.70 | 0.10 | CI on 01fb4b2 (model bench) |
+| ss_hot | -51.08 / -50.94 | 0.14 | CI on 01fb4b2 (model bench) |
+| ff_hot | -58.53 / -58.48 | 0.05 | CI on 01fb4b2 (model bench) |
 
-In CI on 520d19b the model bench gave no value (it read a comparator node
-that this commit removed; mended after it). Model and transistors agree
-within 0.15 dB and 3.4 deg from 10 kHz to 10 MHz at every corner, output
-error within 0.0004 % and noise within 0.02 dB (`make model` at 1c82b5b).
+In the same run (model bench, .ci/run on a clean clone of 01fb4b2), the
+model and the transistors agree within 0.146 dB (model_psr_curve) and
+3.4 deg from 10 kHz to 10 MHz at every corner, the output error within
+0.00042 % of 1.2 V (model_vout) and the output noise within 0.021 dB
+(model_noise). The transistors here are the drawn core extracted (C only)
+and the other cells' schematics.
 <!-- /model -->
 
 Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
@@ -131,6 +133,17 @@ output noise density):
 Load step 0.1 -> 10 -> 0.1 mA with 1 us edges:
 
 ![load step](ds_tran.png)
+
+The release (10 -> 0.1 mA) overshoots and then dips as it ends: the gate,
+slewing up through the 1 us edge, runs past its light-load level and the pass
+gives less than the load and the bleeder for about 100 ns. No row measures
+this dip (undershoot is judged over the step, vout_peak over the release).
+From the tran bench's deck of that CI run, rerun with VIN set and pg_raw
+saved (scratch runs, not in CI; drawn core extracted, rest schematic):
+least VOUT after the release 1.099 V at tt, VIN 1.9 V (1.110 V at 1.8 V,
+1.142 V at 1.5 V; at VIN 1.9 V 1.150 V at ss_hot, 1.132 V at ff_hot,
+1.130 V at ss_cold), so at most 101 mV, inside the step's 120 mV; pg_raw
+stays high in all of these (PG falls at 90 %, 1.08 V).
 
 Wake-up from EN with PG (the filter co-simulated from its RTL):
 

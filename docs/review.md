@@ -11,12 +11,12 @@ the whole `signoff run` in CI; a figure names its bench.
 |----|---------|-----------|-------|
 | DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out of the schematic and the drawn ea2) rings: stab stops with its own error there (no margin to read), and the fault is caught by the undershoot row (326 mV against 120 mV at tt, extracted) | covered (rows phase_margin and mc_phase_margin; fault no_inner_miller on undershoot) |
 | DR-2 | f_u too high for the 0.1 mA output pole | f_u set at 0.5 to 0.8 MHz (stab fu_main_hz) (Cm 16 pF), Cc 16 pF, 70 uA bleeder, sized from 0.1 mA at 105 C and ff_hot (docs/failures.md); stab prints gm_db at both loads | covered (phase_margin at 0.1 and 10 mA, every corner) |
-| DR-3 | FFC output resistance; FFC adds error at 100 kHz; g_mf3 = 0 is not "no FFC" | the FFC now reaches fb only through its capacitor C_o (no resistive path: benches/ffc.sp prints r_of2 ~24 Gohm, fb's load ~0.4 pF, DC current into fb ~1 pA, the rshunt option's); its injection at 10 kHz is 1.1 nS (ffc bench); psr compares the regulator with the FFC connected and disconnected (psr_100k_noffc_db, ffc_gain_100k/200k_db) | covered on transistors; the model's g_mf3 = 0 curve is pending (model not built) |
+| DR-3 | FFC output resistance; FFC adds error at 100 kHz; g_mf3 = 0 is not "no FFC" | the FFC now reaches fb only through its capacitor C_o (no resistive path: benches/ffc.sp prints r_of2 ~24 Gohm, fb's load ~0.4 pF, DC current into fb ~1 pA, the rshunt option's); its injection at 10 kHz is 1.1 nS (ffc bench); psr compares the regulator with the FFC connected and disconnected (psr_100k_noffc_db, ffc_gain_100k/200k_db) | covered on transistors and in the model: the model bench prints the g_mf3 = 0 curve beside the FFC-disconnected transistors (at 100 kHz, tt: -43.83 dB against -43.94 dB; CI on 01fb4b2), drawn in docs/ds_psr.png |
 | DR-4 | AC benches can pass a ringing regulator | psr, stab and noise first run a transient after EN with a load kick and stop with an error if VOUT is not regulated or rings > 1 mV pp 1 us after it; stab's margin is over every crossing; the planted fault | covered |
-| DR-5 | a model on the paper's small-signal circuit misses 3 dB | nodal model on the real nodes, each element on its real rail (model/), parameters from seven block benches (benches/model_*.sp) run by the command bench model at the same corner through the extracted drawn cells; the paper's equations 1, 5 and 8 re-derived beside it (model/closed_form.py, model/README.md); the command runs the psr, noise and dc decks itself and compares | covered (row model_psr, every corner: 0.06 to 0.14 dB in `make model` at 1c82b5b; project rows model_psr_curve, model_vout, model_noise; fault ffc_co_half moves the model's C_o and fails ffc_gain_100k) |
+| DR-5 | a model on the paper's small-signal circuit misses 3 dB | nodal model on the real nodes, each element on its real rail (model/), parameters from seven block benches (benches/model_*.sp) run by the command bench model at the same corner through the extracted drawn cells; the paper's equations 1, 5 and 8 re-derived beside it (model/closed_form.py, model/README.md); the command runs the psr, noise and dc decks itself and compares | covered (row model_psr, every corner: 0.05 (ff_hot), 0.09 (tt), 0.10 (ss_cold), 0.14 dB (ss_hot) in CI on 01fb4b2 (.ci/run on a clean clone); project rows model_psr_curve, model_vout, model_noise; fault ffc_co_half moves the model's C_o and fails ffc_gain_100k) |
 | DR-6 | re-enable or late VREF slams the gate and VOUT runs high | ea2's pull-down is its 20 uA sink; soft start on an lv input, reset while EN is low or VREF is absent (napreg_vdet), which also holds the loop off until VREF is there; wake prints vout_peak_v for EN step, EN re-pulse and VREF late; tran prints it for the load release, met with ea2's pull-up boost | covered (rows vout_peak, vout_peak_tran) |
 | DR-7 | power-down kicks n1 below ground under a live tail | ea1's clamps on enb_hv, soft-start reset as fast, VOUT discharge 22 to 65 uA; stress steps EN low from 10 mA at 1.9 V every corner | covered (lv_stress, 0.77 V worst) |
-| DR-8 | the PG filter's clock draws current; a d_cosim filter draws nothing | CLK stopped at the filter's pin by one AND gate on EN, a clock-gating cell clocks the filter only while pg_raw differs from PG (rtl/napreg_pgf.sv); pd carries the filter as the kit's cell transistors (napreg, build/pgf/napreg_pgf.sp with the routed nets' SPEF capacitance) with CLK at 156.25 MHz through 50 ohm over 100 periods, and so does iq (CLK from 20 us: the filter counts its window, raises PG, and its idle current is read over 100 periods with PG high); the filter alone: 4.49 uA idle, 0.019 uA with EN low at tt (make pgf-cells) | covered: ipd (0.887 uA at ff_hot, 105 C) and iq (173.2 uA at tt, 5.3 uA of it from VDDD; signoff sim iq --corner tt after 5ec8e8d), both in CI; the filter's EN-low budget of 0.3 uA is missed at ff, 105 C (0.63 uA; pending pgf_leakage) |
+| DR-8 | the PG filter's clock draws current; a d_cosim filter draws nothing | CLK stopped at the filter's pin by one AND gate on EN, a clock-gating cell clocks the filter only while pg_raw differs from PG (rtl/napreg_pgf.sv); pd carries the filter as the kit's cell transistors (napreg, build/pgf/napreg_pgf.sp with the routed nets' SPEF capacitance) with CLK at 156.25 MHz through 50 ohm over 100 periods, and so does iq (CLK from 20 us: the filter counts its window, raises PG, and its idle current is read over 100 periods with PG high); the filter alone: 4.49 uA idle, 0.019 uA with EN low at tt (make pgf-cells) | covered: ipd (0.886 uA at ff_hot, 105 C) and iq (173.2 uA at tt, 5.3 uA of it from VDDD; signoff sim iq --corner tt after 5ec8e8d; 173.22 uA in CI on 01fb4b2), both in CI; the filter's EN-low budget of 0.3 uA is missed at ff, 105 C (0.63 uA; pending pgf_leakage) |
 | DR-9 | PG high with VOUT dead | comparator with built-in offset (pgc bench: equal and absent inputs read low); down-shift gated by EN and by the VREF detector (PG low with VREF absent does not rest on the offset: vref0 bench, row vref0_pg_low over 30 mismatch samples); down-shift reads low with VIN absent; wake cases D (VREF 0) and E (VIN 0) stop the bench if PG rises ; the filter (rtl/napreg_pgf.sv) keeps PG low without CLK and clears it without CLK; wake case G (CLK stopped with EN high: PG stays low while VOUT is good, rises once CLK runs, holds when it stops, falls without CLK when VREF goes) and case I (VDDD rising with EN tied to it) stop the bench if PG does otherwise | covered (wake bench, filter co-simulated) |
 | DR-10 | hv thresholds at ss_cold; level shifter at 1.9 V / 1.08 V | comparator PMOS pair in weak inversion; level shifter at ss, -40 C, VIN 1.9 V, VDDD 1.08 V; stress, pd and wake stop with an error unless the enable took place; docs/crossings.md runs bias, pgc, vdet, vref0, ffc, dc, stab, psr and wake at six crossings including ss/-40 C/1.45 V and ss/-40 C/1.9 V with VDDD 1.08 V | covered: docs/crossings.md (make crossings at b5a7ddb, drawn cells extracted) meets every row at the six crossings; the one wake run that had stopped in the simulator there (10 mA, ss/-40 C/1.9 V/VDDD 1.08 V, at 8d4100a) runs since the comparator carries its node capacitance, and that crossing is judged in CI as rows psr_100k_ss_1v9 and wake_settle_ss_1v9 (ss_cold at VIN 1.9 V, both loads) |
 
@@ -31,3 +31,9 @@ the whole `signoff run` in CI; a figure names its bench.
 | R3-5 | wake's pg_lag from PG's last rise passes a PG pulse before VOUT is within 2 % | pg_lag from PG's first rise after each case's origin; t_pg keeps the last rise | covered (wake bench, row pg_marks_wake) |
 | R3-6 | every transient starts from the on state (EN's dc high) | EN's dc value low in benches/env.inc (altered high for .op), the loads' dc 0 in psr and stab; each bench's header says which start it makes | covered: the benches' logs carry no "dc value used for op" note for EN |
 | R3-7 | `make sim` ends with an error on a fresh clone | README says what make sim's exit status means and which misses are pending | covered (README, Commands) |
+
+## Found while building (this project's own)
+
+| id | finding | covered by | state |
+|----|---------|-----------|-------|
+| B-1 | the load release (10 -> 0.1 mA, 1 us edge) dips after its overshoot: the gate, slewing up through the edge, runs past its light-load level and the pass gives less than load and bleeder for ~100 ns; no row measures it (undershoot is read over the step, vout_peak over the release) | scratch reruns of CI's tran deck (01fb4b2) with VIN set and pg_raw saved, drawn core extracted, rest schematic: least VOUT 1.099 V at tt, VIN 1.9 V (101 mV; 2 ns steps at 1.8 V give the same dip as 20 ns), 1.130 to 1.150 V at ss_cold, ss_hot, ff_hot at 1.9 V; pg_raw stays high in all (falling trip 90 %, 1.08 V); docs/datasheet.md, load step | open: inside the step's 120 mV and PG holds, but not judged by a row or under mismatch; the lever is ea2's gate slew at the end of the release |
