@@ -110,13 +110,15 @@ def plot_tran(spec, run, commit):
     mv = [(y - 1.2) * 1e3 for y in v]
     fig, (a1, a2) = plt.subplots(1, 2, figsize=(5.2, 3.0), sharey=True)
     # the step (0.1 -> 10 mA over 30-31 us) and the release (10 -> 0.1 mA over 50-51 us)
-    for ax, t0, what in ((a1, 30, "0.1 -> 10 mA"), (a2, 50, "10 -> 0.1 mA")):
+    edges = ((a1, 30, "0.1 -> 10 mA"), (a2, 50, "10 -> 0.1 mA"))
+    for ax, t0, what in edges:
         ax.plot(us, mv)
         ax.set_xlim(t0 - 1, t0 + 5)
         ax.axvspan(t0, t0 + 1, color="0.9")
         ax.set_xlabel("time (us), %s" % what)
         ax.grid(alpha=0.3)
-    seen = [m for x, m in zip(us, mv) if 29 <= x <= 35 or 49 <= x <= 55]
+    # the y range of what the two windows show (the start-up from 0 V lies outside them)
+    seen = [m for x, m in zip(us, mv) if any(t0 - 1 <= x <= t0 + 5 for _, t0, _ in edges)]
     a1.set_ylim(min(seen) - 10, max(seen) + 10)
     a1.set_ylabel("VOUT - 1.2 V (mV), 50 pF")
     fig.suptitle("load step (1 us edges), tt, extracted core; %s at %s" % (run, commit), fontsize=6)
