@@ -149,6 +149,13 @@ Wake-up from EN with PG (the filter co-simulated from its RTL):
 
 ![wake](ds_wake.png)
 
+This is the wake bench's case A (EN rises at 2 us, VREF present), at tt,
+10 mA: VOUT stays within 2 % from 3.17 us after EN and PG rises 5.26 us
+after EN (read off the plotted waveform). The rows' figures at tt, 10 mA
+(t_settle 3.78 us, t_pg 5.82 us) are the latest over the bench's timed
+cases; here they come from case I (VDDD rising with EN already high), as
+its own printed figures are the same.
+
 Output noise density (.noise):
 
 ![noise](ds_noise.png)
