@@ -36,9 +36,15 @@ layout-png: layout
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# the whole regulator at the typical corner, every bench of the main function
-sim: layout
-	$(SIGNOFF) sim signoff/napreg.toml dc psr stab tran iq wake func stress --corner tt --samples 0
+# the whole regulator at the typical corner, every bench of the main function,
+# on all cores (SIMJOBS=N sets them); it builds what the benches include (the
+# drawn core's GDS, the PG filter's co-simulation library). The quiescent
+# current is iq_core's (the analog macro); iq itself, which runs the filter's
+# cell transistors clocked at 156.25 MHz for ~19 min, is left to make test.
+SIMJOBS ?= $(shell nproc)
+SIM_BENCHES := dc psr stab tran iq_core wake func stress line
+sim: layout cosim
+	$(SIGNOFF) sim signoff/napreg.toml $(SIM_BENCHES) --corner tt --samples 0 -j $(SIMJOBS)
 
 # The model against the transistors (model/, model/README.md) at the four
 # corners, one corner at a time (each run keeps two ngspice busy): figures in

@@ -9,9 +9,12 @@
 * runs at 156.25 MHz through 50 ohm (env.inc) from 20 us, so the filter
 * counts its release window (2.05 us), raises PG and then idles, its clock
 * stopped inside by the clock gate while pg_raw equals PG, the pin's AND gate
-* still toggling. Currents are averaged over 100 periods of CLK, 23 to
-* 23.64 us, with the filter idle: the bench stops with an error unless VOUT
-* stays within 0.05 V of 1.2 V from 22 us and PG is high over the window.
+* still toggling. Currents are averaged over 100 periods of CLK, 22.3 to
+* 22.94 us, with the filter idle (PG rises at 22.04 us at tt): the bench
+* stops with an error unless VOUT stays within 0.05 V of 1.2 V from 22.2 us
+* and PG is high over the window. (The window was 23 to 23.64 us until
+* 2026-12-24: the same 173.22 uA at tt, 18.9 min of ngspice against ~24,
+* scratch run of this deck at tt, drawn cells extracted.)
 * CLK runs only from 20 us because each simulated microsecond of the filter
 * counting costs ~8 min of ngspice (tt, a scratch deck, 2026-12-23); what
 * the filter did before does not change the idle figure.
@@ -38,7 +41,7 @@ set num_threads=1
 save v(vout) v(pg) v(vddd) i(vvin) i(vvddd)
 * steps of at most 20 ns (ngspice takes shorter ones on every clock edge);
 * against 5 ns at tt, before the filter and the clock: iq_ua the same
-tran 20n 23.7u
+tran 20n 23.0u
 * every figure starts at -1 so that a failed measure stops the bench
 let vmin = -1
 let vmax = -1
@@ -47,16 +50,16 @@ let ivin = -1
 let ivddd = -1
 let pgmin = -1
 let vdddv = -1
-meas tran vmin min v(vout) from=22u to=23.64u
-meas tran vmax max v(vout) from=22u to=23.64u
-meas tran vavg avg v(vout) from=23u to=23.64u
-meas tran pgmin min v(pg) from=23u to=23.64u
-meas tran vdddv avg v(vddd) from=23u to=23.64u
+meas tran vmin min v(vout) from=22.2u to=22.94u
+meas tran vmax max v(vout) from=22.2u to=22.94u
+meas tran vavg avg v(vout) from=22.3u to=22.94u
+meas tran pgmin min v(pg) from=22.3u to=22.94u
+meas tran vdddv avg v(vddd) from=22.3u to=22.94u
 * source currents flow into the + terminal: the supplied current is -i
 let isvin = -i(vvin)
 let isvddd = -i(vvddd)
-meas tran ivin avg isvin from=23u to=23.64u
-meas tran ivddd avg isvddd from=23u to=23.64u
+meas tran ivin avg isvin from=22.3u to=22.94u
+meas tran ivddd avg isvddd from=22.3u to=22.94u
 if vmin < 0 | vmax < 0 | vavg < 0
   echo "ERROR: iq: VOUT measures failed"
   quit 1

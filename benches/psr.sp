@@ -1,4 +1,4 @@
-* napreg psr: VOUT/VIN to 10 MHz at 10 mA and 50 pF (rows psr_100k, psr_100k_stretch,
+* napreg psr: VOUT/VIN to 10 MHz at {iload} (10 mA unless a row sets 0.1 or 1 mA) and 50 pF (rows psr_100k, psr_100k_stretch,
 * mc_psr_100k, psr_10k, ffc_gain_100k, ffc_gain_200k, ffc_gain_1m; stretch psr_1m, psr_max)
 * Starts cold (EN's dc value low, env.inc): the transient enables from power-down.
 * One regulator; the FFC's output port (ffco) reaches fb through RFON (1 ohm,

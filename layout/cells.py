@@ -162,42 +162,60 @@ def napreg_div(lib):
 
 def napreg_ffc(lib):
     """FFC (spice/napreg_ffc.sp): PMOS sense diode Mp1 and its 1:4 copy Mp3,
-    nb-biased NMOS sinks MB1 and MB3, diode MF4, C_f and C_o (cap_cmim).
+    their limiters ML1 and ML3 with the bias diode MLB, the nb-biased NMOS
+    sinks MB1 and MLBS, the d3 load R_d3 (ten rppd units), C_f, C_o and C_d3
+    (cap_cmim).
 
     Every transistor is drawn as unit fingers, each unit its own PCell (one
     gate between a source strip and a drain strip, all in the same
     orientation), so that each unit sees the same diffusion ends and the
     ratios are ratios of identical units:
-      PMOS row (n-well, ntap ring on vin), 4u/1u units at 2.4 um,
-        "DBBABBD" (A Mp1, B Mp3, D dummy): Mp1 in the centre of Mp3's four
-        fingers, common centroid; the end dummies (all on vin) give the
-        outer Mp3 fingers the same neighbours as the inner ones.
-      NMOS row (ptap ring on vss), 0.5u/2u units at 3 um, "DBABBD" (A MB1,
-        B MB3): the 1:3 sinks as one group (centroids 2/3 pitch apart: four
-        units can't hold 1:3 centred in a row), dummies on vss; MF4 (2u/2u)
-        beside the row in the same ring.
-    Gates on Metal1 bars over the rows (gp over the PMOS, nb over the NMOS),
-    sources down to the tap ring's Metal1, drains through Via1 onto Metal2
-    tracks under the rows (d3; gp for MB1). Mp1's drain joins the gp bar.
-    gp and d3 run as Metal3 verticals in the channel between C_f and the
+      PMOS block (one n-well, ntap ring on vin), two rows:
+        Mp row, 4u/1u units at 2.4 um, "DBBABBD" (A Mp1, B Mp3, D dummy):
+          Mp1 in the centre of Mp3's four fingers, common centroid; the
+          dummies (all terminals on vin) give the outer Mp3 fingers the same
+          neighbours as the inner ones. Gate heads up, gp bar on Metal1.
+        limiter row below it, 2u/1u units at 2.4 um,
+          "D3333" "1B1" "3333D" (3 ML3, 1 ML1, B MLB): ML1 and ML3 both
+          centred on MLB, common centroid (8:2:1). Gate heads down, lb bar on
+          Metal2 under the row; sources down to the ring.
+        Between the rows three Metal2 tracks: d3 (Mp3's drains), s3 (Mp3's
+        sources and ML3's drains), s1 (Mp1's source and ML1's drains).
+      NMOS row (ptap ring on vss), 0.5u/2u units at 3 um, "DDABDD" (A MB1,
+        B MLBS): the two quarter-unit sinks side by side, dummies on vss.
+      R_d3: ten rppd units w=1u l=30u, vertical at a 2 um pitch, in series by
+        Metal1 links at alternate ends, two shorted dummies at each end, in a
+        ptap ring (vss) of its own.
+    gp, d3 and lb run as Metal3 verticals in the channel between C_f and the
     rows; C_f (36.5 um square, top plate gp through TopMetal1, bottom plate
     Metal5 on vss) on the left, C_o (16.3 um square, top plate fb, bottom
-    plate d3) above the rows. Ports: vin (ntap ring), vss (ptap ring) on
-    Metal1, nb and fb on Metal2; gp and d3 named by text on Metal2."""
+    plate d3) above the rows, C_d3 (18.4 x 36.7 um, top plate d3 from the d3
+    track on TopMetal1, bottom plate vss) right of R_d3. Ports: vin (ntap
+    ring), vss (ptap ring) on Metal1, nb and fb on Metal2; gp, d3 and lb
+    named by text on Metal2."""
     pp, np_ = 2.4, 3.0                   # PMOS and NMOS unit pitch
-    ox_n, oy_n = 43.6, 2.1               # NMOS unit 0's Activ corner
-    ox_p, oy_p = 44.0, 10.6              # PMOS unit 0's Activ corner
-    x_gp, x_d3 = 38.6, 40.2              # Metal3 verticals in the channel
-    xm = 6 * np_ + 0.9                   # MF4's Activ (NMOS row coordinates)
-    # ring inner boxes (local to each row), 1.3 um clear of the devices
-    pbox = (-1.3, -1.4, 6 * pp + 1.68 + 1.3, 5.6)
-    nbox = (-1.3, -1.9, xm + 2.68 + 1.3, 3.6)
+    ox_n, oy_n = 43.6, 2.8               # NMOS unit 0's Activ corner
+    ox_p, oy_p = 52.5, 17.0              # Mp unit 0's Activ corner
+    x_gp, x_d3, x_lb = 38.6, 40.2, 41.8  # Metal3 verticals in the channel
+    ly0, ly1 = -5.0, -3.0                # limiter row's Activ (Mp row coordinates)
+    y_d3, y_s3, y_s1 = -0.6, -1.4, -2.2  # centres of the tracks between the rows
+    y_lb = ly0 - 0.45                    # the limiters' gate heads and lb bar
+    # ring inner boxes (local to each block), 1.3 um clear of the devices
+    pbox = (-3 * pp - 1.3, -7.0, 9 * pp + 1.68 + 1.3, 5.6)
+    nbox = (-1.3, -2.6, 5 * np_ + 2.68 + 1.3, 3.6)
+    # R_d3: unit k's left edge at ox_r + 2k, body oy_r .. oy_r + LR
+    LR, rp = 30.0, 2.0
+    ox_r, oy_r = 88.0, 2.5
+    hb, ht = (-0.43, -0.13), (LR + 0.13, LR + 0.43)  # head Metal1 (from the PCell)
+    rbox = (-2 * rp - 1.5, hb[0] - 0.57 - 1.3, 11 * rp + 1 + 1.5, ht[1] + 0.57 + 1.3)
     dev = pcells("napreg_ffc", {
         "pu": ("pmosHV", {"w": "4u", "l": "1u", "ng": 1}),
+        "lu": ("pmosHV", {"w": "2u", "l": "1u", "ng": 1}),
         "nu": ("nmosHV", {"w": "0.5u", "l": "2u", "ng": 1}),
-        "mf4": ("nmosHV", {"w": "2u", "l": "2u", "ng": 1}),
+        "rppd": ("rppd", {"w": "1u", "l": f"{LR:g}u", "b": 0}),
         "cf": ("cmim", {"w": "36.5u", "l": "36.5u"}),
         "co": ("cmim", {"w": "16.3u", "l": "16.3u"}),
+        "cd": ("cmim", {"w": "18.4u", "l": "36.7u"}),
         "gc": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1",
                              "vn_columns": 1, "vn_rows": 1}),
         "v12": ("via_stack", {"b_layer": "Metal1", "t_layer": "Metal2",
@@ -216,6 +234,8 @@ def napreg_ffc(lib):
         "nringh": ("ntap1", {"w": "1u", "l": f"{pbox[2] - pbox[0] + 2:.2f}u"}),
         "pringv": ("ptap1", {"w": "0.78u", "l": f"{nbox[3] - nbox[1]:.2f}u"}),
         "pringh": ("ptap1", {"w": "0.78u", "l": f"{nbox[2] - nbox[0] + 1.56:.2f}u"}),
+        "rringv": ("ptap1", {"w": "0.78u", "l": f"{rbox[3] - rbox[1]:.2f}u"}),
+        "rringh": ("ptap1", {"w": "0.78u", "l": f"{rbox[2] - rbox[0] + 1.56:.2f}u"}),
     })
     for d in dev.values():
         lib.add(d)
@@ -230,46 +250,77 @@ def napreg_ffc(lib):
             place(top, dev[name], ox + x, oy + y)
         return r, p
 
-    # ---- PMOS row; unit Activ 1.68 x 4, poly 0.34..1.34, strips' Metal1
-    # at 0.07..0.23 (source) and 1.45..1.61 (drain)
+    # ---- PMOS block: Mp row; unit Activ 1.68 x 4, poly 0.34..1.34, strips'
+    # Metal1 at 0.07..0.23 (source) and 1.45..1.61 (drain)
     r, p = at(ox_p, oy_p)
     prow = "DBBABBD"
-    ring_top = pbox[1] - 0.08          # top of the ntap ring's bottom Metal1
     for k, role in enumerate(prow):
         x = k * pp
         p("pu", x, 0)
         r(POLY, x + 0.34, 4.0, x + 1.34, 4.62)       # gate head
         p("gc", x + 0.84, 4.45)
-        r(M1, x + 0.07, ring_top, x + 0.23, 0.1)     # source strip to vin
-        if role == "D":                               # drain to vin too
-            r(M1, x + 1.45, ring_top, x + 1.61, 0.1)
-        elif role == "B":                             # drain onto the d3 track
-            r(M1, x + 1.45, -0.7, x + 1.61, 0.1)
-            p("v12", x + 1.53, -0.6)
-        else:                                         # Mp1: drain up to gp
+        if role == "D":          # dummy: gate, drain and source joined on top;
+            # the source strip runs down onto the limiter below (vin too)
+            r(M1, x + 0.07, 3.9, x + 0.23, 4.6)
             r(M1, x + 1.45, 3.9, x + 1.61, 4.6)
-    r(M1, 0.07, 4.3, 0.97, 4.6)                       # left dummy's gate to vin
-    r(M1, 0.07, 3.9, 0.23, 4.6)
-    r(M1, 6 * pp + 0.71, 4.3, 6 * pp + 1.61, 4.6)     # right dummy's gate to vin
-    r(M1, 6 * pp + 1.45, 3.9, 6 * pp + 1.61, 4.6)
+            r(M1, x + 0.07, 4.3, x + 1.61, 4.6)
+            r(M1, x + 0.07, ly1 - 0.3, x + 0.23, 0.1)
+        elif role == "B":        # Mp3: drain onto d3, source onto s3
+            r(M1, x + 1.45, y_d3 - 0.1, x + 1.61, 0.1)
+            p("v12", x + 1.53, y_d3)
+            r(M1, x + 0.07, y_s3 - 0.1, x + 0.23, 0.1)
+            p("v12", x + 0.15, y_s3)
+        else:                    # Mp1: drain up to gp, source onto s1
+            r(M1, x + 1.45, 3.9, x + 1.61, 4.6)
+            r(M1, x + 0.07, y_s1 - 0.1, x + 0.23, 0.1)
+            p("v12", x + 0.15, y_s1)
     r(M1, pp + 0.71, 4.3, 5 * pp + 0.97, 4.6)         # gp gate bar
-    r(M2, x_d3 - ox_p - 0.15, -0.75, 5 * pp + 1.68, -0.45)   # d3 track
     p("v12", pp + 0.84, 4.45)                         # gp off the bar
     r(M2, x_gp - ox_p - 0.15, 4.3, pp + 0.99, 4.6)
-    # one n-well, thick oxide and pSD over the row; the ntap ring (vin)
-    r(TGO, -0.62, -0.62, 6 * pp + 2.3, 4.62)
-    r(PSD, -0.18, -0.4, 6 * pp + 1.86, 4.4)
+
+    # limiter row; unit Activ 1.68 x 2 at ly0..ly1, gate heads below
+    lrow = "D33331B13333D"
+    for i, role in enumerate(lrow):
+        x = (i - 3) * pp
+        p("lu", x, ly0)
+        r(POLY, x + 0.34, ly0 - 0.62, x + 1.34, ly0)
+        p("gc", x + 0.84, y_lb)
+        r(M1, x + 0.07, pbox[1] - 0.08, x + 0.23, ly0 + 0.1)   # source to vin
+        if role == "D":                               # drain and gate to vin
+            r(M1, x + 1.45, pbox[1] - 0.08, x + 1.61, ly0 + 0.1)
+            r(M1, x + 0.07, y_lb - 0.15, x + 0.97, y_lb + 0.15)
+            continue
+        p("v12", x + 0.84, y_lb)                      # gate onto the lb bar
+        r(M1, x + 0.64, y_lb - 0.15, x + 1.04, y_lb + 0.15)  # M1.d: pad area
+        if role == "B":                               # MLB: drain down to lb
+            r(M1, x + 1.45, y_lb - 0.1, x + 1.61, ly0 + 0.1)
+            p("v12", x + 1.53, y_lb)
+        else:                                         # ML3 / ML1: drain up
+            yt = y_s3 if role == "3" else y_s1
+            r(M1, x + 1.45, ly1 - 0.1, x + 1.61, yt + 0.1)
+            p("v12", x + 1.53, yt)
+    # tracks between the rows and the lb bar
+    r(M2, x_d3 - ox_p - 0.15, y_d3 - 0.15, ox_r + 0.5 - ox_p + 0.35, y_d3 + 0.15)
+    r(M2, -2 * pp + 1.18, y_s3 - 0.15, 8 * pp + 1.88, y_s3 + 0.15)
+    r(M2, 0.0, y_s1 - 0.15, 4 * pp + 1.88, y_s1 + 0.15)
+    r(M2, x_lb - ox_p - 0.15, y_lb - 0.15, 8 * pp + 1.19, y_lb + 0.15)
+    # thick oxide and pSD over both rows; the ntap ring (vin) and the n-well
+    r(TGO, -3 * pp - 0.62, ly0 - 0.62, 9 * pp + 2.3, 4.62)
+    r(PSD, -3 * pp - 0.18, ly0 - 0.4, 9 * pp + 1.86, 4.4)
     x0, y0, x1, y1 = ox_p + pbox[0], oy_p + pbox[1], ox_p + pbox[2], oy_p + pbox[3]
     _, _, pr, pt = tap_ring(top, dev["nringv"], dev["nringh"], x0, y0, x1, y1,
                             w=1.0, m1=(0.08, 0.92))
     rect(top, NWELL, x0 - 1.24, y0 - 1.24, x1 + 1.24, y1 + 1.24)
     port(top, "vin", M1, M1_PIN, pr - 0.3, pt - 0.3, pr + 0.3, pt + 0.3)
-    top.add(gdstk.Label("gp", (x_gp, oy_p + 4.45), layer=M2_TXT[0], texttype=M2_TXT[1]))
+    for net, xl, yl in (("gp", x_gp, oy_p + 4.45), ("lb", x_lb + 0.5, oy_p + y_lb),
+                        ("s1", ox_p + 4 * pp + 1.5, oy_p + y_s1),
+                        ("s3", ox_p + 8 * pp + 1.5, oy_p + y_s3)):
+        top.add(gdstk.Label(net, (xl, yl), layer=M2_TXT[0], texttype=M2_TXT[1]))
 
-    # ---- NMOS row and MF4; unit Activ 2.68 x 0.5, poly 0.34..2.34, strips'
-    # Metal1 at 0.07..0.23 (source) and 2.45..2.61 (drain)
+    # ---- NMOS row; unit Activ 2.68 x 0.5, poly 0.34..2.34, strips' Metal1
+    # at 0.07..0.23 (source) and 2.45..2.61 (drain)
     r, p = at(ox_n, oy_n)
-    nrow = "DBABBD"
+    nrow = "DDABDD"
     ring_top = nbox[1] - 0.14          # top of the ptap ring's bottom Metal1
     for k, role in enumerate(nrow):
         x = k * np_
@@ -277,46 +328,36 @@ def napreg_ffc(lib):
         r(POLY, x + 0.34, 0.5, x + 2.34, 1.05)
         p("gc", x + 1.34, 0.9)
         r(M1, x + 0.07, ring_top, x + 0.23, 0.1)     # source strip to vss
-        if role == "D":
+        if role == "D":                               # drain and gate to vss
             r(M1, x + 2.45, ring_top, x + 2.61, 0.1)
-        elif role == "B":                             # MB3: onto the d3 track
-            r(M1, x + 2.45, -0.7, x + 2.61, 0.1)
-            p("v12", x + 2.53, -0.6)
-        else:                                         # MB1: onto the gp track
+            r(M1, x + 0.07, 0.75, x + 1.47, 1.05)
+            r(M1, x + 0.07, 0.4, x + 0.23, 1.05)
+        elif role == "A":                             # MB1: onto the gp track
             r(M1, x + 2.45, -1.3, x + 2.61, 0.1)
             p("v12", x + 2.53, -1.2)
-    r(M1, 0.07, 0.75, 1.47, 1.05)                     # left dummy's gate to vss
-    r(M1, 0.07, 0.4, 0.23, 1.05)
-    r(M1, 5 * np_ + 1.21, 0.75, 5 * np_ + 2.61, 1.05)  # right dummy's gate
-    r(M1, 5 * np_ + 2.45, 0.4, 5 * np_ + 2.61, 1.05)
-    r(M1, np_ + 1.19, 0.75, 4 * np_ + 1.49, 1.05)     # nb gate bar
-    # MF4, the d3 diode: 2u/2u, gate head above, drain to gate and to d3
-    p("mf4", xm, 0)
-    r(POLY, xm + 0.34, 2.0, xm + 2.34, 2.55)
-    p("gc", xm + 1.34, 2.4)
-    r(M1, xm + 0.07, ring_top, xm + 0.23, 0.1)
-    r(M1, xm + 2.45, -0.7, xm + 2.61, 2.55)
-    r(M1, xm + 1.21, 2.25, xm + 2.61, 2.55)
-    p("v12", xm + 2.53, -0.6)
-    r(M2, x_d3 - ox_n - 0.15, -0.75, xm + 2.68, -0.45)       # d3 track
+        else:                                         # MLBS: onto the lb track
+            r(M1, x + 2.45, -1.9, x + 2.61, 0.1)
+            p("v12", x + 2.53, -1.8)
+    r(M1, 2 * np_ + 1.19, 0.75, 3 * np_ + 1.49, 1.05)  # nb gate bar
     r(M2, x_gp - ox_n - 0.15, -1.35, 2 * np_ + 2.68, -1.05)  # gp track
-    r(TGO, -0.27, -0.52, xm + 2.95, 2.6)
+    r(M2, x_lb - ox_n - 0.15, -1.95, 3 * np_ + 2.68, -1.65)  # lb track
+    r(TGO, -0.27, -0.52, 5 * np_ + 2.95, 1.1)
     x0, y0, x1, y1 = ox_n + nbox[0], oy_n + nbox[1], ox_n + nbox[2], oy_n + nbox[3]
     nl, nb_, nr, _ = tap_ring(top, dev["pringv"], dev["pringh"], x0, y0, x1, y1)
     port(top, "vss", M1, M1_PIN, nl - 0.25, nb_ - 0.25, nl + 0.25, nb_ + 0.25)
-    p("v12", 4 * np_ + 1.34, 0.9)                     # nb off the bar, out right
+    p("v12", 3 * np_ + 1.34, 0.9)                     # nb off the bar, out right
     xo = nr + 1.5 - ox_n
-    r(M2, 4 * np_ + 1.19, 0.75, xo, 1.05)
+    r(M2, 3 * np_ + 1.19, 0.75, xo, 1.05)
     port(top, "nb", M2, M2_PIN, ox_n + xo - 0.6, oy_n + 0.75, ox_n + xo, oy_n + 1.05)
-    top.add(gdstk.Label("d3", (x_d3 + 0.5, oy_n - 0.6), layer=M2_TXT[0], texttype=M2_TXT[1]))
 
-    # ---- channel: gp and d3 on Metal3, Via2 at the tracks' ends
+    # ---- channel: gp, d3 and lb on Metal3, Via2 at the tracks' ends
     for xv, y in ((x_gp, oy_p + 4.45), (x_gp, oy_n - 1.2),
-                  (x_d3, oy_p - 0.6), (x_d3, oy_n - 0.6)):
+                  (x_d3, oy_p + y_d3), (x_lb, oy_p + y_lb), (x_lb, oy_n - 1.8)):
         place(top, dev["v23"], xv, y)
     rect(top, M3, x_gp - 0.15, oy_n - 1.3, x_gp + 0.15, oy_p + 4.55)
-    y_co = 19.5                                       # C_o's MIM bottom
-    rect(top, M3, x_d3 - 0.15, oy_n - 0.7, x_d3 + 0.15, y_co + 1.35)
+    rect(top, M3, x_lb - 0.15, oy_n - 1.9, x_lb + 0.15, oy_p + y_lb + 0.1)
+    y_co = 25.5                                       # C_o's MIM bottom
+    rect(top, M3, x_d3 - 0.15, oy_p + y_d3 - 0.1, x_d3 + 0.15, y_co + 1.35)
 
     # ---- C_f: MIM (0..36.5)^2; top plate (gp) out on TopMetal1 to the gp
     # vertical; bottom plate (Metal5, vss) down to the ptap ring's Metal1
@@ -329,7 +370,7 @@ def napreg_ffc(lib):
 
     # ---- C_o: MIM at (x_co, y_co), 16.3 square; bottom plate (Metal5, d3)
     # to the d3 vertical, top plate (fb) out right on TopMetal1, down to Metal2
-    x_co = 43.0
+    x_co = ox_p - 1.0
     place(top, dev["co"], x_co, y_co)
     place(top, dev["v35"], x_d3, y_co + 1.0)
     rect(top, M5, x_d3 - 0.35, y_co + 0.7, x_co - 0.3, y_co + 1.3)
@@ -338,6 +379,41 @@ def napreg_ffc(lib):
     place(top, dev["v2t"], xf, yf)
     rect(top, M2, xf - 0.35, yf - 0.3, xf + 1.5, yf + 0.3)
     port(top, "fb", M2, M2_PIN, xf + 0.9, yf - 0.3, xf + 1.5, yf + 0.3)
+
+    # ---- R_d3: units 0..9 in series (0-1 linked at the top, 1-2 at the
+    # bottom, ...); unit 0's bottom head is d3, unit 9's bottom head vss;
+    # dummies at places -2, -1, 10, 11 with both heads on the ring
+    def xr(k):
+        return ox_r + k * rp
+    for k in range(-2, 12):
+        place(top, dev["rppd"], xr(k), oy_r)
+    for k in range(9):
+        h0, h1 = ht if k % 2 == 0 else hb
+        rect(top, M1, xr(k) + 0.02, oy_r + h0, xr(k + 1) + 0.98, oy_r + h1)
+    bx0, by0, bx1, by1 = ox_r + rbox[0], oy_r + rbox[1], ox_r + rbox[2], oy_r + rbox[3]
+    rl, rb, rr, _ = tap_ring(top, dev["rringv"], dev["rringh"], bx0, by0, bx1, by1)
+    for h0, h1 in (hb, ht):
+        rect(top, M1, rl, oy_r + h0, xr(-1) + 0.98, oy_r + h1)
+        rect(top, M1, xr(10) + 0.02, oy_r + h0, rr, oy_r + h1)
+    rect(top, M1, xr(9) + 0.02, oy_r + hb[0], xr(10) + 0.98, oy_r + hb[1])  # unit 9 to vss
+    # d3: the track between the rows runs right, down onto unit 0's bottom head
+    xd = xr(0) + 0.5
+    place(top, dev["v12"], xd, oy_r + sum(hb) / 2)
+    rect(top, M2, xd - 0.35, oy_r + sum(hb) / 2 - 0.15, xd + 0.35, oy_p + y_d3 + 0.15)
+    top.add(gdstk.Label("d3", (xd, oy_p + y_d3), layer=M2_TXT[0], texttype=M2_TXT[1]))
+    # vss: the ring joins the NMOS row's ring along their bottom lines
+    rect(top, M1, nr, nb_ - 0.25, rl, nb_ + 0.25)
+
+    # ---- C_d3: right of R_d3's ring; top plate (d3) by TopMetal1 from the
+    # d3 track, which continues over the ring; bottom plate (Metal5) to the ring
+    x_cd = rr + 0.39 + 1.5
+    place(top, dev["cd"], x_cd, 0)
+    xt = x_cd - 1.8                                   # its Metal5 pad clear of the plate
+    rect(top, M2, xd - 0.35, oy_p + y_d3 - 0.15, xt + 0.35, oy_p + y_d3 + 0.15)
+    place(top, dev["v2t"], xt, oy_p + y_d3)
+    rect(top, TM1, xt - 0.82, oy_p + y_d3 - 0.82, x_cd + 1.0, oy_p + y_d3 + 0.82)
+    place(top, dev["v15"], x_cd - 0.7, rb)
+    rect(top, M1, rr, rb - 0.25, x_cd - 0.35, rb + 0.25)
     return top
 
 

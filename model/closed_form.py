@@ -46,7 +46,7 @@ Where it differs from the paper's circuit, and why:
 - The FFC as built has no DC path: its current into fb is y_f(s) v_in,
     y_f(s) = s C_o / (G_d3 + s C_d3o)
              * [g_mf3 (g_ob1 + s C_f) / (G_p1 + g_ob1 + s C_gp) + g_of]
-  (C_f into the sense diode Mp1, Mp3's g_mf3 into the diode Mf4 at d3, C_o
+  (C_f into the sense diode Mp1, Mp3's g_mf3 into R_d3 at d3, C_o
   into fb; g_of = 1/r_of is Mp3's output conductance and g_ob1 that of
   Mp1's sink, through which VIN reaches Mp1's V_SG at DC; C_d3o and C_gp are
   d3's and gp's whole capacitance). This is equation 5's bracket for this

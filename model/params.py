@@ -189,7 +189,9 @@ def ea1_params(folder):
 
 
 def ffc_params(folder):
-    """FFC: C_f on the sense diode Mp1 (gp), Mp3 (g_mf3) into the diode Mf4 (d3), C_o into fb."""
+    """FFC: C_f on the sense diode Mp1 (gp), Mp3 (g_mf3) into R_d3 || C_d3 (d3), C_o into fb.
+    Mp1 and Mp3 take their sources through limiters in triode (spice/napreg_ffc.sp);
+    small-signal they only degenerate g_mf3 and G_p1 alike, which the fit takes in."""
     ports = ["vin", "nb", "fb", "gp", "d3"]
     d = Drives(folder, "ffc", ["vvin", "vnb", "vfb"], ports)
     p = {}
@@ -216,7 +218,7 @@ def ffc_params(folder):
         p["C_gd3"] = _at(d.f, (y_gp0 * hf_gp / (d.s * hf_d3)).real, F_C)
     p["C_d3"] = c_d3 - p["C_o"] - p["C_gd3"]                     # d3 to ground
     p["g_of"] = d.lo(i_d3 - p["g_mf3"] * a).real                 # Mp3's drain to VIN (1/r_of)
-    p["G_f4"] = p["G_d3"] - p["g_of"]                            # Mf4 diode and sink, d3 to ground
+    p["G_f4"] = p["G_d3"] - p["g_of"]                            # R_d3, d3 to ground
     # gp: (G_p1 + s C_gpv)(v_in - v_gp) + s C_gd3 (v_d3 - v_gp) = (g_ob1 + s C_f) v_gp,
     # so with q = (1 - h_gp)/h_gp:  r = g_ob1 + s C_f - s C_gpv q
     q = a / h_gp

@@ -142,7 +142,7 @@ def stamp_pass(c, p):
 
 
 def stamp_ffc(c, p, ffc="on"):
-    """FFC: C_f on the sense diode Mp1 (gp); Mp3 (g_mf3) into the diode Mf4 (d3); C_o into fb."""
+    """FFC: C_f on the sense diode Mp1 (gp); Mp3 (g_mf3) into R_d3 || C_d3 (d3); C_o into fb."""
     if ffc not in FFC_VARIANTS:
         raise ValueError(f"ffc variant {ffc!r}")
     x = p["ffc"]
@@ -155,7 +155,7 @@ def stamp_ffc(c, p, ffc="on"):
     c.vccs("gnd", "gp", "nb", "gnd", x["g_b1"])         # Mp1's sink follows nb
     c.vccs("d3", "vin", "vin", "gp", g_mf3)             # Mp3: g_mf3 V_SG into d3
     c.conductance("d3", "vin", x["g_of"])               # Mp3's drain, to VIN (r_of)
-    c.conductance("d3", "gnd", x["G_f4"])               # Mf4 diode
+    c.conductance("d3", "gnd", x["G_f4"])               # R_d3 (the first cut: the diode Mf4)
     c.capacitor("gp", "d3", x["C_gd3"])                 # Mp3's C_gd and wiring
     c.capacitor("d3", "gnd", x["C_d3"])
     c.vccs("gnd", "d3", "nb", "gnd", x["g_b3"])         # d3's sink follows nb

@@ -67,7 +67,7 @@ the nodes it joins in the circuit.
 | | bleeder g_mbl v_nb, g_og | vout -> gnd | vout per v_nb; vout's admittance |
 | FFC | Mp1 diode G_p1 = g_mf3/4, C_gpv to VIN; C_f, g_ob1 to ground | gp | gp per v_in (and per v_fb for C_gd3) |
 | | Mp3 g_mf3 (v_in - v_gp), r_of = 1/g_of | vin -> d3 | d3's current per v_in (d3's admittance from the fb drive, with C_o) |
-| | Mf4 diode G_f4, C_d3; C_gd3 (Mp3's C_gd, gp - d3) | d3 | fb drive: d3 per v_fb |
+| | R_d3 as G_f4, C_d3 (with the 1 pF capacitor); C_gd3 (Mp3's C_gd, gp - d3) | d3 | fb drive: d3 per v_fb |
 | | C_o | d3 - fb | fb's current per v_d3 at 1 MHz |
 | | sinks g_b1 v_nb, g_b3 v_nb | gp, d3 -> gnd | gp, d3 per v_nb |
 | div | R_u (18 units), R_t (tap unit), R_f2; their capacitances | vout - pgtap - fb - gnd | the three-port's admittances |
