@@ -388,6 +388,56 @@ unless said otherwise.
 - **Model: divider noise read with the tap held** counted the tap unit's
   thermal current (116 uVrms at ss_cold). Fix: the tap free in the noise run.
 
+## Line edges and the FFC (line bench)
+
+Figures from the line bench (benches/line.sp: VIN +100 mV in 10 ns up from
+1.5 V, -100 mV down from 1.9 V, -400 mV and +400 mV in 100 ns; two
+regulators, the FFC connected and disconnected), drawn core extracted, and
+from scratch reruns of that deck and of the psr deck with napreg_ffc's
+netlist changed, 2026-12-24.
+
+- **The first cut's FFC added 38 to 44 mV to a step's excursion at 10 mA**
+  (41.5 at tt, 43.7 at ss_hot; 78 and 124 mV at 0.1 mA, tt and ss_cold),
+  against the row's 5 mV. Causes, two: (1) linear: the s^2 injection rose to
+  its own poles (1.1 and 5 MHz) and added +1 dB to VOUT/VIN at 1.5 to 5 MHz,
+  where VOUT already follows VIN; with every step cut to a tenth the extra
+  was 1 to 4.8 mV, so most of it scales with the step; (2) large signal:
+  gp was pulled up by Mp1 without bound but down only by its 1.25 uA sink,
+  and d3 was held up by a diode but fell to 0 V when Mp3 turned off: a 400 mV
+  fall left Mp1 off for ~0.7 us, d3 fell from 0.77 to 0.34 V and kicked fb
+  20 mV down, and the loop's rebound ran 25 mV higher than without the FFC.
+- **Attempt 1, band limit alone** (a capacitor C_d3 from d3 to VSS, d3's
+  pole from 5 MHz down to ~0.5 to 0.85 MHz): the extra fell to 22.6 to 33.9
+  mV at ss_hot, 10 mA, but the pole's phase at 200 kHz cost ffc_gain_200k
+  from 7.6 to 3.8 dB at ss_cold (4 pF), and the 400 mV fall's rebound stayed
+  (it is the large-signal part).
+- **Attempt 2, a class-AB pull-down on gp** (a PMOS from gp to VSS whose gate
+  follows VIN two diode drops down, from a replica stack): at VIN 1.5 V the
+  stack's sink sat at 0.12 V in triode, the FFC's d3 collapsed, ffc_gain_100k
+  went to -4.7 dB and the extra to 77.5 mV. No headroom for two hv V_SG in
+  series at 1.5 V; not kept.
+- **Attempt 3, built: symmetric bounds and a band limit.** Mp1 and Mp3 take
+  their sources through limiters that saturate at twice their quiescent
+  current, so gp and d3 slew at +-1 quiescent current; d3's load is a
+  resistor (ten rppd units, 76 kohm), so its swing is +-0.5 V around its
+  level; C_d3 (1 pF) puts d3's pole beside gp's (~1.3 to 1.5 MHz). At 10 mA
+  the extra is 20.3 to 23.3 mV at the four corners; at 0.1 mA 45 to 136 mV
+  (ss_cold), where the first cut gave 124 mV: the slow light-load loop rings
+  on what is left. Costs: ffc_gain_200k 4.5 to 7.5 dB (was 7.6 to 10.3),
+  psr_100k -47.6 dB at ss_cold (was -48.7), and psr_1m 1.5 to 2.7 dB worse
+  (the FFC now lags at 1 MHz instead of helping by +0.9 dB); psr_max at
+  10 mA +0.26 to +0.35 dB (was +0.76 to +0.86). The row stays on
+  signoff/pending with these figures: with 3 dB still to give at 200 kHz
+  through this loop, the FFC's share at 1.5 to 5 MHz stays above the 1.3 %
+  that 5 mV on a 400 mV step asks. The compensation is reworked next.
+- **Resistive d3 with limiters but the first cut's diode load** (a variant
+  tried beside attempt 3): 26.4 mV against 20.6 mV at ss_hot with the same
+  gains: the diode's clamp is one-sided. Not kept.
+- **The line bench's VOUT stays above 1.32 V** (1.34 to 1.47 V; 1.32 to
+  1.39 V with the FFC disconnected): VOUT follows VIN above f_u through the
+  inner Miller Cc (+100 mV in 10 ns lifts VOUT 78 to 94 mV at once). Not an
+  FFC fault; on signoff/pending (line_vout_max) for the compensation rework.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
