@@ -424,7 +424,7 @@ netlist changed, 2026-12-24.
   the extra is 20.3 to 23.3 mV at the four corners; at 0.1 mA 45 to 136 mV
   (ss_cold), where the first cut gave 124 mV: the slow light-load loop rings
   on what is left. Costs: ffc_gain_200k 4.5 to 7.5 dB (was 7.6 to 10.3),
-  psr_100k -47.6 dB at ss_cold (was -48.7), and psr_1m 1.5 to 2.7 dB worse
+  psr_100k -47.6 dB at ss_cold (was -48.7), and psr_1m 1.4 to 2.9 dB worse
   (the FFC now lags at 1 MHz instead of helping by +0.9 dB); psr_max at
   10 mA +0.26 to +0.35 dB (was +0.76 to +0.86). The row stays on
   signoff/pending with these figures: with 3 dB still to give at 200 kHz
