@@ -4,14 +4,18 @@
 * One transient through every mode change: EN rises at 1 us; load 0.1 mA,
 * stepped to 10 mA at 20 us (1 us edge); line step VIN down 0.4 V at 30 us and
 * back at 40 us (1 us edges); EN low at 50 us from 10 mA; EN high again at
-* 60 us. The load is 50 pF plus a resistive sink (a B-source whose
-* conductance follows a PWL: the load a CDR block presents; a current source
-* would drive VOUT below ground with EN low).
+* 60 us; VOUT shorted to VSS through 1 ohm from 76 to 96 us (10 ns edges; the
+* current limit holds the pass) and released, at 10 mA. The load is 50 pF
+* plus a resistive sink (a B-source whose conductance follows a PWL: the load
+* a CDR block presents; a current source would drive VOUT below ground with
+* EN low), and the short a second such B-source.
 * The lv devices are ea1's input pair and its soft-start input; their
 * terminal nets are written to stress_lv.txt and meas/stress.py (the post
 * script) takes the largest |v_a - v_b| over every pair and time. The bench
 * stops with an error unless the enable took place (VOUT regulated at 19 us
-* and at 49 us) and the power-down did (VOUT below 0.1 V at 59 us).
+* and at 49 us), the power-down did (VOUT below 0.1 V at 59 us), the
+* re-enable did (regulated at 74 us), the short did (VOUT below 0.1 V at
+* 95 us) and the recovery from it did (regulated at 109 us).
 .param ten=1u
 .include env.inc
 * after env.inc, whose defaults these replace
@@ -23,18 +27,27 @@ CL vout 0 50p
 * load conductance: 0.1 mA at 1.2 V from 9 us, 10 mA at 1.2 V from 21 us
 VGL gl 0 pwl(0 0 9u 0 10u {0.1m/1.2} 20u {0.1m/1.2} 21u {10m/1.2})
 BL vout 0 i = v(vout)*v(gl)
+* the short: 1 ohm (conductance 1 S) from 76 to 96 us, 10 ns edges
+VGS gs 0 pwl(0 0 76u 0 76.01u 1 96u 1 96.01u 0 110u 0)
+BS vout 0 i = v(vout)*v(gs)
 .control
 set num_threads=1
 save v(vout) v(xdut.xea.x1.n1d) v(fb) v(xdut.xea.x1.cs) v(n1) v(vref) v(xdut.xea.x1.ss)
 * steps of at most 10 ns (error control shortens them on EN's 1 ns edges);
 * against 2 ns at tt, 1.9 V: lv_max_v 0.7582 against 0.7573 V
-tran 10n 75u
+tran 10n 110u
 meas tran v19 find v(vout) at=19u
 meas tran v49 find v(vout) at=49u
 meas tran v59 find v(vout) at=59u
 meas tran v74 find v(vout) at=74u
-if abs(v19 - 1.2) > 0.05 | abs(v49 - 1.2) > 0.05 | abs(v74 - 1.2) > 0.05
-  echo "ERROR: stress: the enable did not take place (VOUT $&v19, $&v49, $&v74 V)"
+meas tran v95 find v(vout) at=95u
+meas tran v109 find v(vout) at=109u
+if abs(v19 - 1.2) > 0.05 | abs(v49 - 1.2) > 0.05 | abs(v74 - 1.2) > 0.05 | abs(v109 - 1.2) > 0.05
+  echo "ERROR: stress: the enable did not take place (VOUT $&v19, $&v49, $&v74, $&v109 V)"
+  quit 1
+end
+if v95 > 0.1
+  echo "ERROR: stress: the short did not take place (VOUT $&v95 V at 95 us)"
   quit 1
 end
 if v59 > 0.1

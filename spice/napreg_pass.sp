@@ -33,11 +33,39 @@ XMPU gate en_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
 * switched, and ea1's clamps act on the same edge with far larger devices.
 * switch: sized for its discharge current limit, no gm/ID row (op: off, 7.21 fA)
 XMDIS vout enb_hv vss vss sg13_hv_nmos w=1u l=2u ng=1
-* Minimum load (bleeder): 14 nb units, ~70 uA (50 to 104 uA over corners).
+* Minimum load (bleeder): 14 nb units, ~70 uA (50 to 104 uA over corners),
+* 13 here and the 14th as the current limit's VOUT diode (XMA's sink below),
+* which draws its unit from VOUT as well.
 * At 0.1 mA the pass is in weak inversion and g_mp sets the pass stage's
 * second pole p2; 70 uA more raises g_mp ~1.7x, which the margin at ea2's
 * input needs (docs/failures.md). Off with the bias when EN is low.
 * table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 5 -> id_w 3.83 A/m, gm/gds 60.6
 *   (op: 70.8 uA / 28 um = 2.53 A/m, gm/ID 6.0 (device 5.9), gm/gds 171, V_DS 1.20 V, V_DSsat 0.27 V)
-XMBL vout nb vss vss sg13_hv_nmos w=28u l=2u ng=14
+XMBL vout nb vss vss sg13_hv_nmos w=26u l=2u ng=13
+*
+* ---- current limit ----
+* Sense: two of the pass's 10 um fingers (1:300), same V_SG. Its drain sd is
+* held near VOUT's level by the common-gate XMB, whose gate ga is a PMOS diode
+* XMA hung from VOUT on one nb unit: XMB is KTH/1 = 15 times XMA, so at the
+* trip point (sense current = 15 I_ref) both carry the same density and sd =
+* VOUT; the pass and its copy then see the same V_SD at every VIN. With VOUT
+* shorted ga bottoms out at VSS and sd sits at XMB's V_SG (~0.7 V): the pass
+* (V_SD = VIN) then carries some % more than 300 times its copy.
+XMS sd gate vin vin sg13_hv_pmos w=20u l=0.4u ng=2
+* XMA: diode from VOUT (own n-well on VOUT), 2u/1u at I_ref; its sink is the
+* bleeder's 14th unit
+XMA ga ga vout vout sg13_hv_pmos w=2u l=1u ng=1
+XMAB ga nb vss vss sg13_hv_nmos w=2u l=2u ng=1
+* XMB: 15 XMA units (own n-well on sd)
+XMB sn ga sd sd sg13_hv_pmos w=30u l=1u ng=15
+* Threshold: 15 nb units (15 I_ref, 77 uA at tt) from sn: below the limit
+* they take the whole sense current in triode (sn near VSS, nothing else
+* conducts); above it the excess lifts sn and flows in the diode XMND.
+XMTH sn nb vss vss sg13_hv_nmos w=30u l=2u ng=15
+XMND sn sn vss vss sg13_hv_nmos w=2u l=1u ng=1
+* Excess x2 (XMNM) into the PMOS diode XMPD, x4 (XMPL) into the gate: the
+* excess times 8 pulls the gate toward VIN against ea2's 20 uA sink.
+XMNM dp sn vss vss sg13_hv_nmos w=4u l=1u ng=2
+XMPD dp dp vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+XMPL gate dp vin vin sg13_hv_pmos w=8u l=0.5u ng=4
 .ends napreg_pass
