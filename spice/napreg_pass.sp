@@ -33,15 +33,25 @@ XMPU gate en_hv vin vin sg13_hv_pmos w=2u l=0.45u ng=1
 * switched, and ea1's clamps act on the same edge with far larger devices.
 * switch: sized for its discharge current limit, no gm/ID row (op: off, 7.21 fA)
 XMDIS vout enb_hv vss vss sg13_hv_nmos w=1u l=2u ng=1
-* Minimum load (bleeder): 14 nb units, ~70 uA (50 to 104 uA over corners),
-* 13 here and the 14th as the current limit's VOUT diode (XMA's sink below),
-* which draws its unit from VOUT as well.
+* Minimum load (bleeder), ~65 uA at tt: an rppd resistor from VOUT (70 squares,
+* ~18.4 kohm) through a switch on the loop's enable, plus the current limit's
+* VOUT diode XMA (one nb unit, below), ~70 uA in all at tt as before.
 * At 0.1 mA the pass is in weak inversion and g_mp sets the pass stage's
 * second pole p2; 70 uA more raises g_mp ~1.7x, which the margin at ea2's
-* input needs (docs/failures.md). Off with the bias when EN is low.
-* table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 5 -> id_w 3.83 A/m, gm/gds 60.6
-*   (op: 70.8 uA / 28 um = 2.53 A/m, gm/ID 6.0 (device 5.9), gm/gds 171, V_DS 1.20 V, V_DSsat 0.27 V)
-XMBL vout nb vss vss sg13_hv_nmos w=26u l=2u ng=13
+* input needs (docs/failures.md).
+* A resistor, not nb units: 14 nb units followed I_ref's spread (3.75 to
+* 7.2 uA, 52 to 101 uA of bleeder) and left the macro at 232 uA at ff_hot;
+* rppd spreads with its sheet and tempco only (iq_core, schematic, 0.1 mA:
+* ss_cold 138, tt 168, ss_hot 163, ff_hot 212 uA against 125, 168, 174 and
+* 232 uA with 14 nb units). The cost: less bleeder at ff_hot (the hot, fast
+* corner, where ea2's g_m2 still follows I_ref) moves the light-load margin
+* there from 51.3 to 50.0 deg (stab, 0.1 mA).
+* Off with EN low (the switch), so VOUT's discharge stays the current-limited
+* XMDIS alone (DR-7).
+XRBL vout bl vss rppd w=1u l=70u b=0
+* switch: sized for on-resistance (~0.3 kohm in triode at V_GS = VIN, under
+* 2 % of the resistor), no gm/ID row
+XMBS bl en_hv vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 *
 * ---- current limit ----
 * Sense: two of the pass's 10 um fingers (1:300), same V_SG. Its drain sd is
