@@ -54,27 +54,50 @@ XRBL vout bl vss rppd w=1u l=70u b=0
 XMBS bl en_hv vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 *
 * ---- current limit ----
-* Sense: two of the pass's 10 um fingers (1:300), same V_SG. Its drain sd is
-* held near VOUT's level by the common-gate XMB, whose gate ga is a PMOS diode
-* XMA hung from VOUT on one nb unit: XMB is KTH/1 = 15 times XMA, so at the
-* trip point (sense current = 15 I_ref) both carry the same density and sd =
-* VOUT; the pass and its copy then see the same V_SD at every VIN. With VOUT
-* shorted ga bottoms out at VSS and sd sits at XMB's V_SG (~0.7 V): the pass
-* (V_SD = VIN) then carries some % more than 300 times its copy.
+* Nothing else limits the pass: VOUT shorted through 1 ohm drew 329 mA at tt
+* (1.19 A peak) with the error amplifier driving the gate to its floor. The
+* limit: a 1:300 copy of the pass at the same V_SG, whose current is compared
+* with 15 I_ref; the excess, times 8, pulls the gate toward VIN against ea2's
+* 20 uA sink. Limit = 300 x 15 x I_ref: 23 mA at tt, 17 (ss_cold) to 34 mA
+* (ff_hot) over I_ref's 3.75 to 7.2 uA (short bench: ilim_2pct 16.7 to
+* 33.5 mA, isc 18.0 to 34.5 mA). Below the limit every device after the
+* threshold is off (op 10 mA: XMND 66 fA, XMPL 94 pA), so the loop's rows
+* at 10 mA do not see it.
+* Sense: two of the pass's 10 um fingers (1:300), same V_SG.
+* table: gmid_sg13_hv_pmos.csv tt l=0.4u gm/ID 7.5 -> id_w 2.36 A/m, gm/gds 68.6
+*   (op 10 mA: 33.9 uA / 20 um = 1.69 A/m, gm/ID 8.6, gm/gds 113, V_DS 0.71 V, V_DSsat 0.18 V;
+*   op in the short, tt 1.9 V: 76.8 uA against the pass's 24.3 mA (1:316), V_DS 0.75 V, V_DSsat 0.24 V)
 XMS sd gate vin vin sg13_hv_pmos w=20u l=0.4u ng=2
-* XMA: diode from VOUT (own n-well on VOUT), 2u/1u at I_ref; its sink is the
-* bleeder's 14th unit
+* Its drain sd is held near VOUT's level by the common gate XMB, whose gate
+* ga is a PMOS diode XMA from VOUT: XMB is 15 XMA units, so at the trip point
+* (XMB at 15 times XMA's current) sd sits at VOUT and the copy sees the
+* pass's V_SD. At 0.1 to 10 mA ga sits 1 V below VOUT (XMA 2u/1u, its sink
+* in triode), sd 0.1 V below it (op 10 mA: ga 0.19 V, sd 1.09 V). Shorted,
+* ga falls to VSS and sd to XMB's V_SG (~1.05 V), so the copy sees 0.75 V
+* where the pass sees VIN: the pass then carries ~5 % more than 300 copies.
+* XMA: diode from VOUT (own n-well on VOUT), 2u/1u; its sink is one nb unit,
+* the 14th unit of the former bleeder
+*   (op 10 mA: 4.3 uA, V_SG 1.01 V; the sink XMAB in triode, V_DS 0.19 V)
 XMA ga ga vout vout sg13_hv_pmos w=2u l=1u ng=1
 XMAB ga nb vss vss sg13_hv_nmos w=2u l=2u ng=1
 * XMB: 15 XMA units (own n-well on sd)
+*   (op 10 mA: 33.9 uA, V_SG 0.90 V, V_DS 1.02 V; short: 76.8 uA, V_DS 0.31 V, V_DSsat 0.29 V)
 XMB sn ga sd sd sg13_hv_pmos w=30u l=1u ng=15
 * Threshold: 15 nb units (15 I_ref, 77 uA at tt) from sn: below the limit
 * they take the whole sense current in triode (sn near VSS, nothing else
 * conducts); above it the excess lifts sn and flows in the diode XMND.
+*   (op 10 mA: 33.9 uA in triode, V_DS 0.07 V; short: 74.5 uA, V_DS 0.74 V, V_DSsat 0.27 V)
 XMTH sn nb vss vss sg13_hv_nmos w=30u l=2u ng=15
+* Excess x2 (XMND:XMNM 1:2) into the PMOS diode XMPD, x4 (XMPD:XMPL 1:4)
+* into the gate: 8 times the excess. ea2's sink (4 I_ref) then sets the
+* excess the limit settles at: 20 uA / 8 = 2.5 uA, ~3 % over the threshold.
+* An 8x current gain on the ~30 pF gate (C_gs with Cc to a shorted VOUT)
+* puts the limit loop's crossover near 10 MHz with the sn and dp poles
+* higher; the short's settled current shows no ringing (short bench, max
+* VOUT over the last 5 us equals its mean to 4 digits).
+* switch-like sizes, no gm/ID rows (off below the limit):
+*   (op in the short: XMND 2.4 uA, XMNM 4.9 uA, XMPL 19.5 uA, V_SG 0.87 V)
 XMND sn sn vss vss sg13_hv_nmos w=2u l=1u ng=1
-* Excess x2 (XMNM) into the PMOS diode XMPD, x4 (XMPL) into the gate: the
-* excess times 8 pulls the gate toward VIN against ea2's 20 uA sink.
 XMNM dp sn vss vss sg13_hv_nmos w=4u l=1u ng=2
 XMPD dp dp vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 XMPL gate dp vin vin sg13_hv_pmos w=8u l=0.5u ng=4
