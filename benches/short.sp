@@ -1,24 +1,28 @@
-* napreg short: current limit and short circuit at 50 pF (rows ilim, isc, t_recover, pg_short)
+* napreg short: current limit and short circuit at 50 pF (rows ilim, isc, t_recover, pg_short, vout_peak_short)
 * Start: cold (EN's dc value is low, env.inc): the initial operating point is
 * the powered-down macro and EN at 1 us is a cold enable.
 * The load is 50 pF plus a resistive sink, a B-source whose conductance
 * follows a PWL (the bench's load, not part of the macro; a current source
 * would drive VOUT below ground once the limit holds):
 *   9-10 us:   0 to 10 mA at 1.2 V, held to 20 us;
-*   20-60 us:  a slow ramp to 60 mA at 1.2 V (1.25 mA/us; the 50 pF takes
-*              under 1 uA of it); ilim_2pct_ma is the load current when VOUT
-*              has fallen 2 % below its value at 10 mA (mean of 18-20 us);
+*   20-60 us:  a slow ramp to 60 mA at 1.2 V (1.25 mA/us; once the limit
+*              holds, VOUT falls ~0.03 V/us and the 50 pF takes ~2 uA);
+*              ilim_2pct_ma is the load current when VOUT has fallen 2 %
+*              below its value at 10 mA (mean of 18-19.9 us);
 *   60-61 us:  back to 10 mA (VOUT recovers);
 *   80 us:     the short: a second B-source of 1 ohm switched on with a 10 ns
 *              edge, held for 20 us, switched off at 100 us with a 10 ns edge.
 * Figures: isc_ma, the current out of VOUT into both loads averaged over the
 * last 5 us of the short (settled), and isc_peak_ma, its greatest value;
 * t_recover_us from the release (100 us) to the last time VOUT leaves the
-* window 1.2 V +-2 %; pg_short_min_v, the least pg_raw (napreg_core's pg
+* window 1.2 V +-2 %, and vout_peak_recover_v, VOUT's greatest value after
+* the release; pg_short_min_v, the least pg_raw (napreg_core's pg
 * output) over the last 10 us of the short, and pg_short_fell, 1 when pg_raw
 * was high before the short and fell under 10 % of VDDD during it.
-* The bench stops with an error unless VOUT is regulated at 19.9, 79.9 and
-* 139.9 us (enable, recovery from the ramp, recovery from the short).
+* The bench stops with an error unless VOUT is regulated (within 2 % on
+* average) over 18-19.9, 78-79.9 and 138-139.9 us (enable, recovery from the
+* ramp, recovery from the short), falls 2 % on the ramp, is held under 0.2 V
+* by the short, and every figure's measure took place.
 .param ten=1u
 .include env.inc
 .csparam vdddc={vddd}
@@ -74,6 +78,10 @@ if isc < 1m | ipk < 1m
 end
 let vsh = -1
 meas tran vsh max v(vout) from=95u to=100u
+if vsh < 0 | vsh > 0.2
+  echo "ERROR: short: VOUT not held low by the short ($&vsh V)"
+  quit 1
+end
 * ---- PG ----
 let pgpre = -1
 let pgmin = -1
@@ -92,6 +100,10 @@ let vlo = 1.2*0.98
 let vhi = 1.2*1.02
 let vpk = -1
 meas tran vpk max v(vout) from=100u to=140u
+if vpk < 1.176
+  echo "ERROR: short: VOUT's peak after the release not measured ($&vpk V)"
+  quit 1
+end
 let tlo = -1
 meas tran tlo when v(vout)=$&vlo cross=last from=100u to=140u
 if tlo < 100u

@@ -42,10 +42,11 @@ XMDIS vout enb_hv vss vss sg13_hv_nmos w=1u l=2u ng=1
 * A resistor, not nb units: 14 nb units followed I_ref's spread (3.75 to
 * 7.2 uA, 52 to 101 uA of bleeder) and left the macro at 232 uA at ff_hot;
 * rppd spreads with its sheet and tempco only (iq_core, schematic, 0.1 mA:
-* ss_cold 138, tt 168, ss_hot 163, ff_hot 212 uA against 125, 168, 174 and
+* ss_cold 137, tt 168, ss_hot 162, ff_hot 211 uA against 125, 168, 174 and
 * 232 uA with 14 nb units). The cost: less bleeder at ff_hot (the hot, fast
 * corner, where ea2's g_m2 still follows I_ref) moves the light-load margin
-* there from 51.3 to 50.0 deg (stab, 0.1 mA).
+* there from 51.3 to 49.9 deg (stab, 0.1 mA; ss_cold 59.3 to 60.1, tt 55.9
+* to 56.1, ss_hot 56.1 to 55.2 deg).
 * Off with EN low (the switch), so VOUT's discharge stays the current-limited
 * XMDIS alone (DR-7).
 XRBL vout bl vss rppd w=1u l=70u b=0
