@@ -49,9 +49,10 @@ XMDIS vout enb_hv vss vss sg13_hv_nmos w=1u l=2u ng=1
 * to 56.1, ss_hot 56.1 to 55.2 deg).
 * Off with EN low (the switch), so VOUT's discharge stays the current-limited
 * XMDIS alone (DR-7).
+* resistor, no gm/ID row (op 10 mA: 65.6 uA at VOUT 1.2 V, with the switch)
 XRBL vout bl vss rppd w=1u l=70u b=0
-* switch: sized for on-resistance (~0.3 kohm in triode at V_GS = VIN, under
-* 2 % of the resistor), no gm/ID row
+* switch: sized for on-resistance, no gm/ID row (op 10 mA: V_DS 15 mV at
+* 65.6 uA, 0.23 kohm in triode at V_GS = VIN, ~1 % of the resistor)
 XMBS bl en_hv vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 *
 * ---- current limit ----
