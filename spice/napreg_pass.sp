@@ -93,10 +93,12 @@ XMTH sn nb vss vss sg13_hv_nmos w=30u l=2u ng=15
 * Excess x2 (XMND:XMNM 1:2) into the PMOS diode XMPD, x4 (XMPD:XMPL 1:4)
 * into the gate: 8 times the excess. ea2's sink (4 I_ref) then sets the
 * excess the limit settles at: 20 uA / 8 = 2.5 uA, ~3 % over the threshold.
-* An 8x current gain on the ~30 pF gate (C_gs with Cc to a shorted VOUT)
-* puts the limit loop's crossover near 10 MHz with the sn and dp poles
-* higher; the short's settled current shows no ringing (short bench, max
-* VOUT over the last 5 us equals its mean to 4 digits).
+* By hand, 8 x g_m(copy) ~5 mS on the ~30 pF gate (C_gs, and Cc to a
+* shorted VOUT) puts the limit loop's crossover near 25 MHz, under the sn
+* and dp poles; no AC run of this loop was made. What was run: the short's
+* settled current shows no ringing (short bench, every corner: VOUT's
+* greatest value over the last 5 us equals its mean to 4 digits) and VOUT
+* falls monotonically on the overload ramp (scratch run, ss_cold 1.9 V).
 * switch-like sizes, no gm/ID rows (off below the limit):
 *   (op in the short: XMND 2.4 uA, XMNM 4.9 uA, XMPL 19.5 uA, V_SG 0.87 V)
 XMND sn sn vss vss sg13_hv_nmos w=2u l=1u ng=1
