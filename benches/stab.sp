@@ -26,6 +26,11 @@
 .nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.x1.ss)=0.95
 * the pull-up boost idles with bc near VSS and bd near VIN
 .nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4}
+* the FFC's inner nodes at their levels (op at tt): its limiters' bias lb,
+* their outputs s1 and s3 (~60 mV under VIN), gp and d3; without them one
+* mismatch sample's FFC-disconnected op at ss_cold failed in ngspice
+* (gmin and source stepping, then the transient op), 2026-12-24
+.nodeset v(xdut.xffc.lb)={vdd-1.05} v(xdut.xffc.s1)={vdd-0.06} v(xdut.xffc.s3)={vdd-0.06} v(xdut.xffc.gp)={vdd-0.97} v(xdut.xffc.d3)=0.48
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
 XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core

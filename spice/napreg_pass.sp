@@ -59,10 +59,11 @@ XMBS bl en_hv vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 * Nothing else limits the pass: VOUT shorted through 1 ohm drew 329 mA at tt
 * (1.19 A peak) with the error amplifier driving the gate to its floor. The
 * limit: a 1:300 copy of the pass at the same V_SG, whose current is compared
-* with 15 I_ref; the excess, times 8, pulls the gate toward VIN against ea2's
-* 20 uA sink. Limit = 300 x 15 x I_ref: 23 mA at tt, 17 (ss_cold) to 34 mA
-* (ff_hot) over I_ref's 3.75 to 7.2 uA (short bench: ilim_2pct 16.7 to
-* 33.5 mA, isc 18.0 to 34.5 mA). Below the limit every device after the
+* with 16 I_ref; the excess, times 8, pulls the gate toward VIN against ea2's
+* 20 uA sink. Limit = 300 x 16 x I_ref: ~25 mA at tt, ~18 (ss_cold) to
+* ~37 mA (ff_hot) over I_ref's 3.75 to 7.2 uA. 16 and not 15 units: with 15
+* the least of 30 mismatch samples at ss_cold gave 14.6 mA against the 15 mA
+* row (short bench, sigma 1.0 mA); 17 would put isc at ff_hot near 39 mA. Below the limit every device after the
 * threshold is off (op 10 mA: XMND 66 fA, XMPL 94 pA), so the loop's rows
 * at 10 mA do not see it.
 * Sense: two of the pass's 10 um fingers (1:300), same V_SG.
@@ -71,8 +72,8 @@ XMBS bl en_hv vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 *   op in the short, tt 1.9 V: 76.8 uA against the pass's 24.3 mA (1:316), V_DS 0.75 V, V_DSsat 0.24 V)
 XMS sd gate vin vin sg13_hv_pmos w=20u l=0.4u ng=2
 * Its drain sd is held near VOUT's level by the common gate XMB, whose gate
-* ga is a PMOS diode XMA from VOUT: XMB is 15 XMA units, so at the trip point
-* (XMB at 15 times XMA's current) sd sits at VOUT and the copy sees the
+* ga is a PMOS diode XMA from VOUT: XMB is 16 XMA units, so at the trip point
+* (XMB at 16 times XMA's current) sd sits at VOUT and the copy sees the
 * pass's V_SD. At 0.1 to 10 mA ga sits 1 V below VOUT (XMA 2u/1u, its sink
 * in triode), sd 0.1 V below it (op 10 mA: ga 0.19 V, sd 1.09 V). Shorted,
 * ga falls to VSS and sd to XMB's V_SG (~1.05 V), so the copy sees 0.75 V
@@ -82,14 +83,14 @@ XMS sd gate vin vin sg13_hv_pmos w=20u l=0.4u ng=2
 *   (op 10 mA: 4.3 uA, V_SG 1.01 V; the sink XMAB in triode, V_DS 0.19 V)
 XMA ga ga vout vout sg13_hv_pmos w=2u l=1u ng=1
 XMAB ga nb vss vss sg13_hv_nmos w=2u l=2u ng=1
-* XMB: 15 XMA units (own n-well on sd)
-*   (op 10 mA: 33.9 uA, V_SG 0.90 V, V_DS 1.02 V; short: 76.8 uA, V_DS 0.31 V, V_DSsat 0.29 V)
-XMB sn ga sd sd sg13_hv_pmos w=30u l=1u ng=15
-* Threshold: 15 nb units (15 I_ref, 77 uA at tt) from sn: below the limit
+* XMB: 16 XMA units (own n-well on sd)
+*   (ops read with 15 units: op 10 mA: 33.9 uA, V_SG 0.90 V, V_DS 1.02 V; short: 76.8 uA, V_DS 0.31 V, V_DSsat 0.29 V)
+XMB sn ga sd sd sg13_hv_pmos w=32u l=1u ng=16
+* Threshold: 16 nb units (16 I_ref, 82 uA at tt) from sn: below the limit
 * they take the whole sense current in triode (sn near VSS, nothing else
 * conducts); above it the excess lifts sn and flows in the diode XMND.
-*   (op 10 mA: 33.9 uA in triode, V_DS 0.07 V; short: 74.5 uA, V_DS 0.74 V, V_DSsat 0.27 V)
-XMTH sn nb vss vss sg13_hv_nmos w=30u l=2u ng=15
+*   (ops read with 15 units: op 10 mA: 33.9 uA in triode, V_DS 0.07 V; short: 74.5 uA, V_DS 0.74 V, V_DSsat 0.27 V)
+XMTH sn nb vss vss sg13_hv_nmos w=32u l=2u ng=16
 * Excess x2 (XMND:XMNM 1:2) into the PMOS diode XMPD, x4 (XMPD:XMPL 1:4)
 * into the gate: 8 times the excess. ea2's sink (4 I_ref) then sets the
 * excess the limit settles at: 20 uA / 8 = 2.5 uA, ~3 % over the threshold.
