@@ -1,5 +1,5 @@
-* napreg vdet: the VREF-present detector's threshold and delays (row vdet_threshold)
-* Three copies of napreg_ls + napreg_bias + napreg_vdet + napreg_pgc (the
+* napreg vdet: the supervisor's VREF-present threshold, VIN lockout thresholds and delays (rows vdet_threshold, uvlo_rise, uvlo_fall, uvlo_hyst, mc_uvlo_rise, mc_uvlo_fall)
+* Four copies of napreg_ls + napreg_bias + napreg_vdet + napreg_pgc (the
 * comparator and its down-shift), fed as in the macro: VIN from {vdd}, VDDD
 * from {vddd}, EN (VDDD logic) through 1 kohm with 1 ns edges, VREF through
 * 1 kohm with 10 pF of routing, pgtap through 30 kohm (the divider's tap).
@@ -15,9 +15,19 @@
 *      (self-check)
 *   D  EN at 2 us, VREF arrives at 10 us with a 1 us edge: t_ssr_vref_us
 *      (start of VREF's edge to ssr released)
+*   U  VIN's under-voltage lockout: VREF present, VIN (through 1 ohm) at
+*      1.1 V, EN at 2 us, VIN ramps 1.1 -> 1.6 V over 10..260 us (2 mV/us)
+*      and back to 1.1 V over 270..520 us: uvlo_rise_v is VIN where ssr
+*      falls through VIN/2 (ready), uvlo_fall_v where it rises again,
+*      uvlo_hyst_mv their difference; i_uvlo_ua is the supervisor's VIN
+*      current (both comparators and the divider) at VIN 1.6 V, ready
+*      (information); ssr must be high (locked out) at 1.1 V after EN, or
+*      the case would not test the lockout, and must not cross back within
+*      the ramp after either trip (no chatter) (self-checks)
 * The deck stops with an error when a measure fails, when C's PG never rises,
-* or when the bias never started. VREF at 0 (PG held low by the detector
-* alone) is benches/vref0.sp.
+* when U's ssr is not high at VIN 1.1 V or crosses back after a trip, or
+* when the bias never started. VREF at 0 (PG held low by the detector alone)
+* is benches/vref0.sp.
 .param ten=2u
 
 VVDDD vddd 0 dc {vddd}
@@ -28,6 +38,9 @@ VREFP vrefp_s 0 dc 0.6
 VREFL vrefl_s 0 dc 0 pwl(0 0 10u 0 11u 0.6)
 * pgtap source: C 50 mV above VREF
 VPTC ptc_s 0 dc 0.65
+VINUS vinu_s 0 dc 1.1 pwl(0 1.1 10u 1.1 260u 1.6 270u 1.6 520u 1.1)
+* U has its own VREF, so that i_vref_pa stays C's alone
+VREFU vrefu_s 0 dc 0.6
 
 * ---- B: slow VREF ramp (threshold) ----
 VINB vin vinb 0
@@ -73,18 +86,37 @@ XPD vind vddd 0 en_hvd enb_hvd pbd nbd pgtapd vrefd vrokd pgd napreg_pgc
 CSD ssrd 0 30f
 CPD pgd 0 8f
 
+* ---- U: VIN ramp up and down (lockout thresholds) ----
+RVINU vinu_s vinu 1
+* the rail's own decoupling at the macro (estimated); without it the 1 ohm
+* node has no capacitance at all
+CVU vinu 0 100p
+VIDU vinu vindu 0
+RENU en_s enu 1k
+CENU enu 0 20f
+RREFU vrefu_s vrefu 1k
+CREFU vrefu 0 10p
+RPTU vrefu_s pgtapu 30k
+XLSU enu vddd vinu 0 en_hvu enb_hvu napreg_ls
+XBU vinu 0 en_hvu enb_hvu pbu nbu ncu pcu napreg_bias
+XDU vindu 0 en_hvu enb_hvu pbu vrefu ssru vroku napreg_vdet
+XPU vinu vddd 0 en_hvu enb_hvu pbu nbu pgtapu vrefu vroku pgu napreg_pgc
+CSU ssru 0 30f
+CPU pgu 0 8f
+
 * the detectors' bias lines carry the macro's other pb gates (~20 units)
 * and wire, estimated
 XWB pbb vinb cparasitic c=0.5p
 XWC pbc vinc cparasitic c=0.5p
 XWD pbd vind cparasitic c=0.5p
+XWU pbu vinu cparasitic c=0.5p
 
 VVIN vin 0 dc {vdd}
 
 .control
 set num_threads=1
-save i(vrefp) v(vin) v(vddd) v(vrefb) v(ssrb) v(pgc) v(ssrc) v(enc) v(ssrd) v(nbc) i(vidc)
-tran 10n 150u 0 50n
+save i(vrefp) v(vin) v(vddd) v(vrefb) v(ssrb) v(pgc) v(ssrc) v(enc) v(ssrd) v(nbc) i(vidc) v(vinu) v(ssru) i(vidu)
+tran 10n 530u 0 50n
 let vh = v(vin)[0]/2
 let dh = v(vddd)[0]/2
 let nok = 0
@@ -100,6 +132,14 @@ let ioff = 1e30
 let ivr = 1e30
 let tvr = 1e30
 let nbav = 1e30
+let uvr = 1e30
+let uvf = 1e30
+let iuv = 1e30
+let ssu0 = 1e30
+let tur = 1e30
+let tuf = 1e30
+let hmax = 1e30
+let hmin = -1e30
 meas tran thr find v(vrefb) when v(ssrb)=$&vh fall=1 from=10u
 meas tran thf find v(vrefb) when v(ssrb)=$&vh rise=1 from=71u
 meas tran tssr when v(ssrc)=$&vh fall=1 from=2u
@@ -110,6 +150,21 @@ meas tran ioff avg i(vidc) from=0.5u to=1.9u
 meas tran ivr avg i(vrefp) from=90u to=115u
 meas tran tvr when v(ssrd)=$&vh fall=1 from=2u
 meas tran nbav find v(nbc) at=110u
+let hu = v(ssru) - v(vinu)/2
+meas tran ssu0 find hu at=9u
+meas tran uvr find v(vinu) when hu=0 fall=1 from=9u
+meas tran uvf find v(vinu) when hu=0 rise=1 from=265u
+meas tran iuv avg i(vidu) from=261u to=269u
+meas tran tur when hu=0 fall=1 from=9u
+meas tran tuf when hu=0 rise=1 from=265u
+if tur < 259u
+  let tu1 = tur + 1u
+  meas tran hmax max hu from=$&tu1 to=265u
+end
+if tuf < 519u
+  let tu2 = tuf + 1u
+  meas tran hmin min hu from=$&tu2 to=520u
+end
 
 if thr > 1e29
   echo "vdet: ERROR case B: ssr never fell on the VREF ramp (no rising threshold)"
@@ -130,6 +185,20 @@ end
 if tvr > 1e29
   echo "vdet: ERROR case D: ssr never released after VREF arrived"
   let nok = nok + 1
+end
+if uvr > 1e29 | uvf > 1e29 | iuv > 1e29 | ssu0 > 1e29
+  echo "vdet: ERROR case U: a lockout measure failed (ssr never released or never reset on the VIN ramp)"
+  let nok = nok + 1
+end
+if hmax > 0 | hmin < 0
+  echo "vdet: ERROR case U: ssr crossed back within the ramp after a trip (chatter, or a trip at the ramp's end)"
+  let nok = nok + 1
+end
+if ssu0 < 1e29
+  if ssu0 < 0.2
+    echo "vdet: ERROR case U: ssr not high at VIN 1.1 V after EN (the lockout did not hold)"
+    let nok = nok + 1
+  end
 end
 if nbav > 1e29
   echo "vdet: ERROR case C bias measure failed"
@@ -166,5 +235,13 @@ echo "t_pg_c_us = $&t_pg_c_us"
 echo "i_vdet_ua = $&i_vdet_ua"
 echo "i_vdet_off_na = $&i_vdet_off_na"
 echo "i_vref_pa = $&i_vref_pa"
+let uvlo_rise_v = uvr
+let uvlo_fall_v = uvf
+let uvlo_hyst_mv = (uvr - uvf)*1e3
+let i_uvlo_ua = iuv*1e6
+echo "uvlo_rise_v = $&uvlo_rise_v"
+echo "uvlo_fall_v = $&uvlo_fall_v"
+echo "uvlo_hyst_mv = $&uvlo_hyst_mv"
+echo "i_uvlo_ua = $&i_uvlo_ua"
 .endc
 .end

@@ -1,12 +1,43 @@
-* napreg_vdet: VREF-present detector (VIN domain)
+* napreg_vdet: supervisor (VIN domain): VREF-present detector and VIN
+* under-voltage lockout (UVLO)
 *
-* vrok  high (VIN) when EN is high and VREF is present; it enables the loop
-*       (napreg_ea, napreg_pass) and holds napreg_pgc's down-shift (PG low
-*       while it is low).
-* ssr   its complement: high while EN is low or VREF is absent. It resets
-*       the soft start and powers the loop down, so that a VREF arriving
-*       after EN starts the same ramp as an EN step.
-* VREF is a gate input only (one sg13_hv PMOS).
+* vrok  high (VIN) when EN is high, VREF is present and VIN is above its
+*       lockout ("ready"); it enables the loop (napreg_ea, napreg_pass) and
+*       holds napreg_pgc's down-shift (PG low while it is low).
+* ssr   its complement: high while EN is low, VREF is absent or VIN is
+*       locked out. It resets the soft start and powers the loop down, so
+*       that a VREF arriving after EN, or a VIN rising last, starts the same
+*       ramp as an EN step.
+* VREF is a gate input only (two sg13_hv PMOS).
+*
+* UVLO (design-review R4-1). With EN and VREF already up and VIN rising last,
+* the VREF detector alone let the loop go at VIN ~0.93 V: the soft start
+* ended under 1.2 V, the pass gate went to ground and VOUT followed VIN
+* past 1.2 V (1.258 V at ss_hot, 10 mA, 100 us ramp). The lockout holds
+* ready low until VIN passes a rising trip between the VIN at which the
+* loop regulates and 1.5 V:
+*   VIN through an rppd divider (63 units of the detector's own w=1u
+*   l=100u, 28 of them below the tap) to vdiv = (28/63) VIN, compared with
+*   VREF by a comparator like the detector's with its inputs the other way
+*   round: ok when vdiv - VREF passes the built-in offset, so equal inputs,
+*   or both at 0, read "locked out". The divider is a ratio of like units
+*   and VREF is the bandgap's, so the trip moves only with the offset
+*   (14 to 22 mV at the input, PTAT): rising trips 1.381 V (ss_cold),
+*   1.389 V (tt), 1.399 V (ss_hot), 1.398 V (ff_hot), vdet bench case U.
+*   Hysteresis: while ok, XUH bridges the divider's top two units (ratio
+*   61/28): falling trips 1.336 to 1.357 V, 41 to 46 mV lower.
+*   Mismatch (30 samples, ss_cold): rising 1.348 to 1.400 V (sigma 12.5
+*   mV), falling 1.299 to 1.356 V, hysteresis 44.5 to 48.9 mV; +4 sigma on
+*   ff_hot's 1.398 V is 1.448 V, -4 sigma on ss_cold's 1.381 V is 1.331 V.
+*   The VIN at which the running loop holds VOUT within 2 % (VIN ramped
+*   1.5 -> 1.0 -> 1.5 V at 1 mV/us, both loads, scratch runs at the four
+*   corners): at most 1.216 V (ss_hot, 0.1 mA), and an EN step at 1.25 V
+*   starts cleanly (peak 1.215 V at ss_cold): the rising trip leaves
+*   ~0.17 V above it for ea1's headroom through the soft start and ~0.1 V
+*   under 1.5 V for mismatch.
+*   Divider current: 1.1 uA at 1.8 V tt (1.63 Mohm), cut by XUE with EN low
+*   (its gate is enb_hv), so the power-down current does not carry it. The
+*   lockout's comparator draws I_ref/4 from pb as the detector's does.
 *
 * Threshold. VREF is compared with vx = I_x x 10 rppd units of w=1u l=100u
 * (the bias cell's own r, w=1u l=50u, twenty times), with I_x = 0.235 I_ref
@@ -36,11 +67,13 @@
 * n UT ln(4/3): equal or absent inputs (both at 0 while the bias starts with
 * VREF at 0) resolve to "absent". out swings rail to rail into logic.
 * Power-down (en_hv = 0, enb_hv = VIN): the bias cell pulls pb to VIN (every
-* branch off), XCL clamps out to vss (absent), and the NAND's en_hv input
-* forces ssr high at once: no static current. VIN absent: every node at 0,
+* branch off), XCL and XUCL clamp out and uout to vss (absent, locked
+* out), XUE cuts the lockout's divider, and the NAND's en_hv input forces
+* ssr high at once: no static current. VIN absent: every node at 0,
 * vrok = 0, which napreg_pgc's down-shift reads as "not present".
-* Current with VREF present: 2.4 uA (ss_cold) to 4.5 uA (ff_hot), 3.2 uA at
-* tt (vdet bench); 0.08 to 0.39 nA with EN low.
+* Current with VREF present and VIN above the lockout: 4.4 uA (ss_cold) to
+* 8.3 uA (ff_hot), 6.2 uA at tt (3.2 uA before the lockout; vdet bench,
+* i_vdet_ua); 0.14 to 0.60 nA with EN low.
 *
 * Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
@@ -118,6 +151,132 @@ XPO out dp vin vin sg13_hv_pmos w=3u l=4u ng=3
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, V_DS 1.80 V)
 XCL out enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 
+* ---- UVLO: VIN divider ----
+* enable switch at the top: off with EN low (enb_hv = VIN), so the divider
+* draws nothing in power-down and every tap sits at 0; on-resistance ~5
+* kohm at V_SG 1.8 V (op), 0.3 % of the divider
+* switch: sized for on-resistance/leakage, no gm/ID row
+* (op: on, 1.14 uA, V_DS 5.5 mV)
+XUE ut enb_hv vin vin sg13_hv_pmos w=2u l=0.5u ng=1
+* 63 units of w=1u l=100u (the detector's unit, ~25.8 kohm at tt): 35 above
+* the tap (the top two bridged by XUH while ok), 28 below
+XUR1 ut u1 vss rppd w=1u l=100u b=0
+XUR2 u1 u2 vss rppd w=1u l=100u b=0
+XUR3 u2 u3 vss rppd w=1u l=100u b=0
+XUR4 u3 u4 vss rppd w=1u l=100u b=0
+XUR5 u4 u5 vss rppd w=1u l=100u b=0
+XUR6 u5 u6 vss rppd w=1u l=100u b=0
+XUR7 u6 u7 vss rppd w=1u l=100u b=0
+XUR8 u7 u8 vss rppd w=1u l=100u b=0
+XUR9 u8 u9 vss rppd w=1u l=100u b=0
+XUR10 u9 u10 vss rppd w=1u l=100u b=0
+XUR11 u10 u11 vss rppd w=1u l=100u b=0
+XUR12 u11 u12 vss rppd w=1u l=100u b=0
+XUR13 u12 u13 vss rppd w=1u l=100u b=0
+XUR14 u13 u14 vss rppd w=1u l=100u b=0
+XUR15 u14 u15 vss rppd w=1u l=100u b=0
+XUR16 u15 u16 vss rppd w=1u l=100u b=0
+XUR17 u16 u17 vss rppd w=1u l=100u b=0
+XUR18 u17 u18 vss rppd w=1u l=100u b=0
+XUR19 u18 u19 vss rppd w=1u l=100u b=0
+XUR20 u19 u20 vss rppd w=1u l=100u b=0
+XUR21 u20 u21 vss rppd w=1u l=100u b=0
+XUR22 u21 u22 vss rppd w=1u l=100u b=0
+XUR23 u22 u23 vss rppd w=1u l=100u b=0
+XUR24 u23 u24 vss rppd w=1u l=100u b=0
+XUR25 u24 u25 vss rppd w=1u l=100u b=0
+XUR26 u25 u26 vss rppd w=1u l=100u b=0
+XUR27 u26 u27 vss rppd w=1u l=100u b=0
+XUR28 u27 u28 vss rppd w=1u l=100u b=0
+XUR29 u28 u29 vss rppd w=1u l=100u b=0
+XUR30 u29 u30 vss rppd w=1u l=100u b=0
+XUR31 u30 u31 vss rppd w=1u l=100u b=0
+XUR32 u31 u32 vss rppd w=1u l=100u b=0
+XUR33 u32 u33 vss rppd w=1u l=100u b=0
+XUR34 u33 u34 vss rppd w=1u l=100u b=0
+XUR35 u34 vdiv vss rppd w=1u l=100u b=0
+XUR36 vdiv d1 vss rppd w=1u l=100u b=0
+XUR37 d1 d2 vss rppd w=1u l=100u b=0
+XUR38 d2 d3 vss rppd w=1u l=100u b=0
+XUR39 d3 d4 vss rppd w=1u l=100u b=0
+XUR40 d4 d5 vss rppd w=1u l=100u b=0
+XUR41 d5 d6 vss rppd w=1u l=100u b=0
+XUR42 d6 d7 vss rppd w=1u l=100u b=0
+XUR43 d7 d8 vss rppd w=1u l=100u b=0
+XUR44 d8 d9 vss rppd w=1u l=100u b=0
+XUR45 d9 d10 vss rppd w=1u l=100u b=0
+XUR46 d10 d11 vss rppd w=1u l=100u b=0
+XUR47 d11 d12 vss rppd w=1u l=100u b=0
+XUR48 d12 d13 vss rppd w=1u l=100u b=0
+XUR49 d13 d14 vss rppd w=1u l=100u b=0
+XUR50 d14 d15 vss rppd w=1u l=100u b=0
+XUR51 d15 d16 vss rppd w=1u l=100u b=0
+XUR52 d16 d17 vss rppd w=1u l=100u b=0
+XUR53 d17 d18 vss rppd w=1u l=100u b=0
+XUR54 d18 d19 vss rppd w=1u l=100u b=0
+XUR55 d19 d20 vss rppd w=1u l=100u b=0
+XUR56 d20 d21 vss rppd w=1u l=100u b=0
+XUR57 d21 d22 vss rppd w=1u l=100u b=0
+XUR58 d22 d23 vss rppd w=1u l=100u b=0
+XUR59 d23 d24 vss rppd w=1u l=100u b=0
+XUR60 d24 d25 vss rppd w=1u l=100u b=0
+XUR61 d25 d26 vss rppd w=1u l=100u b=0
+XUR62 d26 d27 vss rppd w=1u l=100u b=0
+XUR63 d27 vss vss rppd w=1u l=100u b=0
+* hysteresis: bridges the top two units (ut to u2) while ok (uokb low);
+* ~5 kohm on against their 52 kohm
+* switch: sized for on-resistance/leakage, no gm/ID row (op: on, 1.04 uA, V_DS 5.0 mV)
+XUH ut uokb u2 vin sg13_hv_pmos w=2u l=0.5u ng=1
+
+* ---- UVLO comparator (as the VREF detector's, inputs the other way) ----
+* tail: a quarter pb unit (2u/4u, as XMR), I_ref/4 (1.2 uA at tt): with
+* I_ref/8 the supervisor let go 1.04 us after EN at ss_cold, VIN 1.5 V
+* (vdiv only ~45 mV above VREF there; vdet bench, t_ssr_en_us)
+* table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=4u) gm/ID 5 -> id_w 1.04 A/m, gm/gds 258
+*   (op: 1.20 uA / 2 um = 0.60 A/m at l=4u, device gm/ID 4.7, gm/gds 478, V_DS 0.54 V, V_DSsat 0.29 V)
+XUT ucs pb vin vin sg13_hv_pmos w=2u l=4u ng=1
+* input pair 16u/1u, as XMA/XMB: 0.6 uA a side at the trip, weak
+* inversion, so the built-in offset is n UT ln(4/3); sigma(Vt) ~1.1 mV,
+* x 2.25 at VIN. The vdiv side drives the pull-down (uout low: locked out)
+* table: gmid_sg13_hv_pmos.csv tt l=1u gm/ID 20 -> id_w 0.0401 A/m, gm/gds 807 (at the trip: 0.6 uA / 16 um = 0.038 A/m)
+*   (op: off in the decided state, 7 nA)
+XUA uda vdiv ucs ucs sg13_hv_pmos w=16u l=1u ng=4
+* the VREF side drives the pull-up through the PMOS mirror (out high: ok)
+* table: as XUA
+*   (op: 1.19 uA / 16 um = 0.075 A/m, gm/ID 17.6 (row 17.5: 0.0752 A/m), gm/gds 791, V_DS 0.58 V, V_DSsat 0.12 V)
+XUB udb vref ucs ucs sg13_hv_pmos w=16u l=1u ng=4
+* NMOS diodes 2 x 2u/2u as XNA/XNB (moderate inversion at 0.6 uA)
+* table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 15 -> id_w 0.204 A/m, gm/gds 165 (at the trip: 0.6 uA / 4 um = 0.15 A/m)
+*   (op: off in the decided state, 7 nA)
+XUNA uda uda vss vss sg13_hv_nmos w=4u l=2u ng=2
+* table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 12.5 -> id_w 0.355 A/m, gm/gds 144
+*   (op: 1.19 uA / 4 um = 0.30 A/m, gm/ID 13.4, gm/gds 160, V_DS 0.68 V, V_DSsat 0.14 V)
+XUNB udb udb vss vss sg13_hv_nmos w=4u l=2u ng=2
+* pull-down of uout: one finger of XUNA's two (1/2)
+* table: as XUNA (same finger); op: off in the decided state, 4 nA, V_DS 1.80 V
+XUNAO uout uda vss vss sg13_hv_nmos w=2u l=2u ng=1
+* VREF side into the PMOS mirror: one finger of XUNB's two (1/2)
+* table: as XUNB (same finger)
+*   (op: 0.61 uA / 2 um = 0.305 A/m, gm/ID 13.3, gm/gds 197, V_DS 0.96 V, V_DSsat 0.15 V)
+XUNBO udp udb vss vss sg13_hv_nmos w=2u l=2u ng=1
+* PMOS mirror 1u/4u fingers as XPD/XPO: pull-up is 3 of 4 (the built-in
+* offset toward "locked out")
+* table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=4u) gm/ID 12.5 -> id_w 0.112 A/m, gm/gds 1122 (at the trip: 0.3 uA / 4 um = 0.075 A/m)
+*   (op: 0.61 uA / 4 um = 0.152 A/m, gm/ID 8.7 in the device, gm/gds 2086, V_DS 0.84 V, V_DSsat 0.17 V)
+XUPD udp udp vin vin sg13_hv_pmos w=4u l=4u ng=4
+* table: as XUPD (same finger); op: triode in the decided state (uout high), 4 nA
+XUPO uout udp vin vin sg13_hv_pmos w=3u l=4u ng=3
+* power-down clamp: uout to vss (locked out) while enb_hv is high
+* switch: sized for on-resistance/leakage, no gm/ID row
+XUCL uout enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* two inverters as XI1/XI2: uokb (low = ok) drives XUH, uok the NAND3
+* delay: delay_inv_hv.csv tt 1.5 V 1x (l=0.45u; nearest row; this pair 1u/1u, l=1u): rise/fall 5 fF 210/138 ps; 50 fF 1332/802 ps
+XUI1p uokb uout vin vin sg13_hv_pmos w=1u l=1u ng=1
+XUI1n uokb uout vss vss sg13_hv_nmos w=1u l=1u ng=1
+* delay: as XI2p/XI2n
+XUI2p uok uokb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XUI2n uok uokb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+
 * ---- logic (VIN domain) ----
 * first inverter long (l=1u, 1u wide) so that the crowbar stays small
 * while out crosses; the second restores the edge (pres: high = present)
@@ -127,14 +286,17 @@ XI1n outb out vss vss sg13_hv_nmos w=1u l=1u ng=1
 * delay: delay_inv_hv.csv tt 1.5 V 1x (l=0.45u; nearest row; this pair 1u/1u, l=0.5u): rise/fall 5 fF 210/138 ps; 50 fF 1332/802 ps
 XI2p pres outb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XI2n pres outb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* NAND2(en_hv, pres) -> nq (low = on and present); en_hv low forces nq
-* high in one gate delay whatever the comparator's state; drives only the
-* vrok buffer's gates (~10 fF)
-* delay: delay_inv_hv.csv tt 1.5 V 1x (l=0.45u; nearest row; NAND2 1u/1u, l=0.5u: no NAND row): rise/fall 5 fF 210/138 ps; 50 fF 1332/802 ps
+* NAND3(en_hv, pres, uok) -> nq (low = on, present and VIN above the
+* lockout); en_hv low forces nq high in one gate delay whatever the
+* comparators' state; drives only the vrok buffer's gates (~10 fF). The
+* NMOS stack is 1.5u wide for three in series (~the NAND2's 1u pull-down)
+* delay: delay_inv_hv.csv tt 1.5 V 1x (l=0.45u; nearest row; NAND3 1u/1.5u, l=0.5u: no NAND row): rise/fall 5 fF 210/138 ps; 50 fF 1332/802 ps
 XNp1 nq en_hv vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XNp2 nq pres vin vin sg13_hv_pmos w=1u l=0.5u ng=1
-XNn1 nq en_hv sn vss sg13_hv_nmos w=1u l=0.5u ng=1
-XNn2 sn pres vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+XNp3 nq uok vin vin sg13_hv_pmos w=1u l=0.5u ng=1
+XNn1 nq en_hv sn vss sg13_hv_nmos w=1.5u l=0.5u ng=1
+XNn2 sn pres sn2 vss sg13_hv_nmos w=1.5u l=0.5u ng=1
+XNn3 sn2 uok vss vss sg13_hv_nmos w=1.5u l=0.5u ng=1
 * output buffers, as napreg_ls's: vrok drives the pull-ups of ea2 and the
 * pass gate, the ssr buffer and napreg_pgc's down-shift; ssr drives ea1's
 * clamps and soft-start reset and the VOUT discharge: ~0.1 pF each with
