@@ -14,10 +14,16 @@
 * The transient starts with VIN at 0 (every node of the macro at 0).
 * Figures:
 *   vout_peak_v   greatest VOUT of R1 and R2 over the whole run
-*   pg_lag_ns     per ramp: pg_raw's first rise (through VDDD/2) after the
-*                 ramp's start, less the time VOUT enters and stays within
-*                 2 % of 1.2 V; the least of R1 and R2 (a pg_raw pulse
-*                 before VOUT has settled counts against it)
+*   pg_lag_ns     per ramp: PG's first rise less the time VOUT enters and
+*                 stays within 2 % of 1.2 V; the least of R1 and R2. PG is
+*                 the PG filter's output, taken from pg_raw with the filter's
+*                 window (below): napreg_pgf is not co-simulated here, as a
+*                 1 ms run with CLK's 156.25 MHz events is too long for CI;
+*                 the wake bench co-simulates it (a pg_raw pulse shorter
+*                 than the window before VOUT has settled is ignored by the
+*                 filter and so here)
+*   pg_raw_lag_r1_ns, pg_raw_lag_r2_ns   pg_raw's own first rise less that
+*                 time (info: the comparator's 95 % trip leads the 2 % entry)
 *   t_settle_r1_us, t_settle_r2_us   ramp start to VOUT within 2 % (info)
 *   vin_release_r1_v, vin_release_r2_v   VIN where the soft-start reset
 *                 ssr first falls through VIN/2 after VIN passed 0.5 V
@@ -105,12 +111,42 @@ if nok > 0
   echo "vinlast: FAILED with $&nok errors"
   quit 1
 end
-let lag1 = (tp1 - ts1)*1e9
-let lag2 = (tp2 - ts2)*1e9
+* PG: the filter (napreg_pgf) raises PG once pg_raw has held high for its
+* window, 320 periods of CLK (2.048 us), and drops it at once when pg_raw
+* falls; per ramp, PG's first rise is taken as the end of the first pg_raw
+* high that lasts the window (its reset synchroniser adds two periods,
+* left out: the figure is PG's earliest possible rise)
+let tw = 2.048u
+foreach r 1 2
+  let tpf$r = 1e30
+  let k = 1
+  while k < 20
+    let tr = 1e30
+    let tf = 1e30
+    meas tran tr when v(pg$r)=vh rise=$&k td=5u
+    if tr > 1e29
+      break
+    end
+    meas tran tf when v(pg$r)=vh fall=1 td=$&tr
+    if tf > 1e29 | tf - tr >= tw
+      let tpf$r = tr + tw
+      break
+    end
+    let k = k + 1
+  end
+end
+if tpf1 > 1e29 | tpf2 > 1e29
+  echo "vinlast: ERROR pg_raw never held high for the filter's window (R1 $&tpf1, R2 $&tpf2)"
+  quit 1
+end
+let lag1 = (tpf1 - ts1)*1e9
+let lag2 = (tpf2 - ts2)*1e9
 let pg_lag_ns = lag1
 if lag2 < lag1
   let pg_lag_ns = lag2
 end
+let rlag1 = (tp1 - ts1)*1e9
+let rlag2 = (tp2 - ts2)*1e9
 let vout_peak_v = pk1
 if pk2 > pk1
   let vout_peak_v = pk2
@@ -125,6 +161,8 @@ echo "vout_peak_v = $&vout_peak_v"
 echo "pg_lag_ns = $&pg_lag_ns"
 echo "pg_lag_r1_ns = $&lag1"
 echo "pg_lag_r2_ns = $&lag2"
+echo "pg_raw_lag_r1_ns = $&rlag1"
+echo "pg_raw_lag_r2_ns = $&rlag2"
 echo "vout_peak_r1_v = $&vout_peak_r1_v"
 echo "vout_peak_r2_v = $&vout_peak_r2_v"
 echo "t_settle_r1_us = $&t_settle_r1_us"
