@@ -6,6 +6,10 @@
 *   undershoot_mv: VOUT before the step (mean of 28-30 us) less its least
 *                  value during the step and after it (30-50 us)
 *   vout_peak_v:   greatest VOUT after the release (50-70 us)
+*   pg_step_min_v: least pg (napreg_core's pg port: the comparator's pg_raw,
+*                  the PG filter's input) through the step and the release
+*                  (30-70 us); pg_step_min_rel: the same over VDDD. pg must
+*                  be high before the step (28-30 us), or the run stops.
 .param ten=1u
 .include env.inc
 .include ../spice/napreg.sp
@@ -15,7 +19,7 @@ CL vout 0 50p
 IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m 31u 10m 50u 10m 51u 0.1m 70u 0.1m)
 .control
 set num_threads=1
-save v(vout)
+save v(vout) v(pg) v(vddd)
 * steps of at most 20 ns (error control shortens them on every edge); against
 * 2 ns at tt (drawn cells extracted): undershoot 65.5 against 64.9 mV, peak the same to 0.1 mV
 tran 20n 70u
@@ -24,16 +28,34 @@ meas tran vmin min v(vout) from=30u to=50u
 meas tran vpk max v(vout) from=50u to=70u
 meas tran vend avg v(vout) from=68u to=70u
 meas tran vhi avg v(vout) from=48u to=50u
+* sentinels: a failed measure keeps its old value
+let pgpre = -1
+let pgmin = 1e30
+let vdl = -1
+meas tran vdl avg v(vddd) from=28u to=30u
+meas tran pgpre min v(pg) from=28u to=30u
+meas tran pgmin min v(pg) from=30u to=70u
 if abs(vpre - 1.2) > 0.1 | abs(vend - 1.2) > 0.1
   echo "ERROR: tran: VOUT not regulated (before the step $&vpre V, at the end $&vend V)"
   quit 1
 end
+if vdl < 0.5 | pgpre < 0.5*vdl
+  echo "ERROR: tran: pg not high before the step ($&pgpre V): PG's holding could not be judged"
+  quit 1
+end
+if pgmin > 1e29
+  echo "ERROR: tran: the least pg through the step was not measured"
+  quit 1
+end
+let pgrel = pgmin/vdl
 let us = (vpre - vmin)*1000
 let os = (vpk - vhi)*1000
 echo "undershoot_mv = $&us"
 echo "vout_peak_v = $&vpk"
 echo "overshoot_mv = $&os"
 echo "vout_step_end_v = $&vhi"
+echo "pg_step_min_v = $&pgmin"
+echo "pg_step_min_rel = $&pgrel"
 * the waveform for the datasheet (docs/plots.py), in this run's folder
 wrdata tran_wave.txt v(vout)
 .endc
