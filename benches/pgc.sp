@@ -8,6 +8,8 @@
 * One transient (the operating point is never trusted); phases, in us:
 *   0..20    EN low, VIN up, vref = pgtap = 0.6    -> pg_off_v, i_off_na
 *   20       EN rises with pgtap = vref = 0.6      -> pg_equal_v (48), i_vin_ua
+*   50..56   pgtap 0.6 -> 0.52 (under the falling trip: the decision starts
+*            low whatever equal inputs gave) -> 0.57
 *   60..180  pgtap 0.57 -> 0.63 (0.5 mV/us)        -> vth_rise_mv, pgc_rise_pct
 *   200..400 pgtap 0.63 -> 0.53 (0.5 mV/us)        -> vth_fall_mv, pgc_fall_pct, hyst_mv
 *   440      pgtap step 0.58 -> 0.62 (vref + 20 mV) -> t_delay_us
@@ -64,7 +66,7 @@ Cssr  ssr 0 30f
 * vref from the SoC through 10 kohm; pgtap from the divider tap (~30 kohm)
 Vvr   vr_s 0 PWL(0 0.6 500u 0.6 501u 0 540u 0 541u 0.6)
 Rvr   vr_s vref 10k
-Vpt   pt_s 0 PWL(0 0.6 50u 0.6 52u 0.57 60u 0.57 180u 0.63 200u 0.63
+Vpt   pt_s 0 PWL(0 0.6 50u 0.6 52u 0.52 55u 0.52 56u 0.57 60u 0.57 180u 0.63 200u 0.63
 + 400u 0.53 420u 0.53 420.01u 0.58 440u 0.58 440.01u 0.62 460u 0.62 460.01u 0.53
 + 480u 0.53 480.01u 0.6316 490u 0.6316 490.1u 0.5305 491.025u 0.5305 491.125u 0.6316
 + 500u 0.6316 501u 0 540u 0 541u 0.65)
