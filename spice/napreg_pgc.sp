@@ -29,10 +29,13 @@
 *     currents, so their on-resistance does not enter the trip.
 *   - built-in offset (DR-9): kp = 23.5/24 (Mpo 23 fingers and Mph, a
 *     finger of twice the length, against Mpd's 24), so equal or absent
-*     inputs (vref = pgtap, also both 0) resolve low; it moves the rising
-*     trip by n*UT*ln(24/23.5) plus the current difference across Rd/2,
-*     ~2.7 mV at the tap (95.41 to 95.52 % over the corners); under
-*     mismatch (ss_cold, 30 samples) the rising trip's sigma is ~1 mV.
+*     inputs (vref = pgtap, also both 0) resolve low at every corner; it
+*     moves the rising trip by n*UT*ln(24/23.5) plus the current difference
+*     across Rd/2, ~2.7 mV at the tap (95.41 to 95.52 % over the corners).
+*     Under mismatch (ss_cold, 30 samples) the rising trip's sigma is
+*     ~1 mV: equal inputs at 0.6 V read good in 4 samples and both at 0 in
+*     1 (pg_raw stays low there: vrok). More offset would push the rising
+*     trip past 96 % at ss_hot under mismatch; this is the balance taken.
 *   At the rising trip cs = cr, so Rd costs the tails no headroom; the
 *   tails sit at 0.17 V (VIN 1.5 V, ss_cold), in triode: that lowers their
 *   current and speed, not the trips, which the sinks and Rd set.
@@ -57,23 +60,24 @@
 * the table (and the device's own), gm/gds and V_DSsat from the device.
 .subckt napreg_pgc vin vddd vss en_hv enb_hv pb nb pgtap vref vrok pg_raw
 
-* tails: two 4u/8u fingers each (half the unit's W/L: I_ref/2 at the
-* unit's density); 64 um2 each, as their current mismatch counts times
-* Rd/2 (21 kohm) at the input (16 um2 each left the rising trip's sigma
-* above 1 mV with the 8u-long diodes below).
-* table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=8u) gm/ID 7.5 -> id_w 0.421 A/m, gm/gds 593
-*   (op: 2.29 uA / 8 um = 0.286 A/m, gm/ID 8.7 by the l=2u table, 4.7 in the device, gm/gds 909, V_DS 0.64 V, V_DSsat 0.29 V)
-XM0a  cs pb vin vin sg13_hv_pmos w=8u l=8u ng=2
-* table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=8u) gm/ID 7.5 -> id_w 0.421 A/m, gm/gds 593
-*   (op: 2.29 uA / 8 um = 0.286 A/m, gm/ID 8.7 by the l=2u table, 4.7 in the device, gm/gds 846, V_DS 0.61 V, V_DSsat 0.29 V)
-XM0b  cr pb vin vin sg13_hv_pmos w=8u l=8u ng=2
+* tails: half pb units (same W, twice L: I_ref/2 at the unit's density);
+* 16 um2 each: their current mismatch counts times Rd/2 (21 kohm) at the
+* input, ~0.5 mV. 64 um2 each (8u/8u) changed the rising trip's sigma by
+* under 2 % (0.97 against 0.99 mV, 30 samples at ss_cold), and with it the
+* wake bench stopped (tt, VIN 1.9 V, "timestep too small" at 10.6 us).
+* table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=4u) gm/ID 5 -> id_w 1.04 A/m, gm/gds 258
+*   (op: 2.35 uA / 4 um = 0.588 A/m, gm/ID 6.3 by the l=2u table, 4.7 in the device, gm/gds 625, V_DS 0.63 V, V_DSsat 0.29 V)
+XM0a  cs pb vin vin sg13_hv_pmos w=4u l=4u ng=1
+* table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=4u) gm/ID 5 -> id_w 1.04 A/m, gm/gds 258
+*   (op: 2.35 uA / 4 um = 0.588 A/m, gm/ID 6.3 by the l=2u table, 4.7 in the device, gm/gds 580, V_DS 0.60 V, V_DSsat 0.29 V)
+XM0b  cr pb vin vin sg13_hv_pmos w=4u l=4u ng=1
 * Rd: rppd, 160 squares (~42 kohm at tt); w=0.5u like Rg, so their ratio
 * is a ratio of like resistors. Rd/2 times the hysteresis currents is the
-* hysteresis; op: v(cs) - v(cr) = -28.3 mV (good, pgtap 31.6 mV above vref)
+* hysteresis; op: v(cs) - v(cr) = -27.3 mV (good, pgtap 31.6 mV above vref)
 XRd   cs cr vss rppd w=0.5u l=80u b=0
 * Rg: rppd, 2314 squares (~610 kohm at tt), 14.5 x Rd: Ig*Rd/2 ~41 mV of
 * the ~55 mV; the switch's drop (op: 5.5 mV) is 0.5 % of v(cs)
-* switch: sized for on-resistance/leakage, no gm/ID row (op: 1.97 uA, V_DS 0.005 V)
+* switch: sized for on-resistance/leakage, no gm/ID row (op: 1.98 uA, V_DS 0.006 V)
 XRg   cs gn vss rppd w=0.5u l=1157u b=0
 XMgs  gn gh vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * Ih: an nb unit's width at 8x its length, I_ref/8 (~0.62 uA at tt):
@@ -84,46 +88,47 @@ XMh   hs nb vss vss sg13_hv_nmos w=2u l=16u ng=1
 * switch: sized for on-resistance/leakage, no gm/ID row (op: 0.618 uA, V_DS 0.22 V)
 XMhs  cs gh hs vss sg13_hv_nmos w=1u l=0.5u ng=1
 
-* input pair: W/L = 80 (8 x 10u/1u) keeps 0.4 to 2.3 uA in weak inversion
+* input pair: W/L = 80 (8 x 10u/1u) keeps 0.4 to 2.4 uA in weak inversion
 * (gm/ID ~ 1/(n UT)); Vsg ~0.75 V at ss_cold leaves ~0.17 V for the tails
 * at VIN 1.5 V; 80 um2 each: sigma(Vt) ~0.5 mV (Avt 4.5 mV um).
 * Each device's n-well on its own source (DR-10), as cs and cr differ by
 * the hysteresis while good: no body effect enters the trip.
 * table: gmid_sg13_hv_pmos.csv tt l=1u gm/ID 22.5 -> id_w 0.0176 A/m, gm/gds 865
-*   (op: 0.391 uA / 80 um = 0.0049 A/m, beyond the gm/ID 22.5 row, device gm/ID 24.5, gm/gds 879, V_DS 0.47 V, V_DSsat 0.10 V)
+*   (op: 0.426 uA / 80 um = 0.0053 A/m, beyond the gm/ID 22.5 row, device gm/ID 24.4, gm/gds 874, V_DS 0.47 V, V_DSsat 0.10 V)
 *   op is the decided 'good' state: pgtap 31.6 mV above vref, Ig and Ih on
 XM1   da pgtap cs cs sg13_hv_pmos w=80u l=1u ng=8
 * table: gmid_sg13_hv_pmos.csv tt l=1u gm/ID 22.5 -> id_w 0.0176 A/m, gm/gds 865
-*   (op: 1.59 uA / 80 um = 0.0199 A/m, gm/ID 22.4 by the table, 22.2 in the device, gm/gds 654, V_DS 0.33 V, V_DSsat 0.11 V)
+*   (op: 1.68 uA / 80 um = 0.021 A/m, gm/ID 21.8 by the table, 22.0 in the device, gm/gds 640, V_DS 0.33 V, V_DSsat 0.11 V)
 XM2   db vref  cr cr sg13_hv_pmos w=80u l=1u ng=8
 
 * NMOS diodes: long channel (8 x 1u/16u) so gm/ID is well below the pair's
 * and their mismatch (Avt 7 mV um, 128 um2) divides down at the input.
 * With Rd, a mirror's current error counts times (1/gm + Rd/2) ~32 kohm:
-* 1u/8u fingers gave a rising-trip sigma of ~2 mV at ss_cold (5 of 30
-* samples under vref); 1u/16u for these four devices halved it. 1u/16u in
+* with 1u/8u fingers the rising trip spread over ~599 to 606 mV at ss_cold
+* (30 samples; 5 read good with equal inputs); 1u/16u for these four
+* devices brought it to 600.5 to 604.7 mV (sigma ~1 mV). 1u/16u in
 * the PMOS mirror too slowed the falling response past the 1 us dip
 * (t_delay_fall 1.34 us at ss_cold): kept at 1u/8u there.
 * table: gmid_sg13_hv_nmos.csv tt l=2u (nearest l; device l=16u) gm/ID 20 -> id_w 0.0722 A/m, gm/gds 218
-*   (op: 0.391 uA / 8 um = 0.049 A/m, gm/ID ~21.5 by the l=2u table, 11.2 in the device, gm/gds 755, V_DS 0.69 V, V_DSsat 0.16 V)
+*   (op: 0.426 uA / 8 um = 0.053 A/m, gm/ID ~21 by the l=2u table, 10.8 in the device, gm/gds 748, V_DS 0.70 V, V_DSsat 0.17 V)
 XM3a  da da vss vss sg13_hv_nmos w=8u l=16u ng=8
 * table: gmid_sg13_hv_nmos.csv tt l=2u (nearest l; device l=16u) gm/ID 15 -> id_w 0.204 A/m, gm/gds 165
-*   (op: 1.59 uA / 8 um = 0.199 A/m, gm/ID 15 by the l=2u table, 6.6 in the device, gm/gds 703, V_DS 0.86 V, V_DSsat 0.25 V)
+*   (op: 1.68 uA / 8 um = 0.210 A/m, gm/ID 15 by the l=2u table, 6.5 in the device, gm/gds 703, V_DS 0.87 V, V_DSsat 0.26 V)
 XM3b  db db vss vss sg13_hv_nmos w=8u l=16u ng=8
 * pull-down of out: ka = 4/8 (halves the branch current, budget)
 * table: gmid_sg13_hv_nmos.csv tt l=2u (nearest l; device l=16u) gm/ID 20 -> id_w 0.0722 A/m, gm/gds 218
-*   (op: 0.198 uA / 4 um = 0.049 A/m, gm/ID ~21.5 by the l=2u table, 11.2 in the device, gm/gds 1668, V_DS 1.78 V, V_DSsat 0.16 V)
+*   (op: 0.215 uA / 4 um = 0.054 A/m, gm/ID ~21 by the l=2u table, 10.8 in the device, gm/gds 1645, V_DS 1.78 V, V_DSsat 0.17 V)
 XMna  out da vss vss sg13_hv_nmos w=4u l=16u ng=4
 * vref side to the PMOS mirror: kb = 4/8
 * table: gmid_sg13_hv_nmos.csv tt l=2u (nearest l; device l=16u) gm/ID 15 -> id_w 0.204 A/m, gm/gds 165
-*   (op: 0.798 uA / 4 um = 0.199 A/m, gm/ID 15 by the l=2u table, 6.6 in the device, gm/gds 853, V_DS 1.04 V, V_DSsat 0.25 V)
+*   (op: 0.842 uA / 4 um = 0.211 A/m, gm/ID 15 by the l=2u table, 6.5 in the device, gm/gds 842, V_DS 1.03 V, V_DSsat 0.26 V)
 XMnb  dp  db vss vss sg13_hv_nmos w=4u l=16u ng=4
 
 * PMOS mirror, long channel (1u/8u fingers) for the same mismatch reason;
 * diode Vsg ~1.0 V at ss_cold leaves Mnb ~0.45 V at VIN 1.5 V.
 * 24 fingers (the built-in offset's denominator, see below).
 * table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=8u) gm/ID 17.5 -> id_w 0.0358 A/m, gm/gds 1574
-*   (op: 0.798 uA / 24 um = 0.0332 A/m, gm/ID 17.7 by the l=2u table, 11.8 in the device, gm/gds 3923, V_DS 0.76 V, V_DSsat 0.14 V)
+*   (op: 0.842 uA / 24 um = 0.0351 A/m, gm/ID 17.5 by the l=2u table, 11.6 in the device, gm/gds 3864, V_DS 0.77 V, V_DSsat 0.14 V)
 XMpd  dp dp vin vin sg13_hv_pmos w=24u l=8u ng=24
 * pull-up of out: 23 fingers and Mph (one finger at twice the length, ~half
 * a finger): kp = 23.5/24, the built-in offset against "good" (DR-9). 11/12
@@ -131,9 +136,9 @@ XMpd  dp dp vin vin sg13_hv_pmos w=24u l=8u ng=24
 * 12/12 with a small sink on cr in its place left inputs both at 0
 * resolving high.
 * table: gmid_sg13_hv_pmos.csv tt l=2u (nearest l; device l=8u) gm/ID 17.5 -> id_w 0.0358 A/m, gm/gds 1574
-*   (op: 0.194 uA / 23 um, triode: out is high (decided good), V_DS 0.015 V, V_DSsat 0.14 V)
+*   (op: 0.211 uA / 23 um, triode: out is high (decided good), V_DS 0.016 V, V_DSsat 0.14 V)
 XMpo  out dp vin vin sg13_hv_pmos w=23u l=8u ng=23
-* (op: 4.1 nA, triode, V_DS 0.015 V)
+* (op: 4.5 nA, triode, V_DS 0.016 V)
 XMph  out dp vin vin sg13_hv_pmos w=1u l=16u ng=1
 
 * power-down clamp: out to vss when enb_hv is high (reads "not good")
@@ -147,27 +152,13 @@ XI1n  gb out vss vss sg13_hv_nmos w=1u l=1u ng=1
 * delay: delay_inv_hv.csv tt 1.5 V 1x (l=0.45u; nearest row; this pair 1u/1u, l=0.5u): rise/fall 5 fF 210/138 ps; 50 fF 1332/802 ps
 XI2p  g_hv gb vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 XI2n  g_hv gb vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* gh: the hysteresis switches' own gate line, from gb, slow both ways: its
-* pull-up is starved by a pb copy (I_ref/8, ~0.6 uA) and its pull-down by
-* an nb copy (~I_ref/8), into Cgh, so the hysteresis engages and leaves
-* ~0.5 to 1 us after the decision (g_hv and pg_raw are not delayed).
-* Why: (1) at EN the tails lift cs and cr by ~1.35 V within ~1 us while
-* the bias settles; with the hysteresis engaged at once, a decision taken
-* then latched "good" with equal inputs (pgtap = vref = 0.6 V) in 5 of 30
-* mismatch samples at ss_cold. (2) With gh switching in ns (the sinks'
-* 55 mV step on cs kicking the tap through the pair), ngspice stopped at
-* the falling trip ("timestep too small": at tt with g_hv driving the
-* switches, and in one ss_cold mismatch sample with a fast pull-down).
-* Power-down: Mgr clears gh (nb is at vss then, so the starved pull-down
-* is off), so every enable starts without hysteresis.
-XI3s  gp pb vin vin sg13_hv_pmos w=1u l=4u ng=1
-XI3p  gh gb gp vin sg13_hv_pmos w=1u l=1u ng=1
-XI3n  gh gb gq vss sg13_hv_nmos w=1u l=1u ng=1
-XI3t  gq nb vss vss sg13_hv_nmos w=1u l=8u ng=1
-* switch: sized for on-resistance/leakage, no gm/ID row
-XMgr  gh enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* Cgh: cap_cmim, 18 x 18 um (~0.49 pF at 1.5 fF/um2)
-XCgh  gh vss cap_cmim w=18u l=18u
+* gh: the hysteresis switches' own gate line, a weak inverter from gb (not
+* g_hv): with g_hv driving the switches (8 fF on it), ngspice stopped at
+* the falling trip at tt ("timestep too small", pgc bench); this runs, and
+* cs moves a little slower (the tap's kick from the pair's gate, 30 kohm
+* source, a few ns: 36 mV against 41 mV, pgc bench at tt).
+XI3p  gh gb vin vin sg13_hv_pmos w=1u l=2u ng=1
+XI3n  gh gb vss vss sg13_hv_nmos w=1u l=2u ng=1
 
 * down-shift to VDDD: NAND3(g_hv, en_hv, vrok) then an inverter on VDDD.
 * PMOS wider (hv PMOS |Vt| ~0.8 V at -40 C against VDDD 1.08 V);
@@ -201,5 +192,13 @@ XCWD g_hv vss cparasitic c=5f
 * gh runs ~20 um to the two hysteresis switches (two gates): ~5 fF
 XCWS gh  vss cparasitic c=5f
 XCWG gb  vss cparasitic c=10f
+* cs and cr each carry an n-well (the pair's device on its own source): the
+* kit's MOS wrapper models no well-to-substrate junction, so it is added
+* here, estimated: one well ~24 x 12 um around 8 x 10u/1u fingers, ~60 fF
+* with its perimeter; with cs at its drain-only capacitance the hysteresis
+* step on cs (~55 mV in ns) stopped ngspice at the falling trip in one
+* ss_cold mismatch sample ("timestep too small")
+XCWS1 cs vss cparasitic c=60f
+XCWS2 cr vss cparasitic c=60f
 
 .ends napreg_pgc
