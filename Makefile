@@ -62,7 +62,7 @@ model: layout
 # bench at the crossings of crossings/napreg_crossings.toml; docs/crossings.md
 # is written from its output (failures too) by crossings/table.py.
 XCORNERS := x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_cold_1v9,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs
-XBENCHES := bias pgc vdet vref0 ffc dc stab psr wake
+XBENCHES := bias pgc vdet vref0 ffc dc stab psr wake short
 # XFLAGS=--schematic runs the drawn cells as schematics
 XFLAGS ?=
 # cores for the crossing runs
