@@ -16,16 +16,18 @@
 *   D  EN at 2 us, VREF arrives at 10 us with a 1 us edge: t_ssr_vref_us
 *      (start of VREF's edge to ssr released)
 *   U  VIN's under-voltage lockout: VREF present, VIN (through 1 ohm) at
-*      1.1 V, EN at 2 us, VIN ramps 1.1 -> 1.6 V over 10..260 us (2 mV/us)
-*      and back to 1.1 V over 270..520 us: uvlo_rise_v is VIN where ssr
+*      1.25 V, EN at 2 us, VIN ramps 1.25 -> 1.55 V over 10..160 us (2 mV/us)
+*      and back to 1.25 V over 170..320 us (the trips lie at 1.30 to 1.42 V
+*      over the corners and 30 mismatch samples; 1.1 to 1.6 V until
+*      2026-12-24, the same trips at a third more run time): uvlo_rise_v is VIN where ssr
 *      falls through VIN/2 (ready), uvlo_fall_v where it rises again,
 *      uvlo_hyst_mv their difference; i_uvlo_ua is the supervisor's VIN
-*      current (both comparators and the divider) at VIN 1.6 V, ready
-*      (information); ssr must be high (locked out) at 1.1 V after EN, or
+*      current (both comparators and the divider) at VIN 1.55 V, ready
+*      (information); ssr must be high (locked out) at 1.25 V after EN, or
 *      the case would not test the lockout, and must not cross back within
 *      the ramp after either trip (no chatter) (self-checks)
 * The deck stops with an error when a measure fails, when C's PG never rises,
-* when U's ssr is not high at VIN 1.1 V or crosses back after a trip, or
+* when U's ssr is not high at VIN 1.25 V or crosses back after a trip, or
 * when the bias never started. VREF at 0 (PG held low by the detector alone)
 * is benches/vref0.sp.
 .param ten=2u
@@ -38,7 +40,7 @@ VREFP vrefp_s 0 dc 0.6
 VREFL vrefl_s 0 dc 0 pwl(0 0 10u 0 11u 0.6)
 * pgtap source: C 50 mV above VREF
 VPTC ptc_s 0 dc 0.65
-VINUS vinu_s 0 dc 1.1 pwl(0 1.1 10u 1.1 260u 1.6 270u 1.6 520u 1.1)
+VINUS vinu_s 0 dc 1.25 pwl(0 1.25 10u 1.25 160u 1.55 170u 1.55 320u 1.25)
 * U has its own VREF, so that i_vref_pa stays C's alone
 VREFU vrefu_s 0 dc 0.6
 
@@ -116,7 +118,7 @@ VVIN vin 0 dc {vdd}
 .control
 set num_threads=1
 save i(vrefp) v(vin) v(vddd) v(vrefb) v(ssrb) v(pgc) v(ssrc) v(enc) v(ssrd) v(nbc) i(vidc) v(vinu) v(ssru) i(vidu)
-tran 10n 530u 0 50n
+tran 10n 330u 0 50n
 let vh = v(vin)[0]/2
 let dh = v(vddd)[0]/2
 let nok = 0
@@ -153,17 +155,17 @@ meas tran nbav find v(nbc) at=110u
 let hu = v(ssru) - v(vinu)/2
 meas tran ssu0 find hu at=9u
 meas tran uvr find v(vinu) when hu=0 fall=1 from=9u
-meas tran uvf find v(vinu) when hu=0 rise=1 from=265u
-meas tran iuv avg i(vidu) from=261u to=269u
+meas tran uvf find v(vinu) when hu=0 rise=1 from=165u
+meas tran iuv avg i(vidu) from=161u to=169u
 meas tran tur when hu=0 fall=1 from=9u
-meas tran tuf when hu=0 rise=1 from=265u
+meas tran tuf when hu=0 rise=1 from=165u
 if tur < 259u
   let tu1 = tur + 1u
-  meas tran hmax max hu from=$&tu1 to=265u
+  meas tran hmax max hu from=$&tu1 to=165u
 end
 if tuf < 519u
   let tu2 = tuf + 1u
-  meas tran hmin min hu from=$&tu2 to=520u
+  meas tran hmin min hu from=$&tu2 to=320u
 end
 
 if thr > 1e29
@@ -196,7 +198,7 @@ if hmax > 0 | hmin < 0
 end
 if ssu0 < 1e29
   if ssu0 < 0.2
-    echo "vdet: ERROR case U: ssr not high at VIN 1.1 V after EN (the lockout did not hold)"
+    echo "vdet: ERROR case U: ssr not high at VIN 1.25 V after EN (the lockout did not hold)"
     let nok = nok + 1
   end
 end
