@@ -29,10 +29,11 @@ The datasheet is docs/datasheet.md.
  (VDDD→VIN)  β-mult +   PMOS lv pair   hv NMOS CS +    sg13_hv PMOS 6 mm      │
              start-up   fb: diode side PMOS mirror,    + 70 uA bleeder        │
              (5 uA)     VREF, ss: out  pull-up boost   Cc 16 pF: gate→VOUT    │
+                                                       current limit          │
                            ^n1 <──────── Cm 16 pF: VOUT→n1 ──────────────────┤
                            ^fb <──────────── [div] rppd 2 x 60 kohm, PG tap <─┤
                            ^fb <── C_o ── [ffc] C_f on a sense diode: -w^2 k VIN
-   VREF ─> [vdet] ─ vrok/ssr: enables ea1, ea2, pass, releases the soft start
+   VREF, VIN ─> [vdet] ─ vrok/ssr (VREF present, VIN above its lockout): enables ea1, ea2, pass, releases the soft start
                                   pgtap ──> [pgc] ── pg_raw ──> [pgf] ──> PG (VDDD)
                                                           CLK ──> (stopped by EN)
 ```
@@ -42,12 +43,12 @@ The datasheet is docs/datasheet.md.
 | napreg_ea1 | yes | PMOS lv input pair 32u/2u (common centroid, fb on the mirror's diode side), soft-start lv input beside VREF with its 3 pF ramp, clamp and reset, hv NMOS mirror 40u/2u, hv tail, Cm 16 pF (VOUT to n1), power-down clamps |
 | napreg_ea2 | yes | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink, pull-up boost for load releases, Cc 16 pF (gate to VOUT) |
 | napreg_ea | | wires ea1 and ea2 |
-| napreg_ffc | yes | FFC: C_f 2 pF on a PMOS sense diode, a 1:4 copy into a second diode, C_o 0.4 pF into fb: an injection -w^2 k v_in, k ~2e-19 A s^2/V, no DC path |
+| napreg_ffc | yes | FFC: C_f 2 pF on a PMOS sense diode, a 1:4 copy into R_d3 (76 kohm rppd) and C_d3 1 pF, C_o 0.4 pF into fb: an injection -w^2 k v_in, k ~2.4e-19 A s^2/V, no DC path, rolled off at ~1.3 and ~1.5 MHz; limiters at twice the quiescent current on both PMOS (symmetric slewing on line edges) |
 | napreg_div | yes | 38 equal rppd units, interleaved with dummies: fb = VOUT/2, PG tap = 20/38 VOUT |
-| napreg_pass | | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, 70 uA bleeder |
+| napreg_pass | | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, ~70 uA bleeder (rppd, switched by the loop's enable); current limit: a 1:300 sense copy at the pass's V_SG against 16 I_ref, the excess pulls the gate up (18 to 37 mA over the corners) |
 | napreg_bias | | beta multiplier with rppd (separate loop diode, cascoded K side), start-up, power-down; lines pb, nb, nc, pc carry VIN's ripple at -43 dB or less |
-| napreg_vdet | | VREF-present detector (VIN domain, threshold 0.26 to 0.42 V): enables the loop and the soft start, and holds PG low, until VREF is there |
-| napreg_pgc | | hv PMOS comparator with built-in offset and hysteresis, down-shift to VDDD gated by EN and the detector (pg_raw) |
+| napreg_vdet | | supervisor (VIN domain): VREF present (threshold 0.26 to 0.42 V) and VIN above its lockout (rppd divider against VREF: rising 1.38 to 1.40 V, 41 to 46 mV of hysteresis); enables the loop and the soft start, and holds PG low, until both hold |
+| napreg_pgc | | hv PMOS comparator, source-degenerated pair: rising trip 95.4 to 95.5 % of 1.2 V, falling 86.6 to 87.0 %, flat over temperature (hysteresis from rppd and I_ref); built-in offset; down-shift to VDDD gated by EN and the detector (pg_raw) |
 | napreg_pgf (rtl/napreg_pgf.sv) | stock flow | PG filter on VDDD: CLK stopped at its pin by one AND gate on EN, cleared without CLK by EN low or pg_raw low (also through VDDD's rise), a clock-gating cell clocks it only while pg_raw differs from PG, PG after 320 periods (2.048 us) of pg_raw high, falls at once; 9-bit LFSR, reset synchroniser; 29 cells |
 | napreg_ls | | EN up-shift VDDD to VIN; resolves to off without VDDD |
 | napreg (napreg.sp) | | top; napreg_core brings out the loop's joints for the benches |
@@ -56,14 +57,14 @@ The datasheet is docs/datasheet.md.
 
 | pin | range | note |
 |---|---|---|
-| VIN | 1.5 to 1.9 V | analog rail |
+| VIN | 1.5 to 1.9 V | analog rail; may rise last (EN, VDDD, VREF up): the lockout holds the loop, the soft start and PG until VIN passes 1.38 to 1.40 V (falls back under 1.34 to 1.36 V) |
 | VSS | 0 | one ground |
 | VDDD | 1.2 V +-10 % | EN and PG logic |
 | VREF | 0.6 V, gate input (pA) | a VREF that arrives after EN starts the loop as EN does (the detector); a VREF that rises slowly (tens of us) lets PG rise before VOUT is within 2 %, so VREF must have settled (within 1 %) before EN rises, or PG must be ignored until it has (signoff/pending: vref_ramp) |
 | EN | VDDD logic | high: on; low: off, VOUT discharged, PG low. With the PG filter: EN stays low until VDDD and CLK are up, and goes low before CLK stops |
 | CLK | 156.25 MHz | for the PG filter; must come from a block napreg does not supply; with CLK stopped PG stays low |
-| VOUT | 1.2 V, 0.1 to 10 mA | 50 pF on-die load outside the macro |
-| PG | VDDD logic | high once VOUT is within 2 % after wake-up |
+| VOUT | 1.2 V, 0.1 to 10 mA | 50 pF on-die load outside the macro; a short to VSS is limited to 19 to 37 mA (settled) and survived, VOUT back within 2 % in under 3 us after it (overshoot after the release: signoff/pending vout_peak_short) |
+| PG | VDDD logic | high once VOUT is within 2 % after wake-up (the comparator trips at 95.4 to 95.5 % and the filter waits 2.048 us); low once VOUT falls under 86.6 to 87.0 % (a dip to 84 % for 1 us is flagged at every corner) |
 
 ## Results
 
@@ -168,9 +169,15 @@ failing item is on signoff/pending).
   drawn cells), and print signoff/pending. It exits 0 when every verdict is
   PASS or OPEN.
 - `make sim`: the whole regulator at the typical corner, printing the figures
-  of every main bench (`signoff sim ... --corner tt --samples 0`). Its exit
-  status is 1 whenever any row it runs misses, pending rows included: at tt
-  today ffc_gain_1m (psr bench) misses, so `make sim` ends with
+  of every main bench (dc psr stab tran iq_core wake func stress line:
+  `signoff sim ... --corner tt --samples 0 -j $(nproc)`); it builds what they
+  include (the drawn core's GDS, the PG filter's co-simulation library) and
+  takes about 6 minutes on 8 cores. Quiescent current there is iq_core's
+  (the analog macro; the PG filter adds 5.3 uA at tt); the iq bench, whose
+  filter cell transistors count at 156.25 MHz for ~19 minutes, runs in
+  `make test`. Its exit status is 1 whenever any row it runs misses, pending
+  rows included: at tt today ffc_gain_1m, psr_1m, psr_max (psr bench),
+  line_vout_max and line_ffc_extra (line bench) miss, so `make sim` ends with
   "make: *** [Makefile: sim] Error 1" although every binding row is met. Read
   the "row ..." lines and signoff/pending: a miss that is listed there is
   known and open; any other miss is a regression.
