@@ -26,11 +26,6 @@
 .nodeset v(xdut.nb)=0.93 v(xdut.pb)={vdd-1.08} v(vout)=1.2 v(xdut.xea.x1.ss)=0.95
 * the pull-up boost idles with bc near VSS and bd near VIN
 .nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4}
-* the FFC's inner nodes at their levels (op at tt): its limiters' bias lb,
-* their outputs s1 and s3 (~60 mV under VIN), gp and d3; without them one
-* mismatch sample's FFC-disconnected op at ss_cold failed in ngspice
-* (gmin and source stepping, then the transient op), 2026-12-24
-.nodeset v(xdut.xffc.lb)={vdd-1.05} v(xdut.xffc.s1)={vdd-0.06} v(xdut.xffc.s3)={vdd-0.06} v(xdut.xffc.gp)={vdd-0.97} v(xdut.xffc.d3)=0.48
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
 XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core
@@ -68,6 +63,15 @@ alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
 * each AC run solves its own .op; keepopinfo keeps it as plot opN beside
 * acN, and every one of them is checked at the end
 option keepopinfo
+* Operating points (each AC or noise run solves its own): by a transient
+* alone, with the supplies ramped over 20 us and 50 us in all (ngspice's
+* optran), so that the macro wakes as on a slow VIN ramp, its lockout and
+* soft start included. With ngspice's default (Newton, gmin and source
+* stepping, then a 10 us transient at full supply) 29 of 30 mismatch samples
+* of psr at ss_cold failed to find an op once the lockout, the current limit
+* and the reworked comparator were in (2026-12-24); with this, the samples
+* tried found it. Every op used is checked below.
+optran 0 0 1 50n 50u 20u
 set wr_singlescale
 set wr_vecnames
 * main loop, run 1 then run 2

@@ -6,8 +6,8 @@ crossings/napreg_crossings.toml (the four signed-off corners are in signoff/napr
 Netlists: schematics where the command has --schematic; otherwise the drawn cells extracted.
 A row with its own `at` (dc's vdd = 1.5 V) keeps it at every crossing.
 
-Command: `make crossings (signoff sim crossings/napreg_crossings.toml bias pgc vdet vref0 ffc dc stab psr wake --corner x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs --samples 0 )`
-Commit: b5a7ddb
+Command: `make crossings (signoff sim crossings/napreg_crossings.toml bias pgc vdet vref0 ffc dc stab psr wake short --corner x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_cold_1v9,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs --samples 0 )`
+Commit: 679f867
 
 ## bias
 
@@ -16,6 +16,7 @@ Commit: b5a7ddb
 | x_ss_cold_1v45 | 3.7444 | 0.40999 | 10.49 |
 | x_ss_cold_1v9 | 3.819 | 0.36175 | 10.846 |
 | x_ff_cold_1v5 | 4.9742 | 0.27237 | 14.057 |
+| x_ff_cold_1v9 | 5.0553 | 0.26099 | 14.413 |
 | x_ff_hot_1v5 | 7.1034 | 0.16941 | 18.735 |
 | x_tt_wcs | 4.5094 | 0.37502 | 12.478 |
 | x_tt_bcs | 5.9855 | 0.28442 | 16.537 |
@@ -24,45 +25,49 @@ Commit: b5a7ddb
 
 | corner | vth_rise_mv | vth_fall_mv | pg_equal_v | pg_absent_v | t_delay_us |
 |---|---|---|---|---|---|
-| x_ss_cold_1v45 | 604.66 | 575.82 | 6.4373e-12 | 6.4373e-12 | 1.5634 |
-| x_ss_cold_1v9 | 604.54 | 574.87 | 6.4372e-12 | 6.4374e-12 | 1.8265 |
-| x_ff_cold_1v5 | 604.18 | 574.93 | 6.2544e-12 | 6.2543e-12 | 0.97294 |
-| x_ff_hot_1v5 | 606.12 | 558.44 | 3.8395e-07 | 3.8395e-07 | 0.8072 |
-| x_tt_wcs | 605.21 | 568.4 | 4.2818e-10 | 4.2818e-10 | 1.5889 |
-| x_tt_bcs | 605.05 | 567.21 | 4.2818e-10 | 4.2818e-10 | 0.99968 |
+| x_ss_cold_1v45 | 602.53 | 548.92 | 6.4374e-12 | 6.4373e-12 | - |
+| x_ss_cold_1v9 | 602.58 | 545.82 | 6.4373e-12 | 6.4373e-12 | - |
+| x_ff_cold_1v5 | 602.42 | 549.17 | 6.2543e-12 | 6.2543e-12 | - |
+| x_ff_cold_1v9 | 602.34 | 548.57 | 5.6444e-12 | 5.6444e-12 | - |
+| x_ff_hot_1v5 | 603.17 | 549.88 | 3.8395e-07 | 3.8395e-07 | - |
+| x_tt_wcs | 602.82 | 548.25 | 4.2818e-10 | 4.2818e-10 | - |
+| x_tt_bcs | 602.77 | 547.4 | 4.2818e-10 | 4.2818e-10 | - |
 
 ## vdet
 
 | corner | vdet_th_v | t_ssr_en_us |
 |---|---|---|
-| x_ss_cold_1v45 | 0.26375 | 0.24866 |
-| x_ss_cold_1v9 | 0.26379 | 0.19902 |
-| x_ff_cold_1v5 | 0.28239 | 0.15338 |
-| x_ff_hot_1v5 | 0.4175 | 0.22299 |
-| x_tt_wcs | 0.31536 | 0.2011 |
-| x_tt_bcs | 0.34394 | 0.1702 |
+| x_ss_cold_1v45 | 0.26374 | 0.82953 |
+| x_ss_cold_1v9 | 0.26379 | 0.3708 |
+| x_ff_cold_1v5 | 0.28239 | 0.49514 |
+| x_ff_cold_1v9 | 0.28254 | 0.29897 |
+| x_ff_hot_1v5 | 0.4175 | 0.54193 |
+| x_tt_wcs | 0.31536 | 0.41224 |
+| x_tt_bcs | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log | |
 
 ## vref0
 
 | corner | pg_vref0_max_v | cmp_vref0_v |
 |---|---|---|
-| x_ss_cold_1v45 | 0.0025331 | 1.45 |
-| x_ss_cold_1v9 | 0.0030005 | 1.9 |
-| x_ff_cold_1v5 | 0.0031329 | 1.5 |
-| x_ff_hot_1v5 | 0.003548 | 1.5 |
-| x_tt_wcs | 0.0040973 | 1.8 |
-| x_tt_bcs | 0.0040973 | 1.8 |
+| x_ss_cold_1v45 | 0.0024685 | 1.45 |
+| x_ss_cold_1v9 | 0.0029968 | 1.9 |
+| x_ff_cold_1v5 | 0.0030567 | 1.5 |
+| x_ff_cold_1v9 | 0.0035592 | 1.9 |
+| x_ff_hot_1v5 | 0.0034884 | 1.5 |
+| x_tt_wcs | 0.0040069 | 1.8 |
+| x_tt_bcs | 0.0040071 | 1.8 |
 
 ## ffc
 
 | corner | ffc_y_100k_ns | i_fb_dc_na |
 |---|---|---|
-| x_ss_cold_1v45 | 101.72 | -0.0011961 |
-| x_ss_cold_1v9 | 90.178 | -0.0011972 |
-| x_ff_cold_1v5 | 52.769 | -0.0011995 |
-| x_ff_hot_1v5 | 65.384 | -0.0012004 |
-| x_tt_wcs | 101.46 | -0.0011966 |
-| x_tt_bcs | 58.804 | -0.0011965 |
+| x_ss_cold_1v45 | 130.43 | -0.0011957 |
+| x_ss_cold_1v9 | 130.25 | -0.0011962 |
+| x_ff_cold_1v5 | 73.459 | -0.0011962 |
+| x_ff_cold_1v9 | 73.02 | -0.0011998 |
+| x_ff_hot_1v5 | 74.481 | -0.0012009 |
+| x_tt_wcs | 130.49 | -0.0011975 |
+| x_tt_bcs | 73.085 | -0.0011975 |
 
 ## dc
 
@@ -71,6 +76,7 @@ Commit: b5a7ddb
 | x_ss_cold_1v45 vdd=1.5 | 1.2 | 1.2 |
 | x_ss_cold_1v9 vdd=1.5 | 1.2 | 1.2 |
 | x_ff_cold_1v5 vdd=1.5 | 1.2 | 1.2 |
+| x_ff_cold_1v9 vdd=1.5 | 1.2 | 1.2 |
 | x_ff_hot_1v5 vdd=1.5 | 1.1993 | 1.1995 |
 | x_tt_wcs vdd=1.5 | 1.2 | 1.2 |
 | x_tt_bcs vdd=1.5 | 1.2 | 1.2 |
@@ -79,84 +85,124 @@ Commit: b5a7ddb
 
 | corner | pm_deg | gm_db | fu_main_hz |
 |---|---|---|---|
-| x_ss_cold_1v45 iload=100u | 59.289 | 16.171 | 5.6694e+05 |
-| x_ss_cold_1v45 iload=10m | 66.937 | 21.544 | 5.5389e+05 |
-| x_ss_cold_1v9 iload=100u | 59.302 | 16.052 | 5.7113e+05 |
-| x_ss_cold_1v9 iload=10m | 67.969 | 21.478 | 5.6043e+05 |
-| x_ff_cold_1v5 iload=100u | 55.262 | 14.321 | 8.4073e+05 |
-| x_ff_cold_1v5 iload=10m | 66.654 | 19.902 | 8.1931e+05 |
-| x_ff_hot_1v5 iload=100u | 51.318 | 13.3 | 7.812e+05 |
-| x_ff_hot_1v5 iload=10m | 67.182 | 20.49 | 7.6007e+05 |
-| x_tt_wcs iload=100u | 57.965 | 15.805 | 5.4791e+05 |
-| x_tt_wcs iload=10m | 68.925 | 22.05 | 5.3684e+05 |
-| x_tt_bcs iload=100u | 53.444 | 14.072 | 8.0471e+05 |
-| x_tt_bcs iload=10m | 68.043 | 20.604 | 7.8414e+05 |
+| x_ss_cold_1v45 iload=100u | 59.575 | 15.945 | 5.6518e+05 |
+| x_ss_cold_1v45 iload=10m | 67.137 | 20.558 | 5.534e+05 |
+| x_ss_cold_1v9 iload=100u | 59.67 | 15.954 | 5.6903e+05 |
+| x_ss_cold_1v9 iload=10m | 68.197 | 20.672 | 5.5961e+05 |
+| x_ff_cold_1v5 iload=100u | 55.603 | 14.3 | 8.3773e+05 |
+| x_ff_cold_1v5 iload=10m | 67.172 | 19.416 | 8.1872e+05 |
+| x_ff_cold_1v9 iload=100u | 55.656 | 14.315 | 8.4118e+05 |
+| x_ff_cold_1v9 iload=10m | 67.539 | 19.464 | 8.2332e+05 |
+| x_ff_hot_1v5 iload=100u | 49.43 | 12.623 | 7.8151e+05 |
+| x_ff_hot_1v5 iload=10m | 67.504 | 19.756 | 7.6018e+05 |
+| x_tt_wcs iload=100u | 57.76 | 15.457 | 5.4686e+05 |
+| x_tt_wcs iload=10m | 69.151 | 21.033 | 5.3647e+05 |
+| x_tt_bcs iload=100u | 52.83 | 13.724 | 8.0372e+05 |
+| x_tt_bcs iload=10m | 68.338 | 19.879 | 7.8369e+05 |
 
 ## psr
 
 | corner | psr_100k_db | psr_10k_db | ffc_gain_100k_db | ffc_gain_200k_db |
 |---|---|---|---|---|
-| x_ss_cold_1v45 | -47.609 | -71.902 | 7.2324 | 7.1483 |
-| x_ss_cold_1v9 | -50.01 | -76.784 | 8.7825 | 7.9678 |
-| x_ff_cold_1v5 | -55.288 | -75.315 | 7.8356 | 8.0352 |
-| x_ff_hot_1v5 | -57.6 | -85.166 | 11.383 | 10.259 |
-| x_tt_wcs | -50.959 | -77.119 | 10.057 | 8.582 |
-| x_tt_bcs | -57.288 | -77.127 | 10.032 | 9.5456 |
-| x_ss_cold_1v45 vdd=1.9 | -50.01 | -76.784 | 8.7825 | 7.9678 |
-| x_ss_cold_1v9 vdd=1.9 | -50.01 | -76.784 | 8.7825 | 7.9678 |
-| x_ff_cold_1v5 vdd=1.9 | -56.164 | -77.275 | 8.2475 | 8.1519 |
-| x_ff_hot_1v5 vdd=1.9 | -58.477 | -80.031 | 11.45 | 10.26 |
-| x_tt_wcs vdd=1.9 | -50.996 | -77.672 | 10.043 | 8.5699 |
-| x_tt_bcs vdd=1.9 | -57.332 | -77.385 | 10.019 | 9.5158 |
+| x_ss_cold_1v45 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log | | | |
+| x_ss_cold_1v9 | -50.724 | -77.508 | 9.4916 | 5.5002 |
+| x_ff_cold_1v5 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5/run.log | | | |
+| x_ff_cold_1v9 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/crossings/spec/psr/x_ff_cold_1v9/run.log | | | |
+| x_ff_hot_1v5 | -59.282 | -88.146 | 13.082 | 7.9422 |
+| x_tt_wcs | -50.196 | -77.858 | 9.2937 | 4.9831 |
+| x_tt_bcs | -57.886 | -77.435 | 10.631 | 7.3768 |
+| x_ss_cold_1v45 iload=100u | -46.039 | -70.093 | 5.3074 | 3.9582 |
+| x_ss_cold_1v45 iload=1m | -46.073 | -70.09 | 5.3649 | 4.0282 |
+| x_ss_cold_1v45 iload=10m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45_iload_10m/run.log | | | |
+| x_ss_cold_1v9 iload=100u | -50.65 | -77.474 | 9.3991 | 5.4033 |
+| x_ss_cold_1v9 iload=1m | -50.709 | -77.484 | 9.4556 | 5.4719 |
+| x_ss_cold_1v9 iload=10m | -50.724 | -77.508 | 9.4916 | 5.5002 |
+| x_ff_cold_1v5 iload=100u | -56.271 | -75.269 | 8.584 | 7.0079 |
+| x_ff_cold_1v5 iload=1m | -56.317 | -75.29 | 8.6357 | 7.0789 |
+| x_ff_cold_1v5 iload=10m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5_iload_10m/run.log | | | |
+| x_ff_cold_1v9 iload=100u | -59.023 | -77.788 | 11.105 | 7.9758 |
+| x_ff_cold_1v9 iload=1m | -59.077 | -77.793 | 11.147 | 8.0424 |
+| x_ff_cold_1v9 iload=10m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/crossings/spec/psr/x_ff_cold_1v9_iload_10m/run.log | | | |
+| x_ff_hot_1v5 iload=100u | -57.89 | -86.177 | 12.177 | 7.6886 |
+| x_ff_hot_1v5 iload=1m | -59.764 | -88.572 | 13.414 | 7.9891 |
+| x_ff_hot_1v5 iload=10m | -59.282 | -88.146 | 13.082 | 7.9422 |
+| x_tt_wcs iload=100u | -50.103 | -77.814 | 9.201 | 4.8832 |
+| x_tt_wcs iload=1m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_tt_wcs_iload_1m/run.log | | | |
+| x_tt_wcs iload=10m | -50.196 | -77.858 | 9.2937 | 4.9831 |
+| x_tt_bcs iload=100u | -57.772 | -77.381 | 10.541 | 7.2738 |
+| x_tt_bcs iload=1m | -57.863 | -77.389 | 10.595 | 7.3474 |
+| x_tt_bcs iload=10m | -57.886 | -77.435 | 10.631 | 7.3768 |
+| x_ss_cold_1v45 vdd=1.9 | -50.724 | -77.508 | 9.4916 | 5.5002 |
+| x_ss_cold_1v9 vdd=1.9 | -50.724 | -77.508 | 9.4916 | 5.5002 |
+| x_ff_cold_1v5 vdd=1.9 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5_vdd_1.9/run.log | | | |
+| x_ff_cold_1v9 vdd=1.9 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/crossings/spec/psr/x_ff_cold_1v9_vdd_1.9/run.log | | | |
+| x_ff_hot_1v5 vdd=1.9 | -59.07 | -80.567 | 12.045 | 7.4759 |
+| x_tt_wcs vdd=1.9 | -50.514 | -78.643 | 9.562 | 5.0607 |
+| x_tt_bcs vdd=1.9 | -58.285 | -77.767 | 10.973 | 7.4948 |
 
 ## wake
 
 | corner | t_settle_us | t_pg_us | pg_lag_ns | vout_peak_v |
 |---|---|---|---|---|
-| x_ss_cold_1v45 iload=100u | 4.5198 | 5.9128 | 1393 | 1.2032 |
-| x_ss_cold_1v45 iload=10m | 4.1048 | 5.6831 | 1205.5 | 1.2002 |
-| x_ss_cold_1v9 iload=100u | 4.5286 | 6.1341 | 1605.4 | 1.202 |
-| x_ss_cold_1v9 iload=10m | 4.0976 | 5.86 | 1404.9 | 1.2003 |
-| x_ff_cold_1v5 iload=100u | 3.0482 | 3.866 | 817.74 | 1.2027 |
-| x_ff_cold_1v5 iload=10m | 2.7687 | 3.7563 | 970.6 | 1.2003 |
-| x_ff_hot_1v5 iload=100u | 3.1551 | 3.7279 | 572.77 | 1.2041 |
-| x_ff_hot_1v5 iload=10m | 3.1559 | 3.7431 | 587.12 | 1.1996 |
-| x_tt_wcs iload=100u | 4.3806 | 5.7206 | 1340 | 1.2025 |
-| x_tt_wcs iload=10m | 4.3892 | 5.7089 | 1319.7 | 1.2002 |
-| x_tt_bcs iload=100u | 3.016 | 3.8908 | 874.58 | 1.203 |
-| x_tt_bcs iload=10m | 3.0349 | 3.8771 | 833.46 | 1.2003 |
-| x_ss_cold_1v45 iload=100u vdd=1.9 | 4.5286 | 6.1341 | 1605.4 | 1.202 |
-| x_ss_cold_1v45 iload=10m vdd=1.9 | 4.0976 | 5.86 | 1404.9 | 1.2003 |
-| x_ss_cold_1v9 iload=100u vdd=1.9 | 4.5286 | 6.1341 | 1605.4 | 1.202 |
-| x_ss_cold_1v9 iload=10m vdd=1.9 | 4.0976 | 5.86 | 1404.9 | 1.2003 |
-| x_ff_cold_1v5 iload=100u vdd=1.9 | 3.0423 | 4.0318 | 968.23 | 1.2018 |
-| x_ff_cold_1v5 iload=10m vdd=1.9 | 2.769 | 3.8823 | 921.63 | 1.2004 |
-| x_ff_hot_1v5 iload=100u vdd=1.9 | 3.1488 | 3.9002 | 742.63 | 1.2028 |
-| x_ff_hot_1v5 iload=10m vdd=1.9 | 3.1529 | 3.8959 | 732.5 | 1.1997 |
-| x_tt_wcs iload=100u vdd=1.9 | 4.3791 | 5.7873 | 1408.1 | 1.2023 |
-| x_tt_wcs iload=10m vdd=1.9 | 4.3852 | 5.7764 | 1391.3 | 1.2003 |
-| x_tt_bcs iload=100u vdd=1.9 | 3.0173 | 3.9285 | 891 | 1.2028 |
-| x_tt_bcs iload=10m vdd=1.9 | 3.0351 | 3.9063 | 871.19 | 1.2003 |
+| x_ss_cold_1v45 iload=100u | 5.4818 | 7.8671 | 2184.4 | - |
+| x_ss_cold_1v45 iload=10m | 5.0059 | 7.8799 | 2379.4 | - |
+| x_ss_cold_1v9 iload=100u | 5.123 | 7.4006 | 2156.4 | - |
+| x_ss_cold_1v9 iload=10m | 5.0441 | 7.3942 | 2043 | - |
+| x_ff_cold_1v5 iload=100u | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log | | | |
+| x_ff_cold_1v5 iload=10m | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.55592e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_10m/run.log | | | |
+| x_ff_cold_1v9 iload=100u | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4973e-06, timestep = 6.25e-20: trouble with node "vouta", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v9_iload_100u/run.log | | | |
+| x_ff_cold_1v9 iload=10m | 3.0259 | 5.4998 | 2330.8 | - |
+| x_ff_hot_1v5 iload=100u | 3.4136 | 5.5318 | 2102.5 | - |
+| x_ff_hot_1v5 iload=10m | 3.4069 | 5.5254 | 2094.3 | - |
+| x_tt_wcs iload=100u | 4.7719 | 6.9334 | 2157.2 | - |
+| x_tt_wcs iload=10m | 4.7675 | 6.9206 | 2138.2 | - |
+| x_tt_bcs iload=100u | 3.3258 | 5.4742 | 2147.2 | - |
+| x_tt_bcs iload=10m | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.28168e-05, timestep = 6.25e-20: trouble with node "xb.x0.xpass.ga", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_tt_bcs_iload_10m/run.log | | | |
+| x_ss_cold_1v45 iload=100u vdd=1.9 | 5.123 | 7.4006 | 2156.4 | - |
+| x_ss_cold_1v45 iload=10m vdd=1.9 | 5.0441 | 7.3942 | 2043 | - |
+| x_ss_cold_1v9 iload=100u vdd=1.9 | 5.123 | 7.4006 | 2156.4 | - |
+| x_ss_cold_1v9 iload=10m vdd=1.9 | 5.0441 | 7.3942 | 2043 | - |
+| x_ff_cold_1v5 iload=100u vdd=1.9 | 3.452 | 5.6598 | 2178.1 | - |
+| x_ff_cold_1v5 iload=10m vdd=1.9 | 3.1281 | 5.615 | 2331.9 | - |
+| x_ff_cold_1v9 iload=100u vdd=1.9 | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4973e-06, timestep = 6.25e-20: trouble with node "vouta", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v9_iload_100u_vdd_1.9/run.log | | | |
+| x_ff_cold_1v9 iload=10m vdd=1.9 | 3.0259 | 5.4998 | 2330.8 | - |
+| x_ff_hot_1v5 iload=100u vdd=1.9 | 3.2234 | 5.3718 | 2127.9 | - |
+| x_ff_hot_1v5 iload=10m vdd=1.9 | 3.222 | 5.365 | 2106 | - |
+| x_tt_wcs iload=100u vdd=1.9 | 4.761 | 6.9142 | 2153.1 | - |
+| x_tt_wcs iload=10m vdd=1.9 | 4.7306 | 6.9014 | 2165.8 | - |
+| x_tt_bcs iload=100u vdd=1.9 | 3.281 | 5.455 | 2169.9 | - |
+| x_tt_bcs iload=10m vdd=1.9 | 3.2706 | 5.4489 | 2136.9 | - |
 
 ## Row verdicts at the crossings
 
-- vout_min, met on the schematic: 1.19935 V (at least 1.164) at x_ff_hot_1v5 vdd=1.5; 6 values from 1.1993 to 1.2
-- vout_max, met on the schematic: 1.20001 V (at most 1.236) at x_ss_cold_1v45 vdd=1.5; 6 values from 1.1995 to 1.2
-- psr_100k, met on the schematic: -47.6091 dB (at most -36) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
-- psr_100k_stretch, met on the schematic: -47.6091 dB (at most -40) at x_ss_cold_1v45; 6 values from -57.6 to -47.609
-- phase_margin, met on the schematic: 51.318 deg (at least 45) at x_ff_hot_1v5 iload=100u; 12 values from 51.318 to 68.925
-- wake_settle, met on the schematic: 4.52863 us (at most 10) at x_ss_cold_1v9 iload=100u; 12 values from 2.7687 to 4.5286
-- wake_pg, met on the schematic: 6.13407 us (at most 10) at x_ss_cold_1v9 iload=100u; 12 values from 3.7279 to 6.1341
-- pg_marks_wake, met on the schematic: 572.77 ns (at least 0) at x_ff_hot_1v5 iload=100u; 12 values from 572.77 to 1605.4
-- bias_start, met on the schematic: 3.74441 uA (at least 1) at x_ss_cold_1v45; 6 values from 3.7444 to 7.1034
-- bias_start_time, met on the schematic: 0.409988 us (at most 2) at x_ss_cold_1v45; 6 values from 0.16941 to 0.40999
-- vout_peak, met on the schematic: 1.20406 V (at most 1.26) at x_ff_hot_1v5 iload=100u; 12 values from 1.1996 to 1.2041
-- ffc_gain_100k, met on the schematic: 7.23235 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.2324 to 11.383
-- ffc_gain_200k, met on the schematic: 7.1483 dB (at least 3) at x_ss_cold_1v45; 6 values from 7.1483 to 10.259
-- psr_10k, met on the schematic: -71.9018 dB (at most -50) at x_ss_cold_1v45; 6 values from -85.166 to -71.902
-- psr_1m, missed on the schematic: -4.98921 dB (at most -20) at x_ss_cold_1v45; 6 values from -11.706 to -4.9892, 6 outside
-- psr_max, missed on the schematic: 0.890287 dB (at most -10) at x_ff_cold_1v5; 6 values from 0.73181 to 0.89029, 6 outside
-- ffc_gain_1m, missed on the schematic: 0.244955 dB (at least 3) at x_tt_wcs; 6 values from 0.24496 to 2.2825, 6 outside
-- vdet_threshold, met on the schematic: 0.263747 V (at least 0.2, at most 0.5) at x_ss_cold_1v45; 6 values from 0.26375 to 0.4175
-- psr_100k_ss_1v9, met on the schematic: -50.0095 dB (at most -36) at x_ss_cold_1v45 vdd=1.9; 6 values from -58.477 to -50.01
-- wake_settle_ss_1v9, met on the schematic: 4.52863 us (at most 10) at x_ss_cold_1v45 iload=100u vdd=1.9; 12 values from 2.769 to 4.5286
+- vout_min, met on the schematic: 1.19935 V (at least 1.164) at x_ff_hot_1v5 vdd=1.5; 7 values from 1.1993 to 1.2
+- vout_max, met on the schematic: 1.20001 V (at most 1.236) at x_ss_cold_1v45 vdd=1.5; 7 values from 1.1995 to 1.2
+- psr_100k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
+- psr_100k_stretch, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
+- phase_margin, met on the schematic: 49.43 deg (at least 45) at x_ff_hot_1v5 iload=100u; 14 values from 49.43 to 69.151
+- wake_settle, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
+- wake_pg, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
+- pg_marks_wake, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
+- bias_start, met on the schematic: 3.74441 uA (at least 1) at x_ss_cold_1v45; 7 values from 3.7444 to 7.1034
+- bias_start_time, met on the schematic: 0.409988 us (at most 2) at x_ss_cold_1v45; 7 values from 0.16941 to 0.40999
+- vout_peak, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
+- ffc_gain_100k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
+- ffc_gain_200k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
+- psr_10k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
+- psr_1m, not measured: 4 of 21 runs gave no value: at x_ss_cold_1v45 iload=10m, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45_iload_10m/run.log
+- psr_max, not measured: 4 of 21 runs gave no value: at x_ss_cold_1v45 iload=10m, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45_iload_10m/run.log
+- ffc_gain_1m, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
+- vdet_threshold, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
+- psr_100k_ss_1v9, not measured: 2 of 7 runs gave no value: at x_ff_cold_1v5 vdd=1.9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5_vdd_1.9/run.log
+- wake_settle_ss_1v9, not measured: 1 of 14 runs gave no value: at x_ff_cold_1v9 iload=100u vdd=1.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4973e-06, timestep = 6.25e-20: trouble with node "vouta", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v9_iload_100u_vdd_1.9/run.log
+- ilim, met on the schematic: 17.8115 mA (at least 15) at x_ss_cold_1v45 vdd=1.9; 14 values from 17.811 to 35.839
+- isc, met on the schematic: 36.7922 mA (at most 40) at x_ff_hot_1v5 vdd=1.5; 14 values from 19.101 to 36.792
+- t_recover, met on the schematic: 2.6331 us (at most 10) at x_ss_cold_1v45 vdd=1.5; 14 values from 0.9114 to 2.6331
+- pg_short, met on the schematic: 1 (at least 1) at x_ss_cold_1v45 vdd=1.5; 14 values from 1 to 1
+- vout_peak_short, missed on the schematic: 1.50482 V (at most 1.26) at x_ss_cold_1v45 vdd=1.9; 14 values from 1.2984 to 1.5048, 14 outside
+- uvlo_rise, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
+- uvlo_fall, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
+- uvlo_hyst, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
+- pgc_rise, met on the schematic: 95.5019 % (at least 94, at most 96) at x_ff_hot_1v5; 7 values from 95.371 to 95.502
+- pgc_fall, met on the schematic: 86.4208 % (at least 85, at most 89) at x_ss_cold_1v9; 7 values from 86.421 to 87.064
+- pgc_dip, met on the schematic: 1 (at least 1) at x_ss_cold_1v45; 7 values from 1 to 1
