@@ -106,4 +106,14 @@ XMND sn sn vss vss sg13_hv_nmos w=2u l=1u ng=1
 XMNM dp sn vss vss sg13_hv_nmos w=4u l=1u ng=2
 XMPD dp dp vin vin sg13_hv_pmos w=2u l=0.5u ng=1
 XMPL gate dp vin vin sg13_hv_pmos w=8u l=0.5u ng=4
+* Estimated wire and n-well loads of the limit's inner nodes (the kit's MOS
+* model carries no n-well capacitance; this cell is not drawn): sd holds
+* XMB's own n-well (16 fingers, ~200 um2) and its route, ga the route to
+* XMB's gates, sn and dp short routes. Without them ngspice stopped
+* ('timestep too small') at ga in a wake crossing (tt devices, best-case
+* passives, 10 mA, make crossings, 2026-12-24).
+XCWSD sd vss cparasitic c=40f
+XCWGA ga vss cparasitic c=10f
+XCWSN sn vss cparasitic c=10f
+XCWDP dp vss cparasitic c=5f
 .ends napreg_pass

@@ -307,4 +307,18 @@ XI3n vrok nq vss vss sg13_hv_nmos w=3u l=0.5u ng=1
 * delay: as XI3p/XI3n
 XI4p ssr vrok vin vin sg13_hv_pmos w=6u l=0.5u ng=2
 XI4n ssr vrok vss vss sg13_hv_nmos w=3u l=0.5u ng=1
+* Estimated wire and n-well loads (not drawn; the kit's MOS model carries no
+* n-well capacitance): each comparator's pair has its n-well on its common
+* source (~60 fF, as in napreg_pgc), the outputs and the logic a few fF of
+* route. Added after ngspice stopped in wake crossings at fast, cold devices
+* (make crossings, 2026-12-24).
+XCWCS cs vss cparasitic c=60f
+XCWUCS ucs vss cparasitic c=60f
+XCWO out vss cparasitic c=10f
+XCWUO uout vss cparasitic c=10f
+XCWUB uokb vss cparasitic c=5f
+XCWUK uok vss cparasitic c=5f
+XCWOB outb vss cparasitic c=5f
+XCWPR pres vss cparasitic c=5f
+XCWNQ nq vss cparasitic c=5f
 .ends napreg_vdet

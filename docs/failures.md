@@ -438,6 +438,76 @@ netlist changed, 2026-12-24.
   inner Miller Cc (+100 mV in 10 ns lifts VOUT 78 to 94 mV at once). Not an
   FFC fault; on signoff/pending (line_vout_max) for the compensation rework.
 
+## Protections and the truth of PG (this round)
+
+Figures from `signoff sim` runs of one bench at a time, drawn core extracted,
+the other cells schematic, 2026-12-24, unless said.
+
+- **VIN rising last overshot and PG rose early** (R4-1; vinlast bench before
+  the lockout, ss_hot: 1.257 V at 10 mA, 1.272 V at 0.1 mA, pg_raw 15.7 and
+  45.5 us before VOUT settled). Cause: only VREF's presence qualified the
+  loop, which let go at VIN ~0.93 V. Fix: the VIN lockout in napreg_vdet
+  (peak 1.2023 V at most after it).
+- **Lockout: ngspice stopped at the 1 ohm VIN node** when the lockout
+  tripped (vdet case U, vinlast at tt, 10 mA): the node had no capacitance.
+  Fix: 100 pF of rail decoupling on the benches' VIN.
+- **Lockout: a tail at I_ref/8 was slow** (EN to release 1.04 us at
+  ss_cold). Fix: I_ref/4 (0.875 us).
+- **Lockout: the first tap (27/62) tripped at 1.409 to 1.423 V**: the
+  comparator's offset was 14 to 22 mV, not the ~10 mV estimated. Fix: 28/63
+  (1.381 to 1.399 V).
+- **vdet case U first shared case C's VREF** and loaded it (i_vref_pa read
+  -231 pA). Fix: its own VREF source.
+- **vinlast judged pg_raw**, the comparator's 95 % trip, which leads the 2 %
+  entry by design (-114 to +176 ns); PG is the filter's, 2.048 us later.
+  Fix: pg_marks_vinlast takes PG from pg_raw with the filter's window
+  (+2068 ns at least); a 1 ms co-simulation of the filter is too long for CI.
+- **No current limit**: VOUT shorted through 1 ohm drew 329 mA at tt (1.19 A
+  peak). Fix: the limit in napreg_pass (sense copy 1:300, threshold from
+  I_ref, the excess x8 pulls the gate up).
+- **ilim under mismatch**: with a threshold of 15 I_ref the least of 30
+  samples at ss_cold was 14.6 mA (row 15 mA; sigma 1.0 mA). Fix: 16 I_ref
+  (least 15.66 mA; isc at ff_hot 36.8 mA against 40).
+- **iq at ff_hot 232 uA**: the 14-unit nb bleeder followed I_ref's 1.9x
+  spread. Fix: an rppd bleeder switched by the loop's enable (210.7 uA
+  after it; 214.6 uA with this round's other blocks). Cost: phase margin
+  at 0.1 mA, ff_hot, 51.3 to 49.9 deg.
+- **Overshoot after a short's release, 1.30 to 1.50 V** (open, pending
+  vout_peak_short): ea1 has driven n1 to VSS during the short and nothing
+  pulls the gate up for ~0.5 us when VOUT comes back.
+- **The short's 10 ns edge stresses ea1's lv pair to 1.325 V** at ss_hot,
+  VIN 1.9 V (open, pending lv_stress_short): Cm kicks n1 below VSS. The
+  locked lv_stress row keeps its enable, disable, load and line steps
+  (0.84 V); the short is judged by its own row.
+- **PG comparator: hysteresis from I_ref R alone was PTAT** (falling trip
+  89.1 % at ss_cold to 84.7 % at ff_hot). Fix: most of it from Rg (rppd, falls
+  with temperature), a quarter from I_ref/8 (rises): 86.6 to 87.0 %.
+- **PG comparator: trips read on pgtap were wrong**: the hysteresis step
+  kicks the tap through the pair's gate capacitance for a few ns. Fix: read
+  on the tap's source.
+- **PG comparator: offset from a small sink on the vref side** left both
+  inputs at 0 reading good at three corners. Fix: the offset in the mirror
+  (23.5/24).
+- **PG comparator: 1u/8u diodes and mirrors** spread the rising trip over
+  599 to 606 mV under mismatch. Fix: 1u/16u (sigma ~1 mV); the PMOS mirror
+  stays 1u/8u, since 1u/16u there slowed the falling response past 1 us.
+- **PG comparator: ngspice stopped at the falling trip** (tt, one ss_cold
+  sample). Fix: a separate weak inverter for the hysteresis gate and 60 fF of
+  estimated n-well capacitance on both source nodes.
+- **AC operating points failed under mismatch** once the lockout, the limit
+  and the new comparator were in: 29 of 30 psr samples at ss_cold stopped
+  (gmin and source stepping, then ngspice's 10 us transient op at full
+  supply, 'timestep too small'; at the lockout's divider, the limit's ga and
+  vrok); nodesets on the new nodes did not help. Fix: psr, stab and noise
+  take each op from ngspice's transient op alone with the supplies ramped
+  (optran 0 0 1 50n 50u 20u): samples that had failed found their op, and
+  every op is still checked.
+- **Crossings: ngspice stopped in wake** at fast, cold devices and at
+  tt/best-case passives (vouta, the limit's ga) on the first run of make
+  crossings after this round's blocks. Fix: estimated wire and n-well loads
+  on the limit's and the lockout's inner nodes (napreg_pass, napreg_vdet);
+  docs/crossings.md is the run after it.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
