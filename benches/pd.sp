@@ -20,6 +20,11 @@
 .include env.inc
 * after env.inc, whose default this replaces
 .param toff=20u tclk=60.5u
+* Run option cshunt (0.1 fF from every node to ground), as in iq: without it
+* ngspice stopped ('timestep too small') at the filter's counter node cnt_4_
+* at 5.35 us at ss_cold and ss_hot, 105 C, in CI on 6526c21 (the kit cells'
+* internal nets carry no capacitance); with it that run gives 0.039 uA.
+.option cshunt=1e-16
 .include ../spice/napreg.sp
 * the PG filter as the kit's cell transistors (`make pgf`)
 .include $ROOT/build/pgf/napreg_pgf.sp

@@ -64,8 +64,11 @@ option keepopinfo
 * stepping, then a 10 us transient at full supply) 29 of 30 mismatch samples
 * of psr at ss_cold failed to find an op once the lockout, the current limit
 * and the reworked comparator were in (2026-12-24); with this, the samples
-* tried found it. Every op used is checked below.
-optran 0 0 1 50n 50u 20u
+* tried found it. Every op used is checked below. Here the ramp is 50 us in
+* 100 us with steps of at most 20 ns: with 20 us in 50 us one of 30 samples
+* (27) still stopped in CI on 6526c21; this found its op (the stab and noise
+* benches keep 20 us in 50 us, which found every op of CI's run).
+optran 0 0 1 20n 100u 50u
 * run 1 (plot ac1): FFC connected
 ac dec 20 10 10meg
 let psr = db(v(vout))
