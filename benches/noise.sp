@@ -61,15 +61,6 @@ alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
 alter @il[dc] = 10m
 alter @il[pwl] = [ 0 10m 1 10m ]
-* Operating points (each AC or noise run solves its own): by a transient
-* alone, with the supplies ramped over 20 us and 50 us in all (ngspice's
-* optran), so that the macro wakes as on a slow VIN ramp, its lockout and
-* soft start included. With ngspice's default (Newton, gmin and source
-* stepping, then a 10 us transient at full supply) 29 of 30 mismatch samples
-* of psr at ss_cold failed to find an op once the lockout, the current limit
-* and the reworked comparator were in (2026-12-24); with this, the samples
-* tried found it. Every op used is checked below.
-optran 0 0 1 50n 50u 20u
 op
 * the figures live in the op plot (each analysis makes a new current plot);
 * every figure starts at -1, so that a failed step leaves it there and stops
