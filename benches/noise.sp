@@ -13,7 +13,7 @@
 * rppd check: a lone 60 kohm rppd (w=1u, l = 19 x 12u, the divider's lower
 * leg in one piece) from node nrt to ground with 1 pF, biased by an ideal
 * (noiseless) 1 uA source, gets a second .noise. Its density at 1 kHz must
-* be at least half of sqrt(4 k T R), R = v(nrt)/1 uA at the run's
+* be at least half of sqrt(4 k T R), R = |v(nrt)/i(irt)| at 1 kHz, at the run's
 * temperature; a resistor with no noise would make vn_uvrms lie.
 * Default sparse solver throughout (KLU breaks .noise).
 .param ten=1u
@@ -61,6 +61,15 @@ alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
 alter @il[dc] = 10m
 alter @il[pwl] = [ 0 10m 1 10m ]
+* The operating point by ngspice's transient op alone with the supplies
+* ramped over 20 us in 50 us, as psr and stab take theirs: the default
+* (Newton, gmin and source stepping first) found a wrong op at ss_hot (VOUT
+* 1.39 V, stopped by the check below), and a transient op at full supply
+* stopped at ss_cold and ss_hot (2026-12-24). Under the ramp the lone rppd
+* probe's node did not reach its 1 uA level (half of it at tt and ff_hot), so
+* the probe's resistance is read from its own noise run below (|v(nrt)/i(irt)|
+* at 1 kHz, 2.6 MHz under the probe's pole), not from the op.
+optran 0 0 1 50n 50u 20u
 op
 * the figures live in the op plot (each analysis makes a new current plot);
 * every figure starts at -1, so that a failed step leaves it there and stops
@@ -77,16 +86,14 @@ let vop = v(vout)
 let ssm = v(xdut.xea.x1.ss) - v(vref)
 let nbm = v(xdut.nb)
 let pbm = vinc - v(xdut.pb)
-let rrt = -1
 let tc = -300
-let rrt = v(nrt)/1u
 let tc = @rtk[temp]
 if abs(vop - 1.2) > 0.024 | ssm < 0 | nbm < 0.4 | pbm < 0.4
   echo "ERROR: noise: operating point wrong (VOUT $&vop V, ss - VREF $&ssm V, nb $&nbm V, VIN - pb $&pbm V)"
   quit 1
 end
-if rrt < 30k | rrt > 120k | tc < -100
-  echo "ERROR: noise: rppd probe $&rrt ohm not near 60 kohm, or no temperature ($&tc C)"
+if tc < -100
+  echo "ERROR: noise: no temperature ($&tc C)"
   quit 1
 end
 * output noise of the regulator
@@ -136,6 +143,13 @@ while i < length(noise3.frequency)
 end
 if j1k < 0
   echo "ERROR: noise: 1 kHz not in the rppd noise sweep"
+  quit 1
+end
+* the probe's resistance: its transfer from irt to v(nrt) at 1 kHz
+let rrt = -1
+let rrt = noise3.onoise_spectrum[j1k]/noise3.inoise_spectrum[j1k]
+if rrt < 30k | rrt > 120k
+  echo "ERROR: noise: rppd probe $&rrt ohm not near 60 kohm"
   quit 1
 end
 let vexp = sqrt(4*boltz*(tc + 273.15)*rrt)
