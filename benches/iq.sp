@@ -18,17 +18,21 @@
 * CLK runs only from 20 us because each simulated microsecond of the filter
 * counting costs ~8 min of ngspice (tt, a scratch deck, 2026-12-23); what
 * the filter did before does not change the idle figure.
-* Run option cshunt (0.1 fF from every node to ground): without it ngspice
+* Run option cshunt (0.5 fF from every node to ground): without it ngspice
 * stopped with "timestep too small" at the filter's internal nodes as the
 * counter started (xdut.xpgf._00_ and x_09_.net1, the kit cells' internal
-* nets carry no capacitance in their netlists); 0.1 fF is below any routed
-* net's capacitance here (the filter's routed nets carry 0.2 to 7 fF from its
-* SPEF).
+* nets carry no capacitance in their netlists); 0.5 fF is small against the
+* routed nets' 0.2 to 7 fF (from the SPEF) with the cells' pin capacitance on
+* them.
 .param ten=1u
 .include env.inc
 * after env.inc, whose default this replaces
 .param tclk=20u
-.option cshunt=1e-16
+* 0.5 fF since 2026-12-24: with 0.1 fF ngspice stopped at 20.58 us (trouble
+* with node en, as the clock had started) in CI on 6526c21, after this
+* round's blocks came in; with 0.5 fF that deck passes the point (scratch
+* rerun of it to 21.2 us)
+.option cshunt=5e-16
 .include ../spice/napreg.sp
 * the PG filter as the kit's cell transistors (`make pgf`)
 .include $ROOT/build/pgf/napreg_pgf.sp
