@@ -30,8 +30,10 @@
 *                 (info: the lockout's trip on a ramp)
 * The deck stops with an error when a measure fails, when VOUT is not within
 * 2 % at the end (it never regulated), or when pg_raw never rises.
-* Time step: at most 100 ns (ngspice's error control takes shorter steps on
-* every edge).
+* Time step: at most 50 ns (ngspice's error control takes shorter steps on
+* every edge); with 100 ns ngspice stopped ('timestep too small' at vin2) as
+* the lockout let go on the 1 ms ramp at tt, 10 mA, in CI on 6526c21 (the
+* same deck with 50 ns: peak 1.20029 V, pg_lag 2114 ns).
 .param iload=10m
 .param rl={1.2/iload}
 VVDDD vddd 0 dc {vddd}
@@ -64,7 +66,7 @@ RL2 vout2 0 {rl}
 .control
 set num_threads=1
 save v(vin1) v(vin2) v(vout1) v(vout2) v(pg1) v(pg2) v(vddd) v(x1.ssr) v(x2.ssr)
-tran 100n 1100u 0 100n
+tran 50n 1100u 0 50n
 let vh = v(vddd)[0]/2
 let nok = 0
 * sentinels: a failed measure keeps its old value, so each starts at 1e30
