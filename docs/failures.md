@@ -505,8 +505,19 @@ the other cells schematic, 2026-12-24, unless said.
 - **Crossings: ngspice stopped in wake** at fast, cold devices and at
   tt/best-case passives (vouta, the limit's ga) on the first run of make
   crossings after this round's blocks. Fix: estimated wire and n-well loads
-  on the limit's and the lockout's inner nodes (napreg_pass, napreg_vdet);
-  docs/crossings.md is the run after it.
+  on the limit's and the lockout's inner nodes (napreg_pass, napreg_vdet):
+  ff/-40 C/1.5 V and tt/best-case at 10 mA then ran and met every row;
+  docs/crossings.md is the run before the fix (pending: crossings).
+- **vinlast stopped at the lockout's release** on the 1 ms ramp at tt,
+  10 mA, in CI on 6526c21 ('timestep too small' at vin2, with the loads
+  above). Fix: steps of at most 50 ns there.
+- **iq and pd stopped in the PG filter's cells** in CI on 6526c21 (iq at
+  20.58 us as the clock ran, pd at ss_cold and ss_hot, 105 C, at the
+  counter). Fix: cshunt 0.5 fF in iq, 0.1 fF in pd (as iq had).
+- **noise's rppd probe read half its resistance** under the ramped transient
+  op (its 1 uA node not at its level), and the default op found a wrong op
+  at ss_hot. Fix: the ramped op for the regulator, the probe's resistance
+  from its own noise run.
 
 ## Open
 
