@@ -68,90 +68,59 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-Made by `.ci/run` (`make test`) on a clean clone of commit 01fb4b2 with shared/
-beside it and an empty HOME, 2026-12-23, in 31 min (1870 s) on 8 cores, exit 0:
-`signoff run signoff/napreg.toml` ended SIGNOFF OPEN (42 of 43 spec items
-met; ffc_gain_1m missed and on signoff/pending; faults 3 of 3 caught) and
-`signoff run signoff/core.toml` ended SIGNOFF PASS. The tables are signoff's own (build/signoff/*/spec/table.md
-of that run), copied unchanged: each row's worst figure over its corners
-(and loads, or 30 mismatch samples), where it was found, and its status.
-"On the schematic" is signoff's word for a run in which some cells are
-schematics: in napreg.toml the four drawn cells (napreg_ea1, napreg_ea2,
-napreg_ffc, napreg_div) are simulated from their extracted layouts (C only)
-and napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls are
-schematics; the PG filter is the routed netlist's cell transistors in pd and iq and
-its RTL co-simulated (Verilator) in wake and func, pgf_* rows judge its RTL,
-routed netlist and routed layout, and model_* rows compare the model with
-the transistors. So vout_min, vout_max, psr_100k and undershoot, which the
-specification judges extracted, are judged with the drawn core extracted and
-the rest schematic. Rows missed and not met are on signoff/pending with their
-reasons; stretch rows gate nothing.
+This round (VIN lockout, current limit, PG trips flat over temperature, the
+band-limited FFC, line and short benches) was judged by `.ci/run` on a clean
+clone of 6526c21 with shared/ beside it and an empty HOME, 2026-12-24: it was
+stopped after 40 min, its mismatch runs of vdet, pgc and tran and the faults
+not finished, once iq, pd (ss_cold, ss_hot at 105 C), one psr mismatch
+sample and noise (tt, ff_hot) had stopped with errors; those benches were
+mended after it (docs/failures.md, this round) and checked by `signoff sim`
+runs of the failing cases. The figures below are the ones that run's
+finished benches printed (drawn core extracted, C only; napreg_pass,
+napreg_bias, napreg_vdet, napreg_pgc and napreg_ls schematic), worst over
+the four corners unless said; signoff's own table of the final CI is in this
+round's closing note. Rows missed are on signoff/pending with their reasons.
 
-### The whole regulator (signoff/napreg.toml)
+| row | limit | tt | worst (where) | unit |
+|---|---|---|---|---|
+| vout_min / vout_max (VIN 1.5 V) | 1.164 / 1.236 | 1.19998 / 1.19999 | 1.19935 (ff_hot) / 1.20001 (ss_cold) | V |
+| mc_vout_min / mc_vout_max (30 samples) | 1.152 / 1.248 | | 1.19593 / 1.20662 | V |
+| psr_100k (10 mA) | <= -36 | -53.97 | -47.90 (ss_cold) | dB |
+| psr_10k | <= -50 | -77.58 | -73.11 (ss_cold) | dB |
+| ffc_gain_100k / ffc_gain_200k | >= 3 | 10.03 / 6.14 | 7.22 / 4.79 (ss_cold) | dB |
+| mc_psr_100k (30 samples, ss_cold) | <= -36 | | 29 of 30 samples ran, the 30th mended after | dB |
+| psr_1m at 0.1 / 1 / 10 mA (stretch) | <= -20 | -4.87 / -5.36 / -5.45 | -2.06 (ss_hot, 0.1 mA) | dB |
+| psr_max at 0.1 / 1 / 10 mA (stretch) | <= -10 | +2.04 / +0.55 / +0.26 | +2.61 (ff_hot, 0.1 mA) | dB |
+| phase_margin (0.1 / 10 mA) | >= 45 | 55.5 / 68.8 | 49.4 (ff_hot, 0.1 mA) | deg |
+| undershoot (1 us edges) | <= 120 | 65.7 | 91.2 (ss_hot) | mV |
+| vout_peak_tran | <= 1.26 | 1.226 | 1.232 (ss_hot) | V |
+| pg_holds_step (pg_raw / VDDD) | >= 0.9 | 1 | 1 (every corner) | |
+| iq (tt, whole macro with the filter's cells) | <= 220 | 172.9 (signoff sim before this round's last blocks; the run above stopped) | | uA |
+| iq_corners (analog macro, 0.1 mA) | <= 220 | 170.4 | 214.6 (ff_hot) | uA |
+| ipd (105 C) | <= 2 | 0.181 | 0.878 (ff_hot) | uA |
+| wake_settle / wake_pg | <= 10 | 4.04 / 6.18 | 5.39 / 7.71 (ss_cold, 0.1 mA) | us |
+| pg_marks_wake | >= 0 | 2129 | 2054 (ss_cold 1.9 V, 10 mA) | ns |
+| vout_peak (wake) | <= 1.26 | 1.2012 | 1.2021 (ss_hot) | V |
+| vout_peak_vinlast / pg_marks_vinlast | <= 1.26 / >= 0 | 1.2004 / 2179 | 1.2022 / 2070 (ff_hot, 10 mA) | V / ns |
+| uvlo_rise / uvlo_fall | 1.30..1.46 / 1.25..1.42 | 1.390 / 1.345 | 1.383..1.400 / 1.333..1.356 | V |
+| vdet_threshold | 0.2..0.5 | 0.330 | 0.266..0.420 | V |
+| ilim / isc / t_recover (VIN 1.5 and 1.9 V) | >= 15 / <= 40 / <= 10 | 24.3 / 26.2 / 1.67 | 17.8 / 36.8 / 2.63 | mA / mA / us |
+| mc_ilim (30 samples) | >= 15 | | 15.77 | mA |
+| vout_peak_short | <= 1.26 | 1.437 | 1.505 (ss_cold, 1.9 V): pending | V |
+| pgc_rise / pgc_fall (% of 1.2 V) | 94..96 / 85..89 | 95.44 / 86.75 | 95.41..95.53 / 86.62..86.96 (signoff sim, every corner) | % |
+| lv_stress (VIN 1.9 V) | <= 1.32 | 0.82 | 0.845 (ss_hot) | V |
+| lv_stress_short | <= 1.32 | 1.27 | 1.326 (ss_hot): pending | V |
+| line_pg_hold | >= 0.5 | 0.99998 | 0.99997 | |
+| line_vout_max | <= 1.32 | 1.388 | 1.431 (ss_cold, 0.1 mA): pending | V |
+| line_ffc_extra | <= 5 | 74.5 (0.1 mA) / 20.4 (10 mA) | 121.5 (ss_cold, 0.1 mA): pending | mV |
+| function / function_tt | <= 3 | 0.0127 | 0.0627 (ff_hot) | % |
+| bias_start / bias_start_time | >= 1 / <= 2 | 5.15 / 0.33 | 3.75 / 0.40 (ss_cold) | uA / us |
+| noise_stretch (stretch) | <= 100 | 77.1 | 91.5 (ss_hot; signoff sim after the noise bench's mend) | uVrms |
+| model_psr / model_noise | <= 3 / <= 1 | 0.076 / 0.030 | 0.087 (ss_hot) / 0.039 (tt) (signoff sim tt and ss_hot after the mend) | dB |
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| least settled output over loads 0.1 to 10 mA, VIN 1.5 V | at least 1.164 | 1.1993 | V | ff_hot vdd=1.5 | 1.1993 | 1.2 | met on the schematic |
-| greatest settled output over loads 0.1 to 10 mA, VIN 1.5 V | at most 1.236 | 1.2 | V | ss_cold vdd=1.5 | 1.1995 | 1.2 | met on the schematic |
-| VOUT/VIN at 100 kHz, 10 mA load, 50 pF | at most -36 | -48.699 | dB | ss_cold | -58.478 | -48.699 | met on the schematic |
-| stretch: VOUT/VIN at 100 kHz, 10 mA load, 50 pF | at most -40 | -48.699 | dB | ss_cold | -58.478 | -48.699 | met on the schematic (stretch) |
-| main loop phase margin, 50 pF load | at least 45 | 51.264 | deg | ff_hot iload=100u | 51.264 | 68.534 | met on the schematic |
-| output drop for a 0.1 to 10 mA load step with a 1 us edge, 50 pF | at most 120 | 88.514 | mV | ss_hot | 62.694 | 88.514 | met on the schematic |
-| VIN current less load current plus VDDD current, 0.1 mA load, enabled, settled | at most 220 | 173.22 | uA | tt | 173.22 | 173.22 | met on the schematic |
-| VIN plus VDDD current with EN low, at 105 C | at most 2 | 0.88635 | uA | ff_hot temp=105 | 0.053211 | 0.88635 | met on the schematic |
-| EN rising to VOUT staying within 2 % of 1.2 V | at most 10 | 4.9044 | us | ss_cold iload=100u | 3.1481 | 4.9044 | met on the schematic |
-| EN rising to PG high | at most 10 | 7.023 | us | ss_cold iload=100u | 5.154 | 7.023 | met on the schematic |
-| PG rises no earlier than VOUT is within 2 %: t_pg minus t_settle | at least 0 | 1914.2 | ns | ss_cold iload=10m | 1914.2 | 2055 | met on the schematic |
-| mismatch: least output, within -4 % of 1.2 V | at least 1.152 | 1.1939 | V | ss_cold vdd=1.5 sample 1 | 1.1939 | 1.2058 | met on the schematic |
-| mismatch: greatest output, within +4 % of 1.2 V | at most 1.248 | 1.2058 | V | ss_cold vdd=1.5 sample 27 | 1.1939 | 1.2058 | met on the schematic |
-| mismatch: main loop phase margin | at least 40 | 58.631 | deg | ss_cold iload=100u vdd=1.5 sample 12 | 58.631 | 67.936 | met on the schematic |
-| stretch: output noise 10 Hz to 1 MHz at 10 mA, from .noise | at most 100 | 98.621 | uVrms | ss_hot | 76.228 | 98.621 | met on the schematic (stretch) |
-| largest voltage across any terminal pair of any sg13_lv device through enable, disable, load and line steps | at most 1.32 | 0.76894 | V | ff_hot vdd=1.9 | 0.73481 | 0.76894 | met on the schematic |
-| least reference current reached after each start-up case: EN step, slow VIN ramp with EN high, EN re-pulse | at least 1 | 3.7539 | uA | ss_cold | 3.7539 | 7.1933 | met on the schematic |
-| EN rising to the reference current within 10 % of its settled value | at most 2 | 0.39812 | us | ss_cold | 0.27222 | 0.39812 | met on the schematic |
-| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.013184 | % | tt | 0.013184 | 0.013184 | met on the schematic |
-| whole circuit: worst output error while PG is high, 100 kHz ripple on VIN, 10 mA | at most 3 | 0.066437 | % | ff_hot | 0.013184 | 0.066437 | met on the schematic |
-| \|model - transistors\| PSR at 100 kHz, 10 mA, same corner | at most 3 | 0.14027 | dB | ss_hot | 0.054792 | 0.14027 | met on the schematic |
-| self-checking bench around the reference model, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| comparisons the bench made against its reference model | at least 200 | 3.4914e+05 |  | tt | 3.4914e+05 | 3.4914e+05 | met |
-| outputs unknown after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| routing DRC violations of the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
-| clock period the slack is measured at: 156.25 MHz | at most 6.4 | 6.4 | ns | tt | 6.4 | 6.4 | met |
-| on-chip-variation derate applied in the slack figures | at least 5 | 5 | % | tt | 5 | 5 | met |
-| pgf_setup_slow | at least 0 | 5.2762 | ns | tt | 5.2762 | 5.2762 | met |
-| pgf_hold_slow | at least 0 | 0.2951 | ns | tt | 0.2951 | 0.2951 | met |
-| pgf_setup_fast | at least 0 | 5.9335 | ns | tt | 5.9335 | 5.9335 | met |
-| pgf_hold_fast | at least 0 | 0.1229 | ns | tt | 0.1229 | 0.1229 | met |
-| project row: greatest VOUT through wake-up (EN step, EN re-pulse, VREF late), 50 pF | at most 1.26 | 1.2049 | V | ss_hot iload=100u | 1.1997 | 1.2049 | met on the schematic |
-| project row: greatest VOUT after a 10 to 0.1 mA load release with a 1 us edge, 50 pF | at most 1.26 | 1.2309 | V | ss_hot | 1.2098 | 1.2309 | met on the schematic |
-| project row: PSR gained at 100 kHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | 7.989 | dB | ss_cold | 7.989 | 11.545 | met on the schematic |
-| project row: PSR gained at 200 kHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | 7.6155 | dB | ss_cold | 7.6155 | 10.263 | met on the schematic |
-| project row: VOUT/VIN at 10 kHz, 10 mA load, 50 pF: the FFC costs no low-frequency rejection | at most -50 | -73.35 | dB | ss_cold | -80.031 | -73.35 | met on the schematic |
-| project row: VOUT/VIN at 100 kHz, 10 mA, under mismatch (the FFC's doublet against the native zeros) | at most -36 | -46.165 | dB | ss_cold sample 10 | -51.198 | -46.165 | met on the schematic |
-| project stretch row: VOUT/VIN at 1 MHz, 10 mA; above the loop's f_u the pass's own output conductance sets it | at most -20 | -4.1771 | dB | ss_hot | -10.732 | -4.1771 | missed on the schematic (stretch) |
-| project stretch row: worst VOUT/VIN from 10 Hz to 10 MHz, 10 mA | at most -10 | 0.86469 | dB | ss_cold | 0.7626 | 0.86469 | missed on the schematic (stretch) |
-| project row: PSR gained at 1 MHz, 10 mA, FFC connected against disconnected, on transistors | at least 3 | -0.13748 | dB | ss_hot | -0.13748 | 1.4267 | missed on the schematic |
-| project row: greatest PG after EN with VREF at 0 and the comparator's inputs set to read good (10 % of VDDD 1.08 V); the VREF-present detector alone holds PG low | at most 0.1 | 0.0029449 | V | ss_cold sample 21 | 0.0026183 | 0.0029449 | met on the schematic |
-| project row: VREF level at which the detector releases the loop and the soft-start reset (rising); at most 0.5 V so a VREF 5 % low (0.57 V) starts with margin, at least 0.2 V, twice the ~0.1 V at which an absent VREF (the bandgap's buffer off) may sit, so that it is never taken as present | at least 0.2, at most 0.5 | 0.26373 | V | ss_cold | 0.26373 | 0.41815 | met on the schematic |
-| project row: psr_100k at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (the psr bench's AC operating point stopped there once) | at most -36 | -50.014 | dB | ss_cold vdd=1.9 | -50.014 | -50.014 | met on the schematic |
-| project row: wake_settle at slow devices, -40 C, VIN 1.9 V, VDDD 1.08 V (wake runs stopped there at the comparator's output: 0.1 mA with abstol 1 pA, 10 mA with 10 pA) | at most 10 | 4.8886 | us | ss_cold iload=100u vdd=1.9 | 4.8483 | 4.8886 | met on the schematic |
-| project row: largest \|model - transistors\| VOUT/VIN from 10 kHz to 10 MHz, 10 mA, same corner: the datasheet prints the model's curves over that band, so the 3 dB of model_psr holds across it | at most 3 | 0.1455 | dB | ss_hot | 0.13163 | 0.1455 | met on the schematic |
-| project row: largest \|VOUT from the model's DC chain (block benches) - VOUT from the dc bench\| at 0.1 and 10 mA, in % of 1.2 V: a tenth of the +-3 % window, so that the model's error budget (offset, divider ratio, load regulation) can be read against that window | at most 0.3 | 0.00042179 | % | ff_hot | 7.7519e-05 | 0.00042179 | met on the schematic |
-| project row: \|model - .noise\| output noise 10 Hz to 1 MHz, 10 mA, same corner: within 1 dB, since the stretch row's 100 uVrms stands 1 to 2 dB above the worst corner and the model's split by block is read against it | at most 1 | 0.020712 | dB | tt | 0.0099584 | 0.020712 | met on the schematic |
-
-### The drawn cells alone (signoff/core.toml: DRC, LVS, extraction)
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| \|fb/VOUT - 1/2\| / (1/2) at VOUT 1.2 V, divider alone, unloaded, every one of 30 mismatch samples | at most 0.3 | 0.23873 | % | tt sample 23 | 0.0084484 | 0.23873 | met |
-| \|i(FFC into fb)/v(VIN)\| at 100 kHz, FFC alone, nb from a 5 uA diode unit, fb held at 0.6 V | at least 40, at most 160 | 125.89 | nS | ss_hot | 74.16 | 125.89 | met |
-| \|v(n1)/v(fb)\| at 1 Hz, ea1 alone: pb from a 5 uA diode unit, VREF 0.6 V, VOUT 1.2 V, n1 held at ea2's input level by a DC servo on fb and loaded by ea2's input stand-in (schematic 38.3 to 39.0 dB over the corners) | at least 35, at most 42 | 39.032 | dB | ss_hot | 38.285 | 39.032 | met |
-| \|i(ea2 into gate)/v(n1)\| at 1 kHz, ea2 alone: nb from a 5 uA diode unit, nc from the bias cell's cascode-gate pair at 1.25 uA, n1 at ea1's n1d level (10 uA into a replica of M5), gate held at VIN - 0.6 V, VOUT 1.2 V (schematic 224 to 292 uS over the corners) | at least 190, at most 340 | 223.51 | uS | ss_hot | 223.51 | 291.74 | met |
-
-Earlier figures from single-corner runs while designing
-(`signoff sim ... --samples 0`, commits named in docs/failures.md): noise at tt
-by block (meas/noiseshare.py): ea1 49 %, divider 25 %, bias cell 21 %, FFC
-2.4 %, ea2 1.8 %; the crossings are in docs/crossings.md.
+The drawn cells (signoff/core.toml) passed DRC and LVS in that run, the
+redrawn napreg_ffc included (signoff extract and `--only drc` while drawing;
+ffc_y_100k 72.7 to 129.9 nS over the corners, signoff sim ffc_core).
 
 ## Commands
 
