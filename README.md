@@ -118,8 +118,8 @@ round's closing note. Rows missed are on signoff/pending with their reasons.
 | noise_stretch (stretch) | <= 100 | 77.1 | 91.5 (ss_hot; signoff sim after the noise bench's mend) | uVrms |
 | model_psr / model_noise | <= 3 / <= 1 | 0.076 / 0.030 | 0.087 (ss_hot) / 0.039 (tt) (signoff sim tt and ss_hot after the mend) | dB |
 
-The drawn cells (signoff/core.toml) passed DRC and LVS in that run, the
-redrawn napreg_ffc included (signoff extract and `--only drc` while drawing;
+signoff/core.toml (the drawn cells: DRC, LVS, extraction, their rows and the
+layout fault) ended SIGNOFF PASS in that run, the redrawn napreg_ffc included (signoff extract and `--only drc` while drawing;
 ffc_y_100k 72.7 to 129.9 nS over the corners, signoff sim ffc_core).
 
 ## Commands

@@ -104,14 +104,25 @@ model and the transistors agree within 0.146 dB (model_psr_curve) and
 and the other cells' schematics.
 <!-- /model -->
 
+The table above is signoff's from CI on 01fb4b2, before the round that added
+the VIN lockout, the current limit, the reworked PG comparator and the
+band-limited FFC; the README's results table gives that round's figures
+(runs named there), and the PG and VOUT rows of the pin table above are
+from it.
+
 Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
 cores), ffc_gain_1m (an injection at fb cannot act above the loop's
-unity-gain frequency; three attempts recorded), psr_1m and psr_max (stretch;
-the pass device's own output conductance above f_u), vref_ramp (a slowly
-rising VREF lets PG rise early; VREF must settle before EN), pgf_leakage
-(the filter's EN-low leakage budget of 0.3 uA is missed at ff, 105 C; ipd
-holds), pgc_fb_coupling (the comparator couples VIN into fb, ~1 dB of
-psr_100k at ss_cold).
+unity-gain frequency; three attempts recorded), psr_1m and psr_max (stretch,
+at 0.1, 1 and 10 mA: the inner Miller Cc ties the pass gate to VOUT above
+f_u), line_vout_max and line_ffc_extra (fast VIN edges pass to VOUT above
+f_u; the FFC still adds 20 to 23 mV at 10 mA, three attempts recorded),
+vout_peak_short (overshoot after a short's release), lv_stress_short (the
+short's edge stresses ea1's lv pair to 1.326 V at ss_hot), vref_ramp (a
+slowly rising VREF lets PG rise early; VREF must settle before EN),
+pgf_leakage (the filter's EN-low leakage budget of 0.3 uA is missed at ff,
+105 C; ipd holds), pgc_fb_coupling (the comparator couples VIN into fb,
+~1 dB of psr_100k at ss_cold), pgc_equal_inputs, crossings (to be rerun on
+the circuit as it now is).
 
 ## Curves
 
@@ -169,7 +180,7 @@ LVS by `signoff run signoff/core.toml`):
 |---|---|
 | napreg_ea1 (input pair in common centroid, Cm, soft start) | ![ea1](layout_ea1.png) |
 | napreg_ea2 (second stage, Cc) | ![ea2](layout_ea2.png) |
-| napreg_ffc (C_f, C_o, sense diodes) | ![ffc](layout_ffc.png) |
+| napreg_ffc (C_f, C_o, C_d3, sense diodes and their limiters, R_d3) | ![ffc](layout_ffc.png) |
 | napreg_div (rppd units with dummies) | ![div](layout_div.png) |
 
 The PG filter goes through the kit's stock OpenROAD flow (`make pgf`,
