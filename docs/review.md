@@ -40,8 +40,8 @@ README's results table.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| R4-1 | VIN rising last overshoots (1.258 / 1.272 V at ss_hot) and pg_raw rises 5 to 43 us before VOUT settles | VIN under-voltage lockout in napreg_vdet (rppd divider 28/63 of VIN against VREF, weak-inversion comparator with a built-in offset, 41 to 46 mV of hysteresis, NAND3 with EN and VREF present): the loop, the soft start and PG held as with VREF absent; vinlast bench (VIN 0 to 1.5 V in 100 us and in 1 ms, EN, VDDD and VREF up) at both loads, every corner; vdet case U (thresholds) at every corner and under 30 samples at ss_cold | covered: rows vout_peak_vinlast (1.2023 V worst, was 1.272), pg_marks_vinlast (PG at least 2068 ns after the 2 % entry; PG from pg_raw with the filter's 2.048 us window, since a 1 ms co-simulation is too long for CI), uvlo_rise (1.381 to 1.399 V), uvlo_fall (1.336 to 1.357 V), uvlo_hyst, mc_uvlo_rise, mc_uvlo_fall |
-| R4-2 | the FFC's s^2 injection makes fast line edges worse and drops PG | line bench (VIN +-100 mV in 10 ns and +-400 mV in 100 ns, up from 1.5 V and down from 1.9 V, both loads, FFC connected and disconnected); napreg_ffc band-limited (C_d3, R_d3: d3's pole beside gp's at ~1.3 to 1.5 MHz) with symmetric slewing (limiters at twice the quiescent current on Mp1 and Mp3), redrawn | partly: line_pg_hold met (PG holds through the 100 mV steps at every corner and both loads); the FFC's added excursion fell from 38 to 44 mV to 20 to 23 mV at 10 mA but not to the row's 5 mV (line_ffc_extra pending, three attempts in docs/failures.md); line_vout_max pending (1.34 to 1.47 V: VOUT follows VIN above f_u, R4-3) |
+| R4-1 | VIN rising last overshoots (1.258 / 1.272 V at ss_hot) and pg_raw rises 5 to 43 us before VOUT settles | VIN under-voltage lockout in napreg_vdet (rppd divider 28/63 of VIN against VREF, weak-inversion comparator with a built-in offset, 41 to 46 mV of hysteresis, NAND3 with EN and VREF present): the loop, the soft start and PG held as with VREF absent; vinlast bench (VIN 0 to 1.5 V in 100 us and in 1 ms, EN, VDDD and VREF up) at both loads, every corner; vdet case U (thresholds) at every corner and under 30 samples at ss_cold | covered: rows vout_peak_vinlast (1.2022 V worst, was 1.272), pg_marks_vinlast (PG at least 2070 ns after the 2 % entry; PG from pg_raw with the filter's 2.048 us window, since a 1 ms co-simulation is too long for CI), uvlo_rise (1.383 to 1.400 V), uvlo_fall (1.333 to 1.356 V; CI run on 6526c21, stopped before its end, these benches finished), uvlo_hyst, mc_uvlo_rise, mc_uvlo_fall |
+| R4-2 | the FFC's s^2 injection makes fast line edges worse and drops PG | line bench (VIN +-100 mV in 10 ns and +-400 mV in 100 ns, up from 1.5 V and down from 1.9 V, both loads, FFC connected and disconnected); napreg_ffc band-limited (C_d3, R_d3: d3's pole beside gp's at ~1.3 to 1.5 MHz) with symmetric slewing (limiters at twice the quiescent current on Mp1 and Mp3), redrawn | partly: line_pg_hold met (PG holds through the 100 mV steps at every corner and both loads); the FFC's added excursion fell from 38 to 44 mV to 19.8 to 23.2 mV at 10 mA but not to the row's 5 mV (line_ffc_extra pending, three attempts in docs/failures.md); line_vout_max pending (1.34 to 1.47 V: VOUT follows VIN above f_u, R4-3) |
 | R4-3 | the high-frequency coupling is the inner Miller Cc, not the pass's g_ds | pending reasons psr_hf and ffc_gain_1m rewritten with the finding's model figures and a transistor run of this round: two of Cc's four units removed take psr_1m at tt from -5.40 to -9.75 dB (scratch rerun of the psr deck) | pending by design: the compensation is reworked in the next issue |
 | R4-4 | PG's thresholds judged by no row; the falling trip is PTAT (91.2 % at ss_cold); a fast dip is missed at ff_hot | napreg_pgc reworked: source-degenerated pair with two tails and Rd, hysteresis from Rg (rppd, falls with temperature) and I_ref/8 (rises), built-in offset in the mirror; pgc bench in CI with the real bias cell; tran prints pg_raw's least value through the load step and release | covered: rows pgc_rise (95.41 to 95.53 %), pgc_fall (86.62 to 86.96 %), pgc_dip (a 1 us dip to 84 % pulls pg_raw low at every corner), pg_holds_step, and their 30-sample rows at ss_cold (rise 95.09 to 95.75 %, fall 86.26 to 86.90 %); a dip to 88 % stays above the falling trip by design (the trip is under 89 %) |
 | R4-5 | the rejection rows read 10 mA only; the peak is larger at light load | psr runs at 0.1, 1 and 10 mA for psr_1m and psr_max | covered (printed at three loads, stretch; 0.1 mA peak +1.9 to +2.6 dB over the corners) |
