@@ -68,7 +68,7 @@ alter @il[pwl] = [ 0 10m 1 10m ]
 * stopped at ss_cold and ss_hot (2026-12-24). Under the ramp the lone rppd
 * probe's node did not reach its 1 uA level (half of it at tt and ff_hot), so
 * the probe's resistance is read from its own noise run below (|v(nrt)/i(irt)|
-* at 1 kHz, 2.6 MHz under the probe's pole), not from the op.
+* at 1 kHz, far under the probe's 2.6 MHz pole), not from the op.
 optran 0 0 1 50n 50u 20u
 op
 * the figures live in the op plot (each analysis makes a new current plot);
