@@ -12,8 +12,8 @@
 * The lv devices are ea1's input pair and its soft-start input; their
 * terminal nets are written to stress_lv.txt and meas/stress.py (the post
 * script) takes the largest |v_a - v_b| over every pair and time up to 75 us
-* (lv_max_v, the locked row's enable, disable, load and line steps); the
-* short's window is measured here (lv_short_max_v). The bench
+* (lv_max_v, the locked row's enable, disable, load and line steps) and,
+* from a second file, over the short's window (lv_short_max_v). The bench
 * stops with an error unless the enable took place (VOUT regulated at 19 us
 * and at 49 us), the power-down did (VOUT below 0.1 V at 59 us), the
 * re-enable did (regulated at 74 us), the short did (VOUT below 0.1 V at
@@ -56,10 +56,11 @@ if v59 > 0.1
   echo "ERROR: stress: the power-down did not take place (VOUT $&v59 V at 59 us)"
   quit 1
 end
-* lv_max_v (row lv_stress: enable, disable, load and line steps) over the
-* run up to 75 us; the short (76 to 110 us) is judged apart, as lv_short_max_v
-* (project row lv_stress_short): every lv net is set to 0 V after 75 us in the
-* table meas/stress.py reads, so that window adds no pair there
+* lv_max_v (row lv_stress: enable, disable, load and line steps) is taken
+* over the run up to 75 us (stress_lv.txt) and lv_short_max_v (project row
+* lv_stress_short) over the short's window from 75 us (stress_short.txt);
+* meas/stress.py reads both with its one device table. Outside its window
+* every lv net is set to 0 V in a file, so that stretch adds no pair there.
 let mw = time lt 75u
 let v_n1d = v(xdut.xea.x1.n1d)*mw
 let v_fb = v(fb)*mw
@@ -67,31 +68,16 @@ let v_cs = v(xdut.xea.x1.cs)*mw
 let v_n1 = v(n1)*mw
 let v_vref = v(vref)*mw
 let v_ss = v(xdut.xea.x1.ss)*mw
-* the short's window: the same pairs as meas/stress.py (XM1 n1d/fb/cs, XM2
-* n1/vref/cs, XMSS n1/ss/cs; each n-well on cs), largest |difference|
-let lvs = -1
-let pd1 = abs(v(xdut.xea.x1.n1d) - v(fb))
-let pd2 = abs(v(xdut.xea.x1.n1d) - v(xdut.xea.x1.cs))
-let pd3 = abs(v(fb) - v(xdut.xea.x1.cs))
-let pd4 = abs(v(n1) - v(vref))
-let pd5 = abs(v(n1) - v(xdut.xea.x1.cs))
-let pd6 = abs(v(vref) - v(xdut.xea.x1.cs))
-let pd7 = abs(v(n1) - v(xdut.xea.x1.ss))
-let pd8 = abs(v(xdut.xea.x1.ss) - v(xdut.xea.x1.cs))
-foreach pdk pd1 pd2 pd3 pd4 pd5 pd6 pd7 pd8
-  let mx = -1
-  meas tran mx max $pdk from=75u to=110u
-  if mx < 0
-    echo "ERROR: stress: the short window's measure of $pdk failed"
-    quit 1
-  end
-  if mx > lvs
-    let lvs = mx
-  end
-end
-echo "lv_short_max_v = $&lvs"
 set wr_singlescale
 set wr_vecnames
 wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref v_ss
+let ms = time ge 75u
+let v_n1d = v(xdut.xea.x1.n1d)*ms
+let v_fb = v(fb)*ms
+let v_cs = v(xdut.xea.x1.cs)*ms
+let v_n1 = v(n1)*ms
+let v_vref = v(vref)*ms
+let v_ss = v(xdut.xea.x1.ss)*ms
+wrdata stress_short.txt v_n1d v_fb v_cs v_n1 v_vref v_ss
 .endc
 .end

@@ -4,14 +4,16 @@ The kit rates sg13_lv devices 1.32 V across any terminal pair. This is the
 stress bench's post script: python3 meas/stress.py [FOLDER]
 (FOLDER defaults to $SIGNOFF_DIR).
 
-Input: FOLDER/stress_lv.txt, written by ngspice's wrdata with wr_singlescale
-and wr_vecnames after a transient. Its scale is `time` (seconds, rising); its
-other columns are node voltages named v_<node>, where <node> is the net's
+Input: FOLDER/stress_lv.txt (the run up to the short) and
+FOLDER/stress_short.txt (the short's window), each written by ngspice's
+wrdata with wr_singlescale and wr_vecnames after a transient. A file's scale
+is `time` (seconds, rising); its other columns are node voltages named v_<node>, where <node> is the net's
 name inside the subcircuit that holds the lv devices (lower case), e.g. in
 the deck:
     let v_n1d = v(xdut.<path to napreg_ea1>.n1d)
     wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref v_ss
-Every column named in LV_DEVICES must be present; others are ignored.
+Every column named in LV_DEVICES must be present in each file; others are
+ignored.
 
 Output (stdout), each "name = number":
     lv_max_v     = largest |v_a - v_b| over every pair of terminals of every
@@ -21,6 +23,8 @@ Output (stdout), each "name = number":
                    LV_DEVICES x PAIRS: 6 * device + pair + 1, with the device
                    and the pair 0-based (XM1: 1..6, XM2: 7..12, XMSS: 13..18; pairs in the
                    order d-g, d-s, d-b, g-s, g-b, s-b).
+    lv_short_max_v, lv_short_max_at_us, lv_short_max_pair
+                 = the same three from stress_short.txt.
 A readable line naming the device and pair goes to stderr. Any unreadable
 input prints "ERROR: stress: ..." and exits 1.
 """
@@ -32,7 +36,8 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from meas.wrdata import read_table, run_post  # noqa: E402
 
-FILE_NAME = "stress_lv.txt"
+# (file, prefix of the printed names): the run up to the short, the short
+FILES = (("stress_lv.txt", "lv_max"), ("stress_short.txt", "lv_short_max"))
 TERMINALS = ("d", "g", "s", "b")
 PAIRS = (("d", "g"), ("d", "s"), ("d", "b"), ("g", "s"), ("g", "b"), ("s", "b"))
 
@@ -106,15 +111,19 @@ def lv_max(table, devices):
 
 
 def main(folder, devices=LV_DEVICES):
-    path = os.path.join(folder, FILE_NAME)
-    table = read_table(path, columns_of(devices))
-    r = lv_max(table, devices)
-    a, b = PAIRS[r.pair]
-    print(f"lv_max_v = {r.volts:.6g}")
-    print(f"lv_max_at_us = {r.time_s * 1e6:.6g}")
-    print(f"lv_max_pair = {r.index}")
-    print(f"stress: largest lv stress {r.volts:.4f} V on {devices[r.device][0]} "
-          f"v({a}) - v({b}) {r.signed:+.4f} V at {r.time_s * 1e6:.4f} us", file=sys.stderr)
+    # both files are read and judged before anything is printed, so that a
+    # bad second file leaves no figure from the first
+    results = []
+    for file_name, prefix in FILES:
+        table = read_table(os.path.join(folder, file_name), columns_of(devices))
+        results.append((file_name, prefix, lv_max(table, devices)))
+    for file_name, prefix, r in results:
+        a, b = PAIRS[r.pair]
+        print(f"{prefix}_v = {r.volts:.6g}")
+        print(f"{prefix}_at_us = {r.time_s * 1e6:.6g}")
+        print(f"{prefix}_pair = {r.index}")
+        print(f"stress: {file_name}: largest lv stress {r.volts:.4f} V on {devices[r.device][0]} "
+              f"v({a}) - v({b}) {r.signed:+.4f} V at {r.time_s * 1e6:.4f} us", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -510,9 +510,9 @@ def test_stress_lv_max_rejects_bad_device_table():
         stress.lv_max(quiet_waves(), [])
 
 
-def write_stress(folder, w, cols=None):
+def write_stress(folder, w, cols=None, name="stress_lv.txt"):
     cols = cols or ["v_n1d", "v_fb", "v_cs", "v_n1", "v_vref", "v_ss"]
-    write_table(folder / "stress_lv.txt", ["time"] + cols,
+    write_table(folder / name, ["time"] + cols,
                 [[w["time"][k]] + [w[c][k] for c in cols] for k in range(len(w["time"]))])
 
 
@@ -521,29 +521,39 @@ def test_stress_main_prints_figures(tmp_path):
     w["v_cs"][7] = 1.2
     w["v_n1"][7] = -0.6
     write_stress(tmp_path, w, ["v_vref", "v_n1", "v_cs", "v_fb", "v_n1d", "v_ss"])
+    # the short's window: XMSS g-s (ss - cs) largest, -1.3 V at 3 us
+    s = quiet_waves()
+    s["v_ss"][3] = 0.0
+    write_stress(tmp_path, s, name="stress_short.txt")
     for res in (run_script("meas/stress.py", folder=tmp_path),
                 run_script("meas/stress.py", env_dir=tmp_path)):
         assert res.returncode == 0, res.stdout + res.stderr
         fig = figures(res.stdout)
         assert fig == {"lv_max_v": pytest.approx(1.8), "lv_max_at_us": pytest.approx(7.0),
-                       "lv_max_pair": 8}
-        assert "napreg_ea1.XM2" in res.stderr and "=" not in res.stderr
+                       "lv_max_pair": 8,
+                       "lv_short_max_v": pytest.approx(1.3), "lv_short_max_at_us": pytest.approx(3.0),
+                       "lv_short_max_pair": 16}
+        assert "napreg_ea1.XM2" in res.stderr and "napreg_ea1.XMSS" in res.stderr
+        assert "=" not in res.stderr
 
 
 @pytest.mark.parametrize("spoil", ["missing", "no_column", "short_row", "non_number", "nan",
                                    "one_row", "backwards"])
-def test_stress_main_fails_on_bad_input(tmp_path, spoil):
+@pytest.mark.parametrize("name,good", [("stress_lv.txt", "stress_short.txt"),
+                                       ("stress_short.txt", "stress_lv.txt")])
+def test_stress_main_fails_on_bad_input(tmp_path, spoil, name, good):
+    write_stress(tmp_path, quiet_waves(), name=good)
     w = quiet_waves()
     if spoil == "no_column":
-        write_stress(tmp_path, w, ["v_n1d", "v_fb", "v_cs", "v_n1"])
+        write_stress(tmp_path, w, ["v_n1d", "v_fb", "v_cs", "v_n1"], name=name)
     elif spoil == "one_row":
-        write_stress(tmp_path, {c: v[:1] for c, v in w.items()})
+        write_stress(tmp_path, {c: v[:1] for c, v in w.items()}, name=name)
     elif spoil == "backwards":
         w["time"][5], w["time"][6] = w["time"][6], w["time"][5]
-        write_stress(tmp_path, w)
+        write_stress(tmp_path, w, name=name)
     elif spoil != "missing":
-        write_stress(tmp_path, w)
-        p = tmp_path / "stress_lv.txt"
+        write_stress(tmp_path, w, name=name)
+        p = tmp_path / name
         lines = p.read_text().splitlines()
         f = lines[4].split()
         if spoil == "short_row":
