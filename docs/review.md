@@ -9,7 +9,7 @@ the whole `signoff run` in CI; a figure names its bench.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out of the schematic and the drawn ea2) rings: stab stops with its own error there (no margin to read), and the fault is caught by the undershoot row (326 mV against 120 mV at tt, extracted) | covered (rows phase_margin and mc_phase_margin; fault no_inner_miller on undershoot) |
+| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out of the schematic and the drawn ea2) rings: stab stopped with its own error there in the earlier rounds (no margin to read); the fault was caught by the undershoot row (326 mV against 120 mV at tt, extracted) until issue 12's cells, after which its undershoot is 65.2 mV (65.7 mV with Cc) and CI's fault check failed on it; it is now aimed at vout_peak_tran (1.451 V against 1.26 V at tt, extracted, signoff sim tran with the patch applied) | covered (rows phase_margin and mc_phase_margin; fault no_inner_miller on vout_peak_tran) |
 | DR-2 | f_u too high for the 0.1 mA output pole | f_u set at 0.5 to 0.8 MHz (stab fu_main_hz) (Cm 16 pF), Cc 16 pF, 70 uA bleeder, sized from 0.1 mA at 105 C and ff_hot (docs/failures.md); stab prints gm_db at both loads | covered (phase_margin at 0.1 and 10 mA, every corner) |
 | DR-3 | FFC output resistance; FFC adds error at 100 kHz; g_mf3 = 0 is not "no FFC" | the FFC now reaches fb only through its capacitor C_o (no resistive path: benches/ffc.sp prints r_of2 ~24 Gohm, fb's load ~0.4 pF, DC current into fb ~1 pA, the rshunt option's); its injection at 10 kHz is 1.1 nS (ffc bench); psr compares the regulator with the FFC connected and disconnected (psr_100k_noffc_db, ffc_gain_100k/200k_db) | covered on transistors and in the model: the model bench prints the g_mf3 = 0 curve beside the FFC-disconnected transistors (at 100 kHz, tt: -43.83 dB against -43.94 dB; CI on 01fb4b2), drawn in docs/ds_psr.png |
 | DR-4 | AC benches can pass a ringing regulator | psr, stab and noise first run a transient after EN with a load kick and stop with an error if VOUT is not regulated or rings > 1 mV pp 1 us after it; stab's margin is over every crossing; the planted fault | covered |
