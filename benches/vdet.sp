@@ -112,6 +112,18 @@ XWB pbb vinb cparasitic c=0.5p
 XWC pbc vinc cparasitic c=0.5p
 XWD pbd vind cparasitic c=0.5p
 XWU pbu vinu cparasitic c=0.5p
+* the enable lines' wire loads, as napreg_core's XCW8/XCW9 (40 fF each):
+* without them ngspice stopped at U's lockout trip under mismatch ('timestep
+* too small' at enb_hvu, ss_cold sample 17, CI on 03ba317); with them that
+* sample ran and tripped at 1.388 / 1.339 V (scratch rerun of its deck)
+XWEB en_hvb 0 cparasitic c=40f
+XWEBB enb_hvb 0 cparasitic c=40f
+XWEC en_hvc 0 cparasitic c=40f
+XWECB enb_hvc 0 cparasitic c=40f
+XWED en_hvd 0 cparasitic c=40f
+XWEDB enb_hvd 0 cparasitic c=40f
+XWEU en_hvu 0 cparasitic c=40f
+XWEUB enb_hvu 0 cparasitic c=40f
 
 VVIN vin 0 dc {vdd}
 

@@ -39,6 +39,9 @@ CPA pga 0 8f
 * the detector's bias line carries the macro's other pb gates (~20 units)
 * and wire, estimated
 XWA pba vin cparasitic c=0.5p
+* the enable lines' wire loads, as napreg_core's XCW8/XCW9
+XWEA en_hva 0 cparasitic c=40f
+XWEAB enb_hva 0 cparasitic c=40f
 
 .control
 set num_threads=1
