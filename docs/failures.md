@@ -519,6 +519,27 @@ the other cells schematic, 2026-12-24, unless said.
   at ss_hot. Fix: the ramped op for the regulator, the probe's resistance
   from its own noise run.
 
+## CI on 03ba317 (the submission of issue 12)
+
+Found by .ci/run on a clean clone of 03ba317 (52 min, the project's CI and a
+clean-clone rerun of it, 2026-12-24); both runs ended SIGNOFF FAIL napreg.
+
+- **vdet stopped at the lockout's trip under mismatch** (ss_cold sample 17,
+  'timestep too small' at enb_hvu as VIN crossed 1.388 V in case U; rows
+  mc_uvlo_rise and mc_uvlo_fall undecided). Cause: the bench's enable lines
+  carried none of the wire load that napreg_core puts on them (40 fF each),
+  so the level shifter's outputs had only gate capacitance. Fix: the same
+  40 fF in the vdet and vref0 benches; the sample then tripped at 1.388 /
+  1.339 V (scratch rerun of its deck) and all 30 ran (rise 1.367 to 1.401 V,
+  fall 1.316 to 1.352 V; signoff sim vdet --corner ss_cold --samples 30).
+- **The planted fault no_inner_miller no longer failed undershoot**: with
+  this round's cells the step's undershoot without Cc is 65.2 mV (65.7 mV
+  with it), under the row's 120 mV. Its release does fail: 1.451 V against
+  vout_peak_tran's 1.26 V (tt, extracted, signoff sim tran with the patch).
+  Fix: the fault is aimed at vout_peak_tran; its text gives the new figures.
+  That Cc no longer sets the undershoot is a finding for issue 13, which
+  reworks the inner compensation.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
