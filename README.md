@@ -68,18 +68,14 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-This round (VIN lockout, current limit, PG trips flat over temperature, the
-band-limited FFC, line and short benches) was judged by `.ci/run` on a clean
-clone of 6526c21 with shared/ beside it and an empty HOME, 2026-12-24: it was
-stopped after 40 min, its mismatch runs of vdet, pgc and tran and the faults
-not finished, once iq, pd (ss_cold, ss_hot at 105 C), one psr mismatch
-sample and noise (tt, ff_hot) had stopped with errors; those benches were
-mended after it (docs/failures.md, this round) and checked by `signoff sim`
-runs of the failing cases. The figures below are the ones that run's
-finished benches printed (drawn core extracted, C only; napreg_pass,
-napreg_bias, napreg_vdet, napreg_pgc and napreg_ls schematic), worst over
-the four corners unless said; signoff's own table of the final CI is in this
-round's closing note. Rows missed are on signoff/pending with their reasons.
+Figures from `.ci/run` on a clean clone of 405c563 with shared/ beside it and
+an empty HOME, 2026-12-24 ("CI on 405c563"): 45 min on 8 cores,
+signoff/core.toml SIGNOFF PASS, signoff/napreg.toml SIGNOFF OPEN (every
+failing row on signoff/pending), the three faults caught. Drawn core
+extracted (C only); napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and
+napreg_ls schematic. Worst is over the four corners (and the row's loads,
+VIN ends or 30 mismatch samples at ss_cold) unless said. Rows missed are on
+signoff/pending with their reasons.
 
 | row | limit | tt | worst (where) | unit |
 |---|---|---|---|---|
@@ -88,39 +84,47 @@ round's closing note. Rows missed are on signoff/pending with their reasons.
 | psr_100k (10 mA) | <= -36 | -53.97 | -47.90 (ss_cold) | dB |
 | psr_10k | <= -50 | -77.58 | -73.11 (ss_cold) | dB |
 | ffc_gain_100k / ffc_gain_200k | >= 3 | 10.03 / 6.14 | 7.22 / 4.79 (ss_cold) | dB |
-| mc_psr_100k (30 samples, ss_cold) | <= -36 | | 29 of 30 samples ran, the 30th mended after | dB |
-| psr_1m at 0.1 / 1 / 10 mA (stretch) | <= -20 | -4.87 / -5.36 / -5.45 | -2.06 (ss_hot, 0.1 mA) | dB |
-| psr_max at 0.1 / 1 / 10 mA (stretch) | <= -10 | +2.04 / +0.55 / +0.26 | +2.61 (ff_hot, 0.1 mA) | dB |
+| mc_psr_100k (30 samples, ss_cold) | <= -36 | | -47.13 | dB |
+| ffc_gain_1m | >= 3 | -1.76 | -1.89 (ss_cold): pending | dB |
+| psr_1m at 0.1 / 1 / 10 mA (stretch) | <= -20 | -4.87 / -5.36 / -5.45 | -2.06 (0.1 mA) | dB |
+| psr_max at 0.1 / 1 / 10 mA (stretch) | <= -10 | +2.04 / +0.55 / +0.26 | +2.61 (0.1 mA) | dB |
 | phase_margin (0.1 / 10 mA) | >= 45 | 55.5 / 68.8 | 49.4 (ff_hot, 0.1 mA) | deg |
+| mc_phase_margin (30 samples, both loads) | >= 40 | | 58.7 | deg |
 | undershoot (1 us edges) | <= 120 | 65.7 | 91.2 (ss_hot) | mV |
-| vout_peak_tran | <= 1.26 | 1.226 | 1.232 (ss_hot) | V |
-| pg_holds_step (pg_raw / VDDD) | >= 0.9 | 1 | 1 (every corner) | |
-| iq (tt, whole macro with the filter's cells) | <= 220 | 172.9 (signoff sim before this round's last blocks; the run above stopped) | | uA |
+| vout_peak_tran | <= 1.26 | 1.226 | 1.232 | V |
+| pg_holds_step / mc_pg_holds_step | >= 0.9 | 1 | 1 (every corner, 30 of 30 samples) | |
+| iq (tt, whole macro with the filter's cells) | <= 220 | 176.1 | | uA |
 | iq_corners (analog macro, 0.1 mA) | <= 220 | 170.4 | 214.6 (ff_hot) | uA |
-| ipd (105 C) | <= 2 | 0.181 | 0.878 (ff_hot) | uA |
+| ipd (105 C) | <= 2 | 0.181 | 0.873 (ff_hot) | uA |
 | wake_settle / wake_pg | <= 10 | 4.04 / 6.18 | 5.39 / 7.71 (ss_cold, 0.1 mA) | us |
-| pg_marks_wake | >= 0 | 2129 | 2054 (ss_cold 1.9 V, 10 mA) | ns |
-| vout_peak (wake) | <= 1.26 | 1.2012 | 1.2021 (ss_hot) | V |
-| vout_peak_vinlast / pg_marks_vinlast | <= 1.26 / >= 0 | 1.2004 / 2179 | 1.2022 / 2070 (ff_hot, 10 mA) | V / ns |
-| uvlo_rise / uvlo_fall | 1.30..1.46 / 1.25..1.42 | 1.390 / 1.345 | 1.383..1.400 / 1.333..1.356 | V |
+| pg_marks_wake | >= 0 | 2129 | 2112 (ff_hot, 10 mA) | ns |
+| vout_peak (wake) | <= 1.26 | 1.2012 | 1.2021 | V |
+| vout_peak_vinlast / pg_marks_vinlast | <= 1.26 / >= 0 | 1.2003 / 2114 | 1.2023 / 2079 | V / ns |
+| uvlo_rise / uvlo_fall / uvlo_hyst | 1.30..1.46 / 1.25..1.42 / >= 20 | 1.390 / 1.345 / 44.3 | 1.383..1.400 / 1.333..1.356 / 42.6 | V / V / mV |
+| mc_uvlo_rise / mc_uvlo_fall (30 samples) | 1.30..1.46 / 1.25..1.42 | | 1.367..1.401 / 1.316..1.352 | V |
 | vdet_threshold | 0.2..0.5 | 0.330 | 0.266..0.420 | V |
 | ilim / isc / t_recover (VIN 1.5 and 1.9 V) | >= 15 / <= 40 / <= 10 | 24.3 / 26.2 / 1.67 | 17.8 / 36.8 / 2.63 | mA / mA / us |
 | mc_ilim (30 samples) | >= 15 | | 15.77 | mA |
+| pg_short | >= 1 | 1 | 1 | |
 | vout_peak_short | <= 1.26 | 1.437 | 1.505 (ss_cold, 1.9 V): pending | V |
-| pgc_rise / pgc_fall (% of 1.2 V) | 94..96 / 85..89 | 95.44 / 86.75 | 95.41..95.53 / 86.62..86.96 (signoff sim, every corner) | % |
-| lv_stress (VIN 1.9 V) | <= 1.32 | 0.82 | 0.845 (ss_hot) | V |
-| lv_stress_short | <= 1.32 | 1.27 | 1.326 (ss_hot): pending | V |
+| pgc_rise / pgc_fall (% of 1.2 V) | 94..96 / 85..89 | 95.44 / 86.75 | 95.41..95.53 / 86.62..86.96 | % |
+| mc_pgc_rise / mc_pgc_fall (30 samples) | 94..96 / 85..89 | | 95.07..95.77 / 86.31..86.96 | % |
+| pgc_dip / mc_pgc_dip | >= 1 | 1 | 1 (every corner, 30 of 30 samples) | |
+| lv_stress (VIN 1.9 V) | <= 1.32 | 0.822 | 0.845 (ss_hot) | V |
+| lv_stress_short | <= 1.32 | 1.270 | 1.326 (ss_hot): pending | V |
 | line_pg_hold | >= 0.5 | 0.99998 | 0.99997 | |
 | line_vout_max | <= 1.32 | 1.388 | 1.431 (ss_cold, 0.1 mA): pending | V |
 | line_ffc_extra | <= 5 | 74.5 (0.1 mA) / 20.4 (10 mA) | 121.5 (ss_cold, 0.1 mA): pending | mV |
 | function / function_tt | <= 3 | 0.0127 | 0.0627 (ff_hot) | % |
 | bias_start / bias_start_time | >= 1 / <= 2 | 5.15 / 0.33 | 3.75 / 0.40 (ss_cold) | uA / us |
-| noise_stretch (stretch) | <= 100 | 77.1 | 91.5 (ss_hot; signoff sim after the noise bench's mend) | uVrms |
-| model_psr / model_noise | <= 3 / <= 1 | 0.076 / 0.030 | 0.087 (ss_hot) / 0.039 (tt) (signoff sim tt and ss_hot after the mend) | dB |
+| noise_stretch (stretch) | <= 100 | 77.1 | 91.5 (ss_hot) | uVrms |
+| model_psr / model_noise | <= 3 / <= 1 | 0.076 / 0.039 | 0.167 (ff_hot) / 0.045 | dB |
+| PG filter: pgf_setup_slow / pgf_hold_fast | >= 0 | 5.28 / 0.12 | | ns |
 
 signoff/core.toml (the drawn cells: DRC, LVS, extraction, their rows and the
-layout fault) ended SIGNOFF PASS in that run, the redrawn napreg_ffc included (signoff extract and `--only drc` while drawing;
-ffc_y_100k 72.7 to 129.9 nS over the corners, signoff sim ffc_core).
+layout fault) ended SIGNOFF PASS in that run, the redrawn napreg_ffc
+included (ffc_y_100k 72.7 to 129.9 nS over the corners, signoff sim
+ffc_core while drawing).
 
 ## Commands
 

@@ -32,31 +32,31 @@ Temperature -40 to 105 C. No trim: every error is untrimmed.
 ## Figures
 
 <!-- table -->
-Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 01fb4b2, 2026-12-23. Worst is over the row's corners (and its loads or 30 mismatch samples).
+Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 405c563, 2026-12-24. Worst is over the row's corners (and its loads or 30 mismatch samples).
 
 | row | limit | tt | worst (where) | unit | view |
 |---|---|---|---|---|---|
 | vout_min | >= 1.164 | 1.2 | 1.199 (ff_hot vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
 | vout_max | <= 1.236 | 1.2 | 1.2 (ss_cold vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
-| psr_100k | <= -36 | -54.03 | -48.7 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| psr_100k_stretch | <= -40 (stretch) | -54.03 | -48.7 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| phase_margin | >= 45 | 55.91 | 51.26 (ff_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
-| undershoot | <= 120 | 65.53 | 88.51 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
-| iq | <= 220 | 173.2 | 173.2 (tt) | uA | transistors: drawn core extracted, rest schematic |
-| ipd | <= 2 | 0.1918 | 0.8863 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
-| wake_settle | <= 10 | 3.764 | 4.904 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
-| wake_pg | <= 10 | 5.839 | 7.023 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
-| pg_marks_wake | >= 0 | 2055 | 1914 (ss_cold iload=10m) | ns | transistors: drawn core extracted, rest schematic |
-| mc_vout_min | >= 1.152 |  | 1.194 (ss_cold vdd=1.5 sample 1) | V | transistors: drawn core extracted, rest schematic |
-| mc_vout_max | <= 1.248 |  | 1.206 (ss_cold vdd=1.5 sample 27) | V | transistors: drawn core extracted, rest schematic |
-| mc_phase_margin | >= 40 |  | 58.63 (ss_cold iload=100u vdd=1.5 sample 12) | deg | transistors: drawn core extracted, rest schematic |
-| noise_stretch | <= 100 (stretch) | 80.97 | 98.62 (ss_hot) | uVrms | transistors: drawn core extracted, rest schematic |
-| lv_stress | <= 1.32 | 0.7581 | 0.7689 (ff_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| psr_100k | <= -36 | -53.97 | -47.9 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| psr_100k_stretch | <= -40 (stretch) | -53.97 | -47.9 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| phase_margin | >= 45 | 55.54 | 49.37 (ff_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
+| undershoot | <= 120 | 65.65 | 91.16 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
+| iq | <= 220 | 176.1 | 176.1 (tt) | uA | transistors: drawn core extracted, rest schematic |
+| ipd | <= 2 | 0.1809 | 0.8731 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
+| wake_settle | <= 10 | 4 | 5.39 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| wake_pg | <= 10 | 6.185 | 7.714 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| pg_marks_wake | >= 0 | 2166 | 2112 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
+| mc_vout_min | >= 1.152 |  | 1.196 (ss_cold vdd=1.5 sample 13) | V | transistors: drawn core extracted, rest schematic |
+| mc_vout_max | <= 1.248 |  | 1.207 (ss_cold vdd=1.5 sample 11) | V | transistors: drawn core extracted, rest schematic |
+| mc_phase_margin | >= 40 |  | 58.72 (ss_cold iload=100u vdd=1.5 sample 12) | deg | transistors: drawn core extracted, rest schematic |
+| noise_stretch | <= 100 (stretch) | 77.11 | 91.55 (ss_hot) | uVrms | transistors: drawn core extracted, rest schematic |
+| lv_stress | <= 1.32 | 0.8219 | 0.8449 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
 | bias_start | >= 1 | 5.153 | 3.754 (ss_cold) | uA | transistors: drawn core extracted, rest schematic |
 | bias_start_time | <= 2 | 0.3307 | 0.3981 (ss_cold) | us | transistors: drawn core extracted, rest schematic |
-| function_tt | <= 3 | 0.01318 | 0.01318 (tt) | % | transistors: drawn core extracted, rest schematic |
-| function | <= 3 | 0.01318 | 0.06644 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
-| model_psr | <= 3 | 0.08556 | 0.1403 (ss_hot) | dB | model against transistors (drawn core extracted) |
+| function_tt | <= 3 | 0.01273 | 0.01273 (tt) | % | transistors: drawn core extracted, rest schematic |
+| function | <= 3 | 0.01273 | 0.06269 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
+| model_psr | <= 3 | 0.0757 | 0.1671 (ff_hot) | dB | model against transistors (drawn core extracted) |
 | pgf_bench | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_bench_checks | >= 200 | 3.491e+05 | 3.491e+05 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_reset | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
@@ -67,22 +67,48 @@ Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 0
 | pgf_hold_slow | >= 0 | 0.2951 | 0.2951 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
 | pgf_setup_fast | >= 0 | 5.934 | 5.934 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
 | pgf_hold_fast | >= 0 | 0.1229 | 0.1229 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
-| vout_peak | <= 1.26 | 1.203 | 1.205 (ss_hot iload=100u) | V | transistors: drawn core extracted, rest schematic |
-| vout_peak_tran | <= 1.26 | 1.227 | 1.231 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
-| ffc_gain_100k | >= 3 | 10.1 | 7.989 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| ffc_gain_200k | >= 3 | 9.103 | 7.616 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| psr_10k | <= -50 | -77.1 | -73.35 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| mc_psr_100k | <= -36 |  | -46.17 (ss_cold sample 10) | dB | transistors: drawn core extracted, rest schematic |
-| psr_1m | <= -20 (stretch) | -8.058 | -4.177 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
-| psr_max | <= -10 (stretch) | 0.7712 | 0.8647 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| ffc_gain_1m | >= 3 | 0.8899 | -0.1375 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
-| vref0_pg_low | <= 0.1 |  | 0.002945 (ss_cold sample 21) | V | transistors: drawn core extracted, rest schematic |
-| vdet_threshold | >= 0.2 and <= 0.5 | 0.3282 | 0.4181 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
-| psr_100k_ss_1v9 | <= -36 |  | -50.01 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
-| wake_settle_ss_1v9 | <= 10 |  | 4.889 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
-| model_psr_curve | <= 3 | 0.1316 | 0.1455 (ss_hot) | dB | model against transistors (drawn core extracted) |
-| model_vout | <= 0.3 | 7.752e-05 | 0.0004218 (ff_hot) | % | model against transistors (drawn core extracted) |
-| model_noise | <= 1 | 0.02071 | 0.02071 (tt) | dB | model against transistors (drawn core extracted) |
+| vout_peak | <= 1.26 | 1.201 | 1.202 (ss_hot iload=100u) | V | transistors: drawn core extracted, rest schematic |
+| vout_peak_tran | <= 1.26 | 1.226 | 1.232 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
+| ffc_gain_100k | >= 3 | 10.03 | 7.223 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| ffc_gain_200k | >= 3 | 6.142 | 4.787 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| psr_10k | <= -50 | -77.58 | -73.11 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| mc_psr_100k | <= -36 |  | -47.13 (ss_cold sample 20) | dB | transistors: drawn core extracted, rest schematic |
+| psr_1m | <= -20 (stretch) | -4.866 | -2.059 (ss_hot iload=100u) | dB | transistors: drawn core extracted, rest schematic |
+| psr_max | <= -10 (stretch) | 2.044 | 2.609 (ff_hot iload=100u) | dB | transistors: drawn core extracted, rest schematic |
+| ffc_gain_1m | >= 3 | -1.761 | -1.886 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| vref0_pg_low | <= 0.1 |  | 0.0009567 (ss_cold sample 16) | V | transistors: drawn core extracted, rest schematic |
+| vdet_threshold | >= 0.2 and <= 0.5 | 0.3299 | 0.4195 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
+| psr_100k_ss_1v9 | <= -36 |  | -50.72 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
+| wake_settle_ss_1v9 | <= 10 |  | 5.151 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
+| model_psr_curve | <= 3 | 0.1238 | 0.2392 (ff_hot) | dB | model against transistors (drawn core extracted) |
+| model_vout | <= 0.3 | 7.704e-05 | 0.0006 (ff_hot) | % | model against transistors (drawn core extracted) |
+| model_noise | <= 1 | 0.03932 | 0.04502 (ss_cold) | dB | model against transistors (drawn core extracted) |
+| line_vout_max | <= 1.32 | 1.388 | 1.431 (ss_cold iload=100u) | V | transistors: drawn core extracted, rest schematic |
+| line_pg_hold | >= 0.5 | 1 | 1 (ss_hot iload=10m) |  | transistors: drawn core extracted, rest schematic |
+| line_ffc_extra | <= 5 | 74.55 | 121.5 (ss_cold iload=100u) | mV | transistors: drawn core extracted, rest schematic |
+| ilim | >= 15 | 24.69 | 17.81 (ss_cold vdd=1.9) | mA | transistors: drawn core extracted, rest schematic |
+| isc | <= 40 | 26.23 | 36.79 (ff_hot vdd=1.5) | mA | transistors: drawn core extracted, rest schematic |
+| t_recover | <= 10 | 1.67 | 2.635 (ss_cold vdd=1.5) | us | transistors: drawn core extracted, rest schematic |
+| pg_short | >= 1 | 1 | 1 (ff_hot vdd=1.5) |  | transistors: drawn core extracted, rest schematic |
+| vout_peak_short | <= 1.26 | 1.406 | 1.505 (ss_cold vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| iq_corners | <= 220 | 170.4 | 214.6 (ff_hot) | uA | transistors: drawn core extracted, rest schematic |
+| mc_ilim | >= 15 |  | 15.77 (ss_cold vdd=1.5 sample 7) | mA | transistors: drawn core extracted, rest schematic |
+| vout_peak_vinlast | <= 1.26 | 1.2 | 1.202 (ss_cold iload=10m) | V | transistors: drawn core extracted, rest schematic |
+| pg_marks_vinlast | >= 0 | 2158 | 2079 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
+| uvlo_rise | >= 1.3 and <= 1.46 | 1.39 | 1.4 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
+| uvlo_fall | >= 1.25 and <= 1.42 | 1.345 | 1.356 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
+| uvlo_hyst | >= 20 | 44.28 | 42.6 (ff_hot) | mV | transistors: drawn core extracted, rest schematic |
+| mc_uvlo_rise | >= 1.3 and <= 1.46 |  | 1.401 (ss_cold sample 2) | V | transistors: drawn core extracted, rest schematic |
+| mc_uvlo_fall | >= 1.25 and <= 1.42 |  | 1.352 (ss_cold sample 2) | V | transistors: drawn core extracted, rest schematic |
+| pgc_rise | >= 94 and <= 96 | 95.44 | 95.53 (ss_hot) | % | transistors: drawn core extracted, rest schematic |
+| pgc_fall | >= 85 and <= 89 | 86.75 | 86.96 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
+| pgc_dip | >= 1 | 1 | 1 (ff_hot) |  | transistors: drawn core extracted, rest schematic |
+| mc_pgc_rise | >= 94 and <= 96 |  | 95.77 (ss_cold sample 2) | % | transistors: drawn core extracted, rest schematic |
+| mc_pgc_fall | >= 85 and <= 89 |  | 86.96 (ss_cold sample 23) | % | transistors: drawn core extracted, rest schematic |
+| mc_pgc_dip | >= 1 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
+| pg_holds_step | >= 0.9 | 1 | 1 (ff_hot) |  | transistors: drawn core extracted, rest schematic |
+| mc_pg_holds_step | >= 0.9 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
+| lv_stress_short | <= 1.32 | 1.27 | 1.326 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
 <!-- /table -->
 
 The model's agreement with the transistors at each corner (model_psr is
@@ -91,27 +117,25 @@ The model's agreement with the transistors at each corner (model_psr is
 <!-- model -->
 | corner | PSR 100 kHz, model / transistors (dB) | psr_err_db | run |
 |---|---|---|---|
-| tt | -54.12 / -54.03 | 0.09 | CI on 01fb4b2 (model bench) |
-| ss_cold | -48.80 / -48.70 | 0.10 | CI on 01fb4b2 (model bench) |
-| ss_hot | -51.08 / -50.94 | 0.14 | CI on 01fb4b2 (model bench) |
-| ff_hot | -58.53 / -58.48 | 0.05 | CI on 01fb4b2 (model bench) |
+| tt | -54.04 / -53.97 | 0.08 | CI on 405c563 (model bench) |
+| ss_cold | -47.96 / -47.90 | 0.05 | CI on 405c563 (model bench) |
+| ss_hot | -49.59 / -49.51 | 0.09 | CI on 405c563 (model bench) |
+| ff_hot | -59.23 / -59.07 | 0.17 | CI on 405c563 (model bench) |
 
-In the same run (model bench, .ci/run on a clean clone of 01fb4b2), the
-model and the transistors agree within 0.146 dB (model_psr_curve) and
-3.4 deg from 10 kHz to 10 MHz at every corner, the output error within
-0.00042 % of 1.2 V (model_vout) and the output noise within 0.021 dB
+In the same run (model bench, .ci/run on a clean clone of 405c563), the
+model and the transistors agree within 0.24 dB (model_psr_curve) and
+2.8 deg from 10 kHz to 10 MHz at every corner, the output error within
+0.0006 % of 1.2 V (model_vout) and the output noise within 0.045 dB
 (model_noise). The transistors here are the drawn core extracted (C only)
 and the other cells' schematics.
 <!-- /model -->
 
-The table above is signoff's from CI on 01fb4b2, before the round that added
-the VIN lockout, the current limit, the reworked PG comparator and the
-band-limited FFC; the README's results table gives that round's figures
-(runs named there), and the PG and VOUT rows of the pin table above are
-from it.
+The table and the model's rows are signoff's from CI on 405c563, the round
+that added the VIN lockout, the current limit, the reworked PG comparator
+and the band-limited FFC.
 
 Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
-cores), ffc_gain_1m (an injection at fb cannot act above the loop's
+cores: 45 min on 405c563), ffc_gain_1m (an injection at fb cannot act above the loop's
 unity-gain frequency; three attempts recorded), psr_1m and psr_max (stretch,
 at 0.1, 1 and 10 mA: the inner Miller Cc ties the pass gate to VOUT above
 f_u), line_vout_max and line_ffc_extra (fast VIN edges pass to VOUT above
@@ -121,8 +145,8 @@ short's edge stresses ea1's lv pair to 1.326 V at ss_hot), vref_ramp (a
 slowly rising VREF lets PG rise early; VREF must settle before EN),
 pgf_leakage (the filter's EN-low leakage budget of 0.3 uA is missed at ff,
 105 C; ipd holds), pgc_fb_coupling (the comparator couples VIN into fb,
-~1 dB of psr_100k at ss_cold), pgc_equal_inputs, crossings (to be rerun on
-the circuit as it now is).
+~1 dB of psr_100k at ss_cold), pgc_equal_inputs, crossings (see
+docs/crossings.md).
 
 ## Curves
 
@@ -149,8 +173,9 @@ The release (10 -> 0.1 mA) overshoots and then dips as it ends: the gate,
 slewing up through the 1 us edge, runs past its light-load level and the pass
 gives less than the load and the bleeder for about 100 ns. No row measures
 this dip (undershoot is judged over the step, vout_peak over the release).
-From the tran bench's deck of that CI run, rerun with VIN set and pg_raw
-saved (scratch runs, not in CI; drawn core extracted, rest schematic):
+From the tran bench's deck of CI on 01fb4b2 (before this round's pass,
+FFC and PG cells), rerun with VIN set and pg_raw saved (scratch runs, not in
+CI, not repeated on 405c563; drawn core extracted, rest schematic):
 least VOUT after the release 1.099 V at tt, VIN 1.9 V (1.110 V at 1.8 V,
 1.142 V at 1.5 V; at VIN 1.9 V 1.150 V at ss_hot, 1.132 V at ff_hot,
 1.130 V at ss_cold), so at most 101 mV, inside the step's 120 mV; pg_raw
@@ -161,11 +186,10 @@ Wake-up from EN with PG (the filter co-simulated from its RTL):
 ![wake](ds_wake.png)
 
 This is the wake bench's case A (EN rises at 2 us, VREF present), at tt,
-10 mA: VOUT stays within 2 % from 3.17 us after EN and PG rises 5.26 us
-after EN (read off the plotted waveform). The rows' figures at tt, 10 mA
-(t_settle 3.78 us, t_pg 5.82 us) are the latest over the bench's timed
-cases; here they come from case I (VDDD rising with EN already high), as
-its own printed figures are the same.
+10 mA: VOUT stays within 2 % from 3.44 us after EN and PG rises 5.58 us
+after EN (computed from the plotted waveform file of CI on 405c563). The
+rows' figures at tt, 10 mA (t_settle 4.04 us, t_pg 6.17 us) are the latest
+over the bench's timed cases.
 
 Output noise density (.noise):
 

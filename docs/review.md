@@ -54,3 +54,5 @@ README's results table.
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
 | B-1 | the load release (10 -> 0.1 mA, 1 us edge) dips after its overshoot: the gate, slewing up through the edge, runs past its light-load level and the pass gives less than load and bleeder for ~100 ns; no row measures it (undershoot is read over the step, vout_peak over the release) | scratch reruns of CI's tran deck (01fb4b2) with VIN set and pg_raw saved, drawn core extracted, rest schematic: least VOUT 1.099 V at tt, VIN 1.9 V (101 mV; 2 ns steps at 1.8 V give the same dip as 20 ns), 1.130 to 1.150 V at ss_cold, ss_hot, ff_hot at 1.9 V; pg_raw stays high in all (falling trip 90 %, 1.08 V); docs/datasheet.md, load step | open: inside the step's 120 mV and PG holds, but not judged by a row or under mismatch; the lever is ea2's gate slew at the end of the release |
+| B-2 | Cc no longer sets the load step's undershoot: without it the step drops 65.2 mV (65.7 mV with it) at tt, so CI's fault check failed on no_inner_miller aimed at undershoot (CI on 03ba317); its release overshoots to 1.451 V | signoff sim tran at tt with the fault's patch applied, drawn core extracted; the fault aimed at vout_peak_tran (caught in CI on 405c563, faults 3 of 3) | covered (the fault); why the step no longer depends on Cc goes to the next issue's rework of the inner compensation |
+| B-3 | the vdet and vref0 benches left the enable lines without the wire load napreg_core puts on them (40 fF each); ngspice stopped at the lockout's trip at ss_cold sample 17 (CI on 03ba317) | the same 40 fF in both benches | covered: all 30 samples ran in CI on 405c563 (mc_uvlo_rise 1.367 to 1.401 V, mc_uvlo_fall 1.316 to 1.352 V) |
