@@ -159,7 +159,7 @@ failing item is on signoff/pending).
 - `make layout-png`: the layout pictures in docs/ (layout/png.py).
 - `make crossings`: each block's shortest bench once at the crossings of
   crossings/napreg_crossings.toml, outside CI (XJOBS=N sets its cores, 4 by
-  default; about 20 min on 8 cores); writes docs/crossings.md
+  default; 37 min with XJOBS=8 on 405c563); writes docs/crossings.md
   (crossings/table.py), failures included.
 - `make pgf`: napreg_pgf through the kit's stock OpenROAD flow in build/pgf
   (flow/pgf/run.sh, about a minute), timed at the slow and fast corners, and

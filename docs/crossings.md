@@ -7,7 +7,7 @@ Netlists: schematics where the command has --schematic; otherwise the drawn cell
 A row with its own `at` (dc's vdd = 1.5 V) keeps it at every crossing.
 
 Command: `make crossings (signoff sim crossings/napreg_crossings.toml bias pgc vdet vref0 ffc dc stab psr wake short --corner x_ss_cold_1v45,x_ss_cold_1v9,x_ff_cold_1v5,x_ff_cold_1v9,x_ff_hot_1v5,x_tt_wcs,x_tt_bcs --samples 0 )`
-Commit: 679f867
+Commit: 405c563
 
 ## bias
 
@@ -25,7 +25,7 @@ Commit: 679f867
 
 | corner | vth_rise_mv | vth_fall_mv | pg_equal_v | pg_absent_v | t_delay_us |
 |---|---|---|---|---|---|
-| x_ss_cold_1v45 | 602.53 | 548.92 | 6.4374e-12 | 6.4373e-12 | - |
+| x_ss_cold_1v45 | 602.53 | 548.92 | 6.4373e-12 | 6.4373e-12 | - |
 | x_ss_cold_1v9 | 602.58 | 545.82 | 6.4373e-12 | 6.4373e-12 | - |
 | x_ff_cold_1v5 | 602.42 | 549.17 | 6.2543e-12 | 6.2543e-12 | - |
 | x_ff_cold_1v9 | 602.34 | 548.57 | 5.6444e-12 | 5.6444e-12 | - |
@@ -37,25 +37,25 @@ Commit: 679f867
 
 | corner | vdet_th_v | t_ssr_en_us |
 |---|---|---|
-| x_ss_cold_1v45 | 0.26374 | 0.82953 |
-| x_ss_cold_1v9 | 0.26379 | 0.3708 |
-| x_ff_cold_1v5 | 0.28239 | 0.49514 |
-| x_ff_cold_1v9 | 0.28254 | 0.29897 |
-| x_ff_hot_1v5 | 0.4175 | 0.54193 |
-| x_tt_wcs | 0.31536 | 0.41224 |
-| x_tt_bcs | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log | |
+| x_ss_cold_1v45 | 0.26577 | 0.92295 |
+| x_ss_cold_1v9 | 0.26576 | 0.40591 |
+| x_ff_cold_1v5 | 0.28364 | 0.53143 |
+| x_ff_cold_1v9 | 0.28381 | 0.31968 |
+| x_ff_hot_1v5 | 0.41877 | 0.58184 |
+| x_tt_wcs | 0.3173 | 0.44646 |
+| x_tt_bcs | 0.34531 | 0.3719 |
 
 ## vref0
 
 | corner | pg_vref0_max_v | cmp_vref0_v |
 |---|---|---|
-| x_ss_cold_1v45 | 0.0024685 | 1.45 |
-| x_ss_cold_1v9 | 0.0029968 | 1.9 |
-| x_ff_cold_1v5 | 0.0030567 | 1.5 |
-| x_ff_cold_1v9 | 0.0035592 | 1.9 |
-| x_ff_hot_1v5 | 0.0034884 | 1.5 |
-| x_tt_wcs | 0.0040069 | 1.8 |
-| x_tt_bcs | 0.0040071 | 1.8 |
+| x_ss_cold_1v45 | 0.00083379 | 1.45 |
+| x_ss_cold_1v9 | 0.0016122 | 1.9 |
+| x_ff_cold_1v5 | 0.0011967 | 1.5 |
+| x_ff_cold_1v9 | 0.00141 | 1.9 |
+| x_ff_hot_1v5 | 0.0013733 | 1.5 |
+| x_tt_wcs | 0.0014403 | 1.8 |
+| x_tt_bcs | 0.0016367 | 1.8 |
 
 ## ffc
 
@@ -85,124 +85,124 @@ Commit: 679f867
 
 | corner | pm_deg | gm_db | fu_main_hz |
 |---|---|---|---|
-| x_ss_cold_1v45 iload=100u | 59.575 | 15.945 | 5.6518e+05 |
-| x_ss_cold_1v45 iload=10m | 67.137 | 20.558 | 5.534e+05 |
-| x_ss_cold_1v9 iload=100u | 59.67 | 15.954 | 5.6903e+05 |
-| x_ss_cold_1v9 iload=10m | 68.197 | 20.672 | 5.5961e+05 |
-| x_ff_cold_1v5 iload=100u | 55.603 | 14.3 | 8.3773e+05 |
-| x_ff_cold_1v5 iload=10m | 67.172 | 19.416 | 8.1872e+05 |
-| x_ff_cold_1v9 iload=100u | 55.656 | 14.315 | 8.4118e+05 |
-| x_ff_cold_1v9 iload=10m | 67.539 | 19.464 | 8.2332e+05 |
-| x_ff_hot_1v5 iload=100u | 49.43 | 12.623 | 7.8151e+05 |
+| x_ss_cold_1v45 iload=100u | 59.573 | 15.945 | 5.6518e+05 |
+| x_ss_cold_1v45 iload=10m | 67.134 | 20.557 | 5.5339e+05 |
+| x_ss_cold_1v9 iload=100u | 59.668 | 15.954 | 5.6903e+05 |
+| x_ss_cold_1v9 iload=10m | 68.197 | 20.671 | 5.5961e+05 |
+| x_ff_cold_1v5 iload=100u | 55.6 | 14.299 | 8.3773e+05 |
+| x_ff_cold_1v5 iload=10m | 66.981 | 19.386 | 8.1813e+05 |
+| x_ff_cold_1v9 iload=100u | 55.653 | 14.315 | 8.4118e+05 |
+| x_ff_cold_1v9 iload=10m | 67.539 | 19.463 | 8.2332e+05 |
+| x_ff_hot_1v5 iload=100u | 49.428 | 12.623 | 7.8151e+05 |
 | x_ff_hot_1v5 iload=10m | 67.504 | 19.756 | 7.6018e+05 |
-| x_tt_wcs iload=100u | 57.76 | 15.457 | 5.4686e+05 |
-| x_tt_wcs iload=10m | 69.151 | 21.033 | 5.3647e+05 |
-| x_tt_bcs iload=100u | 52.83 | 13.724 | 8.0372e+05 |
+| x_tt_wcs iload=100u | 57.758 | 15.456 | 5.4686e+05 |
+| x_tt_wcs iload=10m | 69.151 | 21.032 | 5.3647e+05 |
+| x_tt_bcs iload=100u | 52.828 | 13.724 | 8.0372e+05 |
 | x_tt_bcs iload=10m | 68.338 | 19.879 | 7.8369e+05 |
 
 ## psr
 
 | corner | psr_100k_db | psr_10k_db | ffc_gain_100k_db | ffc_gain_200k_db |
 |---|---|---|---|---|
-| x_ss_cold_1v45 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log | | | |
-| x_ss_cold_1v9 | -50.724 | -77.508 | 9.4916 | 5.5002 |
-| x_ff_cold_1v5 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5/run.log | | | |
-| x_ff_cold_1v9 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/crossings/spec/psr/x_ff_cold_1v9/run.log | | | |
-| x_ff_hot_1v5 | -59.282 | -88.146 | 13.082 | 7.9422 |
-| x_tt_wcs | -50.196 | -77.858 | 9.2937 | 4.9831 |
-| x_tt_bcs | -57.886 | -77.435 | 10.631 | 7.3768 |
-| x_ss_cold_1v45 iload=100u | -46.039 | -70.093 | 5.3074 | 3.9582 |
-| x_ss_cold_1v45 iload=1m | -46.073 | -70.09 | 5.3649 | 4.0282 |
-| x_ss_cold_1v45 iload=10m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45_iload_10m/run.log | | | |
-| x_ss_cold_1v9 iload=100u | -50.65 | -77.474 | 9.3991 | 5.4033 |
-| x_ss_cold_1v9 iload=1m | -50.709 | -77.484 | 9.4556 | 5.4719 |
-| x_ss_cold_1v9 iload=10m | -50.724 | -77.508 | 9.4916 | 5.5002 |
-| x_ff_cold_1v5 iload=100u | -56.271 | -75.269 | 8.584 | 7.0079 |
-| x_ff_cold_1v5 iload=1m | -56.317 | -75.29 | 8.6357 | 7.0789 |
-| x_ff_cold_1v5 iload=10m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5_iload_10m/run.log | | | |
-| x_ff_cold_1v9 iload=100u | -59.023 | -77.788 | 11.105 | 7.9758 |
-| x_ff_cold_1v9 iload=1m | -59.077 | -77.793 | 11.147 | 8.0424 |
-| x_ff_cold_1v9 iload=10m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/crossings/spec/psr/x_ff_cold_1v9_iload_10m/run.log | | | |
-| x_ff_hot_1v5 iload=100u | -57.89 | -86.177 | 12.177 | 7.6886 |
-| x_ff_hot_1v5 iload=1m | -59.764 | -88.572 | 13.414 | 7.9891 |
-| x_ff_hot_1v5 iload=10m | -59.282 | -88.146 | 13.082 | 7.9422 |
-| x_tt_wcs iload=100u | -50.103 | -77.814 | 9.201 | 4.8832 |
-| x_tt_wcs iload=1m | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_tt_wcs_iload_1m/run.log | | | |
-| x_tt_wcs iload=10m | -50.196 | -77.858 | 9.2937 | 4.9831 |
-| x_tt_bcs iload=100u | -57.772 | -77.381 | 10.541 | 7.2738 |
-| x_tt_bcs iload=1m | -57.863 | -77.389 | 10.595 | 7.3474 |
-| x_tt_bcs iload=10m | -57.886 | -77.435 | 10.631 | 7.3768 |
-| x_ss_cold_1v45 vdd=1.9 | -50.724 | -77.508 | 9.4916 | 5.5002 |
-| x_ss_cold_1v9 vdd=1.9 | -50.724 | -77.508 | 9.4916 | 5.5002 |
-| x_ff_cold_1v5 vdd=1.9 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5_vdd_1.9/run.log | | | |
-| x_ff_cold_1v9 vdd=1.9 | FAILED: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 21 more; see build/crossings/spec/psr/x_ff_cold_1v9_vdd_1.9/run.log | | | |
-| x_ff_hot_1v5 vdd=1.9 | -59.07 | -80.567 | 12.045 | 7.4759 |
-| x_tt_wcs vdd=1.9 | -50.514 | -78.643 | 9.562 | 5.0607 |
-| x_tt_bcs vdd=1.9 | -58.285 | -77.767 | 10.973 | 7.4948 |
+| x_ss_cold_1v45 | -46.011 | -70.436 | 5.7376 | 4.2465 |
+| x_ss_cold_1v9 | -50.724 | -77.505 | 9.4921 | 5.5004 |
+| x_ff_cold_1v5 | -56.293 | -75.395 | 8.8465 | 7.2153 |
+| x_ff_cold_1v9 | -59.098 | -77.808 | 11.181 | 8.0725 |
+| x_ff_hot_1v5 | -59.279 | -88.162 | 13.079 | 7.941 |
+| x_tt_wcs | -50.196 | -77.855 | 9.2942 | 4.9833 |
+| x_tt_bcs | -57.887 | -77.433 | 10.632 | 7.3771 |
+| x_ss_cold_1v45 iload=100u | -46.039 | -70.092 | 5.3078 | 3.9583 |
+| x_ss_cold_1v45 iload=1m | -46.078 | -70.126 | 5.3692 | 4.0294 |
+| x_ss_cold_1v45 iload=10m | -46.011 | -70.436 | 5.7376 | 4.2465 |
+| x_ss_cold_1v9 iload=100u | -50.651 | -77.471 | 9.3996 | 5.4035 |
+| x_ss_cold_1v9 iload=1m | -50.709 | -77.481 | 9.4561 | 5.4721 |
+| x_ss_cold_1v9 iload=10m | -50.724 | -77.505 | 9.4921 | 5.5004 |
+| x_ff_cold_1v5 iload=100u | -56.272 | -75.268 | 8.5847 | 7.0082 |
+| x_ff_cold_1v5 iload=1m | -56.318 | -75.289 | 8.6365 | 7.0792 |
+| x_ff_cold_1v5 iload=10m | -56.293 | -75.395 | 8.8465 | 7.2153 |
+| x_ff_cold_1v9 iload=100u | -59.023 | -77.786 | 11.105 | 7.9761 |
+| x_ff_cold_1v9 iload=1m | -59.078 | -77.791 | 11.148 | 8.0427 |
+| x_ff_cold_1v9 iload=10m | -59.098 | -77.808 | 11.181 | 8.0725 |
+| x_ff_hot_1v5 iload=100u | -57.889 | -86.189 | 12.175 | 7.6879 |
+| x_ff_hot_1v5 iload=1m | -59.761 | -88.582 | 13.412 | 7.9883 |
+| x_ff_hot_1v5 iload=10m | -59.279 | -88.162 | 13.079 | 7.941 |
+| x_tt_wcs iload=100u | -50.104 | -77.811 | 9.2015 | 4.8834 |
+| x_tt_wcs iload=1m | -50.184 | -77.823 | 9.2601 | 4.9557 |
+| x_tt_wcs iload=10m | -50.196 | -77.855 | 9.2942 | 4.9833 |
+| x_tt_bcs iload=100u | -57.773 | -77.38 | 10.542 | 7.2741 |
+| x_tt_bcs iload=1m | -57.864 | -77.388 | 10.596 | 7.3477 |
+| x_tt_bcs iload=10m | -57.887 | -77.433 | 10.632 | 7.3771 |
+| x_ss_cold_1v45 vdd=1.9 | -50.724 | -77.505 | 9.4921 | 5.5004 |
+| x_ss_cold_1v9 vdd=1.9 | -50.724 | -77.505 | 9.4921 | 5.5004 |
+| x_ff_cold_1v5 vdd=1.9 | -59.098 | -77.808 | 11.181 | 8.0725 |
+| x_ff_cold_1v9 vdd=1.9 | -59.098 | -77.808 | 11.181 | 8.0725 |
+| x_ff_hot_1v5 vdd=1.9 | -59.066 | -80.566 | 12.04 | 7.4745 |
+| x_tt_wcs vdd=1.9 | -50.515 | -78.639 | 9.5625 | 5.0609 |
+| x_tt_bcs vdd=1.9 | -58.285 | -77.765 | 10.974 | 7.4951 |
 
 ## wake
 
 | corner | t_settle_us | t_pg_us | pg_lag_ns | vout_peak_v |
 |---|---|---|---|---|
-| x_ss_cold_1v45 iload=100u | 5.4818 | 7.8671 | 2184.4 | - |
-| x_ss_cold_1v45 iload=10m | 5.0059 | 7.8799 | 2379.4 | - |
-| x_ss_cold_1v9 iload=100u | 5.123 | 7.4006 | 2156.4 | - |
-| x_ss_cold_1v9 iload=10m | 5.0441 | 7.3942 | 2043 | - |
-| x_ff_cold_1v5 iload=100u | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log | | | |
-| x_ff_cold_1v5 iload=10m | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.55592e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_10m/run.log | | | |
-| x_ff_cold_1v9 iload=100u | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4973e-06, timestep = 6.25e-20: trouble with node "vouta", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v9_iload_100u/run.log | | | |
-| x_ff_cold_1v9 iload=10m | 3.0259 | 5.4998 | 2330.8 | - |
-| x_ff_hot_1v5 iload=100u | 3.4136 | 5.5318 | 2102.5 | - |
-| x_ff_hot_1v5 iload=10m | 3.4069 | 5.5254 | 2094.3 | - |
-| x_tt_wcs iload=100u | 4.7719 | 6.9334 | 2157.2 | - |
-| x_tt_wcs iload=10m | 4.7675 | 6.9206 | 2138.2 | - |
-| x_tt_bcs iload=100u | 3.3258 | 5.4742 | 2147.2 | - |
-| x_tt_bcs iload=10m | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 3.28168e-05, timestep = 6.25e-20: trouble with node "xb.x0.xpass.ga", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_tt_bcs_iload_10m/run.log | | | |
-| x_ss_cold_1v45 iload=100u vdd=1.9 | 5.123 | 7.4006 | 2156.4 | - |
-| x_ss_cold_1v45 iload=10m vdd=1.9 | 5.0441 | 7.3942 | 2043 | - |
-| x_ss_cold_1v9 iload=100u vdd=1.9 | 5.123 | 7.4006 | 2156.4 | - |
-| x_ss_cold_1v9 iload=10m vdd=1.9 | 5.0441 | 7.3942 | 2043 | - |
-| x_ff_cold_1v5 iload=100u vdd=1.9 | 3.452 | 5.6598 | 2178.1 | - |
-| x_ff_cold_1v5 iload=10m vdd=1.9 | 3.1281 | 5.615 | 2331.9 | - |
-| x_ff_cold_1v9 iload=100u vdd=1.9 | FAILED: ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4973e-06, timestep = 6.25e-20: trouble with node "vouta", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v9_iload_100u_vdd_1.9/run.log | | | |
-| x_ff_cold_1v9 iload=10m vdd=1.9 | 3.0259 | 5.4998 | 2330.8 | - |
-| x_ff_hot_1v5 iload=100u vdd=1.9 | 3.2234 | 5.3718 | 2127.9 | - |
-| x_ff_hot_1v5 iload=10m vdd=1.9 | 3.222 | 5.365 | 2106 | - |
-| x_tt_wcs iload=100u vdd=1.9 | 4.761 | 6.9142 | 2153.1 | - |
-| x_tt_wcs iload=10m vdd=1.9 | 4.7306 | 6.9014 | 2165.8 | - |
-| x_tt_bcs iload=100u vdd=1.9 | 3.281 | 5.455 | 2169.9 | - |
-| x_tt_bcs iload=10m vdd=1.9 | 3.2706 | 5.4489 | 2136.9 | - |
+| x_ss_cold_1v45 iload=100u | 5.5534 | 7.9446 | 2172.4 | - |
+| x_ss_cold_1v45 iload=10m | 5.1203 | 7.951 | 2366.8 | - |
+| x_ss_cold_1v9 iload=100u | 5.1513 | 7.4198 | 2162.7 | - |
+| x_ss_cold_1v9 iload=10m | 5.0742 | 7.4198 | 2054 | - |
+| x_ff_cold_1v5 iload=100u | 3.618 | 5.8515 | 2148.4 | - |
+| x_ff_cold_1v5 iload=10m | 3.3559 | 5.8131 | 2297 | - |
+| x_ff_cold_1v9 iload=100u | 3.3442 | 5.5638 | 2161.1 | - |
+| x_ff_cold_1v9 iload=10m | 3.0444 | 5.519 | 2338.5 | - |
+| x_ff_hot_1v5 iload=100u | 3.4538 | 5.5702 | 2105.7 | - |
+| x_ff_hot_1v5 iload=10m | 3.4447 | 5.5638 | 2090.2 | - |
+| x_tt_wcs iload=100u | 4.8058 | 6.9654 | 2144.6 | - |
+| x_tt_wcs iload=10m | 4.8 | 6.9526 | 2137.7 | - |
+| x_tt_bcs iload=100u | 3.3255 | 5.4934 | 2156.3 | - |
+| x_tt_bcs iload=10m | 3.3283 | 5.4806 | 2143.9 | - |
+| x_ss_cold_1v45 iload=100u vdd=1.9 | 5.1513 | 7.4198 | 2162.7 | - |
+| x_ss_cold_1v45 iload=10m vdd=1.9 | 5.0742 | 7.4198 | 2054 | - |
+| x_ss_cold_1v9 iload=100u vdd=1.9 | 5.1513 | 7.4198 | 2162.7 | - |
+| x_ss_cold_1v9 iload=10m vdd=1.9 | 5.0742 | 7.4198 | 2054 | - |
+| x_ff_cold_1v5 iload=100u vdd=1.9 | 3.4693 | 5.679 | 2168.1 | - |
+| x_ff_cold_1v5 iload=10m vdd=1.9 | 3.1498 | 5.6406 | 2338.3 | - |
+| x_ff_cold_1v9 iload=100u vdd=1.9 | 3.3442 | 5.5638 | 2161.1 | - |
+| x_ff_cold_1v9 iload=10m vdd=1.9 | 3.0444 | 5.519 | 2338.5 | - |
+| x_ff_hot_1v5 iload=100u vdd=1.9 | 3.2425 | 5.391 | 2135 | - |
+| x_ff_hot_1v5 iload=10m vdd=1.9 | 3.2419 | 5.3842 | 2110.6 | - |
+| x_tt_wcs iload=100u vdd=1.9 | 4.7511 | 6.9398 | 2164.8 | - |
+| x_tt_wcs iload=10m vdd=1.9 | 4.7676 | 6.9334 | 2139.5 | - |
+| x_tt_bcs iload=100u vdd=1.9 | 3.3262 | 5.4742 | 2148 | - |
+| x_tt_bcs iload=10m vdd=1.9 | 3.3121 | 5.4678 | 2137.8 | - |
 
 ## Row verdicts at the crossings
 
 - vout_min, met on the schematic: 1.19935 V (at least 1.164) at x_ff_hot_1v5 vdd=1.5; 7 values from 1.1993 to 1.2
 - vout_max, met on the schematic: 1.20001 V (at most 1.236) at x_ss_cold_1v45 vdd=1.5; 7 values from 1.1995 to 1.2
-- psr_100k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
-- psr_100k_stretch, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
-- phase_margin, met on the schematic: 49.43 deg (at least 45) at x_ff_hot_1v5 iload=100u; 14 values from 49.43 to 69.151
-- wake_settle, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
-- wake_pg, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
-- pg_marks_wake, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
+- psr_100k, met on the schematic: -46.0107 dB (at most -36) at x_ss_cold_1v45; 7 values from -59.279 to -46.011
+- psr_100k_stretch, met on the schematic: -46.0107 dB (at most -40) at x_ss_cold_1v45; 7 values from -59.279 to -46.011
+- phase_margin, met on the schematic: 49.428 deg (at least 45) at x_ff_hot_1v5 iload=100u; 14 values from 49.428 to 69.151
+- wake_settle, met on the schematic: 5.55345 us (at most 10) at x_ss_cold_1v45 iload=100u; 14 values from 3.0444 to 5.5534
+- wake_pg, met on the schematic: 7.95096 us (at most 10) at x_ss_cold_1v45 iload=10m; 14 values from 5.4806 to 7.951
+- pg_marks_wake, met on the schematic: 2053.98 ns (at least 0) at x_ss_cold_1v9 iload=10m; 14 values from 2054 to 2366.8
 - bias_start, met on the schematic: 3.74441 uA (at least 1) at x_ss_cold_1v45; 7 values from 3.7444 to 7.1034
 - bias_start_time, met on the schematic: 0.409988 us (at most 2) at x_ss_cold_1v45; 7 values from 0.16941 to 0.40999
-- vout_peak, not measured: 4 of 14 runs gave no value: at x_ff_cold_1v5 iload=100u, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.05421e-05, timestep = 6.25e-20: cause unrecorded., tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v5_iload_100u/run.log
-- ffc_gain_100k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
-- ffc_gain_200k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
-- psr_10k, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
-- psr_1m, not measured: 4 of 21 runs gave no value: at x_ss_cold_1v45 iload=10m, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45_iload_10m/run.log
-- psr_max, not measured: 4 of 21 runs gave no value: at x_ss_cold_1v45 iload=10m, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45_iload_10m/run.log
-- ffc_gain_1m, not measured: 3 of 7 runs gave no value: at x_ss_cold_1v45, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/spec/psr/x_ss_cold_1v45/run.log
-- vdet_threshold, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
-- psr_100k_ss_1v9, not measured: 2 of 7 runs gave no value: at x_ff_cold_1v5 vdd=1.9, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 6 more; see build/crossings/spec/psr/x_ff_cold_1v5_vdd_1.9/run.log
-- wake_settle_ss_1v9, not measured: 1 of 14 runs gave no value: at x_ff_cold_1v9 iload=100u vdd=1.9, ngspice: doAnalyses: TRAN:  Timestep too small; time = 2.4973e-06, timestep = 6.25e-20: trouble with node "vouta", tran simulation(s) aborted and 1 more; see build/crossings/spec/wake/x_ff_cold_1v9_iload_100u_vdd_1.9/run.log
-- ilim, met on the schematic: 17.8115 mA (at least 15) at x_ss_cold_1v45 vdd=1.9; 14 values from 17.811 to 35.839
+- vout_peak, met on the schematic: 1.20163 V (at most 1.26) at x_ss_cold_1v45 iload=100u; 14 values from 1.1994 to 1.2016
+- ffc_gain_100k, met on the schematic: 5.73764 dB (at least 3) at x_ss_cold_1v45; 7 values from 5.7376 to 13.079
+- ffc_gain_200k, met on the schematic: 4.24647 dB (at least 3) at x_ss_cold_1v45; 7 values from 4.2465 to 8.0725
+- psr_10k, met on the schematic: -70.4361 dB (at most -50) at x_ss_cold_1v45; 7 values from -88.162 to -70.436
+- psr_1m, missed on the schematic: -2.45425 dB (at most -20) at x_ss_cold_1v45 iload=100u; 21 values from -8.5345 to -2.4543, 21 outside
+- psr_max, missed on the schematic: 2.6091 dB (at most -10) at x_ff_hot_1v5 iload=100u; 21 values from 0.24032 to 2.6091, 21 outside
+- ffc_gain_1m, missed on the schematic: -1.97752 dB (at least 3) at x_ss_cold_1v9; 7 values from -1.9775 to -1.3014, 7 outside
+- vdet_threshold, met on the schematic: 0.265756 V (at least 0.2, at most 0.5) at x_ss_cold_1v9; 7 values from 0.26576 to 0.41877
+- psr_100k_ss_1v9, met on the schematic: -50.5146 dB (at most -36) at x_tt_wcs vdd=1.9; 7 values from -59.098 to -50.515
+- wake_settle_ss_1v9, met on the schematic: 5.15134 us (at most 10) at x_ss_cold_1v45 iload=100u vdd=1.9; 14 values from 3.0444 to 5.1513
+- ilim, met on the schematic: 17.8112 mA (at least 15) at x_ss_cold_1v45 vdd=1.9; 14 values from 17.811 to 35.839
 - isc, met on the schematic: 36.7922 mA (at most 40) at x_ff_hot_1v5 vdd=1.5; 14 values from 19.101 to 36.792
-- t_recover, met on the schematic: 2.6331 us (at most 10) at x_ss_cold_1v45 vdd=1.5; 14 values from 0.9114 to 2.6331
+- t_recover, met on the schematic: 2.6346 us (at most 10) at x_ss_cold_1v45 vdd=1.5; 14 values from 0.9127 to 2.6346
 - pg_short, met on the schematic: 1 (at least 1) at x_ss_cold_1v45 vdd=1.5; 14 values from 1 to 1
-- vout_peak_short, missed on the schematic: 1.50482 V (at most 1.26) at x_ss_cold_1v45 vdd=1.9; 14 values from 1.2984 to 1.5048, 14 outside
-- uvlo_rise, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
-- uvlo_fall, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
-- uvlo_hyst, not measured: 1 of 7 runs gave no value: at x_tt_bcs, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000395775, timestep = 6.25e-20: trouble with node "vinu", tran simulation(s) aborted; see build/crossings/spec/vdet/x_tt_bcs/run.log
+- vout_peak_short, missed on the schematic: 1.50504 V (at most 1.26) at x_ss_cold_1v45 vdd=1.9; 14 values from 1.299 to 1.505, 14 outside
+- uvlo_rise, met on the schematic: 1.39863 V (at least 1.3, at most 1.46) at x_ff_hot_1v5; 7 values from 1.3816 to 1.3986
+- uvlo_fall, met on the schematic: 1.35603 V (at least 1.25, at most 1.42) at x_ff_hot_1v5; 7 values from 1.3331 to 1.356
+- uvlo_hyst, met on the schematic: 42.598 mV (at least 20) at x_ff_hot_1v5; 7 values from 42.598 to 49.861
 - pgc_rise, met on the schematic: 95.5019 % (at least 94, at most 96) at x_ff_hot_1v5; 7 values from 95.371 to 95.502
 - pgc_fall, met on the schematic: 86.4208 % (at least 85, at most 89) at x_ss_cold_1v9; 7 values from 86.421 to 87.064
 - pgc_dip, met on the schematic: 1 (at least 1) at x_ss_cold_1v45; 7 values from 1 to 1

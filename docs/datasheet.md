@@ -145,8 +145,9 @@ short's edge stresses ea1's lv pair to 1.326 V at ss_hot), vref_ramp (a
 slowly rising VREF lets PG rise early; VREF must settle before EN),
 pgf_leakage (the filter's EN-low leakage budget of 0.3 uA is missed at ff,
 105 C; ipd holds), pgc_fb_coupling (the comparator couples VIN into fb,
-~1 dB of psr_100k at ss_cold), pgc_equal_inputs, crossings (see
-docs/crossings.md).
+~1 dB of psr_100k at ss_cold), pgc_equal_inputs. At the seven crossings
+(make crossings on 405c563, docs/crossings.md) every bench ran and the
+misses are the rows above.
 
 ## Curves
 

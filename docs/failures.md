@@ -507,7 +507,9 @@ the other cells schematic, 2026-12-24, unless said.
   crossings after this round's blocks. Fix: estimated wire and n-well loads
   on the limit's and the lockout's inner nodes (napreg_pass, napreg_vdet):
   ff/-40 C/1.5 V and tt/best-case at 10 mA then ran and met every row;
-  docs/crossings.md is the run before the fix (pending: crossings).
+  make crossings on 405c563 (docs/crossings.md) ran every bench at every
+  crossing without a stop; its misses are the rows already pending
+  (ffc_gain_1m, vout_peak_short, the stretch rows psr_1m and psr_max).
 - **vinlast stopped at the lockout's release** on the 1 ms ramp at tt,
   10 mA, in CI on 6526c21 ('timestep too small' at vin2, with the loads
   above). Fix: steps of at most 50 ns there.

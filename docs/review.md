@@ -47,7 +47,7 @@ README's results table.
 | R4-5 | the rejection rows read 10 mA only; the peak is larger at light load | psr runs at 0.1, 1 and 10 mA for psr_1m and psr_max | covered (printed at three loads, stretch; 0.1 mA peak +1.9 to +2.6 dB over the corners) |
 | R4 lesser | iq judged at tt only; ff_hot may pass 220 uA | iq_core bench (napreg_core, 0.1 mA, after a cold enable) at every corner, row iq_corners; the bleeder became a resistor (rppd) so that it no longer follows I_ref's spread | covered: 139.7 (ss_cold) to 214.6 uA (ff_hot), was 232 uA at ff_hot |
 | R4 lesser | no current limit | napreg_pass: a 1:300 sense copy at the pass's V_SG, threshold 16 I_ref, the excess x8 pulls the gate up; short bench (overload ramp, 1 ohm short for 20 us from 10 mA, release) at every corner and both VIN ends | covered: ilim 17.8 to 35.8 mA (mismatch 15.7 mA least), isc 19.1 to 36.8 mA, t_recover 0.91 to 2.63 us, PG falls in every case; open: the overshoot after the short's release (vout_peak_short, 1.30 to 1.50 V) and the short's lv stress at ss_hot (lv_stress_short 1.325 V) are pending |
-| R4 lesser | docs/crossings.md predates the filter and the comparator's change; no ff/-40 C/1.9 V crossing | crossing x_ff_cold_1v9 added; make crossings rerun on this round's circuit | see docs/crossings.md |
+| R4 lesser | docs/crossings.md predates the filter and the comparator's change; no ff/-40 C/1.9 V crossing | crossing x_ff_cold_1v9 added; make crossings rerun on this round's circuit (405c563, 37 min on 8 cores) | covered: every bench ran at all seven crossings; every binding row met but the pending ffc_gain_1m and vout_peak_short (psr_100k -46.01 dB worst, at ss/-40 C/1.45 V; docs/crossings.md) |
 
 ## Found while building (this project's own)
 
