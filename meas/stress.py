@@ -7,9 +7,9 @@ stress bench's post script: python3 meas/stress.py [FOLDER]
 Input: FOLDER/stress_lv.txt (the run up to the short) and
 FOLDER/stress_short.txt (the short's window), each written by ngspice's
 wrdata with wr_singlescale and wr_vecnames after a transient. A file's scale
-is `time` (seconds, rising); its other columns are node voltages named v_<node>, where <node> is the net's
-name inside the subcircuit that holds the lv devices (lower case), e.g. in
-the deck:
+is `time` (seconds, rising); its other columns are node voltages named
+v_<node>, where <node> is the net's name inside the subcircuit that holds the
+lv devices (lower case), e.g. in the deck:
     let v_n1d = v(xdut.<path to napreg_ea1>.n1d)
     wrdata stress_lv.txt v_n1d v_fb v_cs v_n1 v_vref v_ss
 Every column named in LV_DEVICES must be present in each file; others are
