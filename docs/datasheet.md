@@ -181,6 +181,10 @@ least VOUT after the release 1.099 V at tt, VIN 1.9 V (1.110 V at 1.8 V,
 1.142 V at 1.5 V; at VIN 1.9 V 1.150 V at ss_hot, 1.132 V at ff_hot,
 1.130 V at ss_cold), so at most 101 mV, inside the step's 120 mV; pg_raw
 stays high in all of these (PG falls at 90 %, 1.08 V).
+In the plotted waveform of CI on 405c563 (tt, VIN 1.8 V) the least VOUT
+after the release is 1.1136 V (86 mV below 1.2 V, at 51.09 us), the step's
+least 1.1343 V (the undershoot row's 65.7 mV) and the release's peak
+1.2263 V (vout_peak_tran), read from the tran bench's tran_wave.txt.
 
 Wake-up from EN with PG (the filter co-simulated from its RTL):
 
