@@ -26,6 +26,16 @@
 VVIN vin 0 dc {vdd} ac 1
 XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
 CL vout 0 50p
+* the operating points' load: IL's transient sets the load for the check
+* transient; for each .op it is zeroed and BL draws the load instead, a
+* current source that VLC sets to the load after the transient and that
+* fades out below VOUT = 0 (0.05 V scale): the ramped .op (optran) cannot
+* drive VOUT far below ground while VIN is still low ("Transient op failed,
+* timestep too small" at 10 mA once Cc fed ea2's cascode, 2026-12-24). At
+* 1.2 V it draws the load to 1e-10 and its conductance is under 1e-11 S: the
+* AC runs see an open current source as before.
+VLC lctl 0 dc 0
+BL vout 0 i = v(lctl)*(1 - exp(-max(v(vout),0)/0.05))
 IL vout 0 dc 0 pwl(0 0 9u 0 10u 10m 20u 10m 20.2u 9m 30u 9m)
 * rppd noise probe (not part of the regulator); RTK is an ideal resistor
 * read only for the run's temperature (@rtk[temp], deg C).
@@ -59,8 +69,8 @@ end
 save all
 alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
-alter @il[dc] = 10m
-alter @il[pwl] = [ 0 10m 1 10m ]
+alter @vlc[dc] = 10m
+alter @il[pwl] = [ 0 0 1 0 ]
 * The operating point by ngspice's transient op alone with the supplies
 * ramped over 20 us in 50 us, as psr and stab take theirs: the default
 * (Newton, gmin and source stepping first) found a wrong op at ss_hot (VOUT

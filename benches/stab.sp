@@ -36,6 +36,16 @@ IB1 0 vout dc 0 ac 0
 VB2 n1e2 n1 dc 0 ac 0
 IB2 0 n1 dc 0 ac 0
 CL vout 0 50p
+* the operating points' load: IL's transient sets the load for the check
+* transient; for each .op it is zeroed and BL draws the load instead, a
+* current source that VLC sets to the load after the transient and that
+* fades out below VOUT = 0 (0.05 V scale): the ramped .op (optran) cannot
+* drive VOUT far below ground while VIN is still low ("Transient op failed,
+* timestep too small" at 10 mA once Cc fed ea2's cascode, 2026-12-24). At
+* 1.2 V it draws the load to 1e-10 and its conductance is under 1e-11 S: the
+* AC runs see an open current source as before.
+VLC lctl 0 dc 0
+BL vout 0 i = v(lctl)*(1 - exp(-max(v(vout),0)/0.05))
 IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload*0.9})
 .control
 set num_threads=1
@@ -58,8 +68,8 @@ save all
 * t=0 values, so both dc and PWL are made the enabled, loaded values first.
 alter @ven[dc] = $&vdddc
 alter @ven[pwl] = [ 0 $&vdddc 1 $&vdddc ]
-alter @il[dc] = $&ildc
-alter @il[pwl] = [ 0 $&ildc 1 $&ildc ]
+alter @vlc[dc] = $&ildc
+alter @il[pwl] = [ 0 0 1 0 ]
 * each AC run solves its own .op; keepopinfo keeps it as plot opN beside
 * acN, and every one of them is checked at the end
 option keepopinfo

@@ -143,4 +143,12 @@ xoffpc pc en_hv vin vin sg13_hv_pmos w=1u l=0.5u ng=1
 xoffnb nb enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xoffnc nc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 xoffnl nl enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
+* nc's decoupling: 2 pF (36.5 um square of cap_cmim) from nc to VSS. ea2's
+* cascode XM9 is the current buffer of the inner compensation (Cc from VOUT to
+* its source): the loop holds Cc's current, so VOUT follows XM9's gate above
+* f_u; nc, fed by its I_ref/4 branch, carried VIN's ripple there (psr_max -3.0
+* dB at ss_hot, 0.1 mA, 10 MHz; -13.1 dB with this, psr bench, schematic) and
+* the load edges' kick (100 ns release 1.338 -> 1.314 V at ss_cold, VIN 1.9 V).
+* Its pole with the nc diode is a few kHz; it charges in ~1.6 us at enable.
+XCN nc vss cap_cmim w=36.5u l=36.5u
 .ends napreg_bias

@@ -57,17 +57,17 @@ XMC1 cs enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XMC2 n1 enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, 32.6 fA)
 XMC3 n1d enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
-* Outer Miller Cm = 16 pF (4 x 51.6 um squares of cap_cmim, 1.5 fF/um2):
-* f_u = beta g_m1/(2 pi Cm) ~0.65 MHz (0.8 MHz at ff_hot). Not the plan's
-* 10 pF / 1.5 MHz: the loop seen at ea2's input has two integrators (the Cc
-* stage and the outer loop) and a zero at f_u, so its margin is about
-* atan(f_c/f_u) - atan(f_c/p2), with p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g))
-* the pass stage's second pole (~3.7 MHz at 0.1 mA); it needs p2/f_u >= ~6
-* for 45 deg (docs/failures.md). Bottom plate (MINUS) on VOUT.
+* Outer Miller Cm = 12 pF (3 x 51.6 um squares of cap_cmim, 1.5 fF/um2):
+* f_u = beta g_m1/(2 pi Cm) 0.70 to 1.05 MHz over the corners (stab,
+* schematic). 16 pF gave 0.52 to 0.79 MHz with the inner Miller Cc; with Cc
+* fed back through ea2's current buffer the inner loop crosses at 4 to 7 MHz
+* and its pole pair sits higher, so f_u rises with 25 % less Cm at 72 to 75
+* deg of margin, and the loop holds VOUT against VIN to a higher frequency
+* (psr_100k -51 to -65 dB in the model's ranking: model/README.md).
+* Bottom plate (MINUS) on VOUT.
 XCM1 n1 vout cap_cmim w=51.6u l=51.6u
 XCM2 n1 vout cap_cmim w=51.6u l=51.6u
 XCM3 n1 vout cap_cmim w=51.6u l=51.6u
-XCM4 n1 vout cap_cmim w=51.6u l=51.6u
 * Soft start: ss ramps from 0 at EN rising; ea1 follows the lower of ss and
 * VREF, so VOUT = 2 ss rises with ss and not with a step (DR-6). A pb-biased
 * PMOS of 1/8 the unit's width (0.73 uA at the tt op) charges 3 pF (44.7 um

@@ -2,8 +2,10 @@
 * An NMOS common source (gate at n1) whose drain current a PMOS mirror turns
 * into the pass gate's pull-up, against a cascoded NMOS sink. The PMOS mirror
 * ties the gate to VIN and the cascoded sink keeps it from ground, so the
-* gate follows VIN: most of the native supply rejection. The inner Miller
-* capacitor Cc (gate -> VOUT) lives here too: a drawn leaf.
+* gate follows VIN: most of the native supply rejection. The inner
+* compensation lives here too, fed back through a current buffer: Cc runs from
+* VOUT to s8, the source of the sink's cascode XM9, so its current reaches the
+* gate through XM9 and no capacitor ties the gate to VOUT (R4-3). A drawn leaf.
 * Bias: at gate nb the unit sg13_hv_nmos w=2u l=2u carries I_ref (~5 uA);
 * nc is the NMOS cascode line for w=2u l=1u cascodes on such units.
 * Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
@@ -34,9 +36,15 @@ XM7 gate d5 vin vin sg13_hv_pmos w=8u l=1u ng=2
 * table: gmid_sg13_hv_nmos.csv tt l=2u gm/ID 5 -> id_w 3.83 A/m, gm/gds 60.6
 *   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 6.1 (device 6.0), gm/gds 59.3, V_DS 0.46 V, V_DSsat 0.27 V)
 XM8 s8 nb vss vss sg13_hv_nmos w=8u l=2u ng=4
-* table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 7.5 -> id_w 3.13 A/m, gm/gds 57
-*   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 8.4 (device 8.7), gm/gds 58.5, V_DS 0.55 V, V_DSsat 0.20 V; at 0.1 mA V_DS 0.81 V)
-XM9 gate nc s8 vss sg13_hv_nmos w=8u l=1u ng=4
+* XM9 is also the current buffer of the compensation: Cc's current enters at
+* its source, whose impedance 1/g_m9 with Cc puts the buffer's pole at
+* g_m9/(2 pi Cc). 32u/0.5u (was 8u/1u): g_m9 ~0.4 mS at 20 uA in moderate
+* inversion lifts that pole to ~8 MHz, above the inner loop's crossover (4 to
+* 7 MHz): with 8u/1u (0.17 mS) the inner loop kept 20 deg at 0.1 mA (stab,
+* tt, schematic). l=0.5u costs the sink's output resistance little: it is
+* XM8's r_ds times g_m9 r_ds9 and the gate still follows VIN (psr_10k).
+* table: gmid_sg13_hv_nmos.csv tt l=0.5u, moderate inversion (20 uA / 32 um = 0.63 A/m)
+XM9 gate nc s8 vss sg13_hv_nmos w=32u l=0.5u ng=8
 * EN low: d5 to VIN so M7 is firmly off (the bias lines are already off).
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, 56.5 fA)
 XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
@@ -65,13 +73,19 @@ XMBP gate bd vin vin sg13_hv_pmos w=4u l=1u ng=1
 * MBE: holds bc at VSS while the loop is disabled (enb_hv high), so the boost
 * cannot turn on during power-down or before VREF is found
 XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* Inner Miller Cc = 16 pF (4 x 51.6 um squares, like Cm): Cc sets the pass
-* stage's second pole p2 = g_mp Cc/(C_L C_g + Cc (C_L + C_g)) (up ~12 % from
-* 12 pF) and the loop at ea2's input crosses near g_m2/(2 pi Cc) (~2.5 MHz),
-* between f_u and p2; it also couples an output drop straight into the gate
-* on a load step.
-XCC1 gate vout cap_cmim w=51.6u l=51.6u
-XCC2 gate vout cap_cmim w=51.6u l=51.6u
-XCC3 gate vout cap_cmim w=51.6u l=51.6u
-XCC4 gate vout cap_cmim w=51.6u l=51.6u
+* Inner compensation Cc = 8 pF (2 x 51.6 um squares of cap_cmim), VOUT to
+* s8 (XM9's source), bottom plate on VOUT. Its current sCc v_out enters s8
+* and leaves the gate through XM9: the same sign as a Miller capacitor on the
+* gate, without the capacitor. With Cc on the gate, VOUT followed the gate
+* above f_u and the gate was tied to VOUT: VOUT/VIN tended to 1 + C_g/Cc
+* (0 dB from ~3 MHz, +0.3 to +2.6 dB peaks). Through the buffer: psr_1m -14 to
+* -22 dB and the peak under -10 dB (psr bench, schematic). 8 pF, not 16: the
+* inner loop crosses near g_mp Cc/(C_g C_L) and the buffer's pole is
+* g_m9/Cc, so a smaller Cc separates them (16 pF with 32u/0.5u: 54 deg at
+* 0.1 mA, three crossings; 8 pF: 66 to 99 deg, stab, schematic, four
+* corners). On a load step VOUT's fall pulls s8 down through Cc and XM9
+* pulls the gate down with more than the sink's 20 uA (undershoot 25 to 43 mV
+* against 65 to 91 mV with the Miller Cc).
+XCC1 s8 vout cap_cmim w=51.6u l=51.6u
+XCC2 s8 vout cap_cmim w=51.6u l=51.6u
 .ends napreg_ea2

@@ -21,7 +21,8 @@
 *   i_fb = s^2 C_f C_o g_mp3 R_d3/g_mp1 v_in = -w^2 k v_in  (into fb)
 * That is the sign this topology needs (docs/failures.md: the mirror-image
 * NMOS version, in phase with v_in, took 5.4 dB off the rejection at 100 kHz).
-* k = 4 C_f C_o R_d3 ~ 4 x 2 pF x 0.4 pF x 76 kohm ~ 2.4e-19 A s^2/V at tt.
+* k = 4 C_f C_o R_d3 ~ 4 x 2 pF x 40 fF x 76 kohm ~ 2.4e-20 A s^2/V at tt (a tenth
+* of the first cut's, see C_o).
 * Tracking: R_d3 is the bias cell's resistor type (rppd) and the loop's g_m1
 * follows 1/R of that beta multiplier, so k ~ C^2 R follows the loop's
 * Cm/g_m1 over corners; the capacitors are cap_cmim like Cm and Cc.
@@ -105,7 +106,13 @@ XRD10 r9 vss vss rppd w=1u l=30u b=0
 * C_d3: 1.0 pF (18.4 x 36.7 um of cap_cmim) from d3 to VSS: d3's pole at
 * ~1.5 MHz (with C_o); top plate on d3, bottom plate on VSS.
 XCD3 d3 vss cap_cmim w=18.4u l=36.7u
-* C_o: 0.4 pF (16.3 um square of cap_cmim): the output differentiator into
-* fb. Top plate on fb (its substrate parasitic stays on d3).
-XCO fb d3 cap_cmim w=16.3u l=16.3u
+* C_o: 40 fF (5.2 um square of cap_cmim): the output differentiator into
+* fb. Top plate on fb (its substrate parasitic stays on d3). 0.4 pF until the
+* inner compensation went through ea2's current buffer: the native -a2 w^2
+* term the injection cancelled came from the Miller Cc on the gate, and
+* without it the native rejection at 100 kHz is -51 to -63 dB at 10 mA with
+* a phase that differs by corner; 0.4 pF then cost 14 dB at tt (psr bench,
+* schematic). A tenth keeps what gain is left at every corner (model's
+* ranking, model/README.md; docs/failures.md).
+XCO fb d3 cap_cmim w=5.2u l=5.2u
 .ends napreg_ffc

@@ -116,4 +116,15 @@ XCWSD sd vss cparasitic c=40f
 XCWGA ga vss cparasitic c=10f
 XCWSN sn vss cparasitic c=10f
 XCWDP dp vss cparasitic c=5f
+* On-die decoupling of VOUT inside the macro: 20 pF (4 x 51.6 um squares of
+* cap_cmim, the area freed by Cc's and Cm's removed squares), beside the
+* load's 50 pF. It carries a 100 ns load release: 10 -> 0.1 mA lifts VOUT to
+* 1.281 V against 1.314 V without it (ss_cold, VIN 1.9 V, tran bench,
+* schematic); rejection above f_u does not follow C_L here (the current
+* buffer holds VOUT to XM9's gate), and the margins stay 66 to 75 deg (stab,
+* schematic, four corners).
+XCDEC1 vout vss cap_cmim w=51.6u l=51.6u
+XCDEC2 vout vss cap_cmim w=51.6u l=51.6u
+XCDEC3 vout vss cap_cmim w=51.6u l=51.6u
+XCDEC4 vout vss cap_cmim w=51.6u l=51.6u
 .ends napreg_pass
