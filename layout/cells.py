@@ -188,11 +188,12 @@ def napreg_ffc(lib):
         ptap ring (vss) of its own.
     gp, d3 and lb run as Metal3 verticals in the channel between C_f and the
     rows; C_f (36.5 um square, top plate gp through TopMetal1, bottom plate
-    Metal5 on vss) on the left, C_o (16.3 um square, top plate fb, bottom
+    Metal5 on vss) on the left, C_o (5.2 um square, top plate fb, bottom
     plate d3) above the rows, C_d3 (18.4 x 36.7 um, top plate d3 from the d3
     track on TopMetal1, bottom plate vss) right of R_d3. Ports: vin (ntap
     ring), vss (ptap ring) on Metal1, nb and fb on Metal2; gp, d3 and lb
     named by text on Metal2."""
+    CO = 5.2                             # C_o's side (um): 40 fF
     pp, np_ = 2.4, 3.0                   # PMOS and NMOS unit pitch
     ox_n, oy_n = 43.6, 2.8               # NMOS unit 0's Activ corner
     ox_p, oy_p = 52.5, 17.0              # Mp unit 0's Activ corner
@@ -214,7 +215,7 @@ def napreg_ffc(lib):
         "nu": ("nmosHV", {"w": "0.5u", "l": "2u", "ng": 1}),
         "rppd": ("rppd", {"w": "1u", "l": f"{LR:g}u", "b": 0}),
         "cf": ("cmim", {"w": "36.5u", "l": "36.5u"}),
-        "co": ("cmim", {"w": "16.3u", "l": "16.3u"}),
+        "co": ("cmim", {"w": f"{CO:g}u", "l": f"{CO:g}u"}),
         "cd": ("cmim", {"w": "18.4u", "l": "36.7u"}),
         "gc": ("via_stack", {"b_layer": "GatPoly", "t_layer": "Metal1",
                              "vn_columns": 1, "vn_rows": 1}),
@@ -368,14 +369,14 @@ def napreg_ffc(lib):
     place(top, dev["v15"], 37.2, nb_)
     rect(top, M1, 36.85, nb_ - 0.25, nl, nb_ + 0.25)
 
-    # ---- C_o: MIM at (x_co, y_co), 16.3 square; bottom plate (Metal5, d3)
+    # ---- C_o: MIM at (x_co, y_co), CO square; bottom plate (Metal5, d3)
     # to the d3 vertical, top plate (fb) out right on TopMetal1, down to Metal2
     x_co = ox_p - 1.0
     place(top, dev["co"], x_co, y_co)
     place(top, dev["v35"], x_d3, y_co + 1.0)
     rect(top, M5, x_d3 - 0.35, y_co + 0.7, x_co - 0.3, y_co + 1.3)
-    xf, yf = x_co + 16.3 + 1.8, y_co + 8.15
-    rect(top, TM1, x_co + 15.0, yf - 0.82, xf + 0.82, yf + 0.82)
+    xf, yf = x_co + CO + 1.8, y_co + CO / 2
+    rect(top, TM1, x_co + CO - 1.3, yf - 0.82, xf + 0.82, yf + 0.82)
     place(top, dev["v2t"], xf, yf)
     rect(top, M2, xf - 0.35, yf - 0.3, xf + 1.5, yf + 0.3)
     port(top, "fb", M2, M2_PIN, xf + 0.9, yf - 0.3, xf + 1.5, yf + 0.3)
@@ -421,7 +422,7 @@ def napreg_ffc(lib):
 def napreg_ea1(lib):
     """First stage (spice/napreg_ea1.sp): lv PMOS input pair M1 (fb) / M2
     (vref) with the soft-start input MSS (ss), hv NMOS mirror M3/M4, tail XMT,
-    soft start (XMSI, XMCL, XMSR, CSS), clamps XMC1-3 and the four Cm MIMs.
+    soft start (XMSI, XMCL, XMSR, CSS), clamps XMC1-3 and the three Cm MIMs.
 
     The matched transistors are unit fingers, each unit its own PCell, all
     with the source on the left and the drain on the right; the upper row of
@@ -443,19 +444,25 @@ def napreg_ea1(lib):
     its right; the mirror's gates share one Metal1 bar (n1d); the tail's a
     bar (pb). Drains through Via1 onto Metal2 tracks over the rows, to
     Metal3 risers right of the arrays (n1, n1d, cs, ss, left to right).
-    Sources to the rings' Metal1. Cm: a 2x2 array of 51.6 um squares left of
-    the transistors, top plates (n1) joined on TopMetal1 and reached from
-    the n1 riser on Metal3, bottom plates one Metal5 sheet (vout). CSS
-    (44.7 um) under the transistors: top plate (ss) to the ss riser, bottom
-    plate to the ptap ring. Ports on metal: vin, vss, enb_hv, ssr, pb, fb,
+    Sources to the rings' Metal1. Cm: three 51.6 um squares in an L (two
+    in the bottom row, one above the left one), the transistors in the
+    fourth place, top plates (n1) joined on TopMetal1 and reached from the
+    n1 riser on Metal3, bottom plates one Metal5 sheet (vout). CSS
+    (44.7 um) right of Cm's bottom row, under the transistors' right end:
+    top plate (ss) to the ss riser, bottom plate to the ptap ring. Ports on metal: vin, vss, enb_hv, ssr, pb, fb,
     vref, vout, n1; cs, n1d and ss named by text."""
     M3_PIN, M5_PIN = (30, 2), (67, 2)
     P = 53.6                             # Cm pitch (2 um between MIMs)
-    X0 = 110.0                           # the transistor column's left
+    # Cm's three squares form an L (columns 0 and 1 at the bottom, column 0
+    # on top); the transistor column sits in the free top-right place, 8 um
+    # higher than beside a full array so its mirror ring clears the bottom
+    # squares, and CSS right of the bottom row, under the column's right end
+    X0 = P + 2.8                         # the transistor column's left
+    XC = 2 * P + 3.3                     # CSS's left
     # mirror, lv pair and tail blocks, bottom to top; the tail's ring sits
     # 3.6 um above the pair's: both rings' ntap1 carry nBuLay, and nBuLay of
     # different nets needs 3.2 um of p-well between (NBL.c)
-    yN, yP, yH = 48.0, 65.2, 85.5
+    yN, yP, yH = 56.0, 73.2, 93.5
     xr = {"n1": 46.0, "n1d": 48.0, "cs": 50.0, "ss": 52.0}   # Metal3 risers
     xport = 58.5                         # right end of the Metal2 ports
     pp = 3.0                             # unit pitch in every row
@@ -579,8 +586,8 @@ def napreg_ea1(lib):
     top.add(gdstk.Label("cs", (X0 + xr["cs"] - 1.0, yP + y_cs), layer=M2_TXT[0], texttype=M2_TXT[1]))
     # n1: riser west on Metal3 to the Cm array's top plates
     y_w = yP + 6.0
-    rect(top, M3, 107.0 - 0.35, y_w - 0.15, X0 + xr["n1"] + 0.15, y_w + 0.15)
-    port(top, "n1", M3, M3_PIN, 108.0, y_w - 0.15, 108.6, y_w + 0.15)
+    rect(top, M3, X0 - 3.35, y_w - 0.15, X0 + xr["n1"] + 0.15, y_w + 0.15)
+    port(top, "n1", M3, M3_PIN, X0 - 2.0, y_w - 0.15, X0 - 1.4, y_w + 0.15)
 
     # ---------------- mirror, clamps and XMCL: ptap ring on vss
     r, p = blk(0, yN)
@@ -705,24 +712,25 @@ def napreg_ea1(lib):
     riser("cs", yN + 0.3, yH + 2.2)
     riser("ss", y_ss0, yH + 0.45)
 
-    # ---------------- CSS under the column: top plate (ss) to the ss riser,
-    # bottom plate (Metal5) up to the ptap ring
-    place(top, dev["css"], X0, 0)
-    rect(top, TM1, X0 + 44.0, y_ss0 - 0.82, X0 + xr["ss"] + 0.82, y_ss0 + 0.82)
+    # ---------------- CSS right of Cm's bottom row, under the column's right
+    # end: top plate (ss) left to the ss riser, which passes between CSS and
+    # Cm; bottom plate (Metal5) up to the ptap ring
+    place(top, dev["css"], XC, 0)
+    rect(top, TM1, X0 + xr["ss"] - 0.82, y_ss0 - 0.82, XC + 0.7, y_ss0 + 0.82)
     place(top, dev["v3t"], X0 + xr["ss"], y_ss0)
-    rect(top, M5, X0 + 2.0, 44.0, X0 + 3.0, nb_)
-    place(top, dev["v15"], X0 + 2.5, nb_)
+    rect(top, M5, XC + 1.0, 44.0, XC + 2.0, nb_)
+    place(top, dev["v15"], XC + 1.5, nb_)
 
-    # ---------------- Cm: 2x2, top plates joined on TopMetal1, Metal5 sheet
-    for i in (0, 1):
-        for j in (0, 1):
-            place(top, dev["cm"], i * P, j * P)
-    rect(top, M5, -0.6, -0.6, P + 52.2, P + 52.2)
-    for a in (0, P):
-        rect(top, TM1, 51.0, a + 20.8, P + 0.6, a + 30.8)      # across the columns
-        rect(top, TM1, a + 20.8, 51.0, a + 30.8, P + 0.6)      # across the rows
-    rect(top, TM1, P + 51.0, y_w - 0.82, 107.82, y_w + 0.82)   # n1 tab
-    place(top, dev["v3t"], 107.0, y_w)
+    # ---------------- Cm: three squares in an L, top plates joined on
+    # TopMetal1, bottom plates one L-shaped Metal5 sheet (vout)
+    for i, j in ((0, 0), (1, 0), (0, 1)):
+        place(top, dev["cm"], i * P, j * P)
+    rect(top, M5, -0.6, -0.6, P + 52.2, 52.2)
+    rect(top, M5, -0.6, -0.6, 52.2, P + 52.2)
+    rect(top, TM1, 51.0, 20.8, P + 0.6, 30.8)                  # across the columns
+    rect(top, TM1, 20.8, 51.0, 30.8, P + 0.6)                  # across the rows
+    rect(top, TM1, 51.0, y_w - 0.82, X0 - 2.18, y_w + 0.82)    # n1 tab
+    place(top, dev["v3t"], X0 - 3.0, y_w)
     port(top, "vout", M5, M5_PIN, -0.6, -0.6, 0.6, 0.6)
     return top
 
@@ -731,7 +739,8 @@ def napreg_ea2(lib):
     """Second stage (spice/napreg_ea2.sp): hv NMOS common source M5, PMOS
     mirror M6/M7, cascoded sink M8/M9 (M8's gate on nb), the power-down
     pull-up XMPU, the pull-up boost group (XMBC, XMBT, XMBI, XMBD, XMBR,
-    XMBP, XMBE) and the four Cc MIMs.
+    XMBP, XMBE) and the two Cc MIMs (VOUT to s8: current-buffer
+    compensation through the cascode M9).
 
     Matched devices are unit fingers, each unit its own PCell in the same
     orientation (source left, drain right, gate head on top):
@@ -740,7 +749,8 @@ def napreg_ea2(lib):
           so that n1 at n1d's level gives ea1's side current; dummies on vss.
         row 1: M8 2u/2u units "D8888D" (dummies on vss), then XMBT, XMBE,
           XMBI; sources on a vss bar joining the ring's sides.
-        row 2: M9 2u/1u units "D9999D" on an s8 bar (dummies shorted on s8).
+        row 2: M9 4u/0.5u units "D99999999D" on an s8 bar (dummies shorted
+          on s8).
       PMOS ring (ntap and n-well on vin), two rows:
         row 0: XMBR (0.5u/20u), its gate to vss on Metal2.
         row 1: 4u/1u units "DBABD" (A M6, B M7: M6 centred between M7's two
@@ -753,9 +763,10 @@ def napreg_ea2(lib):
     Metal3 and TopMetal1; M8's bar and XMBT's gate join on the nb riser,
     which carries the nb port), d5, bc, bd right of them; n1, enb_hv, nc
     and en_hv run on Metal2 to ports at the right edge. s8 jumps from M8's
-    drain track to M9's source bar on Metal3. Left: Cc, a 2x2 array
-    of 51.6 um squares, top plates (gate) joined on TopMetal1, bottom plates
-    one Metal5 sheet (vout). Ports on metal: vin, vss, en_hv, enb_hv, nb, nc,
+    drain track to M9's source bar on Metal3. Left: Cc, two 51.6 um squares
+    in a row, top plates (s8) joined on TopMetal1 and run on TopMetal1 over
+    the left risers onto the s8 jumper, bottom plates one Metal5 sheet
+    (vout); the transistor rings sit beside them, no higher than they. Ports on metal: vin, vss, en_hv, enb_hv, nb, nc,
     n1, vout, gate; d5 named by text."""
     # ---- the pull-up boost group's sizes (w, l in um): a resize is one edit
     # here; the rows below are placed from these and the asserts say what
@@ -774,12 +785,13 @@ def napreg_ea2(lib):
 
     M3_PIN, M5_PIN = (30, 2), (67, 2)
     P = 53.6                             # Cc pitch (2 um between MIMs)
-    oxn, oyn = 114.5, 45.0               # NMOS ring: row 0 unit 0's Activ corner
-    oxp, oyp = 114.5, 66.5               # PMOS ring: XMBR's Activ corner
+    M9 = (4.0, 0.5)       # XM9 unit (w, l): eight of them, 32u/0.5u
+    p9 = 2.0                             # M9 unit pitch
+    oxn, oyn = 114.5, 2.5                # NMOS ring: row 0 unit 0's Activ corner
+    oxp, oyp = 114.5, 26.0               # PMOS ring: XMBR's Activ corner
     xg, xb = 108.0, 109.6                # left risers: gate, nb
     xr = {"d5": oxn + 33.0, "bc": oxn + 33.8, "bd": oxn + 34.6}  # right risers
     xport = oxn + 36.6                   # right end of the Metal2 ports
-    y_w = 64.0                           # gate's Metal3 run west to the Cc tab
 
     def ext(w_l):                        # Activ width of a unit (l + 2 x 0.34)
         return w_l[1] + 0.68
@@ -795,12 +807,12 @@ def napreg_ea2(lib):
     N = lambda w_l: ("nmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
     Pm = lambda w_l: ("pmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
     # ring inner boxes (local to each block)
-    nbox = (-1.3, -1.3, 29.68 + 1.3, 16.6)
+    nbox = (-1.3, -1.3, 29.68 + 1.3, 12.3 + M9[0] + 2.3)
     yb1 = 2.1 + MBR[0] - 0.5                       # PMOS vin bar's bottom
     T = yb1 + 4.9                                  # PMOS row 1's top
     pbox = (-1.3, -1.3, None, T + 3.2)
     variants = {
-        "m5": N((5.0, 2.0)), "m8": N((2.0, 2.0)), "m9": N((2.0, 1.0)),
+        "m5": N((5.0, 2.0)), "m8": N((2.0, 2.0)), "m9": N(M9),
         "mbt": N(MBT), "mbe": N(MBE), "mbi": N(MBI),
         "m6": Pm((4.0, 1.0)), "mpu": Pm(MPU), "mbc": Pm(MBC), "mbp": Pm(MBP),
         "mbd": Pm(MBD), "mbr": Pm(MBR),
@@ -922,26 +934,26 @@ def napreg_ea2(lib):
     p("v12", gx(x_bt, MBT), L2)
     track(L2, gx(x_bt, MBT) + 0.15, xb - oxn - 0.15)
 
-    # row 2: M9 on the s8 bar
+    # row 2: M9 on the s8 bar, 4u/0.5u units "D99999999D"
     y2 = y1 + 5.4
-    hy2 = y2 + 2.45
-    C1 = y2 + 3.2                                             # channel: nc
+    hy2 = y2 + M9[0] + 0.45
+    C1 = y2 + M9[0] + 1.2                                     # channel: nc
     yb = L3 + 0.6                                             # s8 bar centre
-    r(M1, 0.0, yb - 0.15, 5 * 2.4 + 1.68, yb + 0.15)
+    r(M1, 0.0, yb - 0.15, 9 * p9 + ext(M9), yb + 0.15)
     p("v13", 2.84, yb)
     r(M2, 2.69, yb - 0.25, 2.99, yb + 0.25)
-    for k, role in enumerate("D9999D"):
-        nunit("m9", 2.4 * k, y2, (2.0, 1.0), role, yb - 0.15)
+    for k, role in enumerate("D99999999D"):
+        nunit("m9", p9 * k, y2, M9, role, yb - 0.15)
         if role == "9":
-            p("v12", 2.4 * k + 1.53, y2 + 0.5)
-    track(y2 + 0.5, 4 * 2.4 + 1.68, xg - oxn - 0.15)          # M9 drains: gate, left
-    r(M1, 2.4 + 0.71, hy2 - 0.15, 4 * 2.4 + 0.97, hy2 + 0.15)  # nc bar
-    stub(6.0, hy2, C1)
-    p("v12", 6.0, C1)
-    track(C1, 5.85, xport - oxn)
+            p("v12", dx(p9 * k, M9), y2 + 0.5)
+    track(y2 + 0.5, dx(8 * p9, M9) + 0.15, xg - oxn - 0.15)   # M9 drains: gate, left
+    r(M1, gx(p9, M9) - 0.13, hy2 - 0.15, gx(8 * p9, M9) + 0.13, hy2 + 0.15)  # nc bar
+    stub(gx(4 * p9, M9), hy2, C1)
+    p("v12", gx(4 * p9, M9), C1)
+    track(C1, gx(4 * p9, M9) - 0.15, xport - oxn)
     port(top, "nc", M2, M2_PIN, xport - 0.6, oyn + C1 - 0.15, xport, oyn + C1 + 0.15)
     # thick oxide over the rows; the ring
-    r(TGO, -0.52, -0.52, 29.68 + 0.27, y2 + 2.52)
+    r(TGO, -0.52, -0.52, 29.68 + 0.27, y2 + M9[0] + 0.52)
     x0, y0, x1, y1_ = oxn + nbox[0], oyn + nbox[1], oxn + nbox[2], oyn + nbox[3]
     nl, nbot, _, ntop = tap_ring(top, dev["nrv"], dev["nrh"], x0, y0, x1, y1_)
     port(top, "vss", M1, M1_PIN, nl - 0.25, nbot - 0.25, nl + 0.25, nbot + 0.25)
@@ -1041,17 +1053,17 @@ def napreg_ea2(lib):
     riser(xb, oyn + hy1 - 0.1, oyn + L2 + 0.1)                # nb: M8's bar, XMBT
     port(top, "nb", M3, M3_PIN, xb - 0.15, oyn + hy1 + 0.2, xb + 0.15, oyn + L2 - 0.2)
 
-    # ================= Cc: 2x2, top plates joined on TopMetal1, Metal5 sheet
+    # ================= Cc: two squares in a row, top plates (s8) joined on
+    # TopMetal1 and run east over the left risers onto the s8 jumper (Metal3,
+    # M8's drain track to M9's source bar); bottom plates one Metal5 sheet
     for i in (0, 1):
-        for j in (0, 1):
-            place(top, dev["cc"], i * P, j * P)
-    rect(top, M5, -0.6, -0.6, P + 52.2, P + 52.2)
-    for a in (0, P):
-        rect(top, TM1, 51.0, a + 20.8, P + 0.6, a + 30.8)      # across the columns
-        rect(top, TM1, a + 20.8, 51.0, a + 30.8, P + 0.6)      # across the rows
-    rect(top, TM1, P + 51.0, y_w - 0.82, 107.82, y_w + 0.82)   # gate tab
-    place(top, dev["v3t"], 107.0, y_w)
-    rect(top, M3, 107.0, y_w - 0.35, xg + 0.15, y_w + 0.35)
+        place(top, dev["cc"], i * P, 0)
+    rect(top, M5, -0.6, -0.6, P + 52.2, 52.2)
+    rect(top, TM1, 51.0, 20.8, P + 0.6, 30.8)                  # across the columns
+    y_s8 = oyn + (y1 + 0.9 + L3 + 0.75) / 2                    # the jumper's middle
+    rect(top, TM1, P + 51.0, y_s8 - 0.82, oxn + 2.84 + 0.82, y_s8 + 0.82)  # s8 tab
+    place(top, dev["v3t"], oxn + 2.84, y_s8)
+    top.add(gdstk.Label("s8", (oxn + 2.84, y_s8), layer=M3[0], texttype=25))
     port(top, "gate", M3, M3_PIN, xg - 0.15, oyp + ygt + 0.5, xg + 0.15, oyp + ygt + 1.1)
     riser(xg, oyp + ygt - 0.1, oyp + ygt + 1.1)
     port(top, "vout", M5, M5_PIN, -0.6, -0.6, 0.6, 0.6)

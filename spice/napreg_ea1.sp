@@ -67,7 +67,6 @@ XMC3 n1d enb_hv vss vss sg13_hv_nmos w=1u l=0.45u ng=1
 XCM1 n1 vout cap_cmim w=51.6u l=51.6u
 XCM2 n1 vout cap_cmim w=51.6u l=51.6u
 XCM3 n1 vout cap_cmim w=51.6u l=51.6u
-XCM4 n1 vout cap_cmim w=51.6u l=51.6u
 * Soft start: ss ramps from 0 at EN rising; ea1 follows the lower of ss and
 * VREF, so VOUT = 2 ss rises with ss and not with a step (DR-6). A pb-biased
 * PMOS of 1/8 the unit's width (0.73 uA at the tt op) charges 3 pF (44.7 um

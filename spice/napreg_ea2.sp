@@ -36,7 +36,7 @@ XM7 gate d5 vin vin sg13_hv_pmos w=8u l=1u ng=2
 XM8 s8 nb vss vss sg13_hv_nmos w=8u l=2u ng=4
 * table: gmid_sg13_hv_nmos.csv tt l=1u gm/ID 7.5 -> id_w 3.13 A/m, gm/gds 57
 *   (op: 19.5 uA / 8 um = 2.43 A/m, gm/ID 8.4 (device 8.7), gm/gds 58.5, V_DS 0.55 V, V_DSsat 0.20 V; at 0.1 mA V_DS 0.81 V)
-XM9 gate nc s8 vss sg13_hv_nmos w=8u l=1u ng=4
+XM9 gate nc s8 vss sg13_hv_nmos w=32u l=0.5u ng=8
 * EN low: d5 to VIN so M7 is firmly off (the bias lines are already off).
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, 56.5 fA)
 XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
@@ -70,8 +70,6 @@ XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * 12 pF) and the loop at ea2's input crosses near g_m2/(2 pi Cc) (~2.5 MHz),
 * between f_u and p2; it also couples an output drop straight into the gate
 * on a load step.
-XCC1 gate vout cap_cmim w=51.6u l=51.6u
-XCC2 gate vout cap_cmim w=51.6u l=51.6u
-XCC3 gate vout cap_cmim w=51.6u l=51.6u
-XCC4 gate vout cap_cmim w=51.6u l=51.6u
+XCC1 s8 vout cap_cmim w=51.6u l=51.6u
+XCC2 s8 vout cap_cmim w=51.6u l=51.6u
 .ends napreg_ea2

@@ -107,5 +107,5 @@ XRD10 r9 vss vss rppd w=1u l=30u b=0
 XCD3 d3 vss cap_cmim w=18.4u l=36.7u
 * C_o: 0.4 pF (16.3 um square of cap_cmim): the output differentiator into
 * fb. Top plate on fb (its substrate parasitic stays on d3).
-XCO fb d3 cap_cmim w=16.3u l=16.3u
+XCO fb d3 cap_cmim w=5.2u l=5.2u
 .ends napreg_ffc
