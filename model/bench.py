@@ -22,6 +22,9 @@ file stops the bench), and prints, from the model and the transistors:
   vout_err_diff_pct    the largest |VOUT model - VOUT dc bench| / 1.2 V
   vn_model_uvrms, vn_tran_uvrms, vn_err_db (10 Hz - 1 MHz, against .noise)
   psr_closed_100k_db   the re-derived closed form (model/closed_form.py)
+  lever_<name>_<fig>   the levers' table (model/levers.py): VOUT/VIN at
+                       100 kHz, 1 MHz, its peak and where, the loop's f_u and
+                       phase margin, each lever beside the model as built
 and writes psr_curves.csv (10 Hz - 10 MHz: model with the FFC, with
 g_mf3 = 0, with the FFC disconnected; transistors with it and without it)
 and noise_curves.csv. Any failed simulation, unread figure or bad
@@ -40,7 +43,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from meas.wrdata import read_table  # noqa: E402
-from model import closed_form, decks, params, regulator  # noqa: E402
+from model import closed_form, decks, levers, params, regulator  # noqa: E402
 
 ROOT = decks.ROOT
 I_LOAD = 10e-3     # the psr bench's load (its .param iload)
@@ -373,6 +376,11 @@ def main():
     v = regulator.circuit(p, 1e5).solve()     # the lines' ripple in the regulator, model
     fig["ripple_nb_100k_db"] = float(regulator.db(v["nb"]))
     fig["ripple_vin_pb_100k_db"] = float(regulator.db(1 - v["pb"]))
+
+    # ---- the levers above the crossover (model/levers.py), 10 mA: the model's
+    # AC parameters are read at the psr bench's 10 mA point only
+    tab, ks = levers.table(p)
+    fig.update(levers.printable(tab, ks, p))
 
     for k, v in fig.items():
         if not math.isfinite(v):

@@ -35,15 +35,31 @@ from model.nodal import Nodal
 from model.params import BIAS_COLS, DIV_NODES, LINES, PGC_COLS, PGC_ROWS
 
 NODES = ["vref", "pb", "nb", "nc", "n1d", "n1", "d5", "gate", "vout", "pgtap", "fb", "gp", "d3"]
+# Cc's forms: "gate" (Cc from the gate to VOUT, as drawn in 405c563); "s8" (Cc
+# from VOUT to the source s8 of the sink's cascode XM9, whose current XM9
+# carries into the gate: the current buffer, with g_m9, g_ds9, XM8's g_ds8 and
+# s8's capacitance as elements); "ideal" (the buffer's node at ground: Cc
+# loads VOUT to ground and its current s Cc v_out enters the gate).
+CC_FORMS = ("gate", "s8", "ideal")
+
+
+def cc_form(p):
+    return p["ea2"].get("cc_form", "s8" if "g_m9" in p["ea2"] else "gate")
+
+
+def nodes(p):
+    return NODES + (["s8"] if cc_form(p) == "s8" else [])
 FFC_VARIANTS = ("on", "gmf3_0", "off")
 BOLTZ = 1.380649e-23
 
 
-def stamp(c, p, f, ffc="on"):
-    """Stamp every named element of napreg into the Nodal c at frequency f."""
+def stamp(c, p, f, ffc="on", fb_ctrl="fb"):
+    """Stamp every named element of napreg into the Nodal c at frequency f.
+    fb_ctrl: the node whose voltage ea1's pair senses (fb; a driven test node
+    to open the loop at the pair's gate, loop_gain())."""
     stamp_bench(c, p)
     stamp_bias(c, p, f)
-    stamp_ea1(c, p)
+    stamp_ea1(c, p, fb_ctrl)
     stamp_ea2(c, p)
     stamp_pass(c, p)
     stamp_ffc(c, p, ffc)
@@ -77,10 +93,10 @@ def stamp_bias(c, p, f):
             c.vccs("gnd", line, col, "gnd", y)
 
 
-def stamp_ea1(c, p):
+def stamp_ea1(c, p, fb_ctrl="fb"):
     """ea1: PMOS pair (fb on the mirror's diode side), tail from VIN, NMOS mirror."""
     e = p["ea1"]
-    c.vccs("n1", "n1d", "fb", "vref", e["g_m1"] / 2)   # the pair steers g_m1/2 (v_fb - v_ref) from n1d to n1
+    c.vccs("n1", "n1d", fb_ctrl, "vref", e["g_m1"] / 2)   # the pair steers g_m1/2 (v_fb - v_ref) from n1d to n1
     for side in ("n1d", "n1"):                          # the tail's ripple splits equally:
         c.vccs(side, "vin", "vin", "pb", e["g_mT"] / 2)   # g_mT per volt of V_SG (VIN - pb)
         c.vccs(side, "vin", "vin", "gnd", e["g_oT"] / 2)  # and its own VIN dependence
@@ -102,8 +118,11 @@ def stamp_ea1(c, p):
 
 
 def stamp_ea2(c, p):
-    """ea2: M5 (n1) into the PMOS mirror M6 (d5) : M7 (into the gate), cascoded sink."""
+    """ea2: M5 (n1) into the PMOS mirror M6 (d5) : M7 (into the gate), cascoded sink, Cc."""
     a = p["ea2"]
+    form = cc_form(p)
+    if form not in CC_FORMS:
+        raise ValueError(f"Cc form {form!r}")
     c.vccs("gnd", "d5", "n1", "gnd", a["g_m5"])         # M5 sinks g_m5 v_n1 from d5
     c.conductance("d5", "vin", a["G_6"])                # M6 diode, to VIN
     c.conductance("d5", "gnd", a["g_ds5"])              # M5's drain, to ground
@@ -111,12 +130,28 @@ def stamp_ea2(c, p):
     c.capacitor("n1", "d5", a["C_gd5"])                 # M5's C_gd
     c.vccs("gate", "vin", "vin", "d5", a["g_m7"])       # M7: g_m7 V_SG7 from VIN into the gate
     c.conductance("gate", "vin", a["g_o2v"])            # r_o2 to VIN (M7, boost)
-    c.conductance("gate", "gnd", a["g_o2g"])            # r_o2 to ground (cascoded sink)
     c.capacitor("gate", "vin", a["C_g2v"])
     c.capacitor("gate", "gnd", a["C_g2g"])
-    c.capacitor("gate", "vout", a["C_c"])               # inner Miller Cc, gate to VOUT
-    c.vccs("gnd", "gate", "nb", "gnd", a["g_msk"])      # sink current follows nb
-    c.vccs("gnd", "gate", "nc", "gnd", a["g_mnc"])      # and, weakly, its cascode gate nc
+    if form == "s8":
+        # the sink drawn out: XM8 (gate nb) from s8 to ground, XM9 (gate nc)
+        # from the gate to s8; Cc from VOUT to s8. XM9's drain current
+        # g_m9 (v_nc - v_s8) - g_mb9 v_s8 + g_ds9 (v_gate - v_s8) runs gate -> s8.
+        c.vccs("s8", "gate", "nc", "s8", a["g_m9"])
+        c.vccs("gate", "s8", "s8", "gnd", a["g_mb9"])
+        c.conductance("gate", "s8", a["g_ds9"])
+        c.conductance("s8", "gnd", a["g_ds8"])          # XM8's drain
+        c.vccs("gnd", "s8", "nb", "gnd", a["g_msk"])    # XM8's current follows nb
+        c.capacitor("s8", "gnd", a["C_s8"])             # XM9's source, XM8's drain, Cc's plate
+        c.capacitor("s8", "vout", a["C_c"])             # Cc, VOUT to s8
+    else:
+        c.conductance("gate", "gnd", a["g_o2g"])        # r_o2 to ground (cascoded sink)
+        c.vccs("gnd", "gate", "nb", "gnd", a["g_msk"])  # sink current follows nb
+        c.vccs("gnd", "gate", "nc", "gnd", a["g_mnc"])  # and, weakly, its cascode gate nc
+        if form == "gate":
+            c.capacitor("gate", "vout", a["C_c"])       # inner Miller Cc, gate to VOUT
+        else:
+            c.capacitor("vout", "gnd", a["C_c"])        # ideal buffer: Cc's node at ground,
+            c.vccs("gate", "gnd", "vout", "gnd", c.s * a["C_c"])  # its current into the gate
     c.capacitor("n1", "gnd", a["C_n1"])                 # M5's C_gs
     c.capacitor("nb", "gnd", a["C_nb"])
     c.capacitor("nc", "gnd", a["C_nc"])
@@ -189,9 +224,37 @@ def stamp_pgc(c, p):
 
 
 def circuit(p, f, ffc="on", vin=1.0):
-    c = Nodal(NODES, f, fixed={"vin": vin})
+    c = Nodal(nodes(p), f, fixed={"vin": vin})
     stamp(c, p, f, ffc)
     return c
+
+
+def loop_gain(p, freq):
+    """The loop gain T (complex) at each frequency, opened at ea1's pair gate:
+    the pair senses a driven test node (1 V) in place of fb, fb keeps every
+    element it has (the pair's C_fb among them), VIN is quiet, and
+    T = -v_fb. A gate input: opening it there changes no load."""
+    out = []
+    for f in np.atleast_1d(freq):
+        c = Nodal(nodes(p), f, fixed={"vin": 0.0, "fbx": 1.0})
+        stamp(c, p, f, "on", fb_ctrl="fbx")
+        out.append(-c.solve()["fb"])
+    return np.array(out)
+
+
+def crossover(freq, t):
+    """Unity-gain frequency and phase margin of the loop gain t (from low
+    frequency, phase unwrapped): (f_u, 180 + arg T at f_u in degrees)."""
+    mag = np.abs(t)
+    ph = np.unwrap(np.angle(t)) * 180 / np.pi
+    i = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
+    if len(i) == 0:
+        raise ValueError("the loop gain does not cross unity in the band")
+    i = i[0]
+    x = np.log(mag[i]) / (np.log(mag[i]) - np.log(mag[i + 1]))   # log-interpolated
+    fu = float(np.exp(np.log(freq[i]) + x * (np.log(freq[i + 1]) - np.log(freq[i]))))
+    pm = float(180 + ph[i] + x * (ph[i + 1] - ph[i]))
+    return fu, pm
 
 
 def psr(p, freq, ffc="on"):

@@ -415,3 +415,124 @@ def test_bench_fails_outside_signoff(tmp_path):
 def test_missing_bench_table(tmp_path):
     with pytest.raises(params.ParamError):
         params.pass_params(str(tmp_path))
+
+
+# ------------------------------------------------------------------ the levers (model/levers.py)
+from model import levers  # noqa: E402
+
+
+def test_cc_form_gate_is_the_default():
+    """Naming the drawn form (Cc gate to VOUT) changes nothing."""
+    p = copy.deepcopy(P)
+    p["ea2"]["cc_form"] = "gate"
+    f = [1e4, 1e5, 1e6, 1e7]
+    assert np.allclose(regulator.psr(p, f), regulator.psr(P, f), rtol=1e-12)
+
+
+def test_buffer_stack_output_conductance():
+    """The s8 stack that with_buffer builds (XM9 over XM8) has the output
+    conductance the ea2 bench read as g_o2g, and a current into s8 reaches
+    the gate (the buffer's gain g_m9 / (g_m9 + g_ds8 + s C_s8) at low frequency)."""
+    a = levers.with_buffer(P, "cbuf_b")["ea2"]
+    n = Nodal(["s8"], 10.0, fixed={"gate": 1.0, "nc": 0.0})
+    n.vccs("s8", "gate", "nc", "s8", a["g_m9"])
+    n.vccs("gate", "s8", "s8", "gnd", a["g_mb9"])
+    n.conductance("gate", "s8", a["g_ds9"])
+    n.conductance("s8", "gnd", a["g_ds8"])
+    n.capacitor("s8", "gnd", a["C_s8"])
+    n.solve()
+    assert -n.port_current("gate") == pytest.approx(P["ea2"]["g_o2g"], rel=1e-6)
+
+
+def test_finite_buffer_tends_to_the_ideal():
+    """Cc on s8 with a very large g_m9 and no C_s8 is the ideal buffer, once
+    XM9's gate nc is quiet (s8 follows nc, which carries VIN's ripple: the
+    finite form keeps that path)."""
+    q = copy.deepcopy(P)
+    q["bias"]["g_nc_nc"] = 10.0                   # nc held at AC ground
+    b = levers.with_buffer(q, "cbuf_b")
+    b["ea2"].update(g_m9=10.0, C_s8=0.0, g_ds9=0.0, g_ds8=0.0)
+    i = levers.with_buffer(q, "cbuf_ideal")
+    i["ea2"].update(g_o2g=0.0, g_mnc=0.0)       # what the stack above has as well
+    f = [1e3, 1e5, 1e6, 5e6]
+    h_b, h_i = regulator.psr(b, f), regulator.psr(i, f)
+    assert np.all(abs(db(h_b) - db(h_i)) < 0.05)
+    assert np.all(abs(np.angle(h_b / h_i, deg=True)) < 0.5)
+
+
+def test_buffer_takes_cc_off_the_gate():
+    """Above the crossover the built circuit passes VIN through Cc; through a
+    current buffer it does not: 1 MHz at least 3 dB lower, 10 kHz within 3 dB."""
+    i = levers.with_buffer(P, "cbuf_ideal")
+    built, buf = db(regulator.psr(P, [1e4, 1e6])), db(regulator.psr(i, [1e4, 1e6]))
+    assert buf[1] < built[1] - 3
+    assert abs(buf[0] - built[0]) < 3
+
+
+def test_crossover_of_one_pole():
+    """T = A / (1 + s/p) crosses at sqrt(A^2 - 1) p with 180 - atan(f_u/p) of margin."""
+    a, fp = 1000.0, 1e3
+    f = levers.grid(1e2, 1e8, 200)
+    t = a / (1 + 1j * f / fp)
+    fu, pm = regulator.crossover(f, t)
+    want = math.sqrt(a * a - 1) * fp
+    assert fu == pytest.approx(want, rel=1e-3)
+    assert pm == pytest.approx(180 - math.degrees(math.atan(want / fp)), abs=0.05)
+    with pytest.raises(ValueError):
+        regulator.crossover(f, 0.5 / (1 + 1j * f / fp))
+
+
+def test_loop_gain_closes_to_the_regulator():
+    """Opened at the pair's gate, the loop's return ratio T and the closed
+    loop agree: fb's response to a test voltage at the pair's gate, with the
+    loop closed through 1/(1 + T), is the regulator's (a check that the
+    opening changes no load): v_fb(closed, test source in series) = T/(1+T)."""
+    f = [1e3, 1e5, 6e5, 3e6]
+    t = regulator.loop_gain(P, f)
+    for fi, ti in zip(f, t):
+        # series test source between fb and the pair's gate: v_fbx = v_fb + 1
+        c = Nodal(regulator.nodes(P) + ["fbx"], fi, fixed={"vin": 0.0})
+        regulator.stamp(c, P, fi, "on", fb_ctrl="fbx")
+        c.vccs("gnd", "fbx", "fbx", "fb", 1e3)      # a stiff 1 V source from fb to fbx
+        c.inject("fbx", 1e3)
+        v = c.solve()
+        assert v["fbx"] - v["fb"] == pytest.approx(1.0, rel=1e-6)
+        assert -v["fb"] == pytest.approx(ti / (1 + ti), rel=1e-4)
+    fu, pm = regulator.crossover(levers.grid(1e3, 1e8, 50), regulator.loop_gain(P, levers.grid(1e3, 1e8, 50)))
+    assert 0.2e6 < fu < 2e6 and 45 < pm < 90
+
+
+def test_k_of_is_the_low_frequency_injection():
+    """The FFC's current into a held fb, well below its poles and without the
+    first-order paths (g_of, g_ob1), is -w^2 k v_in."""
+    f = 1e4
+    p = copy.deepcopy(P)
+    p["ffc"].update(g_of=0.0, g_ob1=0.0)
+    c = Nodal(["gp", "d3"], f, fixed={"vin": 1.0, "fb": 0.0, "nb": 0.0})
+    regulator.stamp_ffc(c, p, "on")
+    c.solve()
+    i_fb = -c.port_current("fb")          # into the fb source from the FFC
+    w = 2 * math.pi * f
+    assert abs(i_fb.real) == pytest.approx(w * w * levers.k_of(P), rel=0.02)
+    assert abs(i_fb.imag) < 0.1 * abs(i_fb.real)
+
+
+def test_best_k_is_a_minimum():
+    b = levers.with_buffer(P, "cbuf_b")
+    k = levers.best_k(b)
+    h = lambda x: abs(regulator.psr(levers.scaled(b, "ffc", C_o=x), [1e5])[0])  # noqa: E731
+    assert h(k) <= h(1.0) and h(k) <= h(k + 0.01) and h(k) <= h(max(k - 0.01, 0.0))
+
+
+def test_lever_table_names_and_built_row():
+    tab, ks = levers.table(P)
+    lines = levers.printable(tab, ks, P)
+    import re
+    for k, v in lines.items():
+        assert re.fullmatch(r"lever_[a-z0-9_]+", k) and math.isfinite(v), k
+    built = db(regulator.psr(P, [1e5, 1e6]))
+    assert lines["lever_built_100k_db"] == pytest.approx(built[0], abs=1e-9)
+    assert lines["lever_built_1m_db"] == pytest.approx(built[1], abs=1e-9)
+    assert lines["lever_ffc_off_100k_db"] == pytest.approx(db(regulator.psr(P, [1e5], "off")[0]), abs=1e-9)
+    # 50 pF of MIM at 1.5 fF/um2: about 0.033 mm2
+    assert lines["lever_dec_50p_mim_mm2"] == pytest.approx(0.0333, rel=0.02)

@@ -1,0 +1,179 @@
+"""The levers on napreg's supply rejection above the loop's crossover, in the model.
+
+Above f_u (0.5 to 0.8 MHz) the loop no longer holds VOUT, and VIN reaches it
+by the paths the loop used to cancel. The largest (design-review R4-3) is the
+inner Miller Cc: the gate follows VIN (M7 and the pass's C_gs tie it there),
+the pass turns V_SG into drain current, and Cc ties the gate to VOUT, so VOUT
+is pulled along with the gate. Each lever below is the model at this corner
+and 10 mA with one element changed; everything else is as the block benches
+read it. Each gives VOUT/VIN at 100 kHz and 1 MHz, the peak over 10 Hz -
+10 MHz (with its frequency), and the loop gain's f_u and phase margin
+(regulator.loop_gain: opened at ea1's pair gate).
+
+  built        the model as the block benches read it
+  cbuf_ideal   Cc through an ideal current buffer into the gate: Cc from VOUT
+               to a node held at ground, its current s Cc v_out into the gate
+  cbuf_a, _b   Cc from VOUT to s8, the source of the sink's cascode XM9, whose
+               drain is the gate (the form in transistors): s8 has XM9's
+               g_m9 + g_mb9 and its capacitance C_s8 (XM9's source, XM8's
+               drain); a: XM9 8u/1u ng=4, b: 32u/0.5u ng=8, both at the
+               sink's 19.5 uA (BUFFERS: a scratch op of the XM8-XM9 stack at
+               the regulator's nb, nc and gate, tt, schematic). g_ds9 is set
+               so that the stack's output conductance is the g_o2g the ea2
+               bench reads; g_ds8 from XM8's gm/gds (spice/napreg_ea2.sp op)
+  cc_half      Cc x 0.5 (gate to VOUT, as built)
+  cm_x0p7      the outer Miller Cm x 0.7 (f_u up), cm_x1p5 x 1.5 (f_u down)
+  pass_gds     the pass's g_ds / 10 alone
+  pass_long    g_ds / 10 as a device 3 x longer and 3 x wider would give it
+               (same W/L, g_m kept): its gate area x 9 (C_gs and the drain's
+               channel share C_mp x 9), its edges x 3 (C_gd, C_ds x 3)
+  dec_50p      +50 pF MIM on VOUT inside the macro, dec_100p +100 pF
+               (area at the kit's cap_cmim density, MIM_F_PER_M2)
+  ffc_off      the FFC's output on AC ground (as the psr bench's second run)
+  ffc_gmf3_0   the FFC's Mp3 transconductance at zero
+  ffc_k_x0p5   the FFC's k = C_f g_mf3 C_o / (G_p1 G_d3) x 0.5, by C_o x 0.5;
+  ffc_k_x2     x 2 (C_o x 2). C_o loads d3 and fb a little: kept in.
+  cbuf_b_ffc_off, cbuf_ideal_ffc_off   the buffered forms without the FFC
+  cbuf_b_ffc_k, cbuf_ideal_ffc_k       the buffered forms with the FFC's k
+               (by C_o) that brings VOUT/VIN at 100 kHz to its smallest:
+               the FFC was tuned against the native term of the built
+               circuit, and the buffer shrinks that term
+"""
+import copy
+
+import numpy as np
+
+from model import regulator
+
+# XM9 as the current buffer: (name, size, g_m9 + g_mb9 (S), C_s8 (F)) from a
+# scratch op of XM8 (8u/2u ng=4 at nb) under XM9 (at nc, drain at the
+# gate's level), tt, 27 C, schematic: s8's admittance, real and Im/w.
+BUFFERS = {
+    "cbuf_a": ("XM9 8u/1u ng=4", 214e-6, 21.2e-15),
+    "cbuf_b": ("XM9 32u/0.5u ng=8", 473e-6, 33.4e-15),
+}
+# XM8 (spice/napreg_ea2.sp op): gm/ID 6.1 at 19.5 uA, gm/gds 59.3
+G_DS8 = 6.1 * 19.5e-6 / 59.3
+# cap_cmim density: 16.04 pF (Cc as read) on 4 x 51.6 um squares
+MIM_F_PER_M2 = 16.04e-12 / (4 * 51.6e-6 ** 2)
+F_LO, F_HI, N_DEC = 10.0, 1e7, 100          # the lever grid: 100 points a decade
+F_LOOP = (1e3, 1e8)                          # the loop gain's grid
+K_SCALES = np.round(np.arange(0.0, 2.0001, 0.01), 2)
+
+
+def grid(f_lo=F_LO, f_hi=F_HI, n_dec=N_DEC):
+    n = int(round(np.log10(f_hi / f_lo) * n_dec)) + 1
+    return np.logspace(np.log10(f_lo), np.log10(f_hi), n)
+
+
+def with_buffer(p, name):
+    """p with Cc on s8 through XM9 (BUFFERS[name]), or through an ideal buffer."""
+    q = copy.deepcopy(p)
+    a = q["ea2"]
+    if name == "cbuf_ideal":
+        a["cc_form"] = "ideal"
+        return q
+    _, g9, c8 = BUFFERS[name]
+    a["cc_form"] = "s8"
+    a["g_m9"], a["g_mb9"], a["C_s8"], a["g_ds8"] = g9, 0.0, c8, G_DS8
+    # the stack's output conductance g_ds9 g_ds8 / (g_m9 + g_ds8 + g_ds9) = g_o2g
+    a["g_ds9"] = a["g_o2g"] * (g9 + G_DS8) / (G_DS8 - a["g_o2g"])
+    # XM9's current per volt of nc: g_m9 g_ds8 / (g_m9 + ...) = g_mnc as read
+    return q
+
+
+def scaled(p, block, **factors):
+    q = copy.deepcopy(p)
+    for k, x in factors.items():
+        q[block][k] *= x
+    return q
+
+
+def with_decoupling(p, c):
+    q = copy.deepcopy(p)
+    q["bench"]["C_L"] += c
+    return q
+
+
+def levers(p):
+    """{name: (params, ffc variant)}: every lever of the module's text but the
+    k searches (best_k)."""
+    lv = {
+        "built": (p, "on"),
+        "cbuf_ideal": (with_buffer(p, "cbuf_ideal"), "on"),
+        "cbuf_a": (with_buffer(p, "cbuf_a"), "on"),
+        "cbuf_b": (with_buffer(p, "cbuf_b"), "on"),
+        "cc_half": (scaled(p, "ea2", C_c=0.5), "on"),
+        "cm_x0p7": (scaled(p, "ea1", C_m=0.7), "on"),
+        "cm_x1p5": (scaled(p, "ea1", C_m=1.5), "on"),
+        "pass_gds": (scaled(p, "pass", g_ds=0.1), "on"),
+        "pass_long": (scaled(p, "pass", g_ds=0.1, C_gs=9, C_mp=9, C_gd=3, C_ds=3), "on"),
+        "dec_50p": (with_decoupling(p, 50e-12), "on"),
+        "dec_100p": (with_decoupling(p, 100e-12), "on"),
+        "ffc_off": (p, "off"),
+        "ffc_gmf3_0": (p, "gmf3_0"),
+        "ffc_k_x0p5": (scaled(p, "ffc", C_o=0.5), "on"),
+        "ffc_k_x2": (scaled(p, "ffc", C_o=2.0), "on"),
+        "cbuf_ideal_ffc_off": (with_buffer(p, "cbuf_ideal"), "off"),
+        "cbuf_b_ffc_off": (with_buffer(p, "cbuf_b"), "off"),
+    }
+    return lv
+
+
+def best_k(p, f0=1e5):
+    """The C_o scale (k's scale) in K_SCALES that makes |VOUT/VIN| at f0 smallest."""
+    h = [abs(regulator.psr(scaled(p, "ffc", C_o=float(x)), [f0])[0]) for x in K_SCALES]
+    return float(K_SCALES[int(np.argmin(h))])
+
+
+def figures(q, ffc, freq):
+    """VOUT/VIN at 100 kHz and 1 MHz, its peak and where, and the loop's f_u and margin."""
+    h = regulator.db(regulator.psr(q, freq, ffc))
+    i = int(np.argmax(h))
+    out = {"100k_db": float(h[np.argmin(abs(np.log(freq / 1e5)))]),
+           "1m_db": float(h[np.argmin(abs(np.log(freq / 1e6)))]),
+           "peak_db": float(h[i]), "peak_khz": float(freq[i] / 1e3)}
+    fl = grid(*F_LOOP, 50)
+    out["fu_mhz"], out["pm_deg"] = regulator.crossover(fl, regulator.loop_gain(q, fl))
+    out["fu_mhz"] /= 1e6
+    return out
+
+
+def table(p):
+    """{lever: {figure: value}} at this corner, and the chosen k scales."""
+    freq = grid()
+    for f0 in (1e5, 1e6):
+        if not np.any(abs(freq / f0 - 1) < 1e-9):
+            raise ValueError(f"{f0:g} Hz is not on the lever grid")
+    lv = levers(p)
+    ks = {}
+    for name in ("cbuf_ideal", "cbuf_b"):
+        b = with_buffer(p, name)
+        ks[name] = best_k(b)
+        lv[f"{name}_ffc_k"] = (scaled(b, "ffc", C_o=ks[name]), "on")
+    out = {name: figures(q, ffc, freq) for name, (q, ffc) in lv.items()}
+    return out, ks
+
+
+def printable(tab, ks, p):
+    """"lever_<name>_<figure> = value" pairs, in the table's order."""
+    lines = {}
+    for name, figs in tab.items():
+        for k, v in figs.items():
+            lines[f"lever_{name}_{k}"] = v
+    for name, x in ks.items():
+        lines[f"lever_{name}_ffc_k_scale"] = x
+    for name in ("dec_50p", "dec_100p"):
+        c = 50e-12 if name == "dec_50p" else 100e-12
+        lines[f"lever_{name}_mim_mm2"] = c / MIM_F_PER_M2 * 1e6
+    lines["lever_ffc_k_as_built"] = k_of(p)
+    return lines
+
+
+def k_of(p):
+    """The FFC's k (A s^2/V): the s^2 term of its injection into fb,
+    -w^2 k v_in, k = C_f g_mf3 C_o / (G_p1 G_d3), below the sense diode's and
+    d3's poles (its roll-off); Mp3's g_of and Mp1's sink g_ob1 add first-order
+    terms that matter only near and below 10 kHz."""
+    x = p["ffc"]
+    return x["C_f"] * x["g_mf3"] * x["C_o"] / (x["G_p1"] * x["G_d3"])
