@@ -1,14 +1,18 @@
 * napreg model bench: ea2 (NMOS common source, PMOS mirror 1:2 into the gate,
 * cascoded sink, pull-up boost, Cc) at the regulator's operating point, for
 * the model (model/).
+* Cc may run from the gate to VOUT (drawn so in 405c563) or from VOUT to s8,
+* the source of the sink's cascode XM9 (a current buffer into the gate): the
+* tables carry s8's voltage beside d5's, and the model reads both places
+* (model/params.py), so the bench serves either netlist.
 * Run by the model bench (model/bench.py), which puts .param op_* lines (the
 * whole regulator's operating point: psr bench, run 1, same corner, 10 mA)
 * and dc_gate_* (the gate voltages that give 10 mA and 0.1 mA, from
 * model_pass) after the title. Every port is held at the operating point by
 * a source (en_hv tied to VIN, as vrok follows VIN; enb_hv at ssr's level).
 *   AC: each port's source in turn carries the drive; the port currents
-*       (current out of the block, real and imaginary) and d5, the mirror's
-*       diode node, go to ea2_ac_<source>.
+*       (current out of the block, real and imaginary), d5 (the mirror's
+*       diode node) and s8 (XM9's source) go to ea2_ac_<source>.
 *   noise: the gate's short-circuit noise current (noiseless CCVS, 1 V/A).
 *   DC: the gate's current over n1 with the gate held at dc_gate_10m, then
 *       at dc_gate_0m1 (ea2_dc_10m, ea2_dc_0m1): the n1 level each load needs.
@@ -49,8 +53,10 @@ foreach drive vvin vnb vnc vn1 vout vg
   let gate_im = imag(i(vg))
   let d5_re = real(v(x1.d5))
   let d5_im = imag(v(x1.d5))
+  let s8_re = real(v(x1.s8))
+  let s8_im = imag(v(x1.s8))
   set fn = ea2_ac_$drive
-  wrdata $fn vin_re vin_im nb_re nb_im nc_re nc_im n1_re n1_im vout_re vout_im gate_re gate_im d5_re d5_im
+  wrdata $fn vin_re vin_im nb_re nb_im nc_re nc_im n1_re n1_im vout_re vout_im gate_re gate_im d5_re d5_im s8_re s8_im
   alter $drive acmag = 0
 end
 alter vvin acmag = 1

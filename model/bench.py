@@ -56,14 +56,14 @@ OP_NODES = {
     "gate": "xdut.gate", "pb": "xdut.pb", "nb": "xdut.nb", "nc": "xdut.nc",
     "pc": "xdut.pc", "vrok": "xdut.vrok", "ssr": "xdut.ssr", "en_hv": "xdut.en_hv",
     "enb_hv": "xdut.enb_hv", "n1d": "xdut.xea.x1.n1d", "cs": "xdut.xea.x1.cs",
-    "d5": "xdut.xea.x2.d5", "gp": "xdut.xffc.gp", "d3": "xdut.xffc.d3",
+    "d5": "xdut.xea.x2.d5", "s8": "xdut.xea.x2.s8", "gp": "xdut.xffc.gp", "d3": "xdut.xffc.d3",
     "pgtap": "xdut.pgtap", "pgc_cs": "xdut.xpgc.cs", "pgc_out": "xdut.xpgc.out",
     "pgc_gb": "xdut.xpgc.gb",
 }
 
 
 # the model's nodes whose AC voltages the psr deck writes beside VOUT's
-AC_NODES = ["vref", "pb", "nb", "nc", "n1d", "n1", "d5", "gate", "pgtap", "fb", "gp", "d3"]
+AC_NODES = ["vref", "pb", "nb", "nc", "n1d", "n1", "d5", "s8", "gate", "pgtap", "fb", "gp", "d3"]
 
 
 class BenchError(RuntimeError):
@@ -235,6 +235,7 @@ def check_op(p, op, got):
          e2["op_igate"] / closed_form.lump(p)["g_m2"], 50e-6),
         ("n1d: ea1 bench against the regulator", e1["op_n1d"] - op["n1d"], 1e-3),
         ("d5: ea2 bench against the regulator", e2["op_d5"] - op["d5"], 1e-3),
+        ("s8: ea2 bench against the regulator", e2["op_s8"] - op["s8"], 1e-3),
         ("gp: ffc bench against the regulator", got["ops"]["ffc"]["op_gp"] - op["gp"], 1e-3),
         ("d3: ffc bench against the regulator", got["ops"]["ffc"]["op_d3"] - op["d3"], 1e-3),
         ("the DC chain's gate at 10 mA against the regulator's", p["dc"]["gate_10m"] - op["gate"], 2e-3),
@@ -369,7 +370,10 @@ def main():
     fig["g_m2_us"] = closed_form.lump(p)["g_m2"] * 1e6
     fig["g_mp_ms"] = p["pass"]["g_mp"] * 1e3
     fig["c_m_pf"] = p["ea1"]["C_m"] * 1e12
-    fig["c_c_pf"] = p["ea2"]["C_c"] * 1e12
+    fig["c_c_pf"] = p["ea2"]["C_c"] * 1e12          # gate to VOUT
+    fig["c_c8_pf"] = p["ea2"]["C_c8"] * 1e12        # VOUT to s8 (through XM9)
+    fig["g_m9_us"] = p["ea2"]["g_m9"] * 1e6
+    fig["c_s8_ff"] = p["ea2"]["C_s8"] * 1e15
     fig["g_mf3_us"] = p["ffc"]["g_mf3"] * 1e6
     fig["c_f_pf"] = p["ffc"]["C_f"] * 1e12
     fig["c_o_pf"] = p["ffc"]["C_o"] * 1e12

@@ -18,12 +18,18 @@ beta0 v_out + R_p i_ffc (R_p = R_f1 || R_f2), and keeping the dominant terms
 
   a0 = G_1 [g_mp (G_2 - y_2v) + G_2 g_ds] - g_m2 g_mp g_1v
   a1 = g_mp [C_x G_1 + C_m (G_2 - y_2v)]
-  a2 = g_mp C_m C_x                      (the paper's a2 = g_mp C_gd C_m)
+  a2 = C_m [g_mp C_x + g_ds (C_gs + C_x)] (the paper's a2 = g_mp C_gd C_m;
+                                         the pass's r_ds with the gate held
+                                         to VIN by C_gs: 8 % of a2 once C_x
+                                         is C_gd alone)
   a3 = C_m [C_gs C_x + C_ds (C_gs + C_x)]
-  b0 = g_m1 g_m2 g_mp,  b1 = g_m2 g_mp C_m,  b2 = g_mp C_m C_x
-  b3 = C_m [C_Lt (C_gs + C_x) + C_gs C_x]
+  b0 = g_m1 g_m2 g_mp,  b1 = g_m2 g_mp C_m,  b2 = g_mp C_m (C_x + C_b)
+  b3 = C_m [C_Lt (C_gs + C_x) + C_gs (C_x + C_b)]
 
-with C_x = Cc + C_gd (the inner Miller and the pass's C_gd, gate to VOUT),
+with C_x all of the capacitance from the gate to VOUT (the pass's C_gd, and
+Cc where it is drawn from the gate), C_b the inner Miller Cc where it runs
+from VOUT to s8 (the source of the sink's cascode XM9, which carries its
+current into the gate: a current buffer, taken as ideal here),
 C_gs the gate's capacitance to VIN, C_ds the pass drain's to VIN, C_Lt all
 of VOUT's capacitance to the rails but C_x and C_m, G_1 = 1/r_o1 and
 G_2 = 1/r_o2 (all of n1's and the gate's conductance), y_2v the current VIN
@@ -33,6 +39,20 @@ VIN drives into the held n1 (the tail's ripple that the mirror does not
 return, and n1's conductance to VIN).
 
 Where it differs from the paper's circuit, and why:
+- The inner Miller capacitor. The paper's a2 = g_mp C_gd C_m holds
+  because its gate-to-output capacitance is the pass's C_gd alone. In
+  405c563 Cc (16 pF) ran from the gate to VOUT, so C_x = Cc + C_gd and the
+  native s^2 term was g_mp C_m (Cc + C_gd), 17 times the pass's own: above
+  the crossover VOUT followed the gate, which follows VIN (review R4-3).
+  With Cc through XM9 (C_b) no capacitor but C_gd ties the gate to VOUT:
+  the numerator has no C_b at all (a2 and a1 shrink back to the paper's
+  C_gd), and C_b stays in the denominator's b2 and b3 only, where it sets
+  the loop's poles as Cc did. The FFC's -w^2 k, tuned against the old a2,
+  then stands against a native term 15 dB smaller and of another phase
+  (a1's and a0's, not a2's): model/levers.py and model/README.md "Levers".
+  The buffer's own pole (g_m9 over s8's capacitance, tens of MHz) and s8
+  following XM9's gate nc (the nc line's ripple through C_b into VOUT) are
+  left to the nodal model.
 - y_2v != G_2. In napreg the gate's conductance splits between VIN (M7,
   the boost's PMOS) and ground (the cascoded sink), and VIN also moves M7's
   V_SG through d5 (M5's drain conductance against the M6 diode): y_2v is
@@ -92,7 +112,8 @@ def lump(p):
         "g_m2": a["g_m7"] * a["g_m5"] / (a["G_6"] + a["g_ds5"]),
         "G_2": a["g_o2v"] + a["g_o2g"] + q["g_gs"],
         "y_2v": a["g_o2v"] + a["g_m7"] * d5 + q["g_gs"] - a["g_msk"] * k_nb,
-        "C_x": a["C_c"] + q["C_gd"],
+        "C_x": a["C_c"] + q["C_gd"],                # gate to VOUT
+        "C_b": a.get("C_c8", 0.0),                  # Cc through XM9 (a current buffer)
         "C_gs": q["C_gs"] + a["C_g2v"],
         "g_mp": q["g_mp"],
         "g_ds": q["g_ds"],
@@ -117,12 +138,12 @@ def coefficients(c):
         "a0": c["G_1"] * (c["g_mp"] * (c["G_2"] - c["y_2v"]) + c["G_2"] * c["g_ds"])
               - c["g_m2"] * c["g_mp"] * c["g_1v"],
         "a1": c["g_mp"] * (c["C_x"] * c["G_1"] + c["C_m"] * (c["G_2"] - c["y_2v"])),
-        "a2": c["g_mp"] * c["C_m"] * c["C_x"],
+        "a2": c["C_m"] * (c["g_mp"] * c["C_x"] + c["g_ds"] * (c["C_gs"] + c["C_x"])),
         "a3": c["C_m"] * (c["C_gs"] * c["C_x"] + c["C_ds"] * (c["C_gs"] + c["C_x"])),
         "b0": c["g_m1"] * c["g_m2"] * c["g_mp"],
         "b1": c["g_m2"] * c["g_mp"] * c["C_m"],
-        "b2": c["g_mp"] * c["C_m"] * c["C_x"],
-        "b3": c["C_m"] * (c["C_Lt"] * (c["C_gs"] + c["C_x"]) + c["C_gs"] * c["C_x"]),
+        "b2": c["g_mp"] * c["C_m"] * (c["C_x"] + c["C_b"]),
+        "b3": c["C_m"] * (c["C_Lt"] * (c["C_gs"] + c["C_x"]) + c["C_gs"] * (c["C_x"] + c["C_b"])),
     }
 
 

@@ -21,7 +21,7 @@ read it. Each gives VOUT/VIN at 100 kHz and 1 MHz, the peak over 10 Hz -
                the regulator's nb, nc and gate, tt, schematic). g_ds9 is set
                so that the stack's output conductance is the g_o2g the ea2
                bench reads; g_ds8 from XM8's gm/gds (spice/napreg_ea2.sp op)
-  cc_half      Cc x 0.5 (gate to VOUT, as built)
+  cc_half      Cc x 0.5 (where it is)
   cm_x0p7      the outer Miller Cm x 0.7 (f_u up), cm_x1p5 x 1.5 (f_u down)
   pass_gds     the pass's g_ds / 10 alone
   pass_long    g_ds / 10 as a device 3 x longer and 3 x wider would give it
@@ -67,18 +67,43 @@ def grid(f_lo=F_LO, f_hi=F_HI, n_dec=N_DEC):
 
 
 def with_buffer(p, name):
-    """p with Cc on s8 through XM9 (BUFFERS[name]), or through an ideal buffer."""
+    """p with Cc through XM9 as a current buffer (BUFFERS[name]: its g_m9 and
+    C_s8), or through an ideal buffer ("cbuf_ideal"). From a parameter file
+    with the sink lumped at the gate (form "gate"), the stack is built: g_ds9
+    so that its output conductance is the g_o2g read, g_ds8 from XM8's gm/gds.
+    From one with s8 read (form "s8"), XM9's g_ds9 and XM8's g_ds8 stay as read
+    and Cc moves from the gate to s8 (where it is on the gate)."""
     q = copy.deepcopy(p)
     a = q["ea2"]
+    form = regulator.cc_form(p)
     if name == "cbuf_ideal":
+        if form == "s8":
+            # lump the stack at the gate again: its output conductance, and all
+            # of Cc (both places) through the ideal buffer
+            a["g_o2g"] += a["g_ds9"] * a["g_ds8"] / (a["g_m9"] + a["g_mb9"] + a["g_ds9"] + a["g_ds8"])
+            a["C_c"] += a["C_c8"]
         a["cc_form"] = "ideal"
         return q
     _, g9, c8 = BUFFERS[name]
+    if form == "gate":
+        a["g_ds8"] = G_DS8
+        # the stack's output conductance g_ds9 g_ds8 / (g_m9 + g_ds8 + g_ds9) = g_o2g
+        a["g_ds9"] = a["g_o2g"] * (g9 + G_DS8) / (G_DS8 - a["g_o2g"])
+        a["g_o2g"] = 0.0
+        a["C_c8"] = 0.0
     a["cc_form"] = "s8"
-    a["g_m9"], a["g_mb9"], a["C_s8"], a["g_ds8"] = g9, 0.0, c8, G_DS8
-    # the stack's output conductance g_ds9 g_ds8 / (g_m9 + g_ds8 + g_ds9) = g_o2g
-    a["g_ds9"] = a["g_o2g"] * (g9 + G_DS8) / (G_DS8 - a["g_o2g"])
-    # XM9's current per volt of nc: g_m9 g_ds8 / (g_m9 + ...) = g_mnc as read
+    a["g_m9"], a["g_mb9"], a["C_s8"] = g9, 0.0, c8
+    a["C_c8"] += a["C_c"]
+    a["C_c"] = 0.0
+    return q
+
+
+def cc_scaled(p, x):
+    """Cc x x wherever it is (gate to VOUT, VOUT to s8)."""
+    q = copy.deepcopy(p)
+    for k in ("C_c", "C_c8"):
+        if k in q["ea2"]:
+            q["ea2"][k] *= x
     return q
 
 
@@ -103,7 +128,7 @@ def levers(p):
         "cbuf_ideal": (with_buffer(p, "cbuf_ideal"), "on"),
         "cbuf_a": (with_buffer(p, "cbuf_a"), "on"),
         "cbuf_b": (with_buffer(p, "cbuf_b"), "on"),
-        "cc_half": (scaled(p, "ea2", C_c=0.5), "on"),
+        "cc_half": (cc_scaled(p, 0.5), "on"),
         "cm_x0p7": (scaled(p, "ea1", C_m=0.7), "on"),
         "cm_x1p5": (scaled(p, "ea1", C_m=1.5), "on"),
         "pass_gds": (scaled(p, "pass", g_ds=0.1), "on"),

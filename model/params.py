@@ -126,8 +126,16 @@ def pass_params(folder):
 
 
 def ea2_params(folder):
-    """ea2: M5 (n1 -> d5), PMOS mirror M6:M7 = 1:2 into the gate, cascoded sink, Cc."""
-    ports = ["vin", "nb", "nc", "n1", "vout", "gate", "d5"]
+    """ea2: M5 (n1 -> d5), PMOS mirror M6:M7 = 1:2 into the gate, the sink
+    XM8 (nb) under its cascode XM9 (nc), whose source is s8; Cc.
+
+    The sink is read as drawn, s8 with its elements: XM9's drain current
+    g_m9 (v_nc - v_s8) - g_mb9 v_s8 + g_ds9 (v_gate - v_s8) from the gate to
+    s8, XM8's g_msk v_nb and g_ds8 from s8 to ground, s8's capacitance C_s8.
+    Cc is read at both places it can be: C_c from the gate to VOUT (as drawn
+    in 405c563) and C_c8 from VOUT to s8 (Cc through XM9 as a current buffer);
+    the netlist decides which one is 16 pF and which one is its parasitic."""
+    ports = ["vin", "nb", "nc", "n1", "vout", "gate", "d5", "s8"]
     d = Drives(folder, "ea2", ["vvin", "vnb", "vnc", "vn1", "vout", "vg"], ports)
     p = {}
     h_n1 = d("vn1", "d5")    # d5 per volt of n1
@@ -140,14 +148,33 @@ def ea2_params(folder):
     p["C_gd5"] = d.c(d("vvin", "n1") / h_vin)
     # d5: (G_6 + g_ds5 + s (C_d5 + C_gd5)) v_d5 = -(g_m5 - s C_gd5) v_n1
     p["C_d5"] = d.c(-(p["g_m5"] - d.s * p["C_gd5"]) / h_n1, F_HI) - p["C_gd5"]  # M6, M7 gates: d5 to VIN
+    # s8. With the gate held, XM9 draws i9 = g_m9 v_nc - G9 v_s8 from the gate
+    # (G9 = g_m9 + g_mb9 + g_ds9), and s8's KCL is i9 + s C_c8 (v_out - v_s8)
+    # = (g_ds8 + s C_s8) v_s8 + g_msk v_nb. Each drive's gate current is -i9 plus
+    # what reaches the gate directly.
+    s8 = {k: d(k, "s8") for k in ("vvin", "vnb", "vnc", "vout", "vg")}
+    # nb drive: -i9 = G9 v_s8 is the gate's current (nothing else of nb's reaches the gate)
+    p["G_9"] = d.lo(d("vnb", "gate") / s8["vnb"]).real
+    # nc drive: s8's own admittance (less G9): y8 = g_ds8 + s (C_s8 + C_c8) = i9 / v_s8
+    y8 = -d("vnc", "gate") / s8["vnc"]
+    p["g_ds8"] = d.lo(y8).real                                   # XM8's drain, s8 to ground
+    p["g_m9"] = d.lo(-d("vnc", "gate") + p["G_9"] * s8["vnc"]).real  # XM9: per volt of nc
+    # gate drive: i9 = g_ds9 - G9 v_s8 = y8 v_s8
+    p["g_ds9"] = d.lo((p["G_9"] + y8) * s8["vg"]).real           # XM9's drain, gate to s8
+    p["g_mb9"] = p["G_9"] - p["g_m9"] - p["g_ds9"]               # XM9's body (source above VSS)
+    # VOUT drive: s C_c8 = (G9 + y8) v_s8; the gate takes s C_c v_out + G9 v_s8
+    p["C_c8"] = d.c((p["G_9"] + y8) * s8["vout"])                # Cc through XM9: VOUT to s8
+    p["C_c"] = d.c(d("vout", "gate") - p["G_9"] * s8["vout"])    # gate to VOUT
+    p["C_s8"] = d.c(y8, F_HI) - p["C_c8"]                        # s8 to ground
+    p["g_msk"] = -d.lo((p["G_9"] + y8) * s8["vnb"]).real         # XM8: s8 sink per volt of nb
     via_d5 = p["g_m7"] * (1 - h_vin)                             # VIN -> gate through M7's V_SG
-    p["g_o2v"] = d.lo(d("vvin", "gate") - via_d5).real           # gate to VIN (M7, boost r_ds)
-    p["g_o2g"] = -d.lo(d("vg", "gate")).real - p["g_o2v"]        # gate to ground (cascoded sink)
-    p["C_c"] = d.c(d("vout", "gate"))                            # inner Miller, gate to VOUT
-    p["C_g2v"] = d.c(d("vvin", "gate") - via_d5)                 # gate to VIN (M7 drain in its well)
-    p["C_g2g"] = -d.c(d("vg", "gate")) - p["C_c"] - p["C_g2v"]   # gate to ground
-    p["g_msk"] = -d.lo(d("vnb", "gate")).real                    # sink current per volt of nb
-    p["g_mnc"] = -d.lo(d("vnc", "gate")).real                    # sink current per volt of nc
+    via_s8 = p["G_9"] * s8["vvin"]                               # VIN -> gate through s8 (~0)
+    p["g_o2v"] = d.lo(d("vvin", "gate") - via_d5 - via_s8).real  # gate to VIN (M7, boost r_ds)
+    i9_g = p["g_ds9"] - p["G_9"] * s8["vg"]                      # XM9's current per volt of the gate
+    p["g_o2g"] = -d.lo(d("vg", "gate") + i9_g).real - p["g_o2v"]  # gate to ground besides XM9
+    p["C_g2v"] = d.c(d("vvin", "gate") - via_d5 - via_s8)        # gate to VIN (M7 drain in its well)
+    p["C_g2g"] = -d.c(d("vg", "gate") + i9_g) - p["C_c"] - p["C_g2v"]  # gate to ground
+    p["g_mnc"] = -d.lo(d("vnc", "gate")).real                    # the sink's current per volt of nc
     p["C_n1"] = -d.c(d("vn1", "n1") + d.s * p["C_gd5"] * (1 - h_n1))  # M5's C_gs: n1 to ground
     p["C_nb"] = -d.c(d("vnb", "nb"))                             # sink gates on nb
     p["C_nc"] = -d.c(d("vnc", "nc"))                             # cascode gates on nc

@@ -35,11 +35,14 @@ from model.nodal import Nodal
 from model.params import BIAS_COLS, DIV_NODES, LINES, PGC_COLS, PGC_ROWS
 
 NODES = ["vref", "pb", "nb", "nc", "n1d", "n1", "d5", "gate", "vout", "pgtap", "fb", "gp", "d3"]
-# Cc's forms: "gate" (Cc from the gate to VOUT, as drawn in 405c563); "s8" (Cc
-# from VOUT to the source s8 of the sink's cascode XM9, whose current XM9
-# carries into the gate: the current buffer, with g_m9, g_ds9, XM8's g_ds8 and
-# s8's capacitance as elements); "ideal" (the buffer's node at ground: Cc
-# loads VOUT to ground and its current s Cc v_out enters the gate).
+# ea2's sink and Cc, three forms: "s8" (the sink as drawn: XM8 under the
+# cascode XM9, whose source s8 is a node with g_m9, g_mb9, g_ds9, XM8's g_ds8
+# and C_s8; Cc read at both places, C_c from the gate to VOUT and C_c8 from
+# VOUT to s8, whose current XM9 carries into the gate: a current buffer);
+# "gate" (the sink lumped at the gate, g_o2g, g_msk, g_mnc; Cc from the gate
+# to VOUT: the parameter files before s8 was read); "ideal" (the lumped sink,
+# and Cc through an ideal current buffer: Cc loads VOUT to ground and its
+# current s Cc v_out enters the gate; a lever, model/levers.py).
 CC_FORMS = ("gate", "s8", "ideal")
 
 
@@ -134,7 +137,7 @@ def stamp_ea2(c, p):
     c.capacitor("gate", "gnd", a["C_g2g"])
     if form == "s8":
         # the sink drawn out: XM8 (gate nb) from s8 to ground, XM9 (gate nc)
-        # from the gate to s8; Cc from VOUT to s8. XM9's drain current
+        # from the gate to s8. XM9's drain current
         # g_m9 (v_nc - v_s8) - g_mb9 v_s8 + g_ds9 (v_gate - v_s8) runs gate -> s8.
         c.vccs("s8", "gate", "nc", "s8", a["g_m9"])
         c.vccs("gate", "s8", "s8", "gnd", a["g_mb9"])
@@ -142,7 +145,9 @@ def stamp_ea2(c, p):
         c.conductance("s8", "gnd", a["g_ds8"])          # XM8's drain
         c.vccs("gnd", "s8", "nb", "gnd", a["g_msk"])    # XM8's current follows nb
         c.capacitor("s8", "gnd", a["C_s8"])             # XM9's source, XM8's drain, Cc's plate
-        c.capacitor("s8", "vout", a["C_c"])             # Cc, VOUT to s8
+        c.capacitor("s8", "vout", a["C_c8"])            # Cc through XM9: VOUT to s8
+        c.capacitor("gate", "vout", a["C_c"])           # gate to VOUT (Cc where drawn so)
+        c.conductance("gate", "gnd", a["g_o2g"])        # the gate's rest to ground
     else:
         c.conductance("gate", "gnd", a["g_o2g"])        # r_o2 to ground (cascoded sink)
         c.vccs("gnd", "gate", "nb", "gnd", a["g_msk"])  # sink current follows nb

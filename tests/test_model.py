@@ -174,16 +174,46 @@ def test_read_pass(tmp_path):
     assert got["C_og"] == pytest.approx(p["pass"]["C_og"], rel=1e-3)
 
 
-def test_read_ea2(tmp_path):
+def ea2_s8(cc_on_s8):
+    """P's ea2 with the sink drawn out (s8), Cc on s8 or on the gate."""
+    a = dict(P["ea2"], g_m9=300e-6, g_mb9=55e-6, g_ds9=3.1e-6, g_ds8=2.2e-6, C_s8=61e-15,
+             g_o2g=1.3e-9)
+    a["C_c8"], a["C_c"] = (16.04e-12, 0.07e-12) if cc_on_s8 else (0.0, 16.04e-12)
+    del a["g_mnc"]
+    return a
+
+
+@pytest.mark.parametrize("cc_on_s8", [False, True])
+def test_read_ea2(tmp_path, cc_on_s8):
+    """ea2 with s8 read: Cc from the gate to VOUT (as drawn in 405c563) or from
+    VOUT to s8 (through XM9): the same reading gives either back."""
     p = copy.deepcopy(P)
+    p["ea2"] = ea2_s8(cc_on_s8)
     make_tables(tmp_path, "ea2", lambda c: regulator.stamp_ea2(c, p),
-                ["vin", "nb", "nc", "n1", "vout", "gate"], ["d5"],
+                ["vin", "nb", "nc", "n1", "vout", "gate"], ["d5", "s8"],
                 {"vin": "vvin", "nb": "vnb", "nc": "vnc", "n1": "vn1", "vout": "vout",
                  "gate": "vg"})
     got, _ = params.ea2_params(str(tmp_path))
-    check_same(got, p["ea2"], ["g_m7", "G_6", "g_ds5", "g_m5", "C_gd5", "C_d5", "g_o2v", "C_c",
-                               "g_msk", "g_mnc", "C_n1", "C_nb", "C_nc"])
-    assert got["g_o2g"] == pytest.approx(p["ea2"]["g_o2g"], rel=1e-4)
+    check_same(got, p["ea2"], ["g_m7", "G_6", "g_ds5", "g_m5", "C_gd5", "C_d5", "g_o2v",
+                               "g_m9", "g_ds9", "g_ds8", "g_msk", "C_n1", "C_nb", "C_nc"],
+               rel=1e-5)
+    for k in ("g_mb9", "C_s8", "g_o2g"):
+        assert got[k] == pytest.approx(p["ea2"][k], rel=1e-3), k
+    for k in ("C_c", "C_c8"):
+        assert got[k] == pytest.approx(p["ea2"][k], rel=1e-4, abs=1e-17), k
+
+
+def test_s8_form_is_the_lumped_sink_with_cc_on_the_gate():
+    """Cc on the gate and a stiff cascode: the s8 form gives the lumped form's PSR."""
+    a = ea2_s8(False)
+    lumped = dict(a, g_mnc=0.0, g_o2g=a["g_o2g"] + a["g_ds9"] * a["g_ds8"] / (
+        a["g_m9"] + a["g_mb9"] + a["g_ds9"] + a["g_ds8"]))
+    for k in ("g_m9", "g_mb9", "g_ds9", "g_ds8", "C_s8", "C_c8"):
+        del lumped[k]
+    p1, p2 = copy.deepcopy(P), copy.deepcopy(P)
+    p1["ea2"], p2["ea2"] = a, lumped
+    f = [1e3, 1e5, 1e6]
+    assert np.all(abs(db(regulator.psr(p1, f)) - db(regulator.psr(p2, f))) < 0.3)
 
 
 def test_read_ea1(tmp_path):
@@ -290,8 +320,16 @@ def test_psr_signs_and_ffc():
 def test_closed_form_exact_circuit():
     """Where its assumptions hold exactly (the three-node circuit of n1, the
     gate and VOUT, fb = beta0 v_out + R_p y_f v_in), the closed form's
-    dominant terms match the nodal solution within 0.5 dB and 3 degrees."""
-    c = closed_form.lump(P)
+    dominant terms match the nodal solution within 0.5 dB and 3 degrees; with
+    Cc on the gate (C_x) and with Cc through an ideal current buffer (C_b)."""
+    for buffered in (False, True):
+        c = closed_form.lump(P)
+        if buffered:
+            c["C_b"], c["C_x"] = c["C_x"] - P["pass"]["C_gd"], P["pass"]["C_gd"]
+        exact_circuit_check(c)
+
+
+def exact_circuit_check(c):
     r1 = c["R_p"] / c["beta0"]
     r2 = c["R_p"] / (1 - c["beta0"])
     f = np.logspace(2, 6, 17)
@@ -308,6 +346,8 @@ def test_closed_form_exact_circuit():
             n.vccs("gate", "vin", "vin", "gnd", c["y_2v"])
             n.capacitor("gate", "vin", c["C_gs"])
             n.capacitor("gate", "vout", c["C_x"])
+            n.capacitor("vout", "gnd", c["C_b"])            # an ideal buffer's Cc
+            n.vccs("gate", "gnd", "vout", "gnd", n.s * c["C_b"])
             n.vccs("vout", "vin", "vin", "gate", c["g_mp"])
             n.conductance("vout", "vin", c["g_ds"])
             n.capacitor("vout", "vin", c["C_ds"])
@@ -317,8 +357,8 @@ def test_closed_form_exact_circuit():
             if ffc:
                 n.vccs("fb", "gnd", "vin", "gnd", closed_form.y_ffc(c, n.s))
             h = n.solve()["vout"]
-            assert abs(db(h) - db(hc[i])) < 0.5, (ffc, fi)
-            assert abs(np.angle(h / hc[i], deg=True)) < 3, (ffc, fi)
+            assert abs(db(h) - db(hc[i])) < 0.5, (ffc, fi, c["C_b"])
+            assert abs(np.angle(h / hc[i], deg=True)) < 3, (ffc, fi, c["C_b"])
 
 
 def test_closed_form_against_model():

@@ -12,6 +12,7 @@ noise density and its 10 Hz - 1 MHz rms.
 | regulator.py | napreg's named elements, one stamp function a block; PSR, noise, output error |
 | params.py | reading the parameters from the model benches' tables; the JSON file and its checks |
 | closed_form.py | the paper's equations 1, 5, 8 re-derived for napreg (text in its header) |
+| levers.py | the levers above the crossover and the loop gain's f_u and margin (section Levers) |
 | decks.py | makes a bench deck runnable as signoff runs it (header, netlist, includes) |
 | bench.py | the `model` command bench of signoff/napreg.toml |
 
@@ -42,7 +43,7 @@ At most two ngspice run at once; every deck has `set num_threads=1`; 35 to
 
 ## Nodes and elements
 
-KCL at vref, pb, nb, nc, n1d, n1, d5, gate, vout, pgtap, fb, gp, d3; VIN is
+KCL at vref, pb, nb, nc, n1d, n1, d5, s8, gate, vout, pgtap, fb, gp, d3; VIN is
 the driven node (v_in = 1 for PSR, 0 for noise). Each element sits between
 the nodes it joins in the circuit.
 
@@ -58,9 +59,10 @@ the nodes it joins in the circuit.
 | ea2 | g_m5 v_n1; C_gs5, C_gd5 | d5 -> gnd; n1 | d5 per v_n1; n1 per v_in (d5 follows VIN) |
 | | M6 diode G_6 = g_m7/2, g_ds5, C_d5 | d5 - vin, gnd | d5 per v_in, v_n1 |
 | | M7: g_m7 (v_in - v_d5) | vin -> gate | gate per v_n1 over d5 per v_n1 |
-| | r_o2: g_o2v to VIN, g_o2g to ground; C_g2v, C_g2g | gate | gate per v_in less M7's share; gate's admittance |
-| | Cc | gate - vout | gate per v_vout |
-| | sink g_msk v_nb, g_mnc v_nc | gate -> gnd | gate per v_nb, v_nc |
+| | r_o2: g_o2v to VIN, g_o2g (the rest) to ground; C_g2v, C_g2g | gate | gate per v_in less M7's and s8's share; gate's admittance less XM9's |
+| | cascode XM9: g_m9 (v_nc - v_s8) - g_mb9 v_s8 + g_ds9 (v_gate - v_s8) | gate -> s8 | G_9 = g_m9 + g_mb9 + g_ds9: gate per v_nb over s8 per v_nb; g_m9: gate per v_nc; g_ds9: s8 per v_gate |
+| | sink XM8: g_msk v_nb, g_ds8; C_s8 | s8 -> gnd | s8 per v_nc (its admittance), per v_nb; C_s8 at 10 MHz |
+| | Cc where it is: C_c8 (through XM9, a current buffer), C_c | vout - s8; gate - vout | s8 per v_vout; gate per v_vout less XM9's share |
 | pass | (g_mp + s C_mp)(v_in - v_gate) | vin -> vout | vout per v_gate; C_mp: the drain's share of the channel charge (its row is not the gate's row transposed) |
 | | r_ds, C_ds (drain junction in the VIN well) | vout - vin | vout per v_in less g_mp |
 | | C_gs to VIN, C_gd to VOUT | gate | gate per v_in, per v_vout |
@@ -78,7 +80,11 @@ the nodes it joins in the circuit.
 Capacitances are read as Im(Y)/w at 100 kHz, conductances at 10 Hz, an
 internal node's capacitance at 10 MHz. An internal node's impedance level
 does not show at the ports, so three ratios of the drawn circuit fix it:
-M7 = 2 x M6, Mp3 = 4 x Mp1, and the pair's half of g_m1 into n1d. The
+M7 = 2 x M6, Mp3 = 4 x Mp1, and the pair's half of g_m1 into n1d. s8
+needs none: the ea2 bench writes its voltage (XM9's source, a named net in
+the drawn cell), so its elements are read directly, and Cc is read at both
+places (C_c from the gate, C_c8 from s8): the same reading serves ea2 with
+Cc on the gate (405c563) and through XM9. The
 FFC's C_f then reads 2.02 pF at tt (2.0 pF drawn) and C_o 0.40 pF (0.40 pF).
 tests/test_model.py writes each block's tables from known elements with this
 solver and checks that reading them gives those elements back.
@@ -136,6 +142,117 @@ bench prints six digits, 10 uV, which is the resolution of that comparison.
 The output error is small at every corner (largest |VOUT - 1.2 V| 0.056 %,
 ff_hot, mostly ea1's offset of -0.33 mV there); the model's split prints it
 as ratio_err_pct, offset_10m_mv and loadreg_model_mv.
+
+## Levers
+
+What would take VIN's ripple off VOUT above the loop's crossover (0.5 to
+0.8 MHz), ranked in the model (model/levers.py; the bench prints each
+figure as lever_<name>_<figure>). Each lever is the model at that corner
+and 10 mA with one element changed; everything else is what the block
+benches read. The model's AC parameters come from the block benches at the
+psr bench's 10 mA point only, so there is no 0.1 mA table: that needs the
+model benches run again at the 0.1 mA operating point.
+
+The mechanism (review R4-3). Above f_u the loop no longer holds the gate:
+the gate follows VIN (M7's mirror and the pass's C_gs tie it there), and
+while the gate follows VIN exactly the pass's V_SG does not move and VOUT is
+quiet. Cc (16 pF, gate to VOUT) ties the gate to VOUT instead: it divides
+the gate between VIN and VOUT, V_SG moves, and g_mp (87 mS) pushes VOUT
+after VIN. In the closed form this is the native a2 = g_mp C_m (Cc + C_gd),
+17 times the pass's own C_gd term (model/closed_form.py).
+
+Table: `signoff sim signoff/napreg.toml model --corner tt --samples 0 -j 1`
+at commit c4b1d98, drawn cells extracted (ea1, ea2 as drawn in 405c563 with
+Cc on the gate, FFC, divider), the rest schematic; VOUT/VIN in dB, the peak
+over 10 Hz - 10 MHz (100 points a decade) and where; f_u and the phase
+margin of the model's loop gain at 10 mA, opened at ea1's pair gate (the
+pair senses a driven test node in place of fb, fb keeps all its elements:
+a gate input, so the opening changes no load; T = -v_fb). The stab bench
+(transistors, same CI on 405c563) gives 68.8 deg at tt, 10 mA, the model
+69.1 deg.
+
+| lever | 100 kHz (dB) | 1 MHz (dB) | peak (dB) at (kHz) | f_u (MHz) | phase margin (deg) |
+|---|---|---|---|---|---|
+| built | -54.04 | -5.51 | +0.26 at 10000 | 0.643 | 69.1 |
+| cbuf_ideal | -44.96 | -13.66 | -13.10 at 1318 | 0.643 | 69.2 |
+| cbuf_a | -45.24 | -14.60 | -14.25 at 1288 | 0.613 | 71.9 |
+| cbuf_b | -45.25 | -13.62 | -12.94 at 1413 | 0.627 | 70.4 |
+| cc_half | -50.15 | -9.86 | +0.13 at 10000 | 0.658 | 75.5 |
+| cm_x0p7 | -53.92 | -5.33 | +0.95 at 2455 | 0.886 | 61.5 |
+| cm_x1p5 | -47.30 | -6.12 | +0.24 at 10000 | 0.438 | 75.6 |
+| pass_gds | -54.10 | -5.61 | +0.26 at 10000 | 0.643 | 69.2 |
+| pass_long | -53.02 | -4.58 | +0.56 at 3548 | 0.641 | 67.5 |
+| dec_50p | -54.04 | -5.49 | +0.32 at 10000 | 0.643 | 69.0 |
+| dec_100p | -54.04 | -5.47 | +0.37 at 9333 | 0.644 | 69.0 |
+| ffc_off | -43.95 | -7.26 | +0.27 at 10000 | 0.643 | 69.1 |
+| ffc_gmf3_0 | -43.97 | -6.84 | +0.23 at 10000 | 0.643 | 69.1 |
+| ffc_k_x0p5 | -48.85 | -6.63 | +0.27 at 10000 | 0.646 | 70.2 |
+| ffc_k_x2 | -43.95 | -3.28 | +0.32 at 2630 | 0.633 | 67.2 |
+| cbuf_ideal_ffc_off | -60.14 | -28.47 | -22.98 at 3548 | 0.643 | 69.2 |
+| cbuf_b_ffc_off | -58.98 | -24.92 | -16.91 at 5248 | 0.627 | 70.4 |
+| cbuf_ideal_ffc_k | -61.04 | -27.71 | -22.29 at 2884 | 0.648 | 71.5 |
+| cbuf_b_ffc_k | -60.58 | -23.96 | -16.68 at 4898 | 0.631 | 72.6 |
+
+Lever settings: cbuf_ideal Cc through an ideal current buffer (Cc from
+VOUT to a node at ground, its current s Cc v_out into the gate); cbuf_a and
+cbuf_b Cc from VOUT to s8 with XM9 8u/1u ng=4 (g_m9 + g_mb9 214 uS, C_s8
+21 fF) and 32u/0.5u ng=8 (473 uS, 33 fF), read from a scratch op of the
+XM8-XM9 stack at the regulator's nb, nc and gate voltages (tt, schematic,
+19.5 uA, no layout), g_ds9 set so the stack's output conductance is the
+g_o2g the ea2 bench read; cc_half Cc x 0.5; cm_x0p7 / cm_x1p5 Cm x 0.7 /
+x 1.5; pass_gds the pass's g_ds / 10 alone, pass_long g_ds / 10 as a device
+3 x longer and 3 x wider (same W/L, g_m kept): gate area x 9 (C_gs, C_mp),
+edges x 3 (C_gd, C_ds); dec_50p / dec_100p +50 / +100 pF on VOUT in the
+macro, 0.033 / 0.066 mm2 of cap_cmim at 1.5 fF/um2 (Cc's density as read);
+ffc_off the FFC's output on AC ground; ffc_gmf3_0 its Mp3 at zero;
+ffc_k_x0p5 / ffc_k_x2 the FFC's k (k = C_f g_mf3 C_o / (G_p1 G_d3),
+2.51e-19 A s^2/V as read at tt) x 0.5 / x 2 by C_o; cbuf_*_ffc_off the
+buffered forms with the FFC off; cbuf_*_ffc_k with the k (by C_o, in steps
+of 0.01) that makes VOUT/VIN at 100 kHz smallest: x 0.07 (ideal buffer),
+x 0.10 (cbuf_b) of the k as built.
+
+What the table says, at tt and 10 mA:
+
+1. The current buffer is the lever: at 1 MHz -13.6 to -14.6 dB against
+   -5.5 dB as built, the peak from +0.26 dB (10 MHz, the band's edge) to
+   -12.9 to -14.2 dB (1.3 to 1.4 MHz), with f_u and the margin as built
+   (0.61 to 0.64 MHz, 69 to 72 deg): Cc's current still closes the inner
+   loop (it stays in b2 and b3), it no longer ties the gate to VOUT. The
+   first transistor run of the draft (tt, schematic) gave psr_1m -14 dB
+   and 100 kHz -45 dB with the FFC, -59 dB without it: the model gives
+   -13.6 / -45.2 / -59.0 dB (cbuf_b).
+2. With the buffer the FFC as built costs rejection everywhere above
+   10 kHz: 14 dB at 100 kHz (-59.0 off, -45.2 on) and 11 dB at 1 MHz
+   (-24.9 off, -13.6 on); the peak is the FFC's (-16.9 dB off, -12.9 on).
+   Why: the FFC injects -w^2 k v_in into fb, tuned against the native
+   s^2 term g_mp C_m (Cc + C_gd); the buffer takes Cc out of that term, so
+   the native term at 100 kHz is 15 dB smaller and no longer s^2: its
+   phase is -150 deg where the FFC's part of VOUT is at -27 deg (123 deg
+   apart, not 180). Scaling k alone gets at best 1.6 dB (cbuf_b, k x 0.10:
+   -60.6 dB against -59.0 off) and 0.9 dB with the ideal buffer. So with
+   the buffer the row ffc_gain_100k (>= 3 dB) is not reachable by k
+   alone in the model at tt; the FFC's phase at 100 kHz (its roll-off, or
+   a first-order part) has to change with it, or the FFC comes out.
+3. Cc halved: 1 MHz -9.9 dB (4.4 dB better) but 100 kHz 3.9 dB worse
+   (-50.2) and the peak unchanged at the band's edge; margin 75 deg.
+4. f_u: Cm x 0.7 moves f_u to 0.89 MHz but 1 MHz only to -5.3 dB and the
+   peak up to +0.95 dB (margin 61.5 deg); Cm x 1.5 costs 6.7 dB at 100 kHz.
+   Moving f_u does not reach the path: above f_u it is Cc, not the loop.
+5. The pass's length: its g_ds is not the path (g_ds / 10: 0.1 dB); a
+   longer device's larger C_gs and channel share make it worse (1 MHz
+   -4.6 dB, 100 kHz 1 dB worse).
+6. Decoupling in the macro does nothing here: VOUT is held to the gate by
+   g_mp (87 mS), and a capacitor only competes with that once w C >> g_mp,
+   14 nF at 1 MHz. +100 pF (0.066 mm2): 1 MHz -5.47 dB against -5.51.
+7. The FFC as built: at 1 MHz it costs 1.7 dB (-7.3 off, -5.5 on), k x 2
+   makes it -3.3 dB, k x 0.5 halves its 100 kHz gain (-48.9 dB).
+
+With the buffer, what is left at 1 MHz (model, cbuf_b with the FFC off,
+parameters of CI on 405c563 at tt, a scratch run): the pass's own C_gd
+(without it -29.4 dB against -24.9) and the bias lines' ripple on nb and nc
+(with quiet lines -30.6 dB). s8 follows XM9's gate nc, so nc's ripple
+reaches VOUT through Cc in the buffered form: the nodal model keeps it,
+the closed form does not.
 
 ## What building it showed
 
