@@ -82,6 +82,7 @@ def with_buffer(p, name):
             # of Cc (both places) through the ideal buffer
             a["g_o2g"] += a["g_ds9"] * a["g_ds8"] / (a["g_m9"] + a["g_mb9"] + a["g_ds9"] + a["g_ds8"])
             a["C_c"] += a["C_c8"]
+            a["C_g2g"] += a["C_gd9"]
         a["cc_form"] = "ideal"
         return q
     _, g9, c8 = BUFFERS[name]
@@ -92,7 +93,10 @@ def with_buffer(p, name):
         a["g_o2g"] = 0.0
         a["C_c8"] = 0.0
     a["cc_form"] = "s8"
-    a["g_m9"], a["g_mb9"], a["C_s8"] = g9, 0.0, c8
+    # the scratch op's C_s8 is all of s8's capacitance with nc held (C_gs9 in
+    # it); XM9's C_gd9 stays as read (zero from a lumped file)
+    a["g_m9"], a["g_mb9"], a["C_s8"], a["C_gs9"] = g9, 0.0, c8, 0.0
+    a.setdefault("C_gd9", 0.0)
     a["C_c8"] += a["C_c"]
     a["C_c"] = 0.0
     return q

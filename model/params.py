@@ -149,23 +149,30 @@ def ea2_params(folder):
     # d5: (G_6 + g_ds5 + s (C_d5 + C_gd5)) v_d5 = -(g_m5 - s C_gd5) v_n1
     p["C_d5"] = d.c(-(p["g_m5"] - d.s * p["C_gd5"]) / h_n1, F_HI) - p["C_gd5"]  # M6, M7 gates: d5 to VIN
     # s8. With the gate held, XM9 draws i9 = g_m9 v_nc - G9 v_s8 from the gate
-    # (G9 = g_m9 + g_mb9 + g_ds9), and s8's KCL is i9 + s C_c8 (v_out - v_s8)
-    # = (g_ds8 + s C_s8) v_s8 + g_msk v_nb. Each drive's gate current is -i9 plus
-    # what reaches the gate directly.
+    # (G9 = g_m9 + g_mb9 + g_ds9); XM9's C_gs9 (nc - s8) and C_gd9 (nc - gate)
+    # are elements too. s8's KCL: i9 + s C_c8 (v_out - v_s8) + s C_gs9 (v_nc -
+    # v_s8) = (g_ds8 + s C_s8) v_s8 + g_msk v_nb. Each drive's gate current is
+    # -i9 plus what reaches the gate directly.
     s8 = {k: d(k, "s8") for k in ("vvin", "vnb", "vnc", "vout", "vg")}
-    # nb drive: -i9 = G9 v_s8 is the gate's current (nothing else of nb's reaches the gate)
+    # nb drive: -i9 = G9 v_s8 is the gate's current (nothing else of nb's
+    # reaches the gate), and s C_gs9 v_s8 nc's
     p["G_9"] = d.lo(d("vnb", "gate") / s8["vnb"]).real
-    # nc drive: s8's own admittance (less G9): y8 = g_ds8 + s (C_s8 + C_c8) = i9 / v_s8
-    y8 = -d("vnc", "gate") / s8["vnc"]
+    p["C_gs9"] = d.c(d("vnb", "nc") / s8["vnb"])                 # XM9's gate-source
+    # gate drive: nc takes s C_gd9 v_gate + s C_gs9 v_s8
+    p["C_gd9"] = d.c(d("vg", "nc") - d.s * p["C_gs9"] * s8["vg"])  # XM9's gate-drain
+    # nc drive: i9 = -(gate's current - s C_gd9); s8's admittance with its
+    # neighbours held, less G9: y8 = g_ds8 + s (C_s8 + C_c8 + C_gs9)
+    i9_nc = -(d("vnc", "gate") - d.s * p["C_gd9"])
+    y8 = (i9_nc + d.s * p["C_gs9"]) / s8["vnc"]
     p["g_ds8"] = d.lo(y8).real                                   # XM8's drain, s8 to ground
-    p["g_m9"] = d.lo(-d("vnc", "gate") + p["G_9"] * s8["vnc"]).real  # XM9: per volt of nc
+    p["g_m9"] = d.lo(i9_nc + p["G_9"] * s8["vnc"]).real          # XM9: per volt of nc
     # gate drive: i9 = g_ds9 - G9 v_s8 = y8 v_s8
     p["g_ds9"] = d.lo((p["G_9"] + y8) * s8["vg"]).real           # XM9's drain, gate to s8
     p["g_mb9"] = p["G_9"] - p["g_m9"] - p["g_ds9"]               # XM9's body (source above VSS)
     # VOUT drive: s C_c8 = (G9 + y8) v_s8; the gate takes s C_c v_out + G9 v_s8
     p["C_c8"] = d.c((p["G_9"] + y8) * s8["vout"])                # Cc through XM9: VOUT to s8
     p["C_c"] = d.c(d("vout", "gate") - p["G_9"] * s8["vout"])    # gate to VOUT
-    p["C_s8"] = d.c(y8, F_HI) - p["C_c8"]                        # s8 to ground
+    p["C_s8"] = d.c(y8, F_HI) - p["C_c8"] - p["C_gs9"]           # s8 to ground
     p["g_msk"] = -d.lo((p["G_9"] + y8) * s8["vnb"]).real         # XM8: s8 sink per volt of nb
     via_d5 = p["g_m7"] * (1 - h_vin)                             # VIN -> gate through M7's V_SG
     via_s8 = p["G_9"] * s8["vvin"]                               # VIN -> gate through s8 (~0)
@@ -173,11 +180,13 @@ def ea2_params(folder):
     i9_g = p["g_ds9"] - p["G_9"] * s8["vg"]                      # XM9's current per volt of the gate
     p["g_o2g"] = -d.lo(d("vg", "gate") + i9_g).real - p["g_o2v"]  # gate to ground besides XM9
     p["C_g2v"] = d.c(d("vvin", "gate") - via_d5 - via_s8)        # gate to VIN (M7 drain in its well)
-    p["C_g2g"] = -d.c(d("vg", "gate") + i9_g) - p["C_c"] - p["C_g2v"]  # gate to ground
+    p["C_g2g"] = (-d.c(d("vg", "gate") + i9_g) - p["C_c"] - p["C_g2v"]
+                  - p["C_gd9"])                                  # gate to ground
     p["g_mnc"] = -d.lo(d("vnc", "gate")).real                    # the sink's current per volt of nc
     p["C_n1"] = -d.c(d("vn1", "n1") + d.s * p["C_gd5"] * (1 - h_n1))  # M5's C_gs: n1 to ground
     p["C_nb"] = -d.c(d("vnb", "nb"))                             # sink gates on nb
-    p["C_nc"] = -d.c(d("vnc", "nc"))                             # cascode gates on nc
+    # cascode gates on nc, less XM9's C_gs9 and C_gd9 (elements of their own)
+    p["C_nc"] = -d.c(d("vnc", "nc") + d.s * p["C_gs9"] * (1 - s8["vnc"])) - p["C_gd9"]
     return p, d
 
 
@@ -426,10 +435,11 @@ SCHEMA = {
     "dc": ["beta", "vref", "fb_10m", "fb_0m1", "gate_10m", "gate_0m1", "n1_10m", "n1_0m1",
            "i_div"],
 }
+EA2_S8 = ["g_m9", "g_mb9", "g_ds9", "g_ds8", "C_s8", "C_c8", "C_gs9", "C_gd9"]
 # parameters that a working circuit has positive (a sign slip or a dead block
 # shows here first)
 POSITIVE = ["pass.g_mp", "pass.C_gs", "pass.C_gd", "pass.g_ds", "ea2.g_m7", "ea2.g_m5",
-            "ea2.C_c", "ea1.g_m1", "ea1.g_m3", "ea1.C_m", "ffc.g_mf3", "ffc.C_f", "ffc.C_o",
+            "ea1.g_m1", "ea1.g_m3", "ea1.C_m", "ffc.g_mf3", "ffc.C_f", "ffc.C_o",
             "ffc.G_p1", "ffc.G_f4", "div.R_f1", "div.R_f2", "bias.g_nb_nb", "bias.g_pb_pb",
             "bench.C_L", "dc.beta"]
 
@@ -454,6 +464,23 @@ def validate(p):
         block, n = key.split(".")
         if p[block][n] <= 0:
             raise ParamError(f"parameters: {key} = {p[block][n]!r}, not positive")
+    # ea2's sink as drawn (s8): all of its elements or none (files before it)
+    a = p["ea2"]
+    if any(k in a for k in EA2_S8):
+        for k in EA2_S8:
+            if k not in a:
+                raise ParamError(f"parameters: ea2.{k} missing (ea2 has s8's other elements)")
+            _finite(a[k], f"ea2.{k}")
+        if a["g_m9"] <= 0:
+            raise ParamError(f"parameters: ea2.g_m9 = {a['g_m9']!r}, not positive")
+    # Cc is where the netlist has it: one place reads ~16 pF, the other its
+    # parasitic (zero within the reading's noise, under 1 fF either way)
+    places = [k for k in ("C_c", "C_c8") if k in a]
+    for k in places:
+        if a[k] < -1e-15:
+            raise ParamError(f"parameters: ea2.{k} = {a[k]!r}, negative")
+    if sum(a[k] for k in places) <= 1e-12:
+        raise ParamError("parameters: ea2 has no Cc (C_c + C_c8 under 1 pF)")
     nz = p.get("noise")
     if not isinstance(nz, dict) or "freq" not in nz:
         raise ParamError("parameters: no noise densities")

@@ -36,8 +36,8 @@ from model.params import BIAS_COLS, DIV_NODES, LINES, PGC_COLS, PGC_ROWS
 
 NODES = ["vref", "pb", "nb", "nc", "n1d", "n1", "d5", "gate", "vout", "pgtap", "fb", "gp", "d3"]
 # ea2's sink and Cc, three forms: "s8" (the sink as drawn: XM8 under the
-# cascode XM9, whose source s8 is a node with g_m9, g_mb9, g_ds9, XM8's g_ds8
-# and C_s8; Cc read at both places, C_c from the gate to VOUT and C_c8 from
+# cascode XM9, whose source s8 is a node with g_m9, g_mb9, g_ds9, C_gs9, C_gd9,
+# XM8's g_ds8 and C_s8; Cc read at both places, C_c from the gate to VOUT and C_c8 from
 # VOUT to s8, whose current XM9 carries into the gate: a current buffer);
 # "gate" (the sink lumped at the gate, g_o2g, g_msk, g_mnc; Cc from the gate
 # to VOUT: the parameter files before s8 was read); "ideal" (the lumped sink,
@@ -146,6 +146,8 @@ def stamp_ea2(c, p):
         c.vccs("gnd", "s8", "nb", "gnd", a["g_msk"])    # XM8's current follows nb
         c.capacitor("s8", "gnd", a["C_s8"])             # XM9's source, XM8's drain, Cc's plate
         c.capacitor("s8", "vout", a["C_c8"])            # Cc through XM9: VOUT to s8
+        c.capacitor("nc", "s8", a["C_gs9"])             # XM9's C_gs: s8 follows nc
+        c.capacitor("nc", "gate", a["C_gd9"])           # XM9's C_gd
         c.capacitor("gate", "vout", a["C_c"])           # gate to VOUT (Cc where drawn so)
         c.conductance("gate", "gnd", a["g_o2g"])        # the gate's rest to ground
     else:

@@ -177,10 +177,9 @@ def test_read_pass(tmp_path):
 def ea2_s8(cc_on_s8):
     """P's ea2 with the sink drawn out (s8), Cc on s8 or on the gate."""
     a = dict(P["ea2"], g_m9=300e-6, g_mb9=55e-6, g_ds9=3.1e-6, g_ds8=2.2e-6, C_s8=61e-15,
-             g_o2g=1.3e-9)
+             g_o2g=1.3e-9, C_gs9=47e-15, C_gd9=6.5e-15)
     a["C_c8"], a["C_c"] = (16.04e-12, 0.07e-12) if cc_on_s8 else (0.0, 16.04e-12)
-    del a["g_mnc"]
-    return a
+    return a      # g_mnc stays in the file; the s8 form has XM9's g_m9 v_nc instead
 
 
 @pytest.mark.parametrize("cc_on_s8", [False, True])
@@ -197,7 +196,7 @@ def test_read_ea2(tmp_path, cc_on_s8):
     check_same(got, p["ea2"], ["g_m7", "G_6", "g_ds5", "g_m5", "C_gd5", "C_d5", "g_o2v",
                                "g_m9", "g_ds9", "g_ds8", "g_msk", "C_n1", "C_nb", "C_nc"],
                rel=1e-5)
-    for k in ("g_mb9", "C_s8", "g_o2g"):
+    for k in ("g_mb9", "C_s8", "g_o2g", "C_gs9", "C_gd9", "C_g2g"):
         assert got[k] == pytest.approx(p["ea2"][k], rel=1e-3), k
     for k in ("C_c", "C_c8"):
         assert got[k] == pytest.approx(p["ea2"][k], rel=1e-4, abs=1e-17), k
@@ -208,7 +207,8 @@ def test_s8_form_is_the_lumped_sink_with_cc_on_the_gate():
     a = ea2_s8(False)
     lumped = dict(a, g_mnc=0.0, g_o2g=a["g_o2g"] + a["g_ds9"] * a["g_ds8"] / (
         a["g_m9"] + a["g_mb9"] + a["g_ds9"] + a["g_ds8"]))
-    for k in ("g_m9", "g_mb9", "g_ds9", "g_ds8", "C_s8", "C_c8"):
+    lumped["C_g2g"] += a["C_gd9"]
+    for k in ("g_m9", "g_mb9", "g_ds9", "g_ds8", "C_s8", "C_c8", "C_gs9", "C_gd9"):
         del lumped[k]
     p1, p2 = copy.deepcopy(P), copy.deepcopy(P)
     p1["ea2"], p2["ea2"] = a, lumped
@@ -408,6 +408,11 @@ def test_params_file_round_trip(tmp_path):
     path = tmp_path / "p.json"
     params.save(valid_params(), str(path))
     assert params.load(str(path))["pass"]["g_mp"] == P["pass"]["g_mp"]
+    # with s8 read and Cc through XM9 (C_c a parasitic's reading, a hair under 0)
+    p = valid_params()
+    p["ea2"] = dict(ea2_s8(True), C_c=-1.1e-18)
+    params.save(p, str(path))
+    assert params.load(str(path))["ea2"]["C_c8"] == 16.04e-12
 
 
 def test_params_file_missing(tmp_path):
@@ -433,6 +438,11 @@ def test_params_file_garbled(tmp_path, text):
     lambda p: p["bias"].pop("g_nb_pb"),
     lambda p: p["noise"].update(div_fb=[1e-12]),
     lambda p: p["noise"].update(div_fb=[1e-12, -1e-12]),
+    lambda p: p["ea2"].update(C_c=0.5e-12),                      # no Cc anywhere
+    lambda p: p["ea2"].update(C_c=-16e-12),
+    lambda p: p["ea2"].update(g_m9=300e-6),                      # s8 half there
+    lambda p: p["ea2"].update(ea2_s8(True), C_c=-2e-15),         # below a parasitic's noise
+    lambda p: p["ea2"].update(ea2_s8(True), g_m9=0.0),
 ])
 def test_params_file_bad_value(tmp_path, edit):
     p = valid_params()
