@@ -193,6 +193,13 @@ a gate input, so the opening changes no load; T = -v_fb). The stab bench
 | cbuf_ideal_ffc_k | -61.04 | -27.71 | -22.29 at 2884 | 0.648 | 71.5 |
 | cbuf_b_ffc_k | -60.58 | -23.96 | -16.68 at 4898 | 0.631 | 72.6 |
 
+The same command at d7f9ccc (ea2's s8 read as drawn, so cbuf_a and cbuf_b
+keep XM9's g_ds9, C_gd9 and XM8's g_ds8 as read) moves the buffered rows by
+up to 0.24 dB at 1 MHz and 0.8 dB in the peak (cbuf_b with the FFC off:
+-16.1 dB, now at 10 MHz), the others by 0.01 dB; the rows model_psr,
+model_psr_curve, model_vout and model_noise read 0.075 dB, 0.123 dB,
+7.7e-5 % and 0.039 dB there (0.076, 0.124, 7.7e-5, 0.039 at c4b1d98).
+
 Lever settings: cbuf_ideal Cc through an ideal current buffer (Cc from
 VOUT to a node at ground, its current s Cc v_out into the gate); cbuf_a and
 cbuf_b Cc from VOUT to s8 with XM9 8u/1u ng=4 (g_m9 + g_mb9 214 uS, C_s8
@@ -253,6 +260,72 @@ parameters of CI on 405c563 at tt, a scratch run): the pass's own C_gd
 (with quiet lines -30.6 dB). s8 follows XM9's gate nc, so nc's ripple
 reaches VOUT through Cc in the buffered form: the nodal model keeps it,
 the closed form does not.
+
+### The model on Cc through XM9 (issue 13, sizes of NOTE_SIZES)
+
+ea2 is now read as drawn: s8 (XM9's source, XM8's drain) is a node with
+g_m9, g_mb9, g_ds9, XM9's C_gs9 (nc - s8) and C_gd9 (nc - gate), XM8's g_ds8
+and g_msk, and C_s8; Cc is read at both places (C_c gate to VOUT, C_c8 VOUT
+to s8), so one reading serves both netlists (on the ea2 of 405c563 C_c8
+reads 0). The closed form carries the buffered Cc as C_b (closed_form.py).
+
+Runs: `signoff sim signoff/napreg.toml model --corner C --schematic
+--samples 0 -j 1` at commit d7f9ccc, with the sizes of NOTE_SIZES copied in
+for these runs only (spice/napreg_ea2.sp: Cc 8 pF VOUT to s8, XM9 32u/0.5u
+ng=8; napreg_ea1.sp: Cm 12 pF; napreg_ffc.sp: C_o 40 fF; benches/psr.sp and
+noise.sp with the operating points' load BL), every cell schematic, 10 mA.
+
+| corner | PSR 100 kHz model / transistors (dB) | psr_err_db | curve error 10 kHz-10 MHz (dB, deg) | FFC off, model / transistors (dB) | 1 MHz model / transistors (dB) | noise model / .noise (uVrms), vn_err_db | f_u (MHz), margin (deg), model | peak, model (dB at kHz) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -62.67 / -62.66 | 0.011 | 0.28, 1.0 | -61.71 / -61.66 | -25.85 / -25.76 | 76.6 / 76.8, 0.022 | 0.867, 74.8 | -13.7 at 10000 |
+| ss_cold | -55.89 / -55.80 | 0.086 | 0.25, 1.7 | -54.23 / -54.07 | -18.77 / -18.53 | 68.2 / 68.5, 0.033 | 0.752, 74.2 | -10.5 at 4786 |
+| ff_hot | -66.13 / -65.96 | 0.17 | 0.22, 1.5 | -63.15 / -63.14 | -26.55 / -26.49 | 82.7 / 82.9, 0.020 | 1.037, 74.3 | -13.0 at 10000 |
+
+Lever table at tt on these sizes (same run). "built" is now the buffered
+circuit; cbuf_a / cbuf_b put the scratch op's XM9 (g_m9, C_s8 of the Levers
+text, C_gs9 folded into C_s8) in place of the one read, cbuf_ideal lumps the
+sink again and takes Cc through an ideal buffer; k is the FFC's as built
+(C_o 40 fF: 2.56e-20 A s^2/V):
+
+| lever | 100 kHz (dB) | 1 MHz (dB) | peak (dB) at (kHz) | f_u (MHz) | phase margin (deg) |
+|---|---|---|---|---|---|
+| built | -62.67 | -25.85 | -13.74 at 10000 | 0.867 | 74.8 |
+| cbuf_ideal | -62.57 | -27.84 | -17.87 at 10000 | 0.879 | 74.4 |
+| cbuf_a | -62.93 | -25.66 | -12.53 at 10000 | 0.856 | 75.5 |
+| cbuf_b | -62.68 | -25.57 | -12.33 at 10000 | 0.868 | 74.9 |
+| cc_half | -62.64 | -27.17 | -11.98 at 10000 | 0.887 | 79.0 |
+| cm_x0p7 | -64.41 | -26.36 | -13.54 at 10000 | 1.202 | 69.2 |
+| cm_x1p5 | -59.87 | -25.67 | -13.90 at 10000 | 0.589 | 79.6 |
+| pass_gds | -62.61 | -26.09 | -14.10 at 10000 | 0.867 | 74.9 |
+| pass_long | -61.48 | -20.87 | -5.65 at 10000 | 0.866 | 72.5 |
+| dec_50p | -62.67 | -25.85 | -13.43 at 10000 | 0.868 | 74.8 |
+| dec_100p | -62.67 | -25.85 | -13.11 at 10000 | 0.868 | 74.8 |
+| ffc_off | -61.71 | -27.74 | -13.85 at 10000 | 0.867 | 74.8 |
+| ffc_gmf3_0 | -61.56 | -27.69 | -13.85 at 10000 | 0.867 | 74.8 |
+| ffc_k_x0p5 | -62.89 | -27.01 | -13.79 at 10000 | 0.867 | 75.0 |
+| ffc_k_x2 | -59.35 | -23.28 | -13.66 at 10000 | 0.867 | 74.5 |
+| cbuf_ideal_ffc_off | -62.31 | -30.08 | -17.99 at 10000 | 0.879 | 74.4 |
+| cbuf_b_ffc_off | -61.66 | -27.45 | -12.41 at 10000 | 0.868 | 74.9 |
+| cbuf_ideal_ffc_k | -63.23 | -29.23 | -17.92 at 10000 | 0.879 | 74.6 |
+| cbuf_b_ffc_k | -62.98 | -26.30 | -12.35 at 10000 | 0.868 | 75.0 |
+
+What it says:
+- The FFC gives little at 100 kHz on these sizes: model FFC off against on
+  0.96 dB at tt, 1.65 dB at ss_cold, 2.98 dB at ff_hot (transistors: 1.00,
+  1.73, 2.82 dB). The best k alone (C_o scaled in steps of 0.01) gives
+  1.27 dB at tt (k x 0.69), 1.76 dB at ss_cold (x 1.44) and 3.2 dB at ff_hot
+  (x 1.27): the row ffc_gain_100k (>= 3 dB) is out of reach at tt and
+  ss_cold by k alone, for the reason in the Levers text (the native term
+  left is a1's and a0's, not s^2).
+- At 1 MHz what is left at tt (scratch on this run's parameters, FFC off,
+  -27.7 dB): the pass's own C_gd (without it -33.7 dB), then the ripple of
+  the bias lines nc (quiet: -29.6 dB; s8 follows nc through C_gs9 and Cc
+  carries it to VOUT) and nb (-29.4 dB). The pass's length is the worst
+  lever here (pass_long: 1 MHz -20.9 dB, peak -5.7 dB): a longer device's
+  larger C_gd.
+- Cm x 0.7 moves f_u to 1.2 MHz at 69 deg and gains 1.7 dB at 100 kHz and
+  0.5 dB at 1 MHz; Cc halved gains 1.3 dB at 1 MHz and costs 1.8 dB of the
+  peak; decoupling stays without effect.
 
 ## What building it showed
 
