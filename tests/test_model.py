@@ -548,7 +548,8 @@ def test_loop_gain_closes_to_the_regulator():
         v = c.solve()
         assert v["fbx"] - v["fb"] == pytest.approx(1.0, rel=1e-6)
         assert -v["fb"] == pytest.approx(ti / (1 + ti), rel=1e-4)
-    fu, pm = regulator.crossover(levers.grid(1e3, 1e8, 50), regulator.loop_gain(P, levers.grid(1e3, 1e8, 50)))
+    fl = levers.grid(1e3, 1e8, 50)
+    fu, pm = regulator.crossover(fl, regulator.loop_gain(P, fl))
     assert 0.2e6 < fu < 2e6 and 45 < pm < 90
 
 
@@ -583,6 +584,7 @@ def test_lever_table_names_and_built_row():
     built = db(regulator.psr(P, [1e5, 1e6]))
     assert lines["lever_built_100k_db"] == pytest.approx(built[0], abs=1e-9)
     assert lines["lever_built_1m_db"] == pytest.approx(built[1], abs=1e-9)
-    assert lines["lever_ffc_off_100k_db"] == pytest.approx(db(regulator.psr(P, [1e5], "off")[0]), abs=1e-9)
+    off = db(regulator.psr(P, [1e5], "off")[0])
+    assert lines["lever_ffc_off_100k_db"] == pytest.approx(off, abs=1e-9)
     # 50 pF of MIM at 1.5 fF/um2: about 0.033 mm2
     assert lines["lever_dec_50p_mim_mm2"] == pytest.approx(0.0333, rel=0.02)
