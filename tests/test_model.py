@@ -174,16 +174,46 @@ def test_read_pass(tmp_path):
     assert got["C_og"] == pytest.approx(p["pass"]["C_og"], rel=1e-3)
 
 
-def test_read_ea2(tmp_path):
+def ea2_s8(cc_on_s8):
+    """P's ea2 with the sink drawn out (s8), Cc on s8 or on the gate."""
+    a = dict(P["ea2"], g_m9=300e-6, g_mb9=55e-6, g_ds9=3.1e-6, g_ds8=2.2e-6, C_s8=61e-15,
+             g_o2g=1.3e-9, C_gs9=47e-15, C_gd9=6.5e-15)
+    a["C_c8"], a["C_c"] = (16.04e-12, 0.07e-12) if cc_on_s8 else (0.0, 16.04e-12)
+    return a      # g_mnc stays in the file; the s8 form has XM9's g_m9 v_nc instead
+
+
+@pytest.mark.parametrize("cc_on_s8", [False, True])
+def test_read_ea2(tmp_path, cc_on_s8):
+    """ea2 with s8 read: Cc from the gate to VOUT (as drawn in 405c563) or from
+    VOUT to s8 (through XM9): the same reading gives either back."""
     p = copy.deepcopy(P)
+    p["ea2"] = ea2_s8(cc_on_s8)
     make_tables(tmp_path, "ea2", lambda c: regulator.stamp_ea2(c, p),
-                ["vin", "nb", "nc", "n1", "vout", "gate"], ["d5"],
+                ["vin", "nb", "nc", "n1", "vout", "gate"], ["d5", "s8"],
                 {"vin": "vvin", "nb": "vnb", "nc": "vnc", "n1": "vn1", "vout": "vout",
                  "gate": "vg"})
     got, _ = params.ea2_params(str(tmp_path))
-    check_same(got, p["ea2"], ["g_m7", "G_6", "g_ds5", "g_m5", "C_gd5", "C_d5", "g_o2v", "C_c",
-                               "g_msk", "g_mnc", "C_n1", "C_nb", "C_nc"])
-    assert got["g_o2g"] == pytest.approx(p["ea2"]["g_o2g"], rel=1e-4)
+    check_same(got, p["ea2"], ["g_m7", "G_6", "g_ds5", "g_m5", "C_gd5", "C_d5", "g_o2v",
+                               "g_m9", "g_ds9", "g_ds8", "g_msk", "C_n1", "C_nb", "C_nc"],
+               rel=1e-5)
+    for k in ("g_mb9", "C_s8", "g_o2g", "C_gs9", "C_gd9", "C_g2g"):
+        assert got[k] == pytest.approx(p["ea2"][k], rel=1e-3), k
+    for k in ("C_c", "C_c8"):
+        assert got[k] == pytest.approx(p["ea2"][k], rel=1e-4, abs=1e-17), k
+
+
+def test_s8_form_is_the_lumped_sink_with_cc_on_the_gate():
+    """Cc on the gate and a stiff cascode: the s8 form gives the lumped form's PSR."""
+    a = ea2_s8(False)
+    lumped = dict(a, g_mnc=0.0, g_o2g=a["g_o2g"] + a["g_ds9"] * a["g_ds8"] / (
+        a["g_m9"] + a["g_mb9"] + a["g_ds9"] + a["g_ds8"]))
+    lumped["C_g2g"] += a["C_gd9"]
+    for k in ("g_m9", "g_mb9", "g_ds9", "g_ds8", "C_s8", "C_c8", "C_gs9", "C_gd9"):
+        del lumped[k]
+    p1, p2 = copy.deepcopy(P), copy.deepcopy(P)
+    p1["ea2"], p2["ea2"] = a, lumped
+    f = [1e3, 1e5, 1e6]
+    assert np.all(abs(db(regulator.psr(p1, f)) - db(regulator.psr(p2, f))) < 0.3)
 
 
 def test_read_ea1(tmp_path):
@@ -290,8 +320,16 @@ def test_psr_signs_and_ffc():
 def test_closed_form_exact_circuit():
     """Where its assumptions hold exactly (the three-node circuit of n1, the
     gate and VOUT, fb = beta0 v_out + R_p y_f v_in), the closed form's
-    dominant terms match the nodal solution within 0.5 dB and 3 degrees."""
-    c = closed_form.lump(P)
+    dominant terms match the nodal solution within 0.5 dB and 3 degrees; with
+    Cc on the gate (C_x) and with Cc through an ideal current buffer (C_b)."""
+    for buffered in (False, True):
+        c = closed_form.lump(P)
+        if buffered:
+            c["C_b"], c["C_x"] = c["C_x"] - P["pass"]["C_gd"], P["pass"]["C_gd"]
+        exact_circuit_check(c)
+
+
+def exact_circuit_check(c):
     r1 = c["R_p"] / c["beta0"]
     r2 = c["R_p"] / (1 - c["beta0"])
     f = np.logspace(2, 6, 17)
@@ -308,6 +346,8 @@ def test_closed_form_exact_circuit():
             n.vccs("gate", "vin", "vin", "gnd", c["y_2v"])
             n.capacitor("gate", "vin", c["C_gs"])
             n.capacitor("gate", "vout", c["C_x"])
+            n.capacitor("vout", "gnd", c["C_b"])            # an ideal buffer's Cc
+            n.vccs("gate", "gnd", "vout", "gnd", n.s * c["C_b"])
             n.vccs("vout", "vin", "vin", "gate", c["g_mp"])
             n.conductance("vout", "vin", c["g_ds"])
             n.capacitor("vout", "vin", c["C_ds"])
@@ -317,8 +357,8 @@ def test_closed_form_exact_circuit():
             if ffc:
                 n.vccs("fb", "gnd", "vin", "gnd", closed_form.y_ffc(c, n.s))
             h = n.solve()["vout"]
-            assert abs(db(h) - db(hc[i])) < 0.5, (ffc, fi)
-            assert abs(np.angle(h / hc[i], deg=True)) < 3, (ffc, fi)
+            assert abs(db(h) - db(hc[i])) < 0.5, (ffc, fi, c["C_b"])
+            assert abs(np.angle(h / hc[i], deg=True)) < 3, (ffc, fi, c["C_b"])
 
 
 def test_closed_form_against_model():
@@ -368,6 +408,11 @@ def test_params_file_round_trip(tmp_path):
     path = tmp_path / "p.json"
     params.save(valid_params(), str(path))
     assert params.load(str(path))["pass"]["g_mp"] == P["pass"]["g_mp"]
+    # with s8 read and Cc through XM9 (C_c a parasitic's reading, a hair under 0)
+    p = valid_params()
+    p["ea2"] = dict(ea2_s8(True), C_c=-1.1e-18)
+    params.save(p, str(path))
+    assert params.load(str(path))["ea2"]["C_c8"] == 16.04e-12
 
 
 def test_params_file_missing(tmp_path):
@@ -393,6 +438,11 @@ def test_params_file_garbled(tmp_path, text):
     lambda p: p["bias"].pop("g_nb_pb"),
     lambda p: p["noise"].update(div_fb=[1e-12]),
     lambda p: p["noise"].update(div_fb=[1e-12, -1e-12]),
+    lambda p: p["ea2"].update(C_c=0.5e-12),                      # no Cc anywhere
+    lambda p: p["ea2"].update(C_c=-16e-12),
+    lambda p: p["ea2"].update(g_m9=300e-6),                      # s8 half there
+    lambda p: p["ea2"].update(ea2_s8(True), C_c=-2e-15),         # below a parasitic's noise
+    lambda p: p["ea2"].update(ea2_s8(True), g_m9=0.0),
 ])
 def test_params_file_bad_value(tmp_path, edit):
     p = valid_params()
@@ -415,3 +465,126 @@ def test_bench_fails_outside_signoff(tmp_path):
 def test_missing_bench_table(tmp_path):
     with pytest.raises(params.ParamError):
         params.pass_params(str(tmp_path))
+
+
+# ------------------------------------------------------------------ the levers (model/levers.py)
+from model import levers  # noqa: E402
+
+
+def test_cc_form_gate_is_the_default():
+    """Naming the drawn form (Cc gate to VOUT) changes nothing."""
+    p = copy.deepcopy(P)
+    p["ea2"]["cc_form"] = "gate"
+    f = [1e4, 1e5, 1e6, 1e7]
+    assert np.allclose(regulator.psr(p, f), regulator.psr(P, f), rtol=1e-12)
+
+
+def test_buffer_stack_output_conductance():
+    """The s8 stack that with_buffer builds (XM9 over XM8) has the output
+    conductance the ea2 bench read as g_o2g, and a current into s8 reaches
+    the gate (the buffer's gain g_m9 / (g_m9 + g_ds8 + s C_s8) at low frequency)."""
+    a = levers.with_buffer(P, "cbuf_b")["ea2"]
+    n = Nodal(["s8"], 10.0, fixed={"gate": 1.0, "nc": 0.0})
+    n.vccs("s8", "gate", "nc", "s8", a["g_m9"])
+    n.vccs("gate", "s8", "s8", "gnd", a["g_mb9"])
+    n.conductance("gate", "s8", a["g_ds9"])
+    n.conductance("s8", "gnd", a["g_ds8"])
+    n.capacitor("s8", "gnd", a["C_s8"])
+    n.solve()
+    assert -n.port_current("gate") == pytest.approx(P["ea2"]["g_o2g"], rel=1e-6)
+
+
+def test_finite_buffer_tends_to_the_ideal():
+    """Cc on s8 with a very large g_m9 and no C_s8 is the ideal buffer, once
+    XM9's gate nc is quiet (s8 follows nc, which carries VIN's ripple: the
+    finite form keeps that path)."""
+    q = copy.deepcopy(P)
+    q["bias"]["g_nc_nc"] = 10.0                   # nc held at AC ground
+    b = levers.with_buffer(q, "cbuf_b")
+    b["ea2"].update(g_m9=10.0, C_s8=0.0, g_ds9=0.0, g_ds8=0.0)
+    i = levers.with_buffer(q, "cbuf_ideal")
+    i["ea2"].update(g_o2g=0.0, g_mnc=0.0)       # what the stack above has as well
+    f = [1e3, 1e5, 1e6, 5e6]
+    h_b, h_i = regulator.psr(b, f), regulator.psr(i, f)
+    assert np.all(abs(db(h_b) - db(h_i)) < 0.05)
+    assert np.all(abs(np.angle(h_b / h_i, deg=True)) < 0.5)
+
+
+def test_buffer_takes_cc_off_the_gate():
+    """Above the crossover the built circuit passes VIN through Cc; through a
+    current buffer it does not: 1 MHz at least 3 dB lower, 10 kHz within 3 dB."""
+    i = levers.with_buffer(P, "cbuf_ideal")
+    built, buf = db(regulator.psr(P, [1e4, 1e6])), db(regulator.psr(i, [1e4, 1e6]))
+    assert buf[1] < built[1] - 3
+    assert abs(buf[0] - built[0]) < 3
+
+
+def test_crossover_of_one_pole():
+    """T = A / (1 + s/p) crosses at sqrt(A^2 - 1) p with 180 - atan(f_u/p) of margin."""
+    a, fp = 1000.0, 1e3
+    f = levers.grid(1e2, 1e8, 200)
+    t = a / (1 + 1j * f / fp)
+    fu, pm = regulator.crossover(f, t)
+    want = math.sqrt(a * a - 1) * fp
+    assert fu == pytest.approx(want, rel=1e-3)
+    assert pm == pytest.approx(180 - math.degrees(math.atan(want / fp)), abs=0.05)
+    with pytest.raises(ValueError):
+        regulator.crossover(f, 0.5 / (1 + 1j * f / fp))
+
+
+def test_loop_gain_closes_to_the_regulator():
+    """Opened at the pair's gate, the loop's return ratio T and the closed
+    loop agree: fb's response to a test voltage at the pair's gate, with the
+    loop closed through 1/(1 + T), is the regulator's (a check that the
+    opening changes no load): v_fb(closed, test source in series) = T/(1+T)."""
+    f = [1e3, 1e5, 6e5, 3e6]
+    t = regulator.loop_gain(P, f)
+    for fi, ti in zip(f, t):
+        # series test source between fb and the pair's gate: v_fbx = v_fb + 1
+        c = Nodal(regulator.nodes(P) + ["fbx"], fi, fixed={"vin": 0.0})
+        regulator.stamp(c, P, fi, "on", fb_ctrl="fbx")
+        c.vccs("gnd", "fbx", "fbx", "fb", 1e3)      # a stiff 1 V source from fb to fbx
+        c.inject("fbx", 1e3)
+        v = c.solve()
+        assert v["fbx"] - v["fb"] == pytest.approx(1.0, rel=1e-6)
+        assert -v["fb"] == pytest.approx(ti / (1 + ti), rel=1e-4)
+    fl = levers.grid(1e3, 1e8, 50)
+    fu, pm = regulator.crossover(fl, regulator.loop_gain(P, fl))
+    assert 0.2e6 < fu < 2e6 and 45 < pm < 90
+
+
+def test_k_of_is_the_low_frequency_injection():
+    """The FFC's current into a held fb, well below its poles and without the
+    first-order paths (g_of, g_ob1), is -w^2 k v_in."""
+    f = 1e4
+    p = copy.deepcopy(P)
+    p["ffc"].update(g_of=0.0, g_ob1=0.0)
+    c = Nodal(["gp", "d3"], f, fixed={"vin": 1.0, "fb": 0.0, "nb": 0.0})
+    regulator.stamp_ffc(c, p, "on")
+    c.solve()
+    i_fb = -c.port_current("fb")          # into the fb source from the FFC
+    w = 2 * math.pi * f
+    assert abs(i_fb.real) == pytest.approx(w * w * levers.k_of(P), rel=0.02)
+    assert abs(i_fb.imag) < 0.1 * abs(i_fb.real)
+
+
+def test_best_k_is_a_minimum():
+    b = levers.with_buffer(P, "cbuf_b")
+    k = levers.best_k(b)
+    h = lambda x: abs(regulator.psr(levers.scaled(b, "ffc", C_o=x), [1e5])[0])  # noqa: E731
+    assert h(k) <= h(1.0) and h(k) <= h(k + 0.01) and h(k) <= h(max(k - 0.01, 0.0))
+
+
+def test_lever_table_names_and_built_row():
+    tab, ks = levers.table(P)
+    lines = levers.printable(tab, ks, P)
+    import re
+    for k, v in lines.items():
+        assert re.fullmatch(r"lever_[a-z0-9_]+", k) and math.isfinite(v), k
+    built = db(regulator.psr(P, [1e5, 1e6]))
+    assert lines["lever_built_100k_db"] == pytest.approx(built[0], abs=1e-9)
+    assert lines["lever_built_1m_db"] == pytest.approx(built[1], abs=1e-9)
+    off = db(regulator.psr(P, [1e5], "off")[0])
+    assert lines["lever_ffc_off_100k_db"] == pytest.approx(off, abs=1e-9)
+    # 50 pF of MIM at 1.5 fF/um2: about 0.033 mm2
+    assert lines["lever_dec_50p_mim_mm2"] == pytest.approx(0.0333, rel=0.02)
