@@ -40,8 +40,15 @@ IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload
 .control
 set num_threads=1
 save v(vout)
-* steps of at most 20 ns (this transient only checks that VOUT settles)
-tran 20n 30u
+* steps of at most 100 ns (this transient only checks that VOUT settles and
+* does not ring; ngspice's error control takes shorter steps on the load's
+* 1 us and 200 ns edges, and the loop's ringing, at f_u of 0.55 to 0.78 MHz,
+* gets ten steps or more a period). Against 20 ns until 2026-12-24 (scratch
+* runs of this deck at tt, 10 mA, drawn cells extracted): vreg 1.199947 V
+* both, vpp 68 against 20 uV (the 1 mV check's noise floor), the AC results
+* byte for byte the same (each AC run solves its own op), 5.3 against 13.1 s
+* for the transient.
+tran 100n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
 if abs(vreg - 1.2) > 0.024
@@ -70,8 +77,13 @@ option keepopinfo
 * stepping, then a 10 us transient at full supply) 29 of 30 mismatch samples
 * of psr at ss_cold failed to find an op once the lockout, the current limit
 * and the reworked comparator were in (2026-12-24); with this, the samples
-* tried found it. Every op used is checked below.
-optran 0 0 1 50n 50u 20u
+* tried found it. Every op used is checked below. The transient's step is
+* 200 ns (50 ns until 2026-12-24): the op it leads to is solved by Newton
+* from where it ends, so the step changes only the run time: at tt, 10 mA
+* the loop gains of both breaks agree with the 50 ns ones to 1.1e-8
+* (relative) and 3e-7 degrees, 7 to 7.5 s against 9 to 14 s an AC run
+* (scratch runs of this deck, drawn cells extracted).
+optran 0 0 1 200n 50u 20u
 set wr_singlescale
 set wr_vecnames
 * main loop, run 1 then run 2

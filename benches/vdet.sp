@@ -16,10 +16,16 @@
 *   D  EN at 2 us, VREF arrives at 10 us with a 1 us edge: t_ssr_vref_us
 *      (start of VREF's edge to ssr released)
 *   U  VIN's under-voltage lockout: VREF present, VIN (through 1 ohm) at
-*      1.25 V, EN at 2 us, VIN ramps 1.25 -> 1.55 V over 10..160 us (2 mV/us)
-*      and back to 1.25 V over 170..320 us (the trips lie at 1.30 to 1.42 V
-*      over the corners and 30 mismatch samples; 1.1 to 1.6 V until
-*      2026-12-24, the same trips at a third more run time): uvlo_rise_v is VIN where ssr
+*      1.25 V, EN at 2 us, VIN to 1.27 V over 10..12 us, then ramps 1.27 ->
+*      1.46 V over 12..107 us (2 mV/us), on to 1.55 V by 111.5 us, holds
+*      until 121.5 us, back to 1.46 V by 126 us, ramps 1.46 -> 1.27 V over
+*      126..221 us (2 mV/us) and to 1.25 V by 223 us. The trips lie at
+*      1.367 to 1.401 V (rising) and 1.316 to 1.356 V (falling) over the
+*      corners and 30 mismatch samples (CI on 405c563), inside the 2 mV/us
+*      ramps with 46 mV or more to spare; a trip outside them would fail the
+*      chatter check below. (Until 2026-12-24 the ramps ran at the same
+*      2 mV/us over the whole 1.25 to 1.55 V, 10..160 and 170..320 us, and
+*      before that over 1.1 to 1.6 V.) uvlo_rise_v is VIN where ssr
 *      falls through VIN/2 (ready), uvlo_fall_v where it rises again,
 *      uvlo_hyst_mv their difference; i_uvlo_ua is the supervisor's VIN
 *      current (both comparators and the divider) at VIN 1.55 V, ready
@@ -40,7 +46,8 @@ VREFP vrefp_s 0 dc 0.6
 VREFL vrefl_s 0 dc 0 pwl(0 0 10u 0 11u 0.6)
 * pgtap source: C 50 mV above VREF
 VPTC ptc_s 0 dc 0.65
-VINUS vinu_s 0 dc 1.25 pwl(0 1.25 10u 1.25 160u 1.55 170u 1.55 320u 1.25)
+VINUS vinu_s 0 dc 1.25 pwl(0 1.25 10u 1.25 12u 1.27 107u 1.46 111.5u 1.55 121.5u 1.55
++ 126u 1.46 221u 1.27 223u 1.25)
 * U has its own VREF, so that i_vref_pa stays C's alone
 VREFU vrefu_s 0 dc 0.6
 
@@ -130,7 +137,7 @@ VVIN vin 0 dc {vdd}
 .control
 set num_threads=1
 save i(vrefp) v(vin) v(vddd) v(vrefb) v(ssrb) v(pgc) v(ssrc) v(enc) v(ssrd) v(nbc) i(vidc) v(vinu) v(ssru) i(vidu)
-tran 10n 330u 0 50n
+tran 10n 226u 0 50n
 let vh = v(vin)[0]/2
 let dh = v(vddd)[0]/2
 let nok = 0
@@ -167,17 +174,17 @@ meas tran nbav find v(nbc) at=110u
 let hu = v(ssru) - v(vinu)/2
 meas tran ssu0 find hu at=9u
 meas tran uvr find v(vinu) when hu=0 fall=1 from=9u
-meas tran uvf find v(vinu) when hu=0 rise=1 from=165u
-meas tran iuv avg i(vidu) from=161u to=169u
+meas tran uvf find v(vinu) when hu=0 rise=1 from=116.5u
+meas tran iuv avg i(vidu) from=112.5u to=120.5u
 meas tran tur when hu=0 fall=1 from=9u
-meas tran tuf when hu=0 rise=1 from=165u
-if tur < 259u
+meas tran tuf when hu=0 rise=1 from=116.5u
+if tur < 115.5u
   let tu1 = tur + 1u
-  meas tran hmax max hu from=$&tu1 to=165u
+  meas tran hmax max hu from=$&tu1 to=116.5u
 end
-if tuf < 519u
+if tuf < 225u
   let tu2 = tuf + 1u
-  meas tran hmin min hu from=$&tu2 to=320u
+  meas tran hmin min hu from=$&tu2 to=226u
 end
 
 if thr > 1e29
