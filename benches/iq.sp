@@ -9,12 +9,17 @@
 * runs at 156.25 MHz through 50 ohm (env.inc) from 20 us, so the filter
 * counts its release window (2.05 us), raises PG and then idles, its clock
 * stopped inside by the clock gate while pg_raw equals PG, the pin's AND gate
-* still toggling. Currents are averaged over 100 periods of CLK, 22.3 to
-* 22.94 us, with the filter idle (PG rises at 22.04 us at tt): the bench
+* still toggling. Currents are averaged over 25 periods of CLK, 22.3 to
+* 22.46 us, with the filter idle (PG rises at 22.04 us at tt): the bench
 * stops with an error unless VOUT stays within 0.05 V of 1.2 V from 22.2 us
-* and PG is high over the window. (The window was 23 to 23.64 us until
-* 2026-12-24: the same 173.22 uA at tt, 18.9 min of ngspice against ~24,
-* scratch run of this deck at tt, drawn cells extracted.)
+* and PG is high over the window. Once the filter idles the supply currents
+* repeat with CLK's period (VOUT settled, the pin's AND gate the only
+* switching), so an average over a whole number of periods does not depend
+* on how many: the window was 100 periods (22.3 to 22.94 us) until
+* 2026-12-24 and 23 to 23.64 us before that (the same 173.22 uA at tt, 18.9
+* min of ngspice against ~24, scratch run of this deck at tt, drawn cells
+* extracted). The first and the last 12 periods of the window are printed (iq_h1_ua, iq_h2_ua)
+* so that a run shows the currents are periodic there.
 * CLK runs only from 20 us because each simulated microsecond of the filter
 * counting costs ~8 min of ngspice (tt, a scratch deck, 2026-12-23); what
 * the filter did before does not change the idle figure.
@@ -45,7 +50,7 @@ set num_threads=1
 save v(vout) v(pg) v(vddd) i(vvin) i(vvddd)
 * steps of at most 20 ns (ngspice takes shorter ones on every clock edge);
 * against 5 ns at tt, before the filter and the clock: iq_ua the same
-tran 20n 23.0u
+tran 20n 22.46u
 * every figure starts at -1 so that a failed measure stops the bench
 let vmin = -1
 let vmax = -1
@@ -54,16 +59,16 @@ let ivin = -1
 let ivddd = -1
 let pgmin = -1
 let vdddv = -1
-meas tran vmin min v(vout) from=22.2u to=22.94u
-meas tran vmax max v(vout) from=22.2u to=22.94u
-meas tran vavg avg v(vout) from=22.3u to=22.94u
-meas tran pgmin min v(pg) from=22.3u to=22.94u
-meas tran vdddv avg v(vddd) from=22.3u to=22.94u
+meas tran vmin min v(vout) from=22.2u to=22.46u
+meas tran vmax max v(vout) from=22.2u to=22.46u
+meas tran vavg avg v(vout) from=22.3u to=22.46u
+meas tran pgmin min v(pg) from=22.3u to=22.46u
+meas tran vdddv avg v(vddd) from=22.3u to=22.46u
 * source currents flow into the + terminal: the supplied current is -i
 let isvin = -i(vvin)
 let isvddd = -i(vvddd)
-meas tran ivin avg isvin from=22.3u to=22.94u
-meas tran ivddd avg isvddd from=22.3u to=22.94u
+meas tran ivin avg isvin from=22.3u to=22.46u
+meas tran ivddd avg isvddd from=22.3u to=22.46u
 if vmin < 0 | vmax < 0 | vavg < 0
   echo "ERROR: iq: VOUT measures failed"
   quit 1
@@ -80,13 +85,28 @@ if ivin < 0.1m | ivddd < -1u
   echo "ERROR: iq: supply currents failed or implausible (VIN $&ivin A, VDDD $&ivddd A)"
   quit 1
 end
+* the window's halves (12 periods each, the first and the last
+* 12 of the 25; a check that the currents repeat)
+let ih1 = -1
+let ih2 = -1
+let isum = isvin + isvddd
+meas tran ih1 avg isum from=22.3u to=22.3768u
+meas tran ih2 avg isum from=22.3832u to=22.46u
+if ih1 < 0.1m | ih2 < 0.1m
+  echo "ERROR: iq: the window's half averages failed (VIN + VDDD $&ih1 A, $&ih2 A)"
+  quit 1
+end
 * the load sink draws exactly 0.1 mA over the window (its PWL is flat there)
 let iq = (ivin - 0.1m + ivddd)/1u
+let iqh1 = (ih1 - 0.1m)/1u
+let iqh2 = (ih2 - 0.1m)/1u
 let ivinu = ivin/1u
 let ivdddu = ivddd/1u
 echo "iq_ua = $&iq"
 echo "i_vin_ua = $&ivinu"
 echo "i_vddd_ua = $&ivdddu"
 echo "vout_v = $&vavg"
+echo "iq_h1_ua = $&iqh1"
+echo "iq_h2_ua = $&iqh2"
 .endc
 .end
