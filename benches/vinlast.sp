@@ -34,6 +34,9 @@
 * every edge); with 100 ns ngspice stopped ('timestep too small' at vin2) as
 * the lockout let go on the 1 ms ramp at tt, 10 mA, in CI on 6526c21 (the
 * same deck with 50 ns: peak 1.20029 V, pg_lag 2114 ns).
+* The run ends at 1030 us (1100 us until 2026-12-24), 25 us after R2's ramp
+* has reached 1.5 V: R2's VOUT enters 2 % at 930 to 941 us and pg_raw rises
+* within 1.1 us of it at every corner and load (CI on 405c563).
 .param iload=10m
 .param rl={1.2/iload}
 VVDDD vddd 0 dc {vddd}
@@ -66,7 +69,7 @@ RL2 vout2 0 {rl}
 .control
 set num_threads=1
 save v(vin1) v(vin2) v(vout1) v(vout2) v(pg1) v(pg2) v(vddd) v(x1.ssr) v(x2.ssr)
-tran 50n 1100u 0 50n
+tran 50n 1030u 0 50n
 let vh = v(vddd)[0]/2
 let nok = 0
 * sentinels: a failed measure keeps its old value, so each starts at 1e30

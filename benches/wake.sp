@@ -40,6 +40,10 @@
 * every edge). Against 5 ns at tt, 10 mA (drawn cells extracted): t_settle
 * +3.6 ns, t_pg -31 ns, pg_lag -38 ns, vout_peak the same to 0.1 mV, for
 * under half the run time; pg_lag's least figure over the corners is ~720 ns.
+* The run ends at 56 us (60 us until 2026-12-24): the last event read is
+* case F's VOUT entering 2 % at 51.2 to 51.3 us (every corner and load, CI on
+* 405c563), as VREF's ramp ends at 52 us; every other case's last event is
+* G's PG fall by 42 us.
 .param iload=10m
 .param rl={1.2/iload}
 VVIN vin 0 dc {vdd}
@@ -133,11 +137,11 @@ set num_threads=1
 * 2082 ns.
 set xtrtol=7
 save v(vouta) v(voutb) v(voutc) v(voutd) v(voutf) v(voutg) v(vouti) v(pga) v(pgb) v(pgc) v(pgd) v(pge) v(pgf) v(pgg) v(pgi) v(vddd)
-tran 50n 60u
+tran 50n 56u
 let vh = v(vddd)[0]/2
 meas tran pgdmax max v(pgd)
 meas tran pgemax max v(pge)
-meas tran vodmax max v(voutd) from=2u to=60u
+meas tran vodmax max v(voutd) from=2u to=56u
 if pgdmax > vh | pgemax > vh
   echo "ERROR: wake: PG rose with VREF at 0 ($&pgdmax V) or VIN at 0 ($&pgemax V)"
   quit 1
