@@ -45,7 +45,11 @@ IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*i
 set num_threads=1
 save v(vout)
 * steps of at most 20 ns (this transient only checks that VOUT settles)
-tran 20n 30u
+* steps of at most 100 ns (this transient only checks that VOUT settles and
+* does not ring against the 1 mV check; error control shortens the steps on
+* the load's edges; 20 ns until issue 13: every figure the same to the
+* printed digit at tt, 10 mA, scratch run of the deck)
+tran 100n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
 if abs(vreg - 1.2) > 0.024
@@ -78,7 +82,10 @@ option keepopinfo
 * 100 us with steps of at most 20 ns: with 20 us in 50 us one of 30 samples
 * (27) still stopped in CI on 6526c21; this found its op (the stab and noise
 * benches keep 20 us in 50 us, which found every op of CI's run).
-optran 0 0 1 20n 100u 50u
+* the ramp's step is 200 ns (20 ns until issue 13): the op it leads to is
+* solved by Newton from where it ends, so the step changes the run time only
+* (the PSR curve moved by under 1e-6 dB, scratch run at tt, 10 mA)
+optran 0 0 1 200n 100u 50u
 * run 1 (plot ac1): FFC connected
 ac dec 20 10 10meg
 let psr = db(v(vout))

@@ -5,8 +5,8 @@ noisy 1.5 to 1.9 V analog rail (VIN) into a clean 1.2 V supply (VOUT) for 0.1
 to 10 mA into 50 pF of on-die load, for the clock and CDR blocks of an
 optical-link transceiver. Its headline is supply rejection at 100 kHz and
 10 mA, raised by feedback-factor control (FFC) around a nested-Miller error
-amplifier. An enable powers everything down; power-good (PG) marks the end of
-wake-up.
+amplifier whose inner compensation is fed back through a current buffer. An
+enable powers everything down; power-good (PG) marks the end of wake-up.
 
 Every analog block is transistors. The error amplifier's two stages (with
 their Miller capacitors and the soft start), the FFC and the divider are drawn
@@ -28,9 +28,9 @@ The datasheet is docs/datasheet.md.
  EN─[ls]─en_hv─>[bias]─pb,nb─>[ea1]──n1──>[ea2]──gate──>[pass]─────────┴──> VOUT ── 50 pF
  (VDDD→VIN)  β-mult +   PMOS lv pair   hv NMOS CS +    sg13_hv PMOS 6 mm      │
              start-up   fb: diode side PMOS mirror,    + 70 uA bleeder        │
-             (5 uA)     VREF, ss: out  pull-up boost   Cc 16 pF: gate→VOUT    │
-                                                       current limit          │
-                           ^n1 <──────── Cm 16 pF: VOUT→n1 ──────────────────┤
+             (5 uA)     VREF, ss: out  pull-up boost   + 20 pF on VOUT        │
+                 Cc 8 pF: VOUT→s8 (XM9's source) current limit          │
+                           ^n1 <──────── Cm 12 pF: VOUT→n1 ──────────────────┤
                            ^fb <──────────── [div] rppd 2 x 60 kohm, PG tap <─┤
                            ^fb <── C_o ── [ffc] C_f on a sense diode: -w^2 k VIN
    VREF, VIN ─> [vdet] ─ vrok/ssr (VREF present, VIN above its lockout): enables ea1, ea2, pass, releases the soft start
@@ -40,13 +40,13 @@ The datasheet is docs/datasheet.md.
 
 | cell (spice/) | drawn | what it is |
 |---|---|---|
-| napreg_ea1 | yes | PMOS lv input pair 32u/2u (common centroid, fb on the mirror's diode side), soft-start lv input beside VREF with its 3 pF ramp, clamp and reset, hv NMOS mirror 40u/2u, hv tail, Cm 16 pF (VOUT to n1), power-down clamps |
-| napreg_ea2 | yes | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink, pull-up boost for load releases, Cc 16 pF (gate to VOUT) |
+| napreg_ea1 | yes | PMOS lv input pair 32u/2u (common centroid, fb on the mirror's diode side), soft-start lv input beside VREF with its 3 pF ramp, clamp and reset, hv NMOS mirror 40u/2u, hv tail, Cm 12 pF (VOUT to n1), power-down clamps |
+| napreg_ea2 | yes | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink whose cascode XM9 (32u/0.5u) is the current buffer of the inner compensation: Cc 8 pF from VOUT to XM9's source, none on the gate; pull-up boost for load releases |
 | napreg_ea | | wires ea1 and ea2 |
-| napreg_ffc | yes | FFC: C_f 2 pF on a PMOS sense diode, a 1:4 copy into R_d3 (76 kohm rppd) and C_d3 1 pF, C_o 0.4 pF into fb: an injection -w^2 k v_in, k ~2.4e-19 A s^2/V, no DC path, rolled off at ~1.3 and ~1.5 MHz; limiters at twice the quiescent current on both PMOS (symmetric slewing on line edges) |
+| napreg_ffc | yes | FFC: C_f 2 pF on a PMOS sense diode, a 1:4 copy into R_d3 (76 kohm rppd) and C_d3 1 pF, C_o 40 fF into fb: an injection -w^2 k v_in, k ~2.4e-20 A s^2/V, no DC path, rolled off at ~1.3 and ~1.5 MHz; limiters at twice the quiescent current on both PMOS (symmetric slewing on line edges) |
 | napreg_div | yes | 38 equal rppd units, interleaved with dummies: fb = VOUT/2, PG tap = 20/38 VOUT |
-| napreg_pass | | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, ~70 uA bleeder (rppd, switched by the loop's enable); current limit: a 1:300 sense copy at the pass's V_SG against 16 I_ref, the excess pulls the gate up (18 to 37 mA over the corners) |
-| napreg_bias | | beta multiplier with rppd (separate loop diode, cascoded K side), start-up, power-down; lines pb, nb, nc, pc carry VIN's ripple at -43 dB or less |
+| napreg_pass | | 6 mm / 0.4 um hv PMOS, gate pull-up and 22 to 65 uA VOUT discharge for EN low, ~70 uA bleeder (rppd, switched by the loop's enable); current limit: a 1:300 sense copy at the pass's V_SG against 16 I_ref, the excess pulls the gate up (18 to 37 mA over the corners); 20 pF of MIM on VOUT (on-die decoupling for 100 ns load edges) |
+| napreg_bias | | beta multiplier with rppd (separate loop diode, cascoded K side), start-up, power-down; lines pb, nb, nc, pc carry VIN's ripple at -43 dB or less; nc decoupled by 2 pF (MIM), since above f_u VOUT follows it through the current buffer |
 | napreg_vdet | | supervisor (VIN domain): VREF present (threshold 0.26 to 0.42 V) and VIN above its lockout (rppd divider against VREF: rising 1.38 to 1.40 V, 41 to 46 mV of hysteresis); enables the loop and the soft start, and holds PG low, until both hold |
 | napreg_pgc | | hv PMOS comparator, source-degenerated pair: rising trip 95.4 to 95.5 % of 1.2 V, falling 86.6 to 87.0 %, flat over temperature (hysteresis from rppd and I_ref); built-in offset; down-shift to VDDD gated by EN and the detector (pg_raw) |
 | napreg_pgf (rtl/napreg_pgf.sv) | stock flow | PG filter on VDDD: CLK stopped at its pin by one AND gate on EN, cleared without CLK by EN low or pg_raw low (also through VDDD's rise), a clock-gating cell clocks it only while pg_raw differs from PG, PG after 320 periods (2.048 us) of pg_raw high, falls at once; 9-bit LFSR, reset synchroniser; 29 cells |

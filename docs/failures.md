@@ -542,10 +542,67 @@ clean-clone rerun of it, 2026-12-24); both runs ended SIGNOFF FAIL napreg.
   That Cc no longer sets the undershoot is a finding for issue 13, which
   reworks the inner compensation.
 
+## Rejection above the loop and fast load edges (issue 13)
+
+- **The current buffer with the first cut's sizes rang at light load.**
+  Cc (16 pF) moved from the gate to s8, XM9 8u/1u: the loop at ea2's input
+  kept 20 deg at 0.1 mA (tt, stab, schematic), psr_max -7.0 dB at 0.1 mA.
+  Cause: the buffer's pole g_m9/(2 pi Cc) (~1.7 MHz) sat under the inner
+  loop's crossover (g_mp Cc/(C_g C_L)). Fix: XM9 32u/0.5u (g_m9 ~0.4 mS) and
+  Cc 8 pF, which move the two apart from both ends: 66 to 99 deg at both
+  loads, four corners (stab, schematic).
+- **The AC operating point failed at 10 mA** ("Transient op failed, timestep
+  too small", psr and stab at tt and ff_hot, 10 mA) once Cc fed XM9's source.
+  Cause: the ramped op (optran) ramps the 10 mA load source with VIN, and with
+  VIN still low it drives VOUT far below ground; gmin and source stepping
+  fail as before. A longer ramp, a finer step, gmin stepping and a nodeset
+  on s8 did not help (scratch reruns of the psr deck). Fix: for the .op the
+  benches zero the load's PWL and draw the load with a B source that VLC
+  sets after the check transient and that fades out below VOUT = 0: the op
+  converges at every corner and load, and at 1.2 V the source is an open
+  current source to AC (conductance under 1e-11 S).
+- **The FFC lost its gain.** With Cc through the buffer, psr_100k with the
+  FFC as built (C_o 0.4 pF) was -45 dB at tt against -59 dB with the FFC
+  disconnected (psr bench, schematic). Cause: the native -a2 w^2 term that
+  the FFC's s^2 injection cancelled came from the Miller Cc on the gate
+  (g_mp Cm (Cc + C_gd)); without it the native rejection is 15 dB better and
+  its phase at 100 kHz (-150 deg at tt, FFC's part at -27 deg) follows the
+  s^1 and s^0 terms, which differ by corner. Attempts, each recorded:
+  1. C_o alone scaled (the FFC's k): the model's best k reaches 1.3 dB at tt,
+     1.8 dB at ss_cold, 3.2 dB at ff_hot at 100 kHz (model bench on the new
+     sizes, schematic); built with C_o 40 fF: ffc_gain_100k 1.0 (tt) to
+     3.2 dB (ss_hot), ffc_gain_200k 0.95 to 4.4 dB (psr bench, schematic).
+  2. The FFC's shape: C_o, R_d3, C_d3 and the sense diode's G_p1 scaled
+     together (0.05 to 0.5, 0.5 to 2, 0.25 to 3, 0.5 to 2) over the four
+     corners' parameters: best worst-corner gain 1.4 dB (model, scratch,
+     CI on 405c563's parameters with ea2 stamped on node s8).
+  3. A share of Cc kept on the gate (0.5 to 4 pF direct, the rest through
+     the buffer) restores an s^2 term for the FFC: 3.5 dB or more at every
+     corner needs 2 to 3 pF on the gate, which takes the peak at ss_hot to
+     -4.1 to -4.8 dB against the -6 dB row (model, scratch).
+  The rejection itself gained: psr_100k -54.7 (ss_hot) to -66.8 dB against
+  -47.9 to -54.0 dB before. ffc_gain_100k and ffc_gain_200k stay pending.
+- **Light load still passed VIN at 10 MHz.** With the buffer, psr_max at
+  ss_hot, 0.1 mA was -3.0 dB, rising to 10 MHz; 20 or 50 pF more on VOUT did
+  not move it (-2.5, -2.3 dB). Cause: the loop holds Cc's current, so above
+  f_u VOUT follows s8 and s8 follows XM9's gate nc, a bias line fed by an
+  I_ref/4 branch that carries VIN's ripple at those frequencies. Fix: 2 pF
+  from nc to VSS in the bias cell: -13.1 dB (scratch reruns of the psr deck,
+  ss_hot, 0.1 mA, schematic).
+- **A 100 ns load release overshot to 1.338 V** (ss_cold, VIN 1.9 V, tran,
+  schematic) with the buffer (the old Miller Cc: 1.41 V at ss_hot). Cause: the
+  gate's pull-up is M7 and the boost; the buffer can only stop the pull-down.
+  A boost twice as strong gave 1.328 V and a 71 mV dip after the 1 us
+  release; three times, 1.305 V but a 107 mV dip. Fix: nc's decoupling
+  (1.314 V) and 20 pF of MIM on VOUT inside the macro (the area of the
+  removed Cc and Cm squares): 1.281 V, with the boost as it was and the dip
+  at 44 mV.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
-  fallback** (signoff notes it for psr, stab and noise). The benches make EN
+  fallback** (signoff notes it for psr, stab and noise; its load is a B source
+  for the op since issue 13, above). The benches make EN
   and the load constant first and check VOUT, ss, nb and pb of every op they
   use, so the op is the regulating one; a .op that converges directly would
   be cleaner and about 10 s faster a run (nodesets and rshunt 1e12 were not
