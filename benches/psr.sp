@@ -44,7 +44,6 @@ IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*i
 .control
 set num_threads=1
 save v(vout)
-* steps of at most 20 ns (this transient only checks that VOUT settles)
 * steps of at most 100 ns (this transient only checks that VOUT settles and
 * does not ring against the 1 mV check; error control shortens the steps on
 * the load's edges; 20 ns until issue 13: every figure the same to the
