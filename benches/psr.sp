@@ -47,7 +47,8 @@ save v(vout)
 * steps of at most 100 ns (this transient only checks that VOUT settles and
 * does not ring against the 1 mV check; error control shortens the steps on
 * the load's edges; 20 ns until issue 13: every figure the same to the
-* printed digit at tt, 10 mA, scratch run of the deck)
+* printed digit at tt, 10 mA, scratch run of the deck on the Miller-compensated
+* design before issue 13)
 tran 100n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
@@ -83,7 +84,8 @@ option keepopinfo
 * benches keep 20 us in 50 us, which found every op of CI's run).
 * the ramp's step is 200 ns (20 ns until issue 13): the op it leads to is
 * solved by Newton from where it ends, so the step changes the run time only
-* (the PSR curve moved by under 1e-6 dB, scratch run at tt, 10 mA)
+* (the PSR curve moved by under 1e-6 dB, scratch run at tt, 10 mA, on the
+* design before issue 13)
 optran 0 0 1 200n 100u 50u
 * run 1 (plot ac1): FFC connected
 ac dec 20 10 10meg
