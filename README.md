@@ -197,9 +197,9 @@ failing item is on signoff/pending).
   copy), pending (what is not met or not built, with reasons).
 - crossings/: the crossing corners and the table generator for docs/crossings.md.
 - tests/: pytest of meas/, sizing/, crossings/, model/ and the netlist
-  converter; tests/faults/: planted faults (patches: no_inner_miller and
-  ffc_co_half in circuits, div_pgtap_off in the layout, pgf_window_short in
-  the logic).
+  converter; tests/faults/: planted faults (patches: no_inner_cc in the circuit,
+  judged by signoff/napreg.toml; ffc_co_half in the FFC and div_pgtap_off in
+  the layout, judged by signoff/core.toml; pgf_window_short in the logic).
 - docs/: datasheet.md with its plots (docs/plots.py, ds_table.py),
   failures.md (design failures, cause and fix), review.md (each review
   finding and the test that covers it), design_review.rst, crossings.md,

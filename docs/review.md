@@ -9,7 +9,7 @@ the whole `signoff run` in CI; a figure names its bench.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out of the schematic and the drawn ea2) rings: stab stopped with its own error there in the earlier rounds (no margin to read); the fault was caught by the undershoot row (326 mV against 120 mV at tt, extracted) until issue 12's cells, after which its undershoot is 65.2 mV (65.7 mV with Cc) and CI's fault check failed on it; it is now aimed at vout_peak_tran (1.451 V against 1.26 V at tt, extracted, signoff sim tran with the patch applied) | covered (rows phase_margin and mc_phase_margin; fault no_inner_miller on vout_peak_tran) |
+| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out of the schematic and the drawn ea2; no_inner_cc since issue 13's current buffer) rings: stab stopped with its own error there in the earlier rounds (no margin to read); the fault was caught by the undershoot row (326 mV against 120 mV at tt, extracted) until issue 12's cells, after which its undershoot is 65.2 mV (65.7 mV with Cc) and CI's fault check failed on it; it is now aimed at vout_peak_tran (1.451 V against 1.26 V at tt, extracted, signoff sim tran with the patch applied) | covered (rows phase_margin and mc_phase_margin; fault no_inner_cc on vout_peak_tran: 1.466 V at tt, extracted, with Cc left out) |
 | DR-2 | f_u too high for the 0.1 mA output pole | f_u set at 0.5 to 0.8 MHz (stab fu_main_hz) (Cm 16 pF), Cc 16 pF, 70 uA bleeder, sized from 0.1 mA at 105 C and ff_hot (docs/failures.md); stab prints gm_db at both loads | covered (phase_margin at 0.1 and 10 mA, every corner) |
 | DR-3 | FFC output resistance; FFC adds error at 100 kHz; g_mf3 = 0 is not "no FFC" | the FFC now reaches fb only through its capacitor C_o (no resistive path: benches/ffc.sp prints r_of2 ~24 Gohm, fb's load ~0.4 pF, DC current into fb ~1 pA, the rshunt option's); its injection at 10 kHz is 1.1 nS (ffc bench); psr compares the regulator with the FFC connected and disconnected (psr_100k_noffc_db, ffc_gain_100k/200k_db) | covered on transistors and in the model: the model bench prints the g_mf3 = 0 curve beside the FFC-disconnected transistors (at 100 kHz, tt: -43.83 dB against -43.94 dB; CI on 01fb4b2), drawn in docs/ds_psr.png |
 | DR-4 | AC benches can pass a ringing regulator | psr, stab and noise first run a transient after EN with a load kick and stop with an error if VOUT is not regulated or rings > 1 mV pp 1 us after it; stab's margin is over every crossing; the planted fault | covered |
@@ -42,9 +42,9 @@ README's results table.
 |----|---------|-----------|-------|
 | R4-1 | VIN rising last overshoots (1.258 / 1.272 V at ss_hot) and pg_raw rises 5 to 43 us before VOUT settles | VIN under-voltage lockout in napreg_vdet (rppd divider 28/63 of VIN against VREF, weak-inversion comparator with a built-in offset, 41 to 46 mV of hysteresis, NAND3 with EN and VREF present): the loop, the soft start and PG held as with VREF absent; vinlast bench (VIN 0 to 1.5 V in 100 us and in 1 ms, EN, VDDD and VREF up) at both loads, every corner; vdet case U (thresholds) at every corner and under 30 samples at ss_cold | covered: rows vout_peak_vinlast (1.2022 V worst, was 1.272), pg_marks_vinlast (PG at least 2070 ns after the 2 % entry; PG from pg_raw with the filter's 2.048 us window, since a 1 ms co-simulation is too long for CI), uvlo_rise (1.383 to 1.400 V), uvlo_fall (1.333 to 1.356 V; CI run on 6526c21, stopped before its end, these benches finished), uvlo_hyst, mc_uvlo_rise, mc_uvlo_fall |
 | R4-2 | the FFC's s^2 injection makes fast line edges worse and drops PG | line bench (VIN +-100 mV in 10 ns and +-400 mV in 100 ns, up from 1.5 V and down from 1.9 V, both loads, FFC connected and disconnected); napreg_ffc band-limited (C_d3, R_d3: d3's pole beside gp's at ~1.3 to 1.5 MHz) with symmetric slewing (limiters at twice the quiescent current on Mp1 and Mp3), redrawn | partly: line_pg_hold met (PG holds through the 100 mV steps at every corner and both loads); the FFC's added excursion fell from 38 to 44 mV to 19.8 to 23.2 mV at 10 mA but not to the row's 5 mV (line_ffc_extra pending, three attempts in docs/failures.md); line_vout_max pending (1.34 to 1.47 V: VOUT follows VIN above f_u, R4-3) |
-| R4-3 | the high-frequency coupling is the inner Miller Cc, not the pass's g_ds | pending reasons psr_hf and ffc_gain_1m rewritten with the finding's model figures and a transistor run of this round: two of Cc's four units removed take psr_1m at tt from -5.40 to -9.75 dB (scratch rerun of the psr deck) | pending by design: the compensation is reworked in the next issue |
+| R4-3 | the high-frequency coupling is the inner Miller Cc, not the pass's g_ds | inner compensation fed back through a current buffer: Cc 8 pF from VOUT to the source of ea2's sink cascode XM9 (32u/0.5u), none on the gate; Cm 12 pF; nc decoupled (2 pF); the model ranks the levers at each corner (model bench, lever_* figures; model/README.md, Levers) and stamps ea2 on node s8; psr bench at 0.1, 1 and 10 mA | covered: rows psr_1m_band (at most -10 dB: -20.9 to -29.7 dB) and psr_peak (at most -6 dB: -12.9 dB worst), every corner and load, psr_100k_margin (-54.6 dB worst) (psr bench, drawn core extracted, i13-comp, 2026-12-24); the FFC's gain rows ffc_gain_100k and ffc_gain_200k pending (the FFC's term came from the Miller Cc; three attempts in docs/failures.md) |
 | R4-4 | PG's thresholds judged by no row; the falling trip is PTAT (91.2 % at ss_cold); a fast dip is missed at ff_hot | napreg_pgc reworked: source-degenerated pair with two tails and Rd, hysteresis from Rg (rppd, falls with temperature) and I_ref/8 (rises), built-in offset in the mirror; pgc bench in CI with the real bias cell; tran prints pg_raw's least value through the load step and release | covered: rows pgc_rise (95.41 to 95.53 %), pgc_fall (86.62 to 86.96 %), pgc_dip (a 1 us dip to 84 % pulls pg_raw low at every corner), pg_holds_step, and their 30-sample rows at ss_cold (rise 95.09 to 95.75 %, fall 86.26 to 86.90 %); a dip to 88 % stays above the falling trip by design (the trip is under 89 %) |
-| R4-5 | the rejection rows read 10 mA only; the peak is larger at light load | psr runs at 0.1, 1 and 10 mA for psr_1m and psr_max | covered (printed at three loads, stretch; 0.1 mA peak +1.9 to +2.6 dB over the corners) |
+| R4-5 | the rejection rows read 10 mA only; the peak is larger at light load | psr runs at 0.1, 1 and 10 mA for psr_1m_band and psr_peak (gating) and the stretch rows psr_1m and psr_max | covered: the worst peak is at 0.1 mA, tt (-12.9 dB; was +1.9 to +2.6 dB at 0.1 mA) |
 | R4 lesser | iq judged at tt only; ff_hot may pass 220 uA | iq_core bench (napreg_core, 0.1 mA, after a cold enable) at every corner, row iq_corners; the bleeder became a resistor (rppd) so that it no longer follows I_ref's spread | covered: 139.7 (ss_cold) to 214.6 uA (ff_hot), was 232 uA at ff_hot |
 | R4 lesser | no current limit | napreg_pass: a 1:300 sense copy at the pass's V_SG, threshold 16 I_ref, the excess x8 pulls the gate up; short bench (overload ramp, 1 ohm short for 20 us from 10 mA, release) at every corner and both VIN ends | covered: ilim 17.8 to 35.8 mA (mismatch 15.7 mA least), isc 19.1 to 36.8 mA, t_recover 0.91 to 2.63 us, PG falls in every case; open: the overshoot after the short's release (vout_peak_short, 1.30 to 1.50 V) and the short's lv stress at ss_hot (lv_stress_short 1.325 V) are pending |
 | R4 lesser | docs/crossings.md predates the filter and the comparator's change; no ff/-40 C/1.9 V crossing | crossing x_ff_cold_1v9 added; make crossings rerun on this round's circuit (405c563, 37 min on 8 cores) | covered: every bench ran at all seven crossings; every binding row met but the pending ffc_gain_1m and vout_peak_short (psr_100k -46.01 dB worst, at ss/-40 C/1.45 V; docs/crossings.md) |
@@ -53,6 +53,8 @@ README's results table.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| B-1 | the load release (10 -> 0.1 mA, 1 us edge) dips after its overshoot: the gate, slewing up through the edge, runs past its light-load level and the pass gives less than load and bleeder for ~100 ns; no row measures it (undershoot is read over the step, vout_peak over the release) | scratch reruns of CI's tran deck (01fb4b2) with VIN set and pg_raw saved, drawn core extracted, rest schematic: least VOUT 1.099 V at tt, VIN 1.9 V (101 mV; 2 ns steps at 1.8 V give the same dip as 20 ns), 1.130 to 1.150 V at ss_cold, ss_hot, ff_hot at 1.9 V; pg_raw stays high in all (falling trip 90 %, 1.08 V); docs/datasheet.md, load step | open: inside the step's 120 mV and PG holds, but not judged by a row or under mismatch; the lever is ea2's gate slew at the end of the release |
-| B-2 | Cc no longer sets the load step's undershoot: without it the step drops 65.2 mV (65.7 mV with it) at tt, so CI's fault check failed on no_inner_miller aimed at undershoot (CI on 03ba317); its release overshoots to 1.451 V | signoff sim tran at tt with the fault's patch applied, drawn core extracted; the fault aimed at vout_peak_tran (caught in CI on 405c563, faults 3 of 3) | covered (the fault); why the step no longer depends on Cc goes to the next issue's rework of the inner compensation |
+| B-1 | the load release (10 -> 0.1 mA, 1 us edge) dips after its overshoot: the gate, slewing up through the edge, runs past its light-load level and the pass gives less than load and bleeder for ~100 ns; no row measured it | tran bench prints release_dip_mv (VOUT before the step less its least value after the 1 us release) at every corner, VIN 1.5 and 1.9 V; the current buffer and nc's decoupling | covered: row release_dip (at most 80 mV): 36 to 62 mV (tran, drawn core extracted, i13-comp, 2026-12-24; was 101 mV at tt, VIN 1.9 V) |
+| B-2 | Cc no longer set the load step's undershoot with the Miller Cc: without it the step dropped 65.2 mV (65.7 mV with it) at tt | the fault aimed at vout_peak_tran; issue 13's current buffer: on a step VOUT's fall pulls XM9's source down through Cc and XM9 pulls the gate down with more than the sink's 20 uA | covered: undershoot 25 to 39 mV with Cc (row undershoot_budget, at most 80 mV), 63 mV without it (fault no_inner_cc, which fails vout_peak_tran: 1.466 V at tt, extracted) |
 | B-3 | the vdet and vref0 benches left the enable lines without the wire load napreg_core puts on them (40 fF each); ngspice stopped at the lockout's trip at ss_cold sample 17 (CI on 03ba317) | the same 40 fF in both benches | covered: all 30 samples ran in CI on 405c563 (mc_uvlo_rise 1.367 to 1.401 V, mc_uvlo_fall 1.316 to 1.352 V) |
+| B-4 | with Cc fed back through the buffer the FFC's s^2 injection no longer meets an s^2 term to cancel: as built (C_o 0.4 pF) it cost 14 dB at 100 kHz at tt (schematic) | C_o 40 fF (a tenth), the model's lever table and search (docs/failures.md, issue 13); core.toml's ffc_y_100k window follows C_o and the fault ffc_co_half is judged there | open: ffc_gain_100k and ffc_gain_200k pending (0.7 to 4.2 dB, three attempts) while psr_100k is met with margin (-54.6 dB worst) |
+| B-5 | the AC benches' ramped op failed at 10 mA once Cc fed XM9's source (the 10 mA load source pulled VOUT far below ground while VIN ramped) | the op's load is a B source that fades out below VOUT = 0, set after the check transient (psr, stab, noise) | covered: every op of the psr and stab runs at four corners and three loads converged (extracted, i13-comp) |
