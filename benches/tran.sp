@@ -16,6 +16,8 @@
 *                  through it (75-90 us)
 *   fast_vout_max_v: greatest VOUT through the fast step and its release
 *                  (75-105 us)
+*   fast_release_dip_mv: VOUT before the fast step (73-75 us) less its least
+*                  value after the fast release (90-105 us)
 *   pg_step_min_v: least pg (napreg_core's pg port: the comparator's pg_raw,
 *                  the PG filter's input) through the step and the release
 *                  (30-70 us); pg_step_min_rel: the same over VDDD. pg must
@@ -43,6 +45,7 @@ meas tran vfpre avg v(vout) from=73u to=75u
 meas tran vfmin min v(vout) from=75u to=90u
 meas tran vfmax max v(vout) from=75u to=105u
 meas tran vfend avg v(vout) from=103u to=105u
+meas tran vfdip min v(vout) from=90u to=105u
 * sentinels: a failed measure keeps its old value
 let pgpre = -1
 let pgmin = 1e30
@@ -73,6 +76,8 @@ let fdrop = (vfpre - vfmin)*1000
 echo "release_dip_mv = $&dip"
 echo "fast_drop_mv = $&fdrop"
 echo "fast_vout_max_v = $&vfmax"
+let fdip = (vfpre - vfdip)*1000
+echo "fast_release_dip_mv = $&fdip"
 echo "vout_step_end_v = $&vhi"
 echo "pg_step_min_v = $&pgmin"
 echo "pg_step_min_rel = $&pgrel"

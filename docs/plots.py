@@ -69,16 +69,22 @@ def plot_psr(spec, run, commit):
                  ["freq_hz", "tran_ffc_db", "tran_ffc_off_db", "model_ffc_db",
                   "model_gmf3_0_db", "model_ffc_off_db"])
     f = c["freq_hz"]
-    fig, ax = plt.subplots(figsize=(5.2, 3.4))
-    ax.semilogx(f, c["tran_ffc_db"], lw=1.6, label="transistors, FFC as built (extracted core)")
-    ax.semilogx(f, c["tran_ffc_off_db"], "--", label="transistors, FFC disconnected (extracted core)")
-    ax.semilogx(f, c["model_gmf3_0_db"], ":", lw=1.4, label="model, g_mf3 = 0")
+    fig, ax = plt.subplots(figsize=(5.2, 3.6))
+    ax.semilogx(f, c["tran_ffc_db"], lw=1.6, label="transistors, 10 mA (extracted core)")
+    # the psr bench's own curves at the light loads: columns f, FFC, f, FFC off
+    for load, style in (("1m", "-."), ("100u", "--")):
+        fl, on, _, _ = columns(os.path.join(spec, "psr", "tt_iload_%s" % load, "psr_curve.txt"), 4)
+        ax.semilogx(fl, on, style, lw=1.0, label="transistors, %s (extracted core)"
+                    % ("1 mA" if load == "1m" else "0.1 mA"))
+    ax.semilogx(f, c["tran_ffc_off_db"], lw=0.8, color="0.5", label="transistors, 10 mA, FFC disconnected")
+    ax.semilogx(f, c["model_gmf3_0_db"], ":", lw=1.4, label="model, 10 mA, g_mf3 = 0")
     ax.axhline(-36, color="k", lw=0.6)
     ax.annotate("limit -36 dB at 100 kHz", (20, -34), fontsize=6)
+    ax.set_xlim(10, 1e7)
     ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("VOUT/VIN (dB), 10 mA, 50 pF")
+    ax.set_ylabel("VOUT/VIN (dB), 50 pF")
     ax.legend(fontsize=6)
-    stamp(ax, run, commit, "PSR, tt (model bench's curves)")
+    stamp(ax, run, commit, "PSR, tt (model and psr benches' curves)")
     save(fig, "ds_psr.png")
 
 
@@ -108,20 +114,24 @@ def plot_tran(spec, run, commit):
     t, v = columns(os.path.join(spec, "tran", "tt", "tran_wave.txt"), 2)
     us = [x * 1e6 for x in t]
     mv = [(y - 1.2) * 1e3 for y in v]
-    fig, (a1, a2) = plt.subplots(1, 2, figsize=(5.2, 3.0), sharey=True)
-    # the step (0.1 -> 10 mA over 30-31 us) and the release (10 -> 0.1 mA over 50-51 us)
-    edges = ((a1, 30, "0.1 -> 10 mA"), (a2, 50, "10 -> 0.1 mA"))
-    for ax, t0, what in edges:
+    fig, axes = plt.subplots(2, 2, figsize=(5.2, 4.6), sharey=True)
+    # 1 us edges: the step over 30-31 us, the release over 50-51 us;
+    # 100 ns edges: the step over 75-75.1 us, the release over 90-90.1 us
+    edges = ((axes[0][0], 30, 1.0, "0.1 -> 10 mA, 1 us"), (axes[0][1], 50, 1.0, "10 -> 0.1 mA, 1 us"),
+             (axes[1][0], 75, 0.1, "0.1 -> 10 mA, 100 ns"), (axes[1][1], 90, 0.1, "10 -> 0.1 mA, 100 ns"))
+    for ax, t0, te, what in edges:
         ax.plot(us, mv)
         ax.set_xlim(t0 - 1, t0 + 5)
-        ax.axvspan(t0, t0 + 1, color="0.9")
-        ax.set_xlabel("time (us), %s" % what)
+        ax.axvspan(t0, t0 + te, color="0.9")
+        ax.set_xlabel("time (us), %s" % what, fontsize=7)
         ax.grid(alpha=0.3)
-    # the y range of what the two windows show (the start-up from 0 V lies outside them)
-    seen = [m for x, m in zip(us, mv) if any(t0 - 1 <= x <= t0 + 5 for _, t0, _ in edges)]
-    a1.set_ylim(min(seen) - 10, max(seen) + 10)
-    a1.set_ylabel("VOUT - 1.2 V (mV), 50 pF")
-    fig.suptitle("load step (1 us edges), tt, extracted core; %s at %s" % (run, commit), fontsize=6)
+    # the y range of what the windows show (the start-up from 0 V lies outside them)
+    seen = [m for x, m in zip(us, mv) if any(t0 - 1 <= x <= t0 + 5 for _, t0, _, _ in edges)]
+    axes[0][0].set_ylim(min(seen) - 10, max(seen) + 10)
+    for row in axes:
+        row[0].set_ylabel("VOUT - 1.2 V (mV), 50 pF")
+    fig.suptitle("load steps, tt, extracted core; %s at %s" % (run, commit), fontsize=6)
+    fig.tight_layout()
     save(fig, "ds_tran.png")
 
 
