@@ -598,6 +598,17 @@ clean-clone rerun of it, 2026-12-24); both runs ended SIGNOFF FAIL napreg.
   removed Cc and Cm squares): 1.281 V, with the boost as it was and the dip
   at 44 mV.
 
+- **The 100 ns release rings and dips** (found at the end of issue 13,
+  not mended): after 10 -> 0.1 mA in 100 ns VOUT rises to 1.25 to 1.29 V
+  and then dips 50 to 208 mV (ss_cold, VIN 1.9 V; 132 mV at tt) under its
+  level before the step (tran waveforms of signoff sim tran, four corners x
+  VIN 1.5/1.9, drawn core extracted). Cause: B-1 at a tenth of the edge: the
+  gate slews up through the edge with M7 and the pull-up boost and runs past
+  its light-load level, so the pass gives less than the bleeder until the
+  loop pulls the gate back. The row fast_release_dip (at most 200 mV) is
+  pending; the levers are a boost that ends with VOUT's overshoot or the
+  architecture's VOUT clamp.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
