@@ -50,6 +50,12 @@ set num_threads=1
 save v(vout) v(pg) v(vddd) i(vvin) i(vvddd)
 * steps of at most 20 ns (ngspice takes shorter ones on every clock edge);
 * against 5 ns at tt, before the filter and the clock: iq_ua the same
+* 0.1 fF from every node to ground (ngspice's cshunt): the filter's cell
+* nodes carry only their devices' charge, and ngspice stopped there once
+* ("timestep too small" at xpgf._00_, 20.99 us, tt; CI on 9854f84, issue 13's
+* compensation; the pd bench, clocked the same way, ran at four corners);
+* 0.1 fF at 156.25 MHz and 1.2 V is 19 nA a toggling node
+option cshunt=1e-16
 tran 20n 22.46u
 * every figure starts at -1 so that a failed measure stops the bench
 let vmin = -1

@@ -82,11 +82,10 @@ option keepopinfo
 * 100 us with steps of at most 20 ns: with 20 us in 50 us one of 30 samples
 * (27) still stopped in CI on 6526c21; this found its op (the stab and noise
 * benches keep 20 us in 50 us, which found every op of CI's run).
-* the ramp's step is 200 ns (20 ns until issue 13): the op it leads to is
-* solved by Newton from where it ends, so the step changes the run time only
-* (the PSR curve moved by under 1e-6 dB, scratch run at tt, 10 mA, on the
-* design before issue 13)
-optran 0 0 1 200n 100u 50u
+* the ramp's step stays 20 ns: with 200 ns the ramp stopped ("Transient op
+* failed, timestep too small") in a mismatch sample at ss_cold with issue
+* 13's compensation (CI on 9854f84, stopped)
+optran 0 0 1 20n 100u 50u
 * run 1 (plot ac1): FFC connected
 ac dec 20 10 10meg
 let psr = db(v(vout))

@@ -87,13 +87,11 @@ option keepopinfo
 * stepping, then a 10 us transient at full supply) 29 of 30 mismatch samples
 * of psr at ss_cold failed to find an op once the lockout, the current limit
 * and the reworked comparator were in (2026-12-24); with this, the samples
-* tried found it. Every op used is checked below. The transient's step is
-* 200 ns (50 ns until 2026-12-24): the op it leads to is solved by Newton
-* from where it ends, so the step changes only the run time: at tt, 10 mA
-* the loop gains of both breaks agree with the 50 ns ones to 1.1e-8
-* (relative) and 3e-7 degrees, 7 to 7.5 s against 9 to 14 s an AC run
-* (scratch runs of this deck, drawn cells extracted).
-optran 0 0 1 200n 50u 20u
+* tried found it. Every op used is checked below. The ramp's step stays
+* 50 ns: with 200 ns the ramp stopped ("Transient op failed, timestep too
+* small") at tt, 10 mA and in a mismatch sample with issue 13's compensation
+* (CI on 9854f84, stopped).
+optran 0 0 1 50n 50u 20u
 set wr_singlescale
 set wr_vecnames
 * main loop, run 1 then run 2
