@@ -23,7 +23,7 @@
 * CLK runs only from 20 us because each simulated microsecond of the filter
 * counting costs ~8 min of ngspice (tt, a scratch deck, 2026-12-23); what
 * the filter did before does not change the idle figure.
-* Run option cshunt (0.5 fF from every node to ground): without it ngspice
+* Run option cshunt (1 fF from every node to ground): without it ngspice
 * stopped with "timestep too small" at the filter's internal nodes as the
 * counter started (xdut.xpgf._00_ and x_09_.net1, the kit cells' internal
 * nets carry no capacitance in their netlists); 0.5 fF is small against the
@@ -36,8 +36,12 @@
 * 0.5 fF since 2026-12-24: with 0.1 fF ngspice stopped at 20.58 us (trouble
 * with node en, as the clock had started) in CI on 6526c21, after this
 * round's blocks came in; with 0.5 fF that deck passes the point (scratch
-* rerun of it to 21.2 us)
-.option cshunt=5e-16
+* rerun of it to 21.2 us). 1 fF since issue 13: with 0.5 fF ngspice stopped at
+* 20.99 us (trouble with node xpgf._00_, tt) in CI on 9854f84 with the new
+* compensation (the pd bench, clocked the same way, ran at four corners);
+* 1 fF at 156.25 MHz and 1.2 V is 0.19 uA a toggling node (the pin's AND
+* gate and its wires when the filter idles), under 1 % of iq
+.option cshunt=1e-15
 .include ../spice/napreg.sp
 * the PG filter as the kit's cell transistors (`make pgf`)
 .include $ROOT/build/pgf/napreg_pgf.sp
@@ -50,12 +54,6 @@ set num_threads=1
 save v(vout) v(pg) v(vddd) i(vvin) i(vvddd)
 * steps of at most 20 ns (ngspice takes shorter ones on every clock edge);
 * against 5 ns at tt, before the filter and the clock: iq_ua the same
-* 0.1 fF from every node to ground (ngspice's cshunt): the filter's cell
-* nodes carry only their devices' charge, and ngspice stopped there once
-* ("timestep too small" at xpgf._00_, 20.99 us, tt; CI on 9854f84, issue 13's
-* compensation; the pd bench, clocked the same way, ran at four corners);
-* 0.1 fF at 156.25 MHz and 1.2 V is 19 nA a toggling node
-option cshunt=1e-16
 tran 20n 22.46u
 * every figure starts at -1 so that a failed measure stops the bench
 let vmin = -1
