@@ -4,10 +4,11 @@ napreg is a capless low-dropout regulator hard macro on IHP SG13G2. It turns
 a noisy 1.5 to 1.9 V analog rail (VIN) into a clean 1.2 V supply (VOUT) for
 0.1 to 10 mA into 50 pF of on-die load, for the clock and CDR blocks of an
 optical-link transceiver. Its headline is supply rejection at 100 kHz and
-10 mA: a nested-Miller error amplifier with feedback-factor control (FFC), an
-injection into the feedback node that rises as s^2 in antiphase to the
-regulator's own VIN coupling, moves the zero pair of VOUT/VIN up in
-frequency. EN powers everything down and discharges VOUT; PG, filtered by a
+10 mA: a nested-Miller error amplifier whose inner compensation is fed back
+through a current buffer (Cc from VOUT to the source of the second stage's
+sink cascode, so no capacitor ties the pass gate to VOUT), with
+feedback-factor control (FFC), an injection into the feedback node that
+rises as s^2. EN powers everything down and discharges VOUT; PG, filtered by a
 digital power-good filter on CLK, marks the end of wake-up.
 
 Every figure below names the run that made it and its view: the model, the
@@ -135,19 +136,18 @@ that added the VIN lockout, the current limit, the reworked PG comparator
 and the band-limited FFC.
 
 Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
-cores: 45 min on 405c563), ffc_gain_1m (an injection at fb cannot act above the loop's
-unity-gain frequency; three attempts recorded), psr_1m and psr_max (stretch,
-at 0.1, 1 and 10 mA: the inner Miller Cc ties the pass gate to VOUT above
-f_u), line_vout_max and line_ffc_extra (fast VIN edges pass to VOUT above
-f_u; the FFC still adds 20 to 23 mV at 10 mA, three attempts recorded),
-vout_peak_short (overshoot after a short's release), lv_stress_short (the
-short's edge stresses ea1's lv pair to 1.326 V at ss_hot), vref_ramp (a
-slowly rising VREF lets PG rise early; VREF must settle before EN),
-pgf_leakage (the filter's EN-low leakage budget of 0.3 uA is missed at ff,
-105 C; ipd holds), pgc_fb_coupling (the comparator couples VIN into fb,
-~1 dB of psr_100k at ss_cold), pgc_equal_inputs. At the seven crossings
-(make crossings on 405c563, docs/crossings.md) every bench ran and the
-misses are the rows above.
+cores), ffc_gain_100k and ffc_gain_200k (with the current buffer the FFC has
+no consistent s^2 term left to cancel: 0.7 to 4.2 dB against 3 dB, while
+psr_100k is -54.6 dB or better; three attempts recorded), ffc_gain_1m (an
+injection at fb cannot act above the loop's f_u), line_ffc_extra (the FFC
+adds up to 6.6 mV to a VIN step at ff_hot, 0.1 mA, against 5 mV),
+vout_peak_short (overshoot after a short's release, 1.32 to 1.40 V),
+fast_release_dip (after a 100 ns release VOUT dips up to 208 mV at ss_cold,
+VIN 1.9 V, against 200 mV), vref_ramp (a slowly rising VREF lets PG rise
+early; VREF must settle before EN), pgf_leakage (the filter's EN-low leakage
+budget of 0.3 uA is missed at ff, 105 C; ipd holds), pgc_fb_coupling,
+pgc_equal_inputs. docs/crossings.md (make crossings on 405c563) predates
+issue 13's compensation.
 
 ## Curves
 
@@ -155,9 +155,10 @@ All at the typical corner (tt: VIN 1.8 V, 27 C, VDDD 1.2 V), 10 mA and 50 pF
 unless said; each plot names the run and commit that made it. Drawn by
 docs/plots.py (`make datasheet-plots`) from the files the benches write.
 
-Supply rejection: the transistors with the FFC as built and with its branch
-disconnected (drawn core extracted), and the model with the FFC's
-transconductance set to zero (g_mf3 = 0):
+Supply rejection from 10 Hz to 10 MHz: the transistors at 10, 1 and 0.1 mA
+with the FFC as built, at 10 mA with its branch disconnected (drawn core
+extracted), and the model with the FFC's transconductance set to zero
+(g_mf3 = 0), as the specification asks:
 
 ![PSR](ds_psr.png)
 
@@ -166,25 +167,19 @@ output noise density):
 
 ![model](ds_model.png)
 
-Load step 0.1 -> 10 -> 0.1 mA with 1 us edges:
+Load steps 0.1 -> 10 -> 0.1 mA with 1 us edges (top) and with 100 ns edges
+(bottom), VIN 1.8 V:
 
 ![load step](ds_tran.png)
 
-The release (10 -> 0.1 mA) overshoots and then dips as it ends: the gate,
-slewing up through the 1 us edge, runs past its light-load level and the pass
-gives less than the load and the bleeder for about 100 ns. No row measures
-this dip (undershoot is judged over the step, vout_peak over the release).
-From the tran bench's deck of CI on 01fb4b2 (before this round's pass,
-FFC and PG cells), rerun with VIN set and pg_raw saved (scratch runs, not in
-CI, not repeated on 405c563; drawn core extracted, rest schematic):
-least VOUT after the release 1.099 V at tt, VIN 1.9 V (1.110 V at 1.8 V,
-1.142 V at 1.5 V; at VIN 1.9 V 1.150 V at ss_hot, 1.132 V at ff_hot,
-1.130 V at ss_cold), so at most 101 mV, inside the step's 120 mV; pg_raw
-stays high in all of these (PG falls at 90 %, 1.08 V).
-In the plotted waveform of CI on 405c563 (tt, VIN 1.8 V) the least VOUT
-after the release is 1.1136 V (86 mV below 1.2 V, at 51.09 us), the step's
-least 1.1343 V (the undershoot row's 65.7 mV) and the release's peak
-1.2263 V (vout_peak_tran), read from the tran bench's tran_wave.txt.
+With the current buffer a step pulls the gate down through Cc and XM9 with
+more than the sink's 20 uA, so the 1 us step drops 29 mV at tt (was 65.7 mV
+with the Miller Cc) and the 100 ns step 127 mV (was 255 to 320 mV over the
+corners). The 1 us release overshoots by 17 mV and then dips 42 mV (B-1,
+row release_dip; was 86 to 101 mV). The 100 ns release rises to 1.267 V and
+rings: it dips 132 mV at tt and up to 208 mV at ss_cold, VIN 1.9 V, which
+is pending (fast_release_dip). Figures from the tran bench of CI_RUN_NAME,
+drawn core extracted.
 
 Wake-up from EN with PG (the filter co-simulated from its RTL):
 

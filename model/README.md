@@ -261,7 +261,70 @@ parameters of CI on 405c563 at tt, a scratch run): the pass's own C_gd
 reaches VOUT through Cc in the buffered form: the nodal model keeps it,
 the closed form does not.
 
-### The model on Cc through XM9 (issue 13, sizes of NOTE_SIZES)
+### The levers on the design as built (issue 13), every corner
+
+The model bench of CI on dd20568 (.ci/run on a clean clone; drawn cells
+extracted, the rest schematic; 10 mA) prints the lever_* figures at every
+corner on the built design, whose Cc already feeds XM9's source: "built" is
+the design, each other line changes one element of it as in the settings
+below (cbuf_ideal puts an ideal buffer in XM9's place; cc_half, cm_x0p7 and
+cm_x1p5 scale Cc and Cm; dec_* add capacitance on VOUT; ffc_* change the
+FFC). Transcribed from the four corners' command.log:
+
+| lever | tt: 100 kHz / 1 MHz / peak (dB) | ss_cold: 100 kHz / 1 MHz / peak (dB) | ss_hot: 100 kHz / 1 MHz / peak (dB) | ff_hot: 100 kHz / 1 MHz / peak (dB) |
+|---|---|---|---|---|
+| built | -62.7 / -27.2 / -16.9 | -57.1 / -24.1 / -15.1 | -54.7 / -21.0 / -13.8 | -66.8 / -29.6 / -16.7 |
+| cbuf_ideal | -62.4 / -27.6 / -17.7 | -56.1 / -24.2 / -17.1 | -61.3 / -23.9 / -16.1 | -65.9 / -29.8 / -16.7 |
+| cbuf_a | -63.0 / -27.2 / -14.9 | -57.2 / -24.0 / -13.0 | -53.4 / -20.5 / -12.0 | -67.1 / -29.5 / -14.9 |
+| cbuf_b | -62.7 / -27.2 / -17.0 | -57.2 / -24.0 / -15.6 | -53.5 / -20.3 / -14.6 | -67.1 / -29.6 / -16.6 |
+| cc_half | -62.6 / -27.8 / -14.2 | -56.9 / -24.6 / -12.7 | -59.3 / -23.0 / -11.5 | -66.5 / -30.1 / -13.7 |
+| cm_x0p7 | -64.3 / -27.6 / -16.7 | -58.9 / -24.5 / -14.9 | -59.0 / -22.1 / -13.7 | -69.6 / -30.7 / -16.3 |
+| cm_x1p5 | -60.0 / -27.1 / -17.1 | -54.1 / -23.9 / -15.3 | -50.4 / -20.5 / -14.0 | -63.0 / -28.6 / -16.9 |
+| pass_gds | -62.6 / -27.5 / -17.5 | -57.2 / -24.9 / -16.4 | -55.4 / -22.0 / -15.7 | -66.8 / -29.9 / -17.2 |
+| pass_long | -61.6 / -21.4 / -6.5 | -54.9 / -18.5 / -5.4 | -51.5 / -16.5 / -4.5 | -63.4 / -23.2 / -6.4 |
+| dec_50p | -62.7 / -27.2 / -16.6 | -57.1 / -24.1 / -14.8 | -54.7 / -21.0 / -13.5 | -66.8 / -29.6 / -16.3 |
+| dec_100p | -62.7 / -27.2 / -16.3 | -57.1 / -24.1 / -14.6 | -54.7 / -21.0 / -13.1 | -66.8 / -29.6 / -16.0 |
+| ffc_off | -61.8 / -28.8 / -17.0 | -55.1 / -24.7 / -15.2 | -51.5 / -20.7 / -13.9 | -63.6 / -30.0 / -16.8 |
+| ffc_gmf3_0 | -61.6 / -28.8 / -17.1 | -55.0 / -24.6 / -15.2 | -51.5 / -20.6 / -13.9 | -63.6 / -30.0 / -16.8 |
+| ffc_k_x0p5 | -63.0 / -28.4 / -17.0 | -56.4 / -24.7 / -15.2 | -53.0 / -20.9 / -13.9 | -65.6 / -30.2 / -16.7 |
+| ffc_k_x2 | -59.2 / -24.3 / -16.8 | -56.1 / -21.9 / -15.1 | -58.8 / -20.7 / -13.8 | -64.6 / -27.0 / -16.5 |
+| cbuf_ideal_ffc_off | -62.2 / -30.0 / -17.8 | -56.9 / -26.9 / -17.2 | -59.8 / -25.6 / -16.1 | -65.0 / -31.5 / -16.9 |
+| cbuf_b_ffc_off | -61.8 / -28.7 / -17.1 | -54.9 / -24.4 / -15.6 | -50.5 / -19.9 / -14.6 | -63.5 / -29.8 / -16.8 |
+| cbuf_ideal_ffc_k | -63.1 / -29.1 / -17.7 | -57.0 / -26.4 / -17.2 | -61.8 / -24.6 / -16.1 | -66.3 / -30.8 / -16.8 |
+| cbuf_b_ffc_k | -63.1 / -28.0 / -17.0 | -57.4 / -23.5 / -15.5 | -57.6 / -20.2 / -14.5 | -67.2 / -29.2 / -16.6 |
+
+| lever | tt: f_u (MHz) / PM (deg) | ss_cold: f_u (MHz) / PM (deg) | ss_hot: f_u (MHz) / PM (deg) | ff_hot: f_u (MHz) / PM (deg) |
+|---|---|---|---|---|
+| built | 0.87 / 74.5 | 0.75 / 73.8 | 0.69 / 74.7 | 1.04 / 73.9 |
+| cbuf_ideal | 0.88 / 74.0 | 0.76 / 73.2 | 0.70 / 74.2 | 1.05 / 73.5 |
+| cbuf_a | 0.86 / 75.1 | 0.74 / 74.3 | 0.68 / 75.1 | 1.02 / 74.6 |
+| cbuf_b | 0.87 / 74.5 | 0.75 / 73.7 | 0.69 / 74.6 | 1.03 / 73.9 |
+| cc_half | 0.89 / 78.6 | 0.77 / 78.1 | 0.71 / 78.9 | 1.06 / 78.0 |
+| cm_x0p7 | 1.20 / 68.7 | 1.04 / 67.9 | 0.96 / 69.1 | 1.44 / 67.9 |
+| cm_x1p5 | 0.59 / 79.4 | 0.51 / 78.9 | 0.47 / 79.5 | 0.70 / 79.0 |
+| pass_gds | 0.87 / 74.6 | 0.75 / 74.0 | 0.69 / 75.1 | 1.04 / 74.0 |
+| pass_long | 0.87 / 72.1 | 0.75 / 71.4 | 0.69 / 72.4 | 1.04 / 71.1 |
+| dec_50p | 0.87 / 74.5 | 0.75 / 73.8 | 0.69 / 74.7 | 1.04 / 73.9 |
+| dec_100p | 0.87 / 74.4 | 0.75 / 73.8 | 0.69 / 74.7 | 1.04 / 73.9 |
+| ffc_off | 0.87 / 74.5 | 0.75 / 73.8 | 0.69 / 74.7 | 1.04 / 73.9 |
+| ffc_gmf3_0 | 0.87 / 74.5 | 0.75 / 73.8 | 0.69 / 74.7 | 1.04 / 73.9 |
+| ffc_k_x0p5 | 0.87 / 74.7 | 0.75 / 74.0 | 0.69 / 74.9 | 1.04 / 74.1 |
+| ffc_k_x2 | 0.87 / 74.1 | 0.75 / 73.4 | 0.69 / 74.3 | 1.03 / 73.6 |
+| cbuf_ideal_ffc_off | 0.88 / 74.0 | 0.76 / 73.2 | 0.70 / 74.2 | 1.05 / 73.5 |
+| cbuf_b_ffc_off | 0.87 / 74.5 | 0.75 / 73.7 | 0.69 / 74.6 | 1.03 / 73.9 |
+| cbuf_ideal_ffc_k | 0.88 / 74.2 | 0.76 / 73.5 | 0.70 / 74.3 | 1.05 / 73.6 |
+| cbuf_b_ffc_k | 0.87 / 74.6 | 0.75 / 73.6 | 0.69 / 74.2 | 1.03 / 73.9 |
+
+Why this form: on the Miller design (table above, tt) only the current
+buffer moved 1 MHz and the peak (-5.5 to -13.6 dB and +0.3 to -12.9 dB);
+moving f_u (Cm), a longer pass device and decoupling on VOUT moved them by
+under 1 dB or made them worse, and doubling the FFC made 1 MHz worse. On the
+built design the table shows what is left: Cm x0.7 would gain 1.6 to 4.3 dB
+at 100 kHz for 5 to 6 deg of margin; decoupling still does nothing for
+rejection (it is there for the 100 ns load edges); the FFC adds 0.9 to 3.2 dB
+at 100 kHz (built against ffc_off) and costs 0.3 to 1.6 dB at 1 MHz.
+
+### The model on Cc through XM9 (issue 13, the sizes as built)
 
 ea2 is now read as drawn: s8 (XM9's source, XM8's drain) is a node with
 g_m9, g_mb9, g_ds9, XM9's C_gs9 (nc - s8) and C_gd9 (nc - gate), XM8's g_ds8
@@ -270,7 +333,7 @@ to s8), so one reading serves both netlists (on the ea2 of 405c563 C_c8
 reads 0). The closed form carries the buffered Cc as C_b (closed_form.py).
 
 Runs: `signoff sim signoff/napreg.toml model --corner C --schematic
---samples 0 -j 1` at commit d7f9ccc, with the sizes of NOTE_SIZES copied in
+--samples 0 -j 1` at commit d7f9ccc, with the sizes of the sizes as built copied in
 for these runs only (spice/napreg_ea2.sp: Cc 8 pF VOUT to s8, XM9 32u/0.5u
 ng=8; napreg_ea1.sp: Cm 12 pF; napreg_ffc.sp: C_o 40 fF; benches/psr.sp and
 noise.sp with the operating points' load BL), every cell schematic, 10 mA.
