@@ -322,7 +322,8 @@ under 1 dB or made them worse, and doubling the FFC made 1 MHz worse. On the
 built design the table shows what is left: Cm x0.7 would gain 1.6 to 4.3 dB
 at 100 kHz for 5 to 6 deg of margin; decoupling still does nothing for
 rejection (it is there for the 100 ns load edges); the FFC adds 0.9 to 3.2 dB
-at 100 kHz (built against ffc_off) and costs 0.3 to 1.6 dB at 1 MHz.
+at 100 kHz (built against ffc_off) and costs 0.4 to 1.6 dB at 1 MHz (gains
+0.3 dB at ss_hot).
 
 ### The model on Cc through XM9 (issue 13, the sizes as built)
 
