@@ -58,6 +58,12 @@ XVD   vinb 0 en_hv enb_hv pb vref ssr vrok napreg_vdet
 * on pb and nb, 0.5 pF each on en_hv and enb_hv as in the bias bench)
 XWpb  pb vinb cparasitic c=0.5p
 XWnb  nb 0 cparasitic c=0.5p
+* the enable lines' wire load, as napreg_core puts on en_hv and enb_hv (40 fF
+* each): without it ngspice stopped at mismatch sample 9, ss_cold ("timestep
+* too small" at en, 540 us; CI on dd20568); with it that sample's deck runs
+* through (pgc_rise 95.37 %, pgc_fall 86.61 %, scratch rerun of the deck)
+XWen  en_hv 0 cparasitic c=40f
+XWenb enb_hv 0 cparasitic c=40f
 Cenh  en_hv 0 0.5p
 Cenb  enb_hv 0 0.5p
 * soft-start reset input of ea1 (a 4u/0.45u gate) plus wire on ssr

@@ -68,63 +68,64 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of 405c563 with shared/ beside it and
-an empty HOME, 2026-12-24 ("CI on 405c563"): 45 min on 8 cores,
-signoff/core.toml SIGNOFF PASS, signoff/napreg.toml SIGNOFF OPEN (every
-failing row on signoff/pending), the three faults caught. Drawn core
-extracted (C only); napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and
-napreg_ls schematic. Worst is over the four corners (and the row's loads,
-VIN ends or 30 mismatch samples at ss_cold) unless said. Rows missed are on
+Figures from `.ci/run` on a clean clone of dd20568 with shared/ beside it and
+an empty HOME, 2026-12-24 ("CI on dd20568"; the inner compensation through
+ea2's current buffer): 53 min on 8 cores, signoff/core.toml SIGNOFF PASS,
+signoff/napreg.toml SIGNOFF FAIL (rc 2): every row judged, the failing
+rows all on signoff/pending, faults 2 of 2 caught, but one mismatch sample
+of the pgc bench (ss_cold, sample 9) stopped in ngspice, so mc_pgc_rise,
+mc_pgc_fall and mc_pgc_dip had 29 of 30 values (mended after it: the
+bench's enable wire loads; not yet rerun in CI). Drawn core extracted (C only);
+napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls schematic.
+Worst is over the four corners (and the row's loads, VIN ends or 30
+mismatch samples at ss_cold) unless said. Rows missed are on
 signoff/pending with their reasons.
 
 | row | limit | tt | worst (where) | unit |
 |---|---|---|---|---|
-| vout_min / vout_max (VIN 1.5 V) | 1.164 / 1.236 | 1.19998 / 1.19999 | 1.19935 (ff_hot) / 1.20001 (ss_cold) | V |
-| mc_vout_min / mc_vout_max (30 samples) | 1.152 / 1.248 | | 1.19593 / 1.20662 | V |
-| psr_100k (10 mA) | <= -36 | -53.97 | -47.90 (ss_cold) | dB |
-| psr_10k | <= -50 | -77.58 | -73.11 (ss_cold) | dB |
-| ffc_gain_100k / ffc_gain_200k | >= 3 | 10.03 / 6.14 | 7.22 / 4.79 (ss_cold) | dB |
-| mc_psr_100k (30 samples, ss_cold) | <= -36 | | -47.13 | dB |
-| ffc_gain_1m | >= 3 | -1.76 | -1.89 (ss_cold): pending | dB |
-| psr_1m at 0.1 / 1 / 10 mA (stretch) | <= -20 | -4.87 / -5.36 / -5.45 | -2.06 (0.1 mA) | dB |
-| psr_max at 0.1 / 1 / 10 mA (stretch) | <= -10 | +2.04 / +0.55 / +0.26 | +2.61 (0.1 mA) | dB |
-| phase_margin (0.1 / 10 mA) | >= 45 | 55.5 / 68.8 | 49.4 (ff_hot, 0.1 mA) | deg |
-| mc_phase_margin (30 samples, both loads) | >= 40 | | 58.7 | deg |
-| undershoot (1 us edges) | <= 120 | 65.7 | 91.2 (ss_hot) | mV |
-| vout_peak_tran | <= 1.26 | 1.226 | 1.232 | V |
-| pg_holds_step / mc_pg_holds_step | >= 0.9 | 1 | 1 (every corner, 30 of 30 samples) | |
-| iq (tt, whole macro with the filter's cells) | <= 220 | 176.1 | | uA |
-| iq_corners (analog macro, 0.1 mA) | <= 220 | 170.4 | 214.6 (ff_hot) | uA |
-| ipd (105 C) | <= 2 | 0.181 | 0.873 (ff_hot) | uA |
-| wake_settle / wake_pg | <= 10 | 4.04 / 6.18 | 5.39 / 7.71 (ss_cold, 0.1 mA) | us |
-| pg_marks_wake | >= 0 | 2129 | 2112 (ff_hot, 10 mA) | ns |
-| vout_peak (wake) | <= 1.26 | 1.2012 | 1.2021 | V |
-| vout_peak_vinlast / pg_marks_vinlast | <= 1.26 / >= 0 | 1.2003 / 2114 | 1.2023 / 2079 | V / ns |
-| uvlo_rise / uvlo_fall / uvlo_hyst | 1.30..1.46 / 1.25..1.42 / >= 20 | 1.390 / 1.345 / 44.3 | 1.383..1.400 / 1.333..1.356 / 42.6 | V / V / mV |
-| mc_uvlo_rise / mc_uvlo_fall (30 samples) | 1.30..1.46 / 1.25..1.42 | | 1.367..1.401 / 1.316..1.352 | V |
-| vdet_threshold | 0.2..0.5 | 0.330 | 0.266..0.420 | V |
-| ilim / isc / t_recover (VIN 1.5 and 1.9 V) | >= 15 / <= 40 / <= 10 | 24.3 / 26.2 / 1.67 | 17.8 / 36.8 / 2.63 | mA / mA / us |
-| mc_ilim (30 samples) | >= 15 | | 15.77 | mA |
-| pg_short | >= 1 | 1 | 1 | |
-| vout_peak_short | <= 1.26 | 1.437 | 1.505 (ss_cold, 1.9 V): pending | V |
-| pgc_rise / pgc_fall (% of 1.2 V) | 94..96 / 85..89 | 95.44 / 86.75 | 95.41..95.53 / 86.62..86.96 | % |
-| mc_pgc_rise / mc_pgc_fall (30 samples) | 94..96 / 85..89 | | 95.07..95.77 / 86.31..86.96 | % |
-| pgc_dip / mc_pgc_dip | >= 1 | 1 | 1 (every corner, 30 of 30 samples) | |
-| lv_stress (VIN 1.9 V) | <= 1.32 | 0.822 | 0.845 (ss_hot) | V |
-| lv_stress_short | <= 1.32 | 1.270 | 1.326 (ss_hot): pending | V |
+| vout_min / vout_max (VIN 1.5 V) | 1.164 / 1.236 | 1.20000 / 1.20002 | 1.19940 (ff_hot) / 1.20002 (tt) | V |
+| mc_vout_min / mc_vout_max (30 samples) | 1.152 / 1.248 | | 1.19504 / 1.20634 | V |
+| psr_100k (10 mA) | <= -36 | -62.58 | -54.63 (ss_hot) | dB |
+| psr_100k_margin | <= -46 | -62.58 | -54.63 (ss_hot) | dB |
+| mc_psr_100k / mc_psr_100k_margin (30 samples, ss_cold) | <= -36 / <= -40 | | -56.31 | dB |
+| psr_10k | <= -50 | -77.45 | -72.84 (ss_hot) | dB |
+| psr_1m_band at 0.1 / 1 / 10 mA | <= -10 | -27.33 / -27.44 / -27.29 | -20.91 (ss_hot, 10 mA) | dB |
+| psr_peak at 0.1 / 1 / 10 mA | <= -6 | -12.95 / -16.51 / -17.22 | -12.95 (tt, 0.1 mA) | dB |
+| psr_1m / psr_max (stretch) | <= -20 / <= -10 | as above | -20.91 / -12.95: met | dB |
+| ffc_gain_100k / ffc_gain_200k | >= 3 | 0.82 / 0.69 | 0.82 / 0.69 (tt): pending | dB |
+| ffc_gain_1m | >= 3 | -1.61 | -1.61 (tt): pending | dB |
+| phase_margin (0.1 / 10 mA) | >= 45 | 73.7 / 74.1 | 66.0 (ff_hot, 0.1 mA) | deg |
+| mc_phase_margin (30 samples, both loads) | >= 40 | | 72.9 | deg |
+| undershoot (1 us edges) / undershoot_budget (VIN 1.5, 1.9 V) | <= 120 / <= 80 | 29.2 | 39.1 (ss_hot) | mV |
+| release_dip (1 us release, VIN 1.5, 1.9 V) | <= 80 | 36.4 / 43.3 | 62.2 (ss_hot, 1.9 V) | mV |
+| vout_peak_tran | <= 1.26 | 1.2171 | 1.2248 (ss_hot) | V |
+| fast_vout_max (100 ns edges, VIN 1.5, 1.9 V) | <= 1.32 | 1.2564 / 1.2676 | 1.2891 (ss_cold, 1.9 V) | V |
+| fast_drop (100 ns step) | <= 200 | 129.0 / 127.1 | 159.3 (ss_hot, 1.5 V) | mV |
+| fast_release_dip (100 ns release) | <= 200 | 90.0 / 138.3 | 208.0 (ss_cold, 1.9 V): pending | mV |
+| pg_holds_step / mc_pg_holds_step | >= 0.9 | 1 | 1 | |
+| iq (tt, whole macro with the filter's cells) | <= 220 | 176.9 | | uA |
+| iq_corners (analog macro, 0.1 mA) | <= 220 | 170.8 | 215.2 (ff_hot) | uA |
+| ipd (105 C) | <= 2 | 0.188 | 0.879 (ff_hot) | uA |
+| wake_settle / wake_pg | <= 10 | 3.99 / 6.14 | 5.36 / 7.59 (ss_cold) | us |
+| pg_marks_wake | >= 0 | 2137 | 2102 (ff_hot, 0.1 mA) | ns |
+| vout_peak (wake) / vout_peak_vinlast | <= 1.26 | 1.2000 / 1.2000 | 1.2000 / 1.2027 | V |
+| pg_marks_vinlast | >= 0 | 2123 | 2081 (ff_hot, 10 mA) | ns |
+| uvlo_rise / uvlo_fall | 1.30..1.46 / 1.25..1.42 | 1.390 / 1.345 | up to 1.400 / 1.356 | V |
+| mc_uvlo_rise / mc_uvlo_fall (30 samples) | 1.30..1.46 / 1.25..1.42 | | up to 1.410 / 1.362 | V |
+| ilim / isc / t_recover (VIN 1.5 and 1.9 V) | >= 15 / <= 40 / <= 10 | 24.8 / 26.2 / 1.00 | 17.9 / 36.8 / 1.39 | mA / mA / us |
+| mc_ilim (30 samples) | >= 15 | | 15.70 | mA |
+| vout_peak_short | <= 1.26 | 1.361 | 1.397 (ss_cold, 1.9 V): pending | V |
+| pgc_rise / pgc_fall (% of 1.2 V) | 94..96 / 85..89 | 95.44 / 86.75 | up to 95.53 / 86.96 | % |
+| lv_stress / lv_stress_short (VIN 1.9 V) | <= 1.32 | 0.938 / 1.215 | 0.976 (ff_hot) / 1.267 (ss_hot) | V |
+| line_vout_max | <= 1.32 | 1.234 | 1.238 (ss_hot, 10 mA) | V |
+| line_ffc_extra | <= 5 | 4.2 (0.1 mA) / 3.9 (10 mA) | 6.6 (ff_hot, 0.1 mA): pending | mV |
 | line_pg_hold | >= 0.5 | 0.99998 | 0.99997 | |
-| line_vout_max | <= 1.32 | 1.388 | 1.431 (ss_cold, 0.1 mA): pending | V |
-| line_ffc_extra | <= 5 | 74.5 (0.1 mA) / 20.4 (10 mA) | 121.5 (ss_cold, 0.1 mA): pending | mV |
-| function / function_tt | <= 3 | 0.0127 | 0.0627 (ff_hot) | % |
-| bias_start / bias_start_time | >= 1 / <= 2 | 5.15 / 0.33 | 3.75 / 0.40 (ss_cold) | uA / us |
-| noise_stretch (stretch) | <= 100 | 77.1 | 91.5 (ss_hot) | uVrms |
-| model_psr / model_noise | <= 3 / <= 1 | 0.076 / 0.039 | 0.167 (ff_hot) / 0.045 | dB |
-| PG filter: pgf_setup_slow / pgf_hold_fast | >= 0 | 5.28 / 0.12 | | ns |
+| function | <= 3 | 0.0061 | 0.0639 (ff_hot) | % |
+| noise_stretch (stretch) | <= 100 | 76.1 | 89.5 (ss_hot) | uVrms |
+| model_psr / model_psr_curve / model_noise | <= 3 / <= 3 / <= 1 | 0.107 / 0.288 / 0.032 | 0.302 / 0.303 (ff_hot) / 0.040 | dB |
 
 signoff/core.toml (the drawn cells: DRC, LVS, extraction, their rows and the
-layout fault) ended SIGNOFF PASS in that run, the redrawn napreg_ffc
-included (ffc_y_100k 72.7 to 129.9 nS over the corners, signoff sim
-ffc_core while drawing).
+faults ffc_co_half and div_pgtap_off) ended SIGNOFF PASS in that run.
 
 ## Commands
 
@@ -150,8 +151,8 @@ failing item is on signoff/pending).
   (the analog macro; the PG filter adds 5.3 uA at tt); the iq bench, whose
   filter cell transistors count at 156.25 MHz for ~19 minutes, runs in
   `make test`. Its exit status is 1 whenever any row it runs misses, pending
-  rows included: at tt today ffc_gain_1m, psr_1m, psr_max (psr bench),
-  line_vout_max and line_ffc_extra (line bench) miss, so `make sim` ends with
+  rows included: at tt today ffc_gain_100k, ffc_gain_200k and ffc_gain_1m
+  (psr bench) miss, so `make sim` ends with
   "make: *** [Makefile:47: sim] Error 1" although every binding row is met. Read
   the "row ..." lines and signoff/pending: a miss that is listed there is
   known and open; any other miss is a regression.

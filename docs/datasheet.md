@@ -33,31 +33,31 @@ Temperature -40 to 105 C. No trim: every error is untrimmed.
 ## Figures
 
 <!-- table -->
-Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 405c563, 2026-12-24. Worst is over the row's corners (and its loads or 30 mismatch samples).
+Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of dd20568, 2026-12-24. Worst is over the row's corners (and its loads or 30 mismatch samples).
 
 | row | limit | tt | worst (where) | unit | view |
 |---|---|---|---|---|---|
 | vout_min | >= 1.164 | 1.2 | 1.199 (ff_hot vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
-| vout_max | <= 1.236 | 1.2 | 1.2 (ss_cold vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
-| psr_100k | <= -36 | -53.97 | -47.9 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| psr_100k_stretch | <= -40 (stretch) | -53.97 | -47.9 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| phase_margin | >= 45 | 55.54 | 49.37 (ff_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
-| undershoot | <= 120 | 65.65 | 91.16 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
-| iq | <= 220 | 176.1 | 176.1 (tt) | uA | transistors: drawn core extracted, rest schematic |
-| ipd | <= 2 | 0.1809 | 0.8731 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
-| wake_settle | <= 10 | 4 | 5.39 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
-| wake_pg | <= 10 | 6.185 | 7.714 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
-| pg_marks_wake | >= 0 | 2166 | 2112 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
-| mc_vout_min | >= 1.152 |  | 1.196 (ss_cold vdd=1.5 sample 13) | V | transistors: drawn core extracted, rest schematic |
-| mc_vout_max | <= 1.248 |  | 1.207 (ss_cold vdd=1.5 sample 11) | V | transistors: drawn core extracted, rest schematic |
-| mc_phase_margin | >= 40 |  | 58.72 (ss_cold iload=100u vdd=1.5 sample 12) | deg | transistors: drawn core extracted, rest schematic |
-| noise_stretch | <= 100 (stretch) | 77.11 | 91.55 (ss_hot) | uVrms | transistors: drawn core extracted, rest schematic |
-| lv_stress | <= 1.32 | 0.8219 | 0.8449 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| vout_max | <= 1.236 | 1.2 | 1.2 (tt vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
+| psr_100k | <= -36 | -62.58 | -54.63 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| psr_100k_stretch | <= -40 (stretch) | -62.58 | -54.63 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| phase_margin | >= 45 | 73.67 | 66.03 (ff_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
+| undershoot | <= 120 | 29.16 | 39.09 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
+| iq | <= 220 | 176.9 | 176.9 (tt) | uA | transistors: drawn core extracted, rest schematic |
+| ipd | <= 2 | 0.1878 | 0.8792 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
+| wake_settle | <= 10 | 3.986 | 5.362 (ss_cold iload=10m) | us | transistors: drawn core extracted, rest schematic |
+| wake_pg | <= 10 | 6.14 | 7.593 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| pg_marks_wake | >= 0 | 2146 | 2102 (ff_hot iload=100u) | ns | transistors: drawn core extracted, rest schematic |
+| mc_vout_min | >= 1.152 |  | 1.195 (ss_cold vdd=1.5 sample 18) | V | transistors: drawn core extracted, rest schematic |
+| mc_vout_max | <= 1.248 |  | 1.206 (ss_cold vdd=1.5 sample 2) | V | transistors: drawn core extracted, rest schematic |
+| mc_phase_margin | >= 40 |  | 72.85 (ss_cold iload=100u vdd=1.5 sample 12) | deg | transistors: drawn core extracted, rest schematic |
+| noise_stretch | <= 100 (stretch) | 76.08 | 89.47 (ss_hot) | uVrms | transistors: drawn core extracted, rest schematic |
+| lv_stress | <= 1.32 | 0.9381 | 0.9759 (ff_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
 | bias_start | >= 1 | 5.153 | 3.754 (ss_cold) | uA | transistors: drawn core extracted, rest schematic |
-| bias_start_time | <= 2 | 0.3307 | 0.3981 (ss_cold) | us | transistors: drawn core extracted, rest schematic |
-| function_tt | <= 3 | 0.01273 | 0.01273 (tt) | % | transistors: drawn core extracted, rest schematic |
-| function | <= 3 | 0.01273 | 0.06269 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
-| model_psr | <= 3 | 0.0757 | 0.1671 (ff_hot) | dB | model against transistors (drawn core extracted) |
+| bias_start_time | <= 2 | 0.3293 | 0.3979 (ss_cold) | us | transistors: drawn core extracted, rest schematic |
+| function_tt | <= 3 | 0.006087 | 0.006087 (tt) | % | transistors: drawn core extracted, rest schematic |
+| function | <= 3 | 0.006087 | 0.06392 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
+| model_psr | <= 3 | 0.1067 | 0.3021 (ff_hot) | dB | model against transistors (drawn core extracted) |
 | pgf_bench | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_bench_checks | >= 200 | 3.491e+05 | 3.491e+05 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_reset | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
@@ -68,48 +68,57 @@ Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 4
 | pgf_hold_slow | >= 0 | 0.2951 | 0.2951 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
 | pgf_setup_fast | >= 0 | 5.934 | 5.934 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
 | pgf_hold_fast | >= 0 | 0.1229 | 0.1229 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
-| vout_peak | <= 1.26 | 1.201 | 1.202 (ss_hot iload=100u) | V | transistors: drawn core extracted, rest schematic |
-| vout_peak_tran | <= 1.26 | 1.226 | 1.232 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
-| ffc_gain_100k | >= 3 | 10.03 | 7.223 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| ffc_gain_200k | >= 3 | 6.142 | 4.787 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| psr_10k | <= -50 | -77.58 | -73.11 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| mc_psr_100k | <= -36 |  | -47.13 (ss_cold sample 20) | dB | transistors: drawn core extracted, rest schematic |
-| psr_1m | <= -20 (stretch) | -4.866 | -2.059 (ss_hot iload=100u) | dB | transistors: drawn core extracted, rest schematic |
-| psr_max | <= -10 (stretch) | 2.044 | 2.609 (ff_hot iload=100u) | dB | transistors: drawn core extracted, rest schematic |
-| ffc_gain_1m | >= 3 | -1.761 | -1.886 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
-| vref0_pg_low | <= 0.1 |  | 0.0009567 (ss_cold sample 16) | V | transistors: drawn core extracted, rest schematic |
+| vout_peak | <= 1.26 | 1.2 | 1.2 (ss_cold iload=10m) | V | transistors: drawn core extracted, rest schematic |
+| vout_peak_tran | <= 1.26 | 1.217 | 1.225 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
+| ffc_gain_100k | >= 3 | 0.8223 | 0.8223 (tt) | dB | transistors: drawn core extracted, rest schematic |
+| ffc_gain_200k | >= 3 | 0.692 | 0.692 (tt) | dB | transistors: drawn core extracted, rest schematic |
+| psr_10k | <= -50 | -77.45 | -72.84 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| mc_psr_100k | <= -36 |  | -56.31 (ss_cold sample 15) | dB | transistors: drawn core extracted, rest schematic |
+| psr_1m | <= -20 (stretch) | -27.33 | -20.91 (ss_hot iload=10m) | dB | transistors: drawn core extracted, rest schematic |
+| psr_max | <= -10 (stretch) | -12.95 | -12.95 (tt iload=100u) | dB | transistors: drawn core extracted, rest schematic |
+| psr_1m_band | <= -10 | -27.33 | -20.91 (ss_hot iload=10m) | dB | transistors: drawn core extracted, rest schematic |
+| psr_peak | <= -6 | -12.95 | -12.95 (tt iload=100u) | dB | transistors: drawn core extracted, rest schematic |
+| psr_100k_margin | <= -46 | -62.58 | -54.63 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| mc_psr_100k_margin | <= -40 |  | -56.31 (ss_cold sample 15) | dB | transistors: drawn core extracted, rest schematic |
+| fast_vout_max | <= 1.32 | 1.256 | 1.289 (ss_cold vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| fast_drop | <= 200 | 129 | 159.3 (ss_hot vdd=1.5) | mV | transistors: drawn core extracted, rest schematic |
+| fast_release_dip | <= 200 | 90.03 | 208 (ss_cold vdd=1.9) | mV | transistors: drawn core extracted, rest schematic |
+| release_dip | <= 80 | 36.36 | 62.25 (ss_hot vdd=1.9) | mV | transistors: drawn core extracted, rest schematic |
+| undershoot_budget | <= 80 | 30.01 | 39.09 (ss_hot vdd=1.5) | mV | transistors: drawn core extracted, rest schematic |
+| ffc_gain_1m | >= 3 | -1.612 | -1.612 (tt) | dB | transistors: drawn core extracted, rest schematic |
+| vref0_pg_low | <= 0.1 |  | 0.0009711 (ss_cold sample 26) | V | transistors: drawn core extracted, rest schematic |
 | vdet_threshold | >= 0.2 and <= 0.5 | 0.3299 | 0.4195 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
-| psr_100k_ss_1v9 | <= -36 |  | -50.72 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
-| wake_settle_ss_1v9 | <= 10 |  | 5.151 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
-| model_psr_curve | <= 3 | 0.1238 | 0.2392 (ff_hot) | dB | model against transistors (drawn core extracted) |
-| model_vout | <= 0.3 | 7.704e-05 | 0.0006 (ff_hot) | % | model against transistors (drawn core extracted) |
-| model_noise | <= 1 | 0.03932 | 0.04502 (ss_cold) | dB | model against transistors (drawn core extracted) |
-| line_vout_max | <= 1.32 | 1.388 | 1.431 (ss_cold iload=100u) | V | transistors: drawn core extracted, rest schematic |
-| line_pg_hold | >= 0.5 | 1 | 1 (ss_hot iload=10m) |  | transistors: drawn core extracted, rest schematic |
-| line_ffc_extra | <= 5 | 74.55 | 121.5 (ss_cold iload=100u) | mV | transistors: drawn core extracted, rest schematic |
-| ilim | >= 15 | 24.69 | 17.81 (ss_cold vdd=1.9) | mA | transistors: drawn core extracted, rest schematic |
-| isc | <= 40 | 26.23 | 36.79 (ff_hot vdd=1.5) | mA | transistors: drawn core extracted, rest schematic |
-| t_recover | <= 10 | 1.67 | 2.635 (ss_cold vdd=1.5) | us | transistors: drawn core extracted, rest schematic |
+| psr_100k_ss_1v9 | <= -36 |  | -60.62 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
+| wake_settle_ss_1v9 | <= 10 |  | 5.1 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
+| model_psr_curve | <= 3 | 0.2875 | 0.3031 (ff_hot) | dB | model against transistors (drawn core extracted) |
+| model_vout | <= 0.3 | 0.0006549 | 0.0006549 (tt) | % | model against transistors (drawn core extracted) |
+| model_noise | <= 1 | 0.03248 | 0.03996 (ss_cold) | dB | model against transistors (drawn core extracted) |
+| line_vout_max | <= 1.32 | 1.218 | 1.238 (ss_hot iload=10m) | V | transistors: drawn core extracted, rest schematic |
+| line_pg_hold | >= 0.5 | 1 | 1 (ss_hot iload=100u) |  | transistors: drawn core extracted, rest schematic |
+| line_ffc_extra | <= 5 | 4.19 | 6.631 (ff_hot iload=100u) | mV | transistors: drawn core extracted, rest schematic |
+| ilim | >= 15 | 24.8 | 17.86 (ss_cold vdd=1.9) | mA | transistors: drawn core extracted, rest schematic |
+| isc | <= 40 | 26.24 | 36.82 (ff_hot vdd=1.5) | mA | transistors: drawn core extracted, rest schematic |
+| t_recover | <= 10 | 1.002 | 1.389 (ss_cold vdd=1.5) | us | transistors: drawn core extracted, rest schematic |
 | pg_short | >= 1 | 1 | 1 (ff_hot vdd=1.5) |  | transistors: drawn core extracted, rest schematic |
-| vout_peak_short | <= 1.26 | 1.406 | 1.505 (ss_cold vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
-| iq_corners | <= 220 | 170.4 | 214.6 (ff_hot) | uA | transistors: drawn core extracted, rest schematic |
-| mc_ilim | >= 15 |  | 15.77 (ss_cold vdd=1.5 sample 7) | mA | transistors: drawn core extracted, rest schematic |
-| vout_peak_vinlast | <= 1.26 | 1.2 | 1.202 (ss_cold iload=10m) | V | transistors: drawn core extracted, rest schematic |
-| pg_marks_vinlast | >= 0 | 2158 | 2079 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
+| vout_peak_short | <= 1.26 | 1.361 | 1.397 (ss_cold vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| iq_corners | <= 220 | 170.8 | 215.2 (ff_hot) | uA | transistors: drawn core extracted, rest schematic |
+| mc_ilim | >= 15 |  | 15.7 (ss_cold vdd=1.5 sample 11) | mA | transistors: drawn core extracted, rest schematic |
+| vout_peak_vinlast | <= 1.26 | 1.2 | 1.203 (ss_cold iload=100u) | V | transistors: drawn core extracted, rest schematic |
+| pg_marks_vinlast | >= 0 | 2134 | 2081 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
 | uvlo_rise | >= 1.3 and <= 1.46 | 1.39 | 1.4 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
 | uvlo_fall | >= 1.25 and <= 1.42 | 1.345 | 1.356 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
-| uvlo_hyst | >= 20 | 44.28 | 42.6 (ff_hot) | mV | transistors: drawn core extracted, rest schematic |
-| mc_uvlo_rise | >= 1.3 and <= 1.46 |  | 1.401 (ss_cold sample 2) | V | transistors: drawn core extracted, rest schematic |
-| mc_uvlo_fall | >= 1.25 and <= 1.42 |  | 1.352 (ss_cold sample 2) | V | transistors: drawn core extracted, rest schematic |
+| uvlo_hyst | >= 20 | 44.27 | 42.6 (ff_hot) | mV | transistors: drawn core extracted, rest schematic |
+| mc_uvlo_rise | >= 1.3 and <= 1.46 |  | 1.41 (ss_cold sample 27) | V | transistors: drawn core extracted, rest schematic |
+| mc_uvlo_fall | >= 1.25 and <= 1.42 |  | 1.362 (ss_cold sample 27) | V | transistors: drawn core extracted, rest schematic |
 | pgc_rise | >= 94 and <= 96 | 95.44 | 95.53 (ss_hot) | % | transistors: drawn core extracted, rest schematic |
 | pgc_fall | >= 85 and <= 89 | 86.75 | 86.96 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
 | pgc_dip | >= 1 | 1 | 1 (ff_hot) |  | transistors: drawn core extracted, rest schematic |
-| mc_pgc_rise | >= 94 and <= 96 |  | 95.77 (ss_cold sample 2) | % | transistors: drawn core extracted, rest schematic |
-| mc_pgc_fall | >= 85 and <= 89 |  | 86.96 (ss_cold sample 23) | % | transistors: drawn core extracted, rest schematic |
-| mc_pgc_dip | >= 1 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
+| mc_pgc_rise | >= 94 and <= 96 | | not measured | % | transistors: drawn core extracted, rest schematic |
+| mc_pgc_fall | >= 85 and <= 89 | | not measured | % | transistors: drawn core extracted, rest schematic |
+| mc_pgc_dip | >= 1 | | not measured |  | transistors: drawn core extracted, rest schematic |
 | pg_holds_step | >= 0.9 | 1 | 1 (ff_hot) |  | transistors: drawn core extracted, rest schematic |
 | mc_pg_holds_step | >= 0.9 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
-| lv_stress_short | <= 1.32 | 1.27 | 1.326 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| lv_stress_short | <= 1.32 | 1.215 | 1.267 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
 <!-- /table -->
 
 The model's agreement with the transistors at each corner (model_psr is
@@ -118,22 +127,20 @@ The model's agreement with the transistors at each corner (model_psr is
 <!-- model -->
 | corner | PSR 100 kHz, model / transistors (dB) | psr_err_db | run |
 |---|---|---|---|
-| tt | -54.04 / -53.97 | 0.08 | CI on 405c563 (model bench) |
-| ss_cold | -47.96 / -47.90 | 0.05 | CI on 405c563 (model bench) |
-| ss_hot | -49.59 / -49.51 | 0.09 | CI on 405c563 (model bench) |
-| ff_hot | -59.23 / -59.07 | 0.17 | CI on 405c563 (model bench) |
+| tt | -62.69 / -62.58 | 0.11 | CI on dd20568 (model bench) |
+| ss_cold | -57.08 / -56.97 | 0.11 | CI on dd20568 (model bench) |
+| ss_hot | -54.74 / -54.63 | 0.11 | CI on dd20568 (model bench) |
+| ff_hot | -66.85 / -66.54 | 0.30 | CI on dd20568 (model bench) |
 
-In the same run (model bench, .ci/run on a clean clone of 405c563), the
-model and the transistors agree within 0.24 dB (model_psr_curve) and
-2.8 deg from 10 kHz to 10 MHz at every corner, the output error within
-0.0006 % of 1.2 V (model_vout) and the output noise within 0.045 dB
+In the same run (model bench, .ci/run on a clean clone of dd20568), the
+model and the transistors agree within 0.31 dB (model_psr_curve) from 10 kHz
+to 10 MHz at every corner, and the output noise within 0.04 dB
 (model_noise). The transistors here are the drawn core extracted (C only)
 and the other cells' schematics.
 <!-- /model -->
 
-The table and the model's rows are signoff's from CI on 405c563, the round
-that added the VIN lockout, the current limit, the reworked PG comparator
-and the band-limited FFC.
+The table is signoff's from CI on dd20568, the round that fed the inner
+compensation back through ea2's current buffer.
 
 Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
 cores), ffc_gain_100k and ffc_gain_200k (with the current buffer the FFC has
@@ -178,7 +185,7 @@ with the Miller Cc) and the 100 ns step 127 mV (was 255 to 320 mV over the
 corners). The 1 us release overshoots by 17 mV and then dips 42 mV (B-1,
 row release_dip; was 86 to 101 mV). The 100 ns release rises to 1.267 V and
 rings: it dips 132 mV at tt and up to 208 mV at ss_cold, VIN 1.9 V, which
-is pending (fast_release_dip). Figures from the tran bench of CI_RUN_NAME,
+is pending (fast_release_dip). Figures from the tran bench of CI on dd20568,
 drawn core extracted.
 
 Wake-up from EN with PG (the filter co-simulated from its RTL):
@@ -186,9 +193,9 @@ Wake-up from EN with PG (the filter co-simulated from its RTL):
 ![wake](ds_wake.png)
 
 This is the wake bench's case A (EN rises at 2 us, VREF present), at tt,
-10 mA: VOUT stays within 2 % from 3.44 us after EN and PG rises 5.58 us
-after EN (computed from the plotted waveform file of CI on 405c563). The
-rows' figures at tt, 10 mA (t_settle 4.04 us, t_pg 6.17 us) are the latest
+10 mA: VOUT stays within 2 % from 3.43 us after EN and PG rises 5.55 us
+after EN (computed from the plotted waveform file of CI on dd20568). The
+rows' figures at tt, 10 mA (t_settle 3.97 us, t_pg 6.14 us) are the latest
 over the bench's timed cases.
 
 Output noise density (.noise):

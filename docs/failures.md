@@ -609,6 +609,27 @@ clean-clone rerun of it, 2026-12-24); both runs ended SIGNOFF FAIL napreg.
   pending; the levers are a boost that ends with VOUT's overshoot or the
   architecture's VOUT clamp.
 
+## CI on dd20568 (issue 13)
+
+.ci/run on a clean clone of dd20568 (53 min, 2026-12-24): core.toml SIGNOFF
+PASS; napreg.toml SIGNOFF FAIL (rc 2). Found there and in the stopped run
+before it (CI on 9854f84):
+
+- **The op ramps' longer steps stopped** (9854f84): psr and stab at 200 ns
+  a step (taken from the shortening work, where the Miller design passed)
+  failed "Transient op failed, timestep too small" at tt, 10 mA and in
+  mismatch samples with the new compensation. Fix: 50 ns (stab) and 20 ns
+  (psr) as before; every psr and stab run of dd20568 found its op.
+- **iq stopped at a filter node** (9854f84): "timestep too small" at
+  xpgf._00_ at 20.99 us with cshunt 0.5 fF. Fix: cshunt 1 fF; iq ran in
+  dd20568 (176.9 uA).
+- **pgc stopped in one mismatch sample** (dd20568): ss_cold sample 9,
+  "timestep too small" at en, 540 us; mc_pgc_rise, mc_pgc_fall and
+  mc_pgc_dip had 29 of 30 values, an error. Cause: as in B-3, the bench's
+  enable lines carried none of napreg_core's 40 fF wire load. Fix: the same
+  40 fF in the pgc bench; that sample's deck then runs through (95.37 %,
+  86.61 %, scratch rerun). Not yet rerun in CI.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient
