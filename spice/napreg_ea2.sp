@@ -78,14 +78,15 @@ XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
 * and leaves the gate through XM9: the same sign as a Miller capacitor on the
 * gate, without the capacitor. With Cc on the gate, VOUT followed the gate
 * above f_u and the gate was tied to VOUT: VOUT/VIN tended to 1 + C_g/Cc
-* (0 dB from ~3 MHz, +0.3 to +2.6 dB peaks). Through the buffer: psr_1m -14 to
-* -22 dB and the peak under -10 dB (psr bench, schematic). 8 pF, not 16: the
+* (0 dB from ~3 MHz, +0.3 to +2.6 dB peaks). Through the buffer: psr_1m -20.9
+* to -27.4 dB and the peak -12.9 dB or lower at 0.1, 1 and 10 mA (psr bench,
+* CI on dd20568, drawn core extracted). 8 pF, not 16: the
 * inner loop crosses near g_mp Cc/(C_g C_L) and the buffer's pole is
 * g_m9/Cc, so a smaller Cc separates them (16 pF with 32u/0.5u: 54 deg at
 * 0.1 mA, three crossings; 8 pF: 66 to 99 deg, stab, schematic, four
 * corners). On a load step VOUT's fall pulls s8 down through Cc and XM9
-* pulls the gate down with more than the sink's 20 uA (undershoot 25 to 43 mV
-* against 65 to 91 mV with the Miller Cc).
+* pulls the gate down with more than the sink's 20 uA (undershoot 25 to 39 mV,
+* tran, CI on dd20568, against 65 to 91 mV with the Miller Cc).
 XCC1 s8 vout cap_cmim w=51.6u l=51.6u
 XCC2 s8 vout cap_cmim w=51.6u l=51.6u
 .ends napreg_ea2
