@@ -598,16 +598,31 @@ clean-clone rerun of it, 2026-12-24); both runs ended SIGNOFF FAIL napreg.
   removed Cc and Cm squares): 1.281 V, with the boost as it was and the dip
   at 44 mV.
 
-- **The 100 ns release rings and dips** (found at the end of issue 13,
-  not mended): after 10 -> 0.1 mA in 100 ns VOUT rises to 1.25 to 1.29 V
-  and then dips 50 to 208 mV (ss_cold, VIN 1.9 V; 132 mV at tt) under its
-  level before the step (tran waveforms of signoff sim tran, four corners x
-  VIN 1.5/1.9, drawn core extracted). Cause: B-1 at a tenth of the edge: the
-  gate slews up through the edge with M7 and the pull-up boost and runs past
-  its light-load level, so the pass gives less than the bleeder until the
-  loop pulls the gate back. The row fast_release_dip (at most 200 mV) is
-  pending; the levers are a boost that ends with VOUT's overshoot or the
-  architecture's VOUT clamp.
+- **The 100 ns release rings and dips** (found at the end of issue 13):
+  after 10 -> 0.1 mA in 100 ns VOUT rose to 1.25 to 1.29 V and then dipped
+  50 to 208 mV (ss_cold, VIN 1.9 V; 138 mV at tt, 1.9 V) under its level
+  before the step (tran, CI on dd20568 and CI on e41d4f6, drawn core
+  extracted). Cause: the pull-up boost, sized as 4 x MBD for the Miller
+  design, overdrove the gate. In the ss_cold, 1.9 V waveform it switches on
+  and off at ~30 MHz through the edge (VOUT 1.16 to 1.29 V: a 15 mV gate move
+  is ~1.3 mA of pass current at 10 mA), then stays on ~50 ns past VOUT's
+  peak while n1, which follows VOUT through Cm, is still above its trip: the
+  gate ran to 1.74 V against 1.23 V at light load and the pass shut until
+  the 20 uA sink pulled it back. Since the current buffer the 1 us release
+  barely needs the boost (vout_peak_tran the same without it). Fix: MBP
+  1.5u/1u (1.5 x MBD). Scratch runs (the eight tran decks of CI on e41d4f6,
+  MBP's width alone changed in the extracted ea2), worst over the decks:
+  | MBP | fast_vout_max | fast_release_dip | release_dip |
+  |---|---|---|---|
+  | 4u (as built) | 1.289 V | 208.0 mV | 62.3 mV |
+  | 2u | 1.293 V | 126.6 mV | 43.2 mV |
+  | 1.5u (built) | 1.299 V | 75.2 mV | 37.6 mV |
+  | 1u | 1.307 V | 72.3 mV | 31.6 mV |
+  | none | 1.323 V (over 1.32) | 62.6 mV | 16.7 mV |
+  MBD at 2.5u with MBP at 4u (1.6 x) gave 174.5 mV at ss_cold, 1.9 V: the
+  ringing is sharp in the ratio near 2. ea2 redrawn with MBP 1.5u/1u (DRC,
+  LVS clean); signoff sim tran --corner ss_cold on the redrawn, extracted
+  ea2: 61.9 / 75.4 mV at VIN 1.5 / 1.9 V.
 
 ## CI on dd20568 (issue 13)
 
@@ -628,7 +643,17 @@ before it (CI on 9854f84):
   mc_pgc_dip had 29 of 30 values, an error. Cause: as in B-3, the bench's
   enable lines carried none of napreg_core's 40 fF wire load. Fix: the same
   40 fF in the pgc bench; that sample's deck then runs through (95.37 %,
-  86.61 %, scratch rerun). Not yet rerun in CI.
+  86.61 %, scratch rerun). In CI on 44c8dde every pgc
+  mismatch sample ran (signoff's spec section open, not failed: only pending
+  rows missed).
+
+- **A planted fault's patch went stale** (CI on 44c8dde, 50.5 min, rc 2):
+  a comment-only edit of napreg_ea2 (Cc's figures) changed the lines beside
+  XCC1/XCC2 that no_inner_cc.patch used as context, so the patch did not
+  apply and the fault check errored (1 of 2 faults). Fix: the patch rebuilt
+  on the current sources (e41d4f6), and pytest now dry-runs every patch in
+  tests/faults/ against the sources it names (tests/test_fault_patches.py;
+  on 44c8dde's patch it fails).
 
 ## Open
 
