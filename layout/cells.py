@@ -776,12 +776,12 @@ def napreg_ea2(lib):
     MBI = (1.0, 2.0)      # XMBI  NMOS, gate bc, drain bd
     MBD = (1.0, 1.0)      # XMBD  PMOS diode bd
     MBR = (0.5, 20.0)     # XMBR  PMOS, gate vss, drain bd (long pull-up)
-    MBP = (1.5, 1.0)      # XMBP  PMOS, gate bd, drain gate
+    MBP = (4.0, 1.0)      # XMBP  PMOS, gate bd, drain gate
     MBE = (1.0, 0.5)      # XMBE  NMOS, gate enb_hv, drain bc
     MPU = (1.0, 0.45)     # XMPU  PMOS, gate en_hv, drain d5
     assert MBT[0] >= 1.5 and max(MBE[0], MBI[0]) <= 1.9
     assert MBI[0] >= 0.8 and MBC[0] >= 1.0
-    assert MBP[0] >= 1.0 and max(MBC[0], MBD[0], MPU[0]) <= 2.5
+    assert MBP[0] >= 3.5 and max(MBC[0], MBD[0], MPU[0]) <= 2.5
 
     M3_PIN, M5_PIN = (30, 2), (67, 2)
     P = 53.6                             # Cc pitch (2 um between MIMs)
@@ -1000,8 +1000,6 @@ def napreg_ea2(lib):
             continue
         p("gc", gx(x, s), hy)
         if role in ("B", "P"):                                # drains: gate
-            if yd > ygt - 0.2:                                # short drain: M1 down to the track
-                r(M1, dx(x, s) - 0.08, ygt - 0.15, dx(x, s) + 0.08, yd + 0.1)
             p("v12", dx(x, s), ygt)
         elif role in ("A", "Dd"):                             # diodes: up to the bar
             r(M1, dx(x, s) - 0.08, T - 0.1, dx(x, s) + 0.08, hy + 0.15)

@@ -53,10 +53,9 @@ XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
 * M7 alone gives it only twice M6's current. MBC, a 1.5/4 copy of M6, is
 * compared with one nb unit (MBT, I_ref ~5 uA): at balance MBC gives ~3.75 uA,
 * bc sits near VSS and the boost is off; above ~1.3 x M6's balance current bc
-* rises, MBI pulls on the diode MBD and MBP (1.5 x MBD) pushes extra current
-* into the gate. Sized with the Miller design (MBP 4 x MBD then: vout_peak_tran
-* 1.220 to 1.229 V against 1.264 V at ss_hot without it); since the current
-* buffer it serves the 100 ns release (MBP, below).
+* rises, MBI pulls on the diode MBD and MBP (4 x MBD) pushes extra current into
+* the gate. Result (tran, schematic, four corners): vout_peak_tran 1.220 to
+* 1.229 V against 1.264 V at ss_hot without it; undershoot and margins as before.
 * switch-like sizes, no gm/ID rows (the boost idles off):
 * MBC: 1.5u/1u, l as M6 so the copy ratio holds
 XMBC bc d5 vin vin sg13_hv_pmos w=1.5u l=1u ng=1
@@ -69,17 +68,8 @@ XMBD bd bd vin vin sg13_hv_pmos w=1u l=1u ng=1
 * MBR: 0.5u/20u, gate at VSS: a weak pull-up that holds bd at VIN (MBP off)
 * while MBI is off
 XMBR bd vss vin vin sg13_hv_pmos w=0.5u l=20u ng=1
-* MBP: 1.5u/1u, 1.5 times MBD: the boost current into the gate. 4u/1u
-* (4 x MBD, sized for the Miller design) overdrove the gate on a release with
-* a 100 ns edge: it stayed on ~50 ns past VOUT's peak, the gate ran 0.5 V past
-* its light-load level, the pass shut and VOUT dipped 208 mV (ss_cold, 1.9 V).
-* Through the current buffer the boost barely acts at 1 us (vout_peak_tran
-* the same without it). 1.5 x: the 100 ns release's VOUT max 1.241 to
-* 1.299 V and the dip after it 60 to 75 mV, against 1.242 to 1.289 V and 50
-* to 208 mV at 4 x and 1.281 to 1.323 V (over 1.32) with no boost (tran,
-* eight corner x VIN decks, drawn core extracted, scratch runs on e41d4f6's
-* extraction, MBP's width alone changed).
-XMBP gate bd vin vin sg13_hv_pmos w=1.5u l=1u ng=1
+* MBP: 4u/1u, four times MBD: the boost current into the gate
+XMBP gate bd vin vin sg13_hv_pmos w=4u l=1u ng=1
 * MBE: holds bc at VSS while the loop is disabled (enb_hv high), so the boost
 * cannot turn on during power-down or before VREF is found
 XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1

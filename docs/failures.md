@@ -598,31 +598,34 @@ clean-clone rerun of it, 2026-12-24); both runs ended SIGNOFF FAIL napreg.
   removed Cc and Cm squares): 1.281 V, with the boost as it was and the dip
   at 44 mV.
 
-- **The 100 ns release rings and dips** (found at the end of issue 13):
-  after 10 -> 0.1 mA in 100 ns VOUT rose to 1.25 to 1.29 V and then dipped
-  50 to 208 mV (ss_cold, VIN 1.9 V; 138 mV at tt, 1.9 V) under its level
-  before the step (tran, CI on dd20568 and CI on e41d4f6, drawn core
-  extracted). Cause: the pull-up boost, sized as 4 x MBD for the Miller
-  design, overdrove the gate. In the ss_cold, 1.9 V waveform it switches on
+- **The 100 ns release rings and dips** (found at the end of issue 13,
+  not mended): after 10 -> 0.1 mA in 100 ns VOUT rises to 1.25 to 1.29 V
+  and then dips 50 to 208 mV (ss_cold, VIN 1.9 V; 138 mV at tt, 1.9 V) under
+  its level before the step (tran, CI on dd20568 and CI on e41d4f6, drawn
+  core extracted). Cause: the pull-up boost, sized as 4 x MBD for the Miller
+  design, overdrives the gate. In the ss_cold, 1.9 V waveform it switches on
   and off at ~30 MHz through the edge (VOUT 1.16 to 1.29 V: a 15 mV gate move
   is ~1.3 mA of pass current at 10 mA), then stays on ~50 ns past VOUT's
   peak while n1, which follows VOUT through Cm, is still above its trip: the
-  gate ran to 1.74 V against 1.23 V at light load and the pass shut until
-  the 20 uA sink pulled it back. Since the current buffer the 1 us release
-  barely needs the boost (vout_peak_tran the same without it). Fix: MBP
-  1.5u/1u (1.5 x MBD). Scratch runs (the eight tran decks of CI on e41d4f6,
-  MBP's width alone changed in the extracted ea2), worst over the decks:
+  gate runs to 1.74 V against 1.23 V at light load and the pass shuts until
+  the 20 uA sink pulls it back. Since the current buffer the 1 us release
+  barely needs the boost (vout_peak_tran the same without it). Scratch runs
+  (the eight tran decks of CI on e41d4f6, MBP's width alone changed in the
+  extracted ea2), worst over the decks:
   | MBP | fast_vout_max | fast_release_dip | release_dip |
   |---|---|---|---|
   | 4u (as built) | 1.289 V | 208.0 mV | 62.3 mV |
   | 2u | 1.293 V | 126.6 mV | 43.2 mV |
-  | 1.5u (built) | 1.299 V | 75.2 mV | 37.6 mV |
+  | 1.5u | 1.299 V | 75.2 mV | 37.6 mV |
   | 1u | 1.307 V | 72.3 mV | 31.6 mV |
   | none | 1.323 V (over 1.32) | 62.6 mV | 16.7 mV |
   MBD at 2.5u with MBP at 4u (1.6 x) gave 174.5 mV at ss_cold, 1.9 V: the
-  ringing is sharp in the ratio near 2. ea2 redrawn with MBP 1.5u/1u (DRC,
-  LVS clean); signoff sim tran --corner ss_cold on the redrawn, extracted
-  ea2: 61.9 / 75.4 mV at VIN 1.5 / 1.9 V.
+  ringing is sharp in the ratio near 2.
+  Attempt 1 (f30a17e): MBP 1.5u/1u, ea2 redrawn (DRC, LVS clean); signoff
+  sim tran --corner ss_cold on the redrawn, extracted ea2 gave 61.9 /
+  75.4 mV at VIN 1.5 / 1.9 V, and the short, line, vinlast and wake benches
+  at one corner each held their rows. CI on f30a17e (below) stopped in 9
+  runs, so it was withdrawn and MBP is 4u/1u again; the row stays pending.
 
 ## CI on dd20568 (issue 13)
 
@@ -654,6 +657,30 @@ before it (CI on 9854f84):
   on the current sources (e41d4f6), and pytest now dry-runs every patch in
   tests/faults/ against the sources it names (tests/test_fault_patches.py;
   on 44c8dde's patch it fails).
+
+## CI on f30a17e (issue 13)
+
+.ci/run on a clean clone of f30a17e, empty HOME, 2026-12-24: core.toml
+SIGNOFF PASS; napreg.toml SIGNOFF FAIL (rc 2): spec 62 of 78 items, with
+9 of its runs stopped by ngspice, none of which stopped in CI on e41d4f6
+(the same sources but for MBP's width and ea2's layout):
+iq at tt (20.2 us, "timestep too small", node vref), pd at ss_cold and
+ss_hot, 105 C (5.29 us, node en), psr at ss_cold samples 12 and 22 and stab
+at ss_cold sample 8, both loads (5.3 to 5.9 us, node vref: the soft start
+passing VREF, a smooth stretch in the waveform), vinlast at ff_hot, 0.1 mA
+(98.8 us, VIN1 at the lockout's trip) and wake at ss_cold, 0.1 mA (no
+operating point: gmin and source stepping and the transient fallback all
+failed). Cause: the benches' transients sit on a numerical edge with the
+PSP devices; a change of one device's width moved these runs over it. The
+psr sample 12 deck runs through with MBP put back to 4u in its netlist
+(scratch rerun), and its start-up transient alone, with a 2 ns print step,
+passes the point where it stopped. Scratch reruns of the stopped decks with
+one option added: gmin=1e-11 mends pd ss_cold, psr 12 and 22 and stab 8
+(iq was stopped before its end), not vinlast or wake; trtol=1 mends psr 12
+and pd ss_cold, not wake.
+Fix in this round: MBP back to 4u/1u (the sources of e41d4f6, whose CI ran
+every run). Open: the benches' numerics, before the boost is resized
+(signoff/pending, fast_release_dip).
 
 ## Open
 

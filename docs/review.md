@@ -53,7 +53,7 @@ README's results table.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| B-1 | the load release (10 -> 0.1 mA, 1 us edge) dips after its overshoot: the gate, slewing up through the edge, runs past its light-load level and the pass gives less than load and bleeder for ~100 ns; no row measured it | tran bench prints release_dip_mv (VOUT before the step less its least value after the 1 us release) at every corner, VIN 1.5 and 1.9 V; the current buffer and nc's decoupling | covered: row release_dip (at most 80 mV) and, for 100 ns edges, fast_release_dip (at most 200 mV), met since ea2's boost MBP is 1.5u/1u (docs/failures.md); figures in README's results table |
+| B-1 | the load release (10 -> 0.1 mA, 1 us edge) dips after its overshoot: the gate, slewing up through the edge, runs past its light-load level and the pass gives less than load and bleeder for ~100 ns; no row measured it | tran bench prints release_dip_mv (VOUT before the step less its least value after the 1 us release) at every corner, VIN 1.5 and 1.9 V; the current buffer and nc's decoupling | covered for 1 us edges: row release_dip (at most 80 mV), 36 to 62 mV (CI on dd20568, the same ea2; was 101 mV at tt, VIN 1.9 V). Open for 100 ns edges: fast_release_dip (at most 200 mV), 208 mV at ss_cold, VIN 1.9 V; a smaller boost (MBP 1.5u) met it in scratch runs but its CI stopped in 9 runs (docs/failures.md); pending |
 | B-2 | Cc no longer set the load step's undershoot with the Miller Cc: without it the step dropped 65.2 mV (65.7 mV with it) at tt | the fault aimed at vout_peak_tran; issue 13's current buffer: on a step VOUT's fall pulls XM9's source down through Cc and XM9 pulls the gate down with more than the sink's 20 uA | covered: undershoot 25 to 39 mV with Cc (row undershoot_budget, at most 80 mV), 63 mV without it (fault no_inner_cc, which fails vout_peak_tran: 1.466 V at tt, extracted) |
 | B-3 | the vdet and vref0 benches left the enable lines without the wire load napreg_core puts on them (40 fF each); ngspice stopped at the lockout's trip at ss_cold sample 17 (CI on 03ba317) | the same 40 fF in both benches | covered: all 30 samples ran in CI on 405c563 (mc_uvlo_rise 1.367 to 1.401 V, mc_uvlo_fall 1.316 to 1.352 V) |
 | B-4 | with Cc fed back through the buffer the FFC's s^2 injection no longer meets an s^2 term to cancel: as built (C_o 0.4 pF) it cost 14 dB at 100 kHz at tt (schematic) | C_o 40 fF (a tenth), the model's lever table and search (docs/failures.md, issue 13); core.toml's ffc_y_100k window follows C_o and the fault ffc_co_half is judged there | open: ffc_gain_100k and ffc_gain_200k pending (0.7 to 4.2 dB, three attempts) while psr_100k is met with margin (-54.6 dB worst) |
