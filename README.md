@@ -68,14 +68,14 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of dd20568 with shared/ beside it and
-an empty HOME, 2026-12-24 ("CI on dd20568"; the inner compensation through
-ea2's current buffer): 53 min on 8 cores, signoff/core.toml SIGNOFF PASS,
-signoff/napreg.toml SIGNOFF FAIL (rc 2): every row judged, the failing
-rows all on signoff/pending, faults 2 of 2 caught, but one mismatch sample
-of the pgc bench (ss_cold, sample 9) stopped in ngspice, so mc_pgc_rise,
-mc_pgc_fall and mc_pgc_dip had 29 of 30 values (mended after it: the
-bench's enable wire loads; not yet rerun in CI). Drawn core extracted (C only);
+Figures from `.ci/run` on a clean clone of 6d91d85 with shared/ beside it and
+an empty HOME, 2026-12-24 ("CI on 6d91d85"; the inner compensation through
+ea2's current buffer): 49 min on 8 cores, rc 0, signoff/core.toml SIGNOFF
+PASS, signoff/napreg.toml SIGNOFF OPEN: spec 72 of 78 items, every run gave
+its figures, and the six rows missed are all on signoff/pending; faults 2 of
+2 caught. Its figures equal those of CI on dd20568 (the same circuit) at the four
+digits of the datasheet's table; the pgc mismatch rows, which had 29 of 30 values there, have
+all 30. Drawn core extracted (C only);
 napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls schematic.
 Worst is over the four corners (and the row's loads, VIN ends or 30
 mismatch samples at ss_cold) unless said. Rows missed are on
@@ -116,6 +116,7 @@ signoff/pending with their reasons.
 | mc_ilim (30 samples) | >= 15 | | 15.70 | mA |
 | vout_peak_short | <= 1.26 | 1.361 | 1.397 (ss_cold, 1.9 V): pending | V |
 | pgc_rise / pgc_fall (% of 1.2 V) | 94..96 / 85..89 | 95.44 / 86.75 | up to 95.53 / 86.96 | % |
+| mc_pgc_rise / mc_pgc_fall (30 samples) / mc_pgc_dip | 94..96 / 85..89 / >= 1 | | 95.05 to 95.74 / 86.28 to 87.02 / 1 in every sample | % |
 | lv_stress / lv_stress_short (VIN 1.9 V) | <= 1.32 | 0.938 / 1.215 | 0.976 (ff_hot) / 1.267 (ss_hot) | V |
 | line_vout_max | <= 1.32 | 1.234 | 1.238 (ss_hot, 10 mA) | V |
 | line_ffc_extra | <= 5 | 4.2 (0.1 mA) / 3.9 (10 mA) | 6.6 (ff_hot, 0.1 mA): pending | mV |

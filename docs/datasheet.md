@@ -33,7 +33,7 @@ Temperature -40 to 105 C. No trim: every error is untrimmed.
 ## Figures
 
 <!-- table -->
-Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of dd20568, 2026-12-24. Worst is over the row's corners (and its loads or 30 mismatch samples).
+Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 6d91d85, 2026-12-24. Worst is over the row's corners (and its loads or 30 mismatch samples).
 
 | row | limit | tt | worst (where) | unit | view |
 |---|---|---|---|---|---|
@@ -113,9 +113,9 @@ Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of d
 | pgc_rise | >= 94 and <= 96 | 95.44 | 95.53 (ss_hot) | % | transistors: drawn core extracted, rest schematic |
 | pgc_fall | >= 85 and <= 89 | 86.75 | 86.96 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
 | pgc_dip | >= 1 | 1 | 1 (ff_hot) |  | transistors: drawn core extracted, rest schematic |
-| mc_pgc_rise | >= 94 and <= 96 | | not measured | % | transistors: drawn core extracted, rest schematic |
-| mc_pgc_fall | >= 85 and <= 89 | | not measured | % | transistors: drawn core extracted, rest schematic |
-| mc_pgc_dip | >= 1 | | not measured |  | transistors: drawn core extracted, rest schematic |
+| mc_pgc_rise | >= 94 and <= 96 |  | 95.74 (ss_cold sample 29) | % | transistors: drawn core extracted, rest schematic |
+| mc_pgc_fall | >= 85 and <= 89 |  | 87.02 (ss_cold sample 1) | % | transistors: drawn core extracted, rest schematic |
+| mc_pgc_dip | >= 1 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
 | pg_holds_step | >= 0.9 | 1 | 1 (ff_hot) |  | transistors: drawn core extracted, rest schematic |
 | mc_pg_holds_step | >= 0.9 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
 | lv_stress_short | <= 1.32 | 1.215 | 1.267 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
@@ -127,20 +127,21 @@ The model's agreement with the transistors at each corner (model_psr is
 <!-- model -->
 | corner | PSR 100 kHz, model / transistors (dB) | psr_err_db | run |
 |---|---|---|---|
-| tt | -62.69 / -62.58 | 0.11 | CI on dd20568 (model bench) |
-| ss_cold | -57.08 / -56.97 | 0.11 | CI on dd20568 (model bench) |
-| ss_hot | -54.74 / -54.63 | 0.11 | CI on dd20568 (model bench) |
-| ff_hot | -66.85 / -66.54 | 0.30 | CI on dd20568 (model bench) |
+| tt | -62.69 / -62.58 | 0.11 | CI on 6d91d85 (model bench) |
+| ss_cold | -57.08 / -56.97 | 0.11 | CI on 6d91d85 (model bench) |
+| ss_hot | -54.74 / -54.63 | 0.11 | CI on 6d91d85 (model bench) |
+| ff_hot | -66.85 / -66.54 | 0.30 | CI on 6d91d85 (model bench) |
 
-In the same run (model bench, .ci/run on a clean clone of dd20568), the
+In the same run (model bench, .ci/run on a clean clone of 6d91d85), the
 model and the transistors agree within 0.31 dB (model_psr_curve) from 10 kHz
 to 10 MHz at every corner, and the output noise within 0.04 dB
 (model_noise). The transistors here are the drawn core extracted (C only)
 and the other cells' schematics.
 <!-- /model -->
 
-The table is signoff's from CI on dd20568, the round that fed the inner
-compensation back through ea2's current buffer.
+The table is signoff's from CI on 6d91d85; its circuit is that of CI on
+dd20568, the round that fed the inner compensation back through ea2's
+current buffer.
 
 Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
 cores), ffc_gain_100k and ffc_gain_200k (with the current buffer the FFC has
@@ -150,7 +151,8 @@ injection at fb cannot act above the loop's f_u), line_ffc_extra (the FFC
 adds up to 6.6 mV to a VIN step at ff_hot, 0.1 mA, against 5 mV),
 vout_peak_short (overshoot after a short's release, 1.32 to 1.40 V),
 fast_release_dip (after a 100 ns release VOUT dips up to 208 mV at ss_cold,
-VIN 1.9 V, against 200 mV), vref_ramp (a slowly rising VREF lets PG rise
+VIN 1.9 V, against 200 mV; a smaller pull-up boost met it in scratch runs,
+but its CI run stopped in ngspice in 9 runs, docs/failures.md), vref_ramp (a slowly rising VREF lets PG rise
 early; VREF must settle before EN), pgf_leakage (the filter's EN-low leakage
 budget of 0.3 uA is missed at ff, 105 C; ipd holds), pgc_fb_coupling,
 pgc_equal_inputs. docs/crossings.md (make crossings on 405c563) predates
@@ -185,7 +187,7 @@ with the Miller Cc) and the 100 ns step 127 mV (was 255 to 320 mV over the
 corners). The 1 us release overshoots by 17 mV and then dips 42 mV (B-1,
 row release_dip; was 86 to 101 mV). The 100 ns release rises to 1.267 V and
 rings: it dips 132 mV at tt and up to 208 mV at ss_cold, VIN 1.9 V, which
-is pending (fast_release_dip). Figures from the tran bench of CI on dd20568,
+is pending (fast_release_dip). Figures from the tran bench of CI on 6d91d85,
 drawn core extracted.
 
 Wake-up from EN with PG (the filter co-simulated from its RTL):
@@ -194,7 +196,7 @@ Wake-up from EN with PG (the filter co-simulated from its RTL):
 
 This is the wake bench's case A (EN rises at 2 us, VREF present), at tt,
 10 mA: VOUT stays within 2 % from 3.43 us after EN and PG rises 5.55 us
-after EN (computed from the plotted waveform file of CI on dd20568). The
+after EN (computed from the plotted waveform file of CI on 6d91d85). The
 rows' figures at tt, 10 mA (t_settle 3.97 us, t_pg 6.14 us) are the latest
 over the bench's timed cases.
 

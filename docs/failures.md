@@ -679,8 +679,10 @@ one option added: gmin=1e-11 mends pd ss_cold, psr 12 and 22 and stab 8
 (iq was stopped before its end), not vinlast or wake; trtol=1 mends psr 12
 and pd ss_cold, not wake.
 Fix in this round: MBP back to 4u/1u (the sources of e41d4f6, whose CI ran
-every run). Open: the benches' numerics, before the boost is resized
-(signoff/pending, fast_release_dip).
+every run). CI on 6d91d85, which built that: rc 0, 49 min, every run gave
+its figures (core.toml SIGNOFF PASS, napreg.toml SIGNOFF OPEN, the six
+rows missed all pending). Open: the benches' numerics, before the boost is
+resized (signoff/pending, fast_release_dip).
 
 ## Open
 
