@@ -68,7 +68,10 @@ XMBD bd bd vin vin sg13_hv_pmos w=1u l=1u ng=1
 * MBR: 0.5u/20u, gate at VSS: a weak pull-up that holds bd at VIN (MBP off)
 * while MBI is off
 XMBR bd vss vin vin sg13_hv_pmos w=0.5u l=20u ng=1
-* MBP: 4u/1u, four times MBD: the boost current into the gate
+* MBP: 4u/1u, four times MBD: the boost current into the gate. With 100 ns
+* release edges it overdrives the gate (fast_release_dip 208 mV at ss_cold,
+* 1.9 V, pending); 1.5u met it in scratch runs but left 9 of CI's runs stopped
+* in ngspice (CI on f30a17e), so 4u stays (docs/failures.md)
 XMBP gate bd vin vin sg13_hv_pmos w=4u l=1u ng=1
 * MBE: holds bc at VSS while the loop is disabled (enb_hv high), so the boost
 * cannot turn on during power-down or before VREF is found

@@ -624,7 +624,8 @@ clean-clone rerun of it, 2026-12-24); both runs ended SIGNOFF FAIL napreg.
   Attempt 1 (f30a17e): MBP 1.5u/1u, ea2 redrawn (DRC, LVS clean); signoff
   sim tran --corner ss_cold on the redrawn, extracted ea2 gave 61.9 /
   75.4 mV at VIN 1.5 / 1.9 V, and the short, line, vinlast and wake benches
-  at one corner each held their rows. CI on f30a17e (below) stopped in 9
+  at one corner each held their rows (vout_peak_short unchanged at 1.397 V,
+  pending). CI on f30a17e (below) stopped in 9
   runs, so it was withdrawn and MBP is 4u/1u again; the row stays pending.
 
 ## CI on dd20568 (issue 13)
@@ -676,7 +677,8 @@ psr sample 12 deck runs through with MBP put back to 4u in its netlist
 (scratch rerun), and its start-up transient alone, with a 2 ns print step,
 passes the point where it stopped. Scratch reruns of the stopped decks with
 one option added: gmin=1e-11 mends pd ss_cold, psr 12 and 22 and stab 8
-(iq was stopped before its end), not vinlast or wake; trtol=1 mends psr 12
+at 0.1 mA (stab 8 at 10 mA and pd ss_hot not rerun; iq was stopped before
+its end), not vinlast or wake; trtol=1 mends psr 12
 and pd ss_cold, not wake.
 Fix in this round: MBP back to 4u/1u (the sources of e41d4f6, whose CI ran
 every run). CI on 6d91d85, which built that: rc 0, 49 min, every run gave
