@@ -25,7 +25,7 @@ the rest schematic, or the PG filter's RTL, routed netlist or routed layout.
 | VREF | 0.6 V, gate input | from the SoC's bandgap; must have settled (within 1 %) before EN rises; a VREF that arrives after EN starts the loop as EN does (the VREF detector holds the loop and PG until it is there) |
 | EN | VDDD logic | high: on; low: every block off, VOUT discharged (22 to 65 uA), PG low at once. EN stays low until VDDD and CLK are up, and goes low before CLK stops |
 | CLK | 156.25 MHz, VDDD logic | the PG filter's clock; must come from a block that napreg does not supply. With CLK stopped PG stays low (or falls without CLK when VOUT fails) |
-| VOUT | 1.2 V, 0.1 to 10 mA | 50 pF on-die load outside the macro; no output capacitor pin. A short to VSS is limited (19 to 37 mA settled; VOUT falls 2 % at 17.8 mA or more) and survived; VOUT is back within 2 % 0.9 to 2.6 us after it, but overshoots to 1.30 to 1.50 V on the way (open: signoff/pending vout_peak_short). Fast VIN edges (100 mV in 10 ns) pass to VOUT above the loop's bandwidth: up to 1.47 V on 400 mV / 100 ns edges (open: line_vout_max) |
+| VOUT | 1.2 V, 0.1 to 10 mA | 50 pF on-die load outside the macro; no output capacitor pin. A short to VSS is limited (rows ilim, isc) and survived; VOUT is back within 2 % after it (t_recover) but overshoots on the way (vout_peak_short, open on signoff/pending). Fast VIN edges (100 mV in 10 ns, 400 mV in 100 ns) pass to VOUT above the loop's bandwidth (line_vout_max). Figures: the table below |
 | PG | VDDD logic | high once VOUT is within 2 % after wake-up: the comparator trips at 95.4 to 95.5 % of VOUT and the filter holds PG low until that has lasted 320 CLK periods (2.048 to 2.054 us); falls at once, without CLK, at 86.6 to 87.0 % (a dip to 84 % lasting 1 us is flagged at every corner) or when EN falls; holds through the specification's load step and release and through 100 mV VIN steps in 10 ns |
 
 Temperature -40 to 105 C. No trim: every error is untrimmed.
