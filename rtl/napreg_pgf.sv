@@ -79,7 +79,10 @@ module napreg_pgf (
   logic rst_n;                // clr_n, released on a clock edge
   logic [8:0] cnt;            // release counter (LFSR)
 
-  assign clr_n = en & pg_raw;
+  // always_comb, not assign: it runs once at time zero after every always
+  // procedure has started, so a clear held low from time zero (EN and pg_raw
+  // low with no event) still reaches the flops as an edge (x to 0)
+  always_comb clr_n = en & pg_raw;
   assign run   = clr_n & ~pg;
   assign rst_n = rsync[1];
 

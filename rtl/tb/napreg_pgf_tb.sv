@@ -15,12 +15,15 @@
 // Inputs move 0.3 to 2.5 ns after a falling CLK edge (the exact cases) or
 // after a rising one (the EN-while-CLK-high cases), never on an edge.
 //
-// Reset test: flops start unknown (x), and so do the inputs until VDDD is up
-// at 0.5 ns (an edge-triggered clear in RTL needs that edge). Four more copies of the filter power up
-// in the states of VDDD's rise (EN and pg_raw low, CLK running or stopped
-// high), or with only one of EN and pg_raw low; each must show a known PG
-// after its clear and through a later release. Every comparison of every copy
-// after its clear also counts an unknown PG (x or z) in unknown_after_reset.
+// Reset test: flops start unknown (x). The main copy's inputs are unknown
+// until VDDD is up at 0.5 ns and then driven low. Six more copies of the
+// filter power up in the states of VDDD's rise (EN and pg_raw low, CLK
+// running or stopped high), or with only one of EN and pg_raw low; two of
+// them (e, f) hold EN and pg_raw low from time zero by their declarations,
+// with no event at all, CLK running on e and stopped low on f. Each must show
+// a known PG after its clear and through a later release. Every comparison of
+// every copy after its clear also counts an unknown PG (x or z) in
+// unknown_after_reset.
 //
 // Prints one line: PGF_RESULT view=... checks=N failures=N unknown_after_reset=N
 `timescale 1ns/1ps
@@ -169,26 +172,34 @@ module napreg_pgf_tb;
 
   // ------------------------------------------------------- reset copies
   // a: VDDD's rise with CLK running; b: the same with CLK stopped high until
-  // 100 ns; c: EN high, pg_raw low; d: EN low, pg_raw high. Released together.
+  // 100 ns; c: EN high, pg_raw low; d: EN low, pg_raw high; e: EN and pg_raw
+  // low from time zero (declared so: no event), CLK running; f: the same with
+  // CLK stopped low (as declared) until 100 ns. Released together.
   logic ra_en = 'x, ra_pg = 'x, rb_en = 'x, rb_pg = 'x, rc_en = 'x, rc_pg = 'x, rd_en = 'x, rd_pg = 'x;
-  logic clk_b;
+  logic re_en = 1'b0, re_pg = 1'b0, rf_en = 1'b0, rf_pg = 1'b0;
+  logic clk_b, clk_f;
   assign clk_b = (clk_on && $realtime > 100) ? clk : 1'b1;
-  wire pga, pgb, pgc, pgd;
+  assign clk_f = (clk_on && $realtime > 100) ? clk : 1'b0;
+  wire pga, pgb, pgc, pgd, pge, pgf;
   napreg_pgf ua (.clk(clk),   .en(ra_en), .pg_raw(ra_pg), .pg(pga));
   napreg_pgf ub (.clk(clk_b), .en(rb_en), .pg_raw(rb_pg), .pg(pgb));
   napreg_pgf uc (.clk(clk),   .en(rc_en), .pg_raw(rc_pg), .pg(pgc));
   napreg_pgf ud (.clk(clk),   .en(rd_en), .pg_raw(rd_pg), .pg(pgd));
+  napreg_pgf ue (.clk(clk),   .en(re_en), .pg_raw(re_pg), .pg(pge));
+  napreg_pgf uf (.clk(clk_f), .en(rf_en), .pg_raw(rf_pg), .pg(pgf));
 
   task automatic check_reset(input string where, input bit exp);
-    logic [3:0] v;
-    v = {pga, pgb, pgc, pgd};
-    for (int i = 0; i < 4; i++) begin
+    logic [5:0] v;
+    byte name;
+    v = {pga, pgb, pgc, pgd, pge, pgf};
+    for (int i = 0; i < 6; i++) begin
+      name = 8'h61 + 5 - i;   // the copy's letter, a to f
       checks = checks + 1;
       if ($isunknown(v[i])) begin
         unknowns = unknowns + 1;
-        fail($sformatf("reset copy %0d: PG unknown at %s", 3 - i, where), 1'b0);
+        fail($sformatf("reset copy %c: PG unknown at %s", name, where), 1'b0);
       end else if (v[i] !== exp)
-        fail($sformatf("reset copy %0d: PG %b, expected %b at %s", 3 - i, v[i], exp, where), 1'b0);
+        fail($sformatf("reset copy %c: PG %b, expected %b at %s", name, v[i], exp, where), 1'b0);
     end
   endtask
 
@@ -206,10 +217,11 @@ module napreg_pgf_tb;
     repeat (20) begin @(negedge clk); check_reset("cleared, CLK running", 1'b0); end
     @(negedge clk); #1.0;
     ra_en = 1; ra_pg = 1; rb_en = 1; rb_pg = 1; rc_pg = 1; rd_en = 1;
+    re_en = 1; re_pg = 1; rf_en = 1; rf_pg = 1;
     repeat (EDGES - 10) begin @(negedge clk); check_reset("counting after reset", 1'b0); end
     repeat (30) @(negedge clk);
     check_reset("released after reset", 1'b1);
-    ra_pg = 0; rb_en = 0; rc_pg = 0; rd_en = 0;
+    ra_pg = 0; rb_en = 0; rc_pg = 0; rd_en = 0; re_pg = 0; rf_en = 0;
     #0.5 check_reset("cleared again", 1'b0);
     // the main copy's own reset: it has been cleared all along by EN low
     in_reset_test = 1'b0;

@@ -319,8 +319,22 @@ unless said otherwise.
   for the platform's TopMetal1 straps. Fix: 60 x 60 um core, 100 x 100 um die
   (flow/pgf/config.mk).
 - **Reset test read PG unknown on every copy:** in the RTL the edge-triggered
-  clear never fired, since the inputs sat at 0 from time 0. Fix: the bench
-  holds the inputs unknown until VDDD is up at 0.5 ns, as at a power-up.
+  clear never fired, since the inputs sat at 0 from time 0. The bench then
+  held the inputs unknown until VDDD is up at 0.5 ns, which worked round the
+  RTL's fault rather than mending it (next item).
+- **PG unknown for good after a power-up with EN and pg_raw low from time
+  zero (issue 20):** inputs declared low (no event) left PG x at 200 ns and
+  still x 3 us after EN and pg_raw rose, while the routed netlist powered up
+  low. Cause: clr_n was a continuous assignment into flops cleared on its
+  negedge; a declaration's value makes no event, and the assignment's x to 0
+  at time zero came before the flops' procedures waited on it, so rsync and
+  PG stayed x, and run and the gated clock with them. Fix: clr_n from
+  always_comb, which the language runs once at time zero after every
+  procedure has started, so the clear reaches the flops as an edge. The
+  bench's reset copies e and f (declared low, CLK running and stopped low)
+  counted 666 unknowns on the old RTL and none on the new (bash rtl/sim.sh);
+  the routed netlist (make pgf) is the same but for its comment lines, so
+  route, slack, window and leakage are as before.
 - **Bench flagged "AND output moved with EN low":** EN's own fall during a
   high CLK moves the gate. Fix: only a move at any other time is a failure.
 - **The filter's EN-low leakage at ff, 105 C, 1.32 V was 0.83 uA:** a binary

@@ -59,3 +59,4 @@ README's results table.
 | B-4 | with Cc fed back through the buffer the FFC's s^2 injection no longer meets an s^2 term to cancel: as built (C_o 0.4 pF) it cost 14 dB at 100 kHz at tt (schematic) | C_o 40 fF (a tenth), the model's lever table and search (docs/failures.md, issue 13); core.toml's ffc_y_100k window follows C_o and the fault ffc_co_half is judged there | open: ffc_gain_100k and ffc_gain_200k pending (0.7 to 4.2 dB, three attempts) while psr_100k is met with margin (-54.6 dB worst) |
 | B-5 | the AC benches' ramped op failed at 10 mA once Cc fed XM9's source (the 10 mA load source pulled VOUT far below ground while VIN ramped) | the op's load is a B source that fades out below VOUT = 0, set after the check transient (psr, stab, noise) | covered: every op of the psr and stab runs at four corners and three loads converged (extracted, i13-comp) |
 | B-6 | the benches' transients sit on a numerical edge: with ea2's boost MBP at 1.5u (f30a17e) 9 of CI's runs stopped in ngspice (timestep too small in iq, pd, psr and stab at the soft start's pass of VREF and in vinlast at the lockout's trip; no operating point in one wake run), none of which stopped with 4u | scratch reruns of the stopped decks: gmin 1e-11 mends the two psr decks, stab sample 8 at 0.1 mA and pd ss_cold, not vinlast or wake; trtol 1 mends psr sample 12 and pd ss_cold, not wake (docs/failures.md, CI on f30a17e) | open: MBP kept at 4u/1u (CI on 6d91d85 ran every run); fast_release_dip pending until the benches' numerics hold under a resized boost |
+| B-7 | the RTL's clear acted on an edge only: EN and pg_raw low from time zero, with no event, left PG unknown for good | reset copies e and f in rtl/tb (declared low; CLK running, stopped); clr_n from always_comb | covered: pgf_reset 0 unknowns (666 before); routed netlist unchanged |
