@@ -8,7 +8,7 @@
 .include env.inc
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 vout napreg_core
 CL vout 0 50p
 IL vout 0 pwl(0 0 9u 0 10u 0.1m 20u 0.1m 21u 1m 31u 1m 32u 5m 42u 5m 43u 10m 53u 10m)
 .control

@@ -15,7 +15,7 @@
 .csparam vdddc={vddd}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 vout napreg_core
 CL vout 0 50p
 IL vout 0 pwl(0 0 9u 0 10u 0.1m 20u 0.1m)
 .control

@@ -35,8 +35,8 @@ VVIN vin_s 0 dc 1.5 pwl(0 1.5 20u 1.5 20.01u 1.6 30u 1.6 40u 1.9 50u 1.9 50.01u 
 + 60u 1.8 65u 1.9 70u 1.9 70.1u 1.5 85u 1.5 85.1u 1.9 100u 1.9)
 RVA vin_s vina 0.2
 RVB vin_s vinb 0.2
-XA vina 0 vddd vref en clk vouta pga vouta fba fba n1a n1a napreg_core
-XB vinb 0 vddd vref en clk voutb pgb voutb fbb ffcb n1b n1b napreg_core
+XA vina 0 vddd vref en clk vouta pga vouta fba fba n1a n1a vouta napreg_core
+XB vinb 0 vddd vref en clk voutb pgb voutb fbb ffcb n1b n1b voutb napreg_core
 RFB ffcb ffcx 1
 VFFCX ffcx 0 dc 0.6
 CLA vouta 0 50p

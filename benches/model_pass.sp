@@ -17,7 +17,7 @@ VG gate 0 dc {op_gate} ac 0
 VOUT vout 0 dc {op_vout} ac 0
 VNB nb 0 dc {op_nb} ac 0
 VENB enb 0 dc {op_ssr}
-X1 vin 0 vin enb gate vout nb napreg_pass
+X1 vin 0 vin enb gate vout nb vout napreg_pass
 HOUT hout 0 VOUT 1
 .csparam op_gate_c={op_gate}
 .control

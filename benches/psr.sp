@@ -25,7 +25,7 @@
 .nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} ac 1
-XDUT vin 0 vddd vref en clk vout pg vout fb ffco n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vout fb ffco n1 n1 vout napreg_core
 RFON ffco fb 1
 RFOFF ffco ffcx 1T
 VFFCX ffcx 0 dc 0.6

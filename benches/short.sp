@@ -28,7 +28,7 @@
 .csparam vdddc={vddd}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 vout napreg_core
 CL vout 0 50p
 * load conductance (S)
 VGL gl 0 pwl(0 0 9u 0 10u {10m/1.2} 20u {10m/1.2} 60u {60m/1.2} 61u {10m/1.2} 140u {10m/1.2})

@@ -1,8 +1,13 @@
 * napreg stab: loop stability at 50 pF, load {iload} (rows phase_margin, mc_phase_margin)
 * Start: cold (EN's dc value is low, env.inc): the check transient enables
 * from power-down; .op and the AC runs then take EN high (altered).
-* Two breaks, each measured by double injection (a series AC voltage and a
+* Three breaks, each measured by double injection (a series AC voltage and a
 * shunt AC current at the same joint, two AC runs; Tian's probe):
+*   pd:   at the pass device's drain (vout | vpd): the one wire that the outer
+*         loop, Cm's loop (VOUT to n1) and Cc's loop through ea2's current
+*         buffer (VOUT to s8, XM9, gate) all pass, so every loop is opened at
+*         once; pm_pd_deg. Cm, Cc, the divider, the on-die MIM and the load
+*         stay on VOUT, the pass device's drain alone is on vpd.
 *   main: at the divider's input (vdiv | vout): the main loop, with the Miller
 *         loops closed; pm_main_deg.
 *   ea2:  at ea2's input (n1e2 | n1): the loop seen by the second stage, outer
@@ -12,8 +17,9 @@
 *   run 1 (e=1): Tv = -v(L)/v(R), Z_R = v(R)/i(L->R)
 *   run 2 (j=1): Z_L = v(L) (1 + Tv)
 *   T = (Tv Z_R - Z_L)/(Z_R + Z_L)
-* The post script (meas/stab.py) reads T for both breaks and prints pm_deg,
-* the least phase margin over every 0 dB crossing of both, and gm_db.
+* The post script (meas/stab.py) reads T for the three breaks and prints
+* pm_deg, the least phase margin over every 0 dB crossing of all three, and
+* gm_db.
 * Before the AC runs: a transient after EN with a load kick (error if VOUT is
 * not regulated or rings > 1 mV pp 1 us after it); the .op of every AC run
 * is checked (error if wrong).
@@ -28,7 +34,10 @@
 .nodeset v(xdut.xea.x2.bc)=0.1 v(xdut.xea.x2.bd)={vdd-0.4}
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vdiv fb fb n1 n1e2 vpd napreg_core
+* break 0: R = vout (Cm, Cc, divider, MIM and load), L = vpd (pass drain)
+VB0 vout vpd dc 0 ac 0
+IB0 0 vpd dc 0 ac 0
 * break 1: R = vdiv (divider side), L = vout (pass side)
 VB1 vdiv vout dc 0 ac 0
 IB1 0 vout dc 0 ac 0
@@ -94,6 +103,21 @@ option keepopinfo
 optran 0 0 1 50n 50u 20u
 set wr_singlescale
 set wr_vecnames
+* pass device's drain, run 1 then run 2
+alter @vb0[acmag] = 1
+ac dec 40 10 100meg
+let tv = -v(vpd)/v(vout)
+let zr = v(vout)/(-i(vb0))
+alter @vb0[acmag] = 0
+alter @ib0[acmag] = 1
+ac dec 40 10 100meg
+* run 1's vectors live in plot ac1 (tran1 and its op1 came before)
+let zl = v(vpd)*(1 + ac1.tv)
+let t = (ac1.tv*ac1.zr - zl)/(ac1.zr + zl)
+let t_re = real(t)
+let t_im = imag(t)
+wrdata stab_pd.txt t_re t_im
+alter @ib0[acmag] = 0
 * main loop, run 1 then run 2
 alter @vb1[acmag] = 1
 ac dec 40 10 100meg
@@ -102,9 +126,9 @@ let zr = v(vdiv)/(-i(vb1))
 alter @vb1[acmag] = 0
 alter @ib1[acmag] = 1
 ac dec 40 10 100meg
-* run 1's vectors live in plot ac1 (tran1 and its op1 came before)
-let zl = v(vout)*(1 + ac1.tv)
-let t = (ac1.tv*ac1.zr - zl)/(ac1.zr + zl)
+* run 1's vectors live in plot ac3
+let zl = v(vout)*(1 + ac3.tv)
+let t = (ac3.tv*ac3.zr - zl)/(ac3.zr + zl)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata stab_main.txt t_re t_im
@@ -117,16 +141,16 @@ let zr = v(n1e2)/(-i(vb2))
 alter @vb2[acmag] = 0
 alter @ib2[acmag] = 1
 ac dec 40 10 100meg
-* run 1's vectors live in plot ac3
-let zl = v(n1)*(1 + ac3.tv)
-let t = (ac3.tv*ac3.zr - zl)/(ac3.zr + zl)
+* run 1's vectors live in plot ac5
+let zl = v(n1)*(1 + ac5.tv)
+let t = (ac5.tv*ac5.zr - zl)/(ac5.zr + zl)
 let t_re = real(t)
 let t_im = imag(t)
 wrdata stab_ea2.txt t_re t_im
 * every AC run's op: VOUT within 24 mV of 1.2 V, the soft start ended (ss
 * above VREF), the bias lines live (nb and VIN - pb above 0.4 V); a wrong
 * one stops the bench, so no margin is read from it
-foreach opp op1 op2 op3 op4
+foreach opp op1 op2 op3 op4 op5 op6
   setplot $opp
   let vop = v(vout)
   let ssm = v(xdut.xea.x1.ss) - v(vref)

@@ -24,7 +24,7 @@
 .param toff=50u ton2=60u
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd} pwl(0 {vdd} 30u {vdd} 31u {vdd-0.4} 40u {vdd-0.4} 41u {vdd})
-XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 vout napreg_core
 CL vout 0 50p
 * load conductance: 0.1 mA at 1.2 V from 9 us, 10 mA at 1.2 V from 21 us
 VGL gl 0 pwl(0 0 9u 0 10u {0.1m/1.2} 20u {0.1m/1.2} 21u {10m/1.2})

@@ -26,7 +26,7 @@
 .include env.inc
 .include ../spice/napreg.sp
 VVIN vin 0 dc {vdd}
-XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 napreg_core
+XDUT vin 0 vddd vref en clk vout pg vout fb fb n1 n1 vout napreg_core
 CL vout 0 50p
 IL vout 0 pwl(0 0 9u 0 10u 0.1m 30u 0.1m 31u 10m 50u 10m 51u 0.1m 75u 0.1m 75.1u 10m 90u 10m 90.1u 0.1m 105u 0.1m)
 .control

@@ -52,7 +52,7 @@ REN1 en_s en1 1k
 CEN1 en1 0 20f
 RREF1 vref_s vref1 1k
 CREF1 vref1 0 10p
-X1 vin1 0 vddd vref1 en1 clk vout1 pg1 vout1 fb1 fb1 n11 n11 napreg_core
+X1 vin1 0 vddd vref1 en1 clk vout1 pg1 vout1 fb1 fb1 n11 n11 vout1 napreg_core
 CL1 vout1 0 50p
 RL1 vout1 0 {rl}
 * R2
@@ -62,7 +62,7 @@ REN2 en_s en2 1k
 CEN2 en2 0 20f
 RREF2 vref_s vref2 1k
 CREF2 vref2 0 10p
-X2 vin2 0 vddd vref2 en2 clk vout2 pg2 vout2 fb2 fb2 n12 n12 napreg_core
+X2 vin2 0 vddd vref2 en2 clk vout2 pg2 vout2 fb2 fb2 n12 n12 vout2 napreg_core
 CL2 vout2 0 50p
 RL2 vout2 0 {rl}
 .include ../spice/napreg.sp

@@ -1,7 +1,8 @@
 """Loop margins from a loop-gain curve T(f), over every 0 dB crossing.
 
 Usage as the stab bench's post script: python3 meas/stab.py
-(reads stab_main.txt and stab_ea2.txt in $SIGNOFF_DIR, prints figures).
+(reads stab_pd.txt, stab_main.txt and stab_ea2.txt in $SIGNOFF_DIR, prints
+figures).
 """
 import cmath
 import math
@@ -85,6 +86,7 @@ def margins(freq, t_values):
             k += 1
     return {
         "pm_deg": min(pms),
+        "pms": pms,
         "crossings_hz": crossings,
         "gm_db": min(gms) if gms else None,
     }
@@ -98,20 +100,28 @@ def load_curve(path):
     return freq, t
 
 
+# the stab bench's breaks (benches/stab.sp): the pass device's drain (every
+# loop opened at once), the divider's input, ea2's input
+BREAKS = ("pd", "main", "ea2")
+
+
 def main(folder):
     results = {}
-    for name in ("main", "ea2"):
+    for name in BREAKS:
         freq, t = load_curve(os.path.join(folder, f"stab_{name}.txt"))
         results[name] = margins(freq, t)
-    main_r, ea2_r = results["main"], results["ea2"]
-    print(f"pm_main_deg = {main_r['pm_deg']:.3f}")
-    print(f"pm_ea2_deg = {ea2_r['pm_deg']:.3f}")
-    print(f"pm_deg = {min(main_r['pm_deg'], ea2_r['pm_deg']):.3f}")
-    print(f"fu_main_hz = {main_r['crossings_hz'][0]:.6g}")
-    print(f"fu_ea2_hz = {ea2_r['crossings_hz'][0]:.6g}")
-    print(f"crossings_main = {len(main_r['crossings_hz'])}")
-    print(f"crossings_ea2 = {len(ea2_r['crossings_hz'])}")
-    gms = [r["gm_db"] for r in (main_r, ea2_r) if r["gm_db"] is not None]
+    for name in BREAKS:
+        print(f"pm_{name}_deg = {results[name]['pm_deg']:.3f}")
+    print(f"pm_deg = {min(r['pm_deg'] for r in results.values()):.3f}")
+    for name in BREAKS:
+        print(f"fu_{name}_hz = {results[name]['crossings_hz'][0]:.6g}")
+    for name in BREAKS:
+        # the crossing that sets the break's margin (the last one if several)
+        r = results[name]
+        print(f"fpm_{name}_hz = {r['crossings_hz'][r['pms'].index(r['pm_deg'])]:.6g}")
+    for name in BREAKS:
+        print(f"crossings_{name} = {len(results[name]['crossings_hz'])}")
+    gms = [r["gm_db"] for r in results.values() if r["gm_db"] is not None]
     if gms:
         print(f"gm_db = {min(gms):.3f}")
     else:

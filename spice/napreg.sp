@@ -13,11 +13,12 @@
 * carry napreg, cell transistors and all.
 .include napreg_ea.sp
 
-* napreg_core: the whole regulator with the loop's three joints brought out
+* napreg_core: the whole regulator with the loop's four joints brought out
 * as ports, so that benches can break the loop (stab) or disconnect the FFC
 * (psr): vdiv is the divider's input (napreg ties it to vout), ffco the FFC's
-* output (tied to fb), n1e2 ea2's input (tied to n1). No element differs.
-.subckt napreg_core vin vss vddd vref en clk vout pg vdiv fb ffco n1 n1e2
+* output (tied to fb), n1e2 ea2's input (tied to n1), vpd the pass device's
+* drain (tied to vout). No element differs.
+.subckt napreg_core vin vss vddd vref en clk vout pg vdiv fb ffco n1 n1e2 vpd
 XLS en vddd vin vss en_hv enb_hv napreg_ls
 XBIAS vin vss en_hv enb_hv pb nb nc pc napreg_bias
 * VREF-present detector: vrok is high when EN is high and VREF is present,
@@ -31,7 +32,7 @@ XVDET vin vss en_hv enb_hv pb vref ssr vrok napreg_vdet
 XEA vin vss vrok ssr ssr pb nb nc fb vref vout gate n1 n1e2 napreg_ea
 XFFC vin vss nb ffco napreg_ffc
 XDIV vdiv vss fb pgtap napreg_div
-XPASS vin vss vrok ssr gate vout nb napreg_pass
+XPASS vin vss vrok ssr gate vout nb vpd napreg_pass
 * the comparator's decision, shifted down to VDDD: the PG filter's input
 XPGC vin vddd vss en_hv enb_hv pb nb pgtap vref vrok pg napreg_pgc
 * Estimated wire loads of the nets between blocks (kit wire-load element):
@@ -60,7 +61,7 @@ XCW13 pg vss cparasitic c=10f
 .ends napreg_core
 
 .subckt napreg vin vss vddd vref en clk vout pg
-X0 vin vss vddd vref en clk vout pg_raw vout fb fb n1 n1 napreg_core
+X0 vin vss vddd vref en clk vout pg_raw vout fb fb n1 n1 vout napreg_core
 * PG filter on VDDD: CLK stopped at its pin by EN, cleared without CLK by EN
 * low and pg_raw low, PG high once pg_raw has held high for its release window
 XPGF vddd vss clk en pg_raw pg napreg_pgf

@@ -2,11 +2,13 @@
 * current-limited VOUT discharge.
 * en_hv / enb_hv: EN in the VIN domain (from napreg_ls); en_hv = VIN when on.
 * nb: the bias cell's NMOS line (unit sg13_hv_nmos w=2u l=2u carries I_ref).
+* drain: the pass device's drain alone, tied to vout by napreg_core; the
+* stab bench breaks the loop there (every loop passes that wire).
 * Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
 * w=10u ng=1, tt); 'op:' is the device in the whole napreg at tt (VIN 1.8 V, 27 C), read from a
 * transient after EN settled at 10 mA load (0.1 mA where said): gm/ID from the op's I_D/W in
 * the table (and the device's own), gm/gds and V_DSsat from the device.
-.subckt napreg_pass vin vss en_hv enb_hv gate vout nb
+.subckt napreg_pass vin vss en_hv enb_hv gate vout nb drain
 * Pass PMOS, sg13_hv (thick oxide: VIN up to 1.9 V across it).
 * 6 mm / 0.4 um, 600 fingers of 10 um: at VIN 1.5 V, typical, 10 mA needs
 * V_SG ~0.79 V (V_SD 0.3 V still saturated with V_ov ~0.2 V); 0.1 mA sits at
@@ -20,7 +22,7 @@
 *   (op 0.1 mA, + 70.8 uA bleeder: 181 uA / 6000 um = 0.0301 A/m, beyond the gm/ID 22.5 row,
 *   device gm/ID 23.9, gm/gds 149, V_DS 0.60 V, V_DSsat 0.10 V, V_SG 0.52 V)
 *   (op VIN 1.5 V, 10 mA: V_SG 0.79 V, V_SD 0.30 V, V_DSsat 0.19 V, gm/gds 31)
-XMP vout gate vin vin sg13_hv_pmos w=6000u l=0.4u ng=600
+XMP drain gate vin vin sg13_hv_pmos w=6000u l=0.4u ng=600
 * Gate pull-up for EN low: holds V_SG = 0 so the pass leaks only (<= 0.6 uA
 * at 105 C). 2u/0.45u: pulls the ~25 pF gate net to VIN in well under 1 us
 * while leaking nothing when off (en_hv = VIN).

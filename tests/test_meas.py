@@ -304,28 +304,76 @@ def test_stab_load_curve_needs_both_columns(tmp_path):
 
 def test_stab_main_prints_figures(tmp_path):
     freq = log_grid(1e3, 1e8, 40)
+    write_loop(tmp_path / "stab_pd.txt", freq, two_pole(freq, 1e3, 1e3, 2e6))
     write_loop(tmp_path / "stab_main.txt", freq, two_pole(freq, A0, P1, P2))
     write_loop(tmp_path / "stab_ea2.txt", freq, two_pole(freq, 1e3, 1e3, 3e6))
+    fc_p, pm_p = two_pole_closed_form(1e3, 1e3, 2e6)
     fc_m, pm_m = two_pole_closed_form(A0, P1, P2)
     fc_e, pm_e = two_pole_closed_form(1e3, 1e3, 3e6)
-    assert pm_e > pm_m + 5
+    assert pm_e > pm_p + 3 and pm_p > pm_m + 3
     for res in (run_script("meas/stab.py", folder=tmp_path),
                 run_script("meas/stab.py", env_dir=tmp_path)):
         assert res.returncode == 0, res.stdout + res.stderr
         fig = figures(res.stdout)
-        assert set(fig) == {"pm_main_deg", "pm_ea2_deg", "pm_deg", "fu_main_hz", "fu_ea2_hz",
-                            "crossings_main", "crossings_ea2", "gm_phase_crossings"}
+        assert set(fig) == {"pm_pd_deg", "pm_main_deg", "pm_ea2_deg", "pm_deg",
+                            "fu_pd_hz", "fu_main_hz", "fu_ea2_hz",
+                            "fpm_pd_hz", "fpm_main_hz", "fpm_ea2_hz",
+                            "crossings_pd", "crossings_main", "crossings_ea2",
+                            "gm_phase_crossings"}
+        assert fig["pm_pd_deg"] == pytest.approx(pm_p, abs=0.1)
         assert fig["pm_main_deg"] == pytest.approx(pm_m, abs=0.1)
         assert fig["pm_ea2_deg"] == pytest.approx(pm_e, abs=0.1)
         assert fig["pm_deg"] == fig["pm_main_deg"]
+        assert fig["fu_pd_hz"] == pytest.approx(fc_p, rel=2e-3)
         assert fig["fu_main_hz"] == pytest.approx(fc_m, rel=2e-3)
         assert fig["fu_ea2_hz"] == pytest.approx(fc_e, rel=2e-3)
-        assert fig["crossings_main"] == 1 and fig["crossings_ea2"] == 1
+        assert fig["fpm_pd_hz"] == fig["fu_pd_hz"]
+        assert fig["crossings_pd"] == 1 and fig["crossings_main"] == 1
+        assert fig["crossings_ea2"] == 1
         assert fig["gm_phase_crossings"] == 0
+
+
+# three loops with margins 40, 60 and 80 deg (one pole at 10 kHz, the second
+# placed for the margin), dealt to the breaks in every order
+def _loop_with_margin(freq, pm):
+    # T = a / ((1 + s/p1)(1 + s/p2)) with p1 = 10 Hz, crossing near 1 MHz
+    p2 = 1e6 / math.tan(math.radians(90 - pm))
+    a = 1e5 * math.sqrt(1 + (1e6 / p2) ** 2)
+    return two_pole(freq, a, 10.0, p2)
+
+
+@pytest.mark.parametrize("pms", [(40, 60, 80), (80, 40, 60), (60, 80, 40)])
+def test_stab_least_margin_over_the_three_breaks(tmp_path, pms):
+    freq = log_grid(1e2, 1e9, 40)
+    for name, pm in zip(("pd", "main", "ea2"), pms):
+        write_loop(tmp_path / f"stab_{name}.txt", freq, _loop_with_margin(freq, pm))
+    res = run_script("meas/stab.py", folder=tmp_path)
+    assert res.returncode == 0, res.stdout + res.stderr
+    fig = figures(res.stdout)
+    for name, pm in zip(("pd", "main", "ea2"), pms):
+        assert fig[f"pm_{name}_deg"] == pytest.approx(pm, abs=0.2)
+    assert fig["pm_deg"] == pytest.approx(40, abs=0.2)
+
+
+def test_stab_pd_break_with_a_late_crossing_sets_the_margin(tmp_path):
+    # the pass drain's loop crosses near 10 kHz with ~90 deg, then a Q=50 peak
+    # at 100 kHz crosses twice more with no margin; the last crossing decides
+    a0, p1, f0, q = 1e3, 10.0, 1e5, 50.0
+    freq = log_grid(1.0, 1e8, 200)
+    write_loop(tmp_path / "stab_pd.txt", freq, resonant(freq, a0, p1, f0, q))
+    write_loop(tmp_path / "stab_main.txt", freq, two_pole(freq, A0, P1, P2))
+    write_loop(tmp_path / "stab_ea2.txt", freq, two_pole(freq, 1e3, 1e3, 3e6))
+    res = run_script("meas/stab.py", folder=tmp_path)
+    assert res.returncode == 0, res.stdout + res.stderr
+    fig = figures(res.stdout)
+    assert fig["crossings_pd"] == 3
+    assert fig["pm_deg"] == fig["pm_pd_deg"] and fig["pm_pd_deg"] < 0
+    assert fig["fpm_pd_hz"] > fig["fu_pd_hz"] * 5
 
 
 def test_stab_main_least_margin_from_ea2_and_gain_margin(tmp_path):
     freq = log_grid(1e2, 1e9, 40)
+    write_loop(tmp_path / "stab_pd.txt", freq, two_pole(freq, A0, P1, P2))
     write_loop(tmp_path / "stab_main.txt", freq, two_pole(freq, A0, P1, P2))
     write_loop(tmp_path / "stab_ea2.txt", freq, 4.0 / (1 + 1j * freq / 1e5) ** 3)
     res = run_script("meas/stab.py", folder=tmp_path)
@@ -344,22 +392,25 @@ def _garble_last_row(p):
     p.write_text("\n".join(lines[:-1] + [lines[-1].replace("e", "x", 1)]) + "\n")
 
 
+@pytest.mark.parametrize("which", ["pd", "ea2"])
 @pytest.mark.parametrize("spoil", ["missing", "garbled", "no_crossing", "low_gain", "not_rising"])
-def test_stab_main_fails_on_bad_input(tmp_path, spoil):
+def test_stab_main_fails_on_bad_input(tmp_path, spoil, which):
     freq = log_grid(1e3, 1e8, 40)
-    write_loop(tmp_path / "stab_main.txt", freq, two_pole(freq, A0, P1, P2))
-    ea2 = tmp_path / "stab_ea2.txt"
+    for name in ("pd", "main", "ea2"):
+        if name != which:
+            write_loop(tmp_path / f"stab_{name}.txt", freq, two_pole(freq, A0, P1, P2))
+    bad = tmp_path / f"stab_{which}.txt"
     if spoil == "missing":
         pass
     elif spoil == "garbled":
-        write_loop(ea2, freq, two_pole(freq, A0, P1, P2))
-        _garble_last_row(ea2)
+        write_loop(bad, freq, two_pole(freq, A0, P1, P2))
+        _garble_last_row(bad)
     elif spoil == "no_crossing":
-        write_loop(ea2, freq, two_pole(freq, 1e9, P1, 1e12))
+        write_loop(bad, freq, two_pole(freq, 1e9, P1, 1e12))
     elif spoil == "low_gain":
-        write_loop(ea2, freq, two_pole(freq, 0.5, P1, P2))
+        write_loop(bad, freq, two_pole(freq, 0.5, P1, P2))
     elif spoil == "not_rising":
-        write_loop(ea2, freq[::-1], two_pole(freq[::-1], A0, P1, P2))
+        write_loop(bad, freq[::-1], two_pole(freq[::-1], A0, P1, P2))
     res = run_script("meas/stab.py", folder=tmp_path)
     assert res.returncode != 0
     assert res.stdout.startswith("ERROR: stab:")
