@@ -739,8 +739,8 @@ def napreg_ea2(lib):
     """Second stage (spice/napreg_ea2.sp): hv NMOS common source M5, PMOS
     mirror M6/M7, cascoded sink M8/M9 (M8's gate on nb), the power-down
     pull-up XMPU, the pull-up boost group (XMBC, XMBT, XMBI, XMBD, XMBR,
-    XMBP, XMBE) and the two Cc MIMs (VOUT to s8: current-buffer
-    compensation through the cascode M9).
+    XMBP, XMBE) and the compensation MIMs: Cc (two, VOUT to s8: current
+    buffer through the cascode M9), Cd (VOUT to the gate) and Cn (n1 to VSS).
 
     Matched devices are unit fingers, each unit its own PCell in the same
     orientation (source left, drain right, gate head on top):
@@ -749,9 +749,9 @@ def napreg_ea2(lib):
           so that n1 at n1d's level gives ea1's side current; dummies on vss.
         row 1: M8 2u/2u units "D8888D" (dummies on vss), then XMBT, XMBE,
           XMBI; sources on a vss bar joining the ring's sides.
-        row 2: M9 4u/0.5u units "D99999999D" on an s8 bar (dummies shorted
-          on s8).
-      PMOS ring (ntap and n-well on vin), two rows:
+        row 2: M9, sixteen 8u/0.5u units, "D" + 16 x "9" + "D" on an s8 bar
+          (dummies shorted on s8); the widest row, it sets the ring's width.
+      PMOS ring (ntap and n-well on vin), above the NMOS ring, two rows:
         row 0: XMBR (0.5u/20u), its gate to vss on Metal2.
         row 1: 4u/1u units "DBABD" (A M6, B M7: M6 centred between M7's two
           fingers), then XMPU, XMBC, XMBP, XMBD, top-aligned; sources on a
@@ -759,15 +759,21 @@ def napreg_ea2(lib):
     Gates: Metal1 bars over the heads of a group (n1, nb, nc, d5, bd), other
     gates up by Metal1 stubs to Metal2 tracks in the channel above the row.
     Drains: Via1 onto Metal2 tracks over the row. Metal2 tracks end on
-    Metal3 risers: gate, nb left of the rings (gate on to the Cc array on
-    Metal3 and TopMetal1; M8's bar and XMBT's gate join on the nb riser,
-    which carries the nb port), d5, bc, bd right of them; n1, enb_hv, nc
-    and en_hv run on Metal2 to ports at the right edge. s8 jumps from M8's
-    drain track to M9's source bar on Metal3. Left: Cc, two 51.6 um squares
-    in a row, top plates (s8) joined on TopMetal1 and run on TopMetal1 over
-    the left risers onto the s8 jumper, bottom plates one Metal5 sheet
-    (vout); the transistor rings sit beside them, no higher than they. Ports on metal: vin, vss, en_hv, enb_hv, nb, nc,
-    n1, vout, gate; d5 named by text."""
+    Metal3 risers: gate, nb left of the rings (M8's bar and XMBT's gate join
+    on the nb riser, which carries the nb port), d5, bc, bd right of them;
+    n1, enb_hv, nc and en_hv run on Metal2 to ports right of the risers.
+    s8 jumps from M8's drain track to M9's source bar on Metal3.
+    MIMs, in one row with the rings (all 44.7 um squares but Cd):
+      left: Cc, two squares side by side, top plates (s8) joined on
+        TopMetal1 and run east on TopMetal1 below Cd, over the left risers,
+        onto the s8 jumper; then Cd (25.8 um square) at the top of a column
+        of its own, top plate (gate) east on TopMetal1 onto the gate riser.
+        The bottom plates of Cc and Cd are one Metal5 sheet (vout).
+      right of the ports: Cn, top plate (n1) west on TopMetal1 down onto the
+        n1 track; its bottom plate (Metal5, vss) on a Metal5 strap west to
+        the NMOS ring's bottom side, clear of the vout sheet.
+    Ports on metal: vin, vss, en_hv, enb_hv, nb, nc, n1, vout, gate; d5, s8,
+    bc and bd named by text."""
     # ---- the pull-up boost group's sizes (w, l in um): a resize is one edit
     # here; the rows below are placed from these and the asserts say what
     # the track plan needs.
@@ -784,14 +790,20 @@ def napreg_ea2(lib):
     assert MBP[0] >= 3.5 and max(MBC[0], MBD[0], MPU[0]) <= 2.5
 
     M3_PIN, M5_PIN = (30, 2), (67, 2)
-    P = 53.6                             # Cc pitch (2 um between MIMs)
-    M9 = (4.0, 0.5)       # XM9 unit (w, l): eight of them, 32u/0.5u
+    CC, CD, CN = 44.7, 25.8, 44.7        # MIM sides (um): Cc (each of two), Cd, Cn
+    P = CC + 2.0                         # Cc pitch (2 um between MIMs)
+    xcd, ycd = 2 * P, CC - CD            # Cd: right of Cc, tops aligned
+    x_sh = xcd + CD + 0.6                # vout sheet's right edge
+    M9 = (8.0, 0.5)       # XM9 unit (w, l): sixteen of them, 128u/0.5u
+    n9 = 16
     p9 = 2.0                             # M9 unit pitch
-    oxn, oyn = 114.5, 2.5                # NMOS ring: row 0 unit 0's Activ corner
-    oxp, oyp = 114.5, 26.0               # PMOS ring: XMBR's Activ corner
-    xg, xb = 108.0, 109.6                # left risers: gate, nb
-    xr = {"d5": oxn + 33.0, "bc": oxn + 33.8, "bd": oxn + 34.6}  # right risers
-    xport = oxn + 36.6                   # right end of the Metal2 ports
+    NW = max(29.68, (n9 + 1) * p9 + M9[1] + 0.68)  # widest row (M9's)
+    xg, xb = x_sh + 2.2, x_sh + 3.8      # left risers: gate, nb
+    oxn, oyn = xg + 6.5, 2.5             # NMOS ring: row 0 unit 0's Activ corner
+    oxp, oyp = oxn, 22.0 + M9[0]         # PMOS ring: XMBR's Activ corner (over the NMOS ring)
+    xr = {"d5": oxn + NW + 3.32, "bc": oxn + NW + 4.12, "bd": oxn + NW + 4.92}  # right risers
+    xport = oxn + NW + 6.92              # right end of the Metal2 ports
+    xcn = xport + 2.6                    # Cn's MIM left edge (its Metal5 at -0.6)
 
     def ext(w_l):                        # Activ width of a unit (l + 2 x 0.34)
         return w_l[1] + 0.68
@@ -807,7 +819,7 @@ def napreg_ea2(lib):
     N = lambda w_l: ("nmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
     Pm = lambda w_l: ("pmosHV", {"w": f"{w_l[0]:g}u", "l": f"{w_l[1]:g}u", "ng": 1})
     # ring inner boxes (local to each block)
-    nbox = (-1.3, -1.3, 29.68 + 1.3, 12.3 + M9[0] + 2.3)
+    nbox = (-1.3, -1.3, NW + 1.3, 12.3 + M9[0] + 2.3)
     yb1 = 2.1 + MBR[0] - 0.5                       # PMOS vin bar's bottom
     T = yb1 + 4.9                                  # PMOS row 1's top
     pbox = (-1.3, -1.3, None, T + 3.2)
@@ -816,10 +828,13 @@ def napreg_ea2(lib):
         "mbt": N(MBT), "mbe": N(MBE), "mbi": N(MBI),
         "m6": Pm((4.0, 1.0)), "mpu": Pm(MPU), "mbc": Pm(MBC), "mbp": Pm(MBP),
         "mbd": Pm(MBD), "mbr": Pm(MBR),
-        "cc": ("cmim", {"w": "51.6u", "l": "51.6u"}),
+        "cc": ("cmim", {"w": f"{CC:g}u", "l": f"{CC:g}u"}),
+        "cd": ("cmim", {"w": f"{CD:g}u", "l": f"{CD:g}u"}),
+        "cn": ("cmim", {"w": f"{CN:g}u", "l": f"{CN:g}u"}),
         "gc": V("GatPoly", "Metal1"), "v12": V("Metal1", "Metal2"),
         "v23": V("Metal2", "Metal3"), "v13": V("Metal1", "Metal3"),
-        "v3t": V("Metal3", "TopMetal1", 2),
+        "v3t": V("Metal3", "TopMetal1", 2), "v2t": V("Metal2", "TopMetal1", 2),
+        "v15": V("Metal1", "Metal5", 2),
     }
     # PMOS row 1, left to right: (role, size); x from the sizes
     prow = [("D", (4.0, 1.0)), ("B", (4.0, 1.0)), ("A", (4.0, 1.0)), ("B", (4.0, 1.0)),
@@ -934,26 +949,27 @@ def napreg_ea2(lib):
     p("v12", gx(x_bt, MBT), L2)
     track(L2, gx(x_bt, MBT) + 0.15, xb - oxn - 0.15)
 
-    # row 2: M9 on the s8 bar, 4u/0.5u units "D99999999D"
+    # row 2: M9 on the s8 bar, 8u/0.5u units, dummy, n9 units, dummy
     y2 = y1 + 5.4
     hy2 = y2 + M9[0] + 0.45
     C1 = y2 + M9[0] + 1.2                                     # channel: nc
     yb = L3 + 0.6                                             # s8 bar centre
-    r(M1, 0.0, yb - 0.15, 9 * p9 + ext(M9), yb + 0.15)
+    r(M1, 0.0, yb - 0.15, (n9 + 1) * p9 + ext(M9), yb + 0.15)
     p("v13", 2.84, yb)
     r(M2, 2.69, yb - 0.25, 2.99, yb + 0.25)
-    for k, role in enumerate("D99999999D"):
+    for k, role in enumerate("D" + "9" * n9 + "D"):
         nunit("m9", p9 * k, y2, M9, role, yb - 0.15)
         if role == "9":
             p("v12", dx(p9 * k, M9), y2 + 0.5)
-    track(y2 + 0.5, dx(8 * p9, M9) + 0.15, xg - oxn - 0.15)   # M9 drains: gate, left
-    r(M1, gx(p9, M9) - 0.13, hy2 - 0.15, gx(8 * p9, M9) + 0.13, hy2 + 0.15)  # nc bar
-    stub(gx(4 * p9, M9), hy2, C1)
-    p("v12", gx(4 * p9, M9), C1)
-    track(C1, gx(4 * p9, M9) - 0.15, xport - oxn)
+    track(y2 + 0.5, dx(n9 * p9, M9) + 0.15, xg - oxn - 0.15)  # M9 drains: gate, left
+    r(M1, gx(p9, M9) - 0.13, hy2 - 0.15, gx(n9 * p9, M9) + 0.13, hy2 + 0.15)  # nc bar
+    xnc = gx(n9 // 2 * p9, M9)
+    stub(xnc, hy2, C1)
+    p("v12", xnc, C1)
+    track(C1, xnc - 0.15, xport - oxn)
     port(top, "nc", M2, M2_PIN, xport - 0.6, oyn + C1 - 0.15, xport, oyn + C1 + 0.15)
     # thick oxide over the rows; the ring
-    r(TGO, -0.52, -0.52, 29.68 + 0.27, y2 + M9[0] + 0.52)
+    r(TGO, -0.52, -0.52, NW + 0.27, y2 + M9[0] + 0.52)
     x0, y0, x1, y1_ = oxn + nbox[0], oyn + nbox[1], oxn + nbox[2], oyn + nbox[3]
     nl, nbot, _, ntop = tap_ring(top, dev["nrv"], dev["nrh"], x0, y0, x1, y1_)
     port(top, "vss", M1, M1_PIN, nl - 0.25, nbot - 0.25, nl + 0.25, nbot + 0.25)
@@ -1054,19 +1070,43 @@ def napreg_ea2(lib):
     port(top, "nb", M3, M3_PIN, xb - 0.15, oyn + hy1 + 0.2, xb + 0.15, oyn + L2 - 0.2)
 
     # ================= Cc: two squares in a row, top plates (s8) joined on
-    # TopMetal1 and run east over the left risers onto the s8 jumper (Metal3,
-    # M8's drain track to M9's source bar); bottom plates one Metal5 sheet
+    # TopMetal1 and run east below Cd, over the left risers, onto the s8
+    # jumper (Metal3, M8's drain track to M9's source bar)
     for i in (0, 1):
         place(top, dev["cc"], i * P, 0)
-    rect(top, M5, -0.6, -0.6, P + 52.2, 52.2)
-    rect(top, TM1, 51.0, 20.8, P + 0.6, 30.8)                  # across the columns
+    rect(top, TM1, CC - 0.6, CC / 2 - 5.0, P + 0.6, CC / 2 + 5.0)  # across the columns
     y_s8 = oyn + (y1 + 0.9 + L3 + 0.75) / 2                    # the jumper's middle
-    rect(top, TM1, P + 51.0, y_s8 - 0.82, oxn + 2.84 + 0.82, y_s8 + 0.82)  # s8 tab
+    assert y_s8 + 0.82 < ycd - 0.6
+    rect(top, TM1, P + CC - 0.6, y_s8 - 0.82, oxn + 2.84 + 0.82, y_s8 + 0.82)  # s8 tab
     place(top, dev["v3t"], oxn + 2.84, y_s8)
     top.add(gdstk.Label("s8", (oxn + 2.84, y_s8), layer=M3[0], texttype=25))
+    # Cd at the top of its column; top plate (gate) east onto the gate riser,
+    # above the gate port
+    place(top, dev["cd"], xcd, ycd)
+    y_gd = oyp + ygt + 2.6
+    assert ycd + 1.0 < y_gd < ycd + CD - 1.0
+    rect(top, TM1, xcd + CD - 0.6, y_gd - 0.82, xg + 0.82, y_gd + 0.82)
+    place(top, dev["v3t"], xg, y_gd)
     port(top, "gate", M3, M3_PIN, xg - 0.15, oyp + ygt + 0.5, xg + 0.15, oyp + ygt + 1.1)
-    riser(xg, oyp + ygt - 0.1, oyp + ygt + 1.1)
+    riser(xg, oyp + ygt - 0.1, y_gd + 0.1)
+    # bottom plates of Cc and Cd: one Metal5 sheet (vout), none under the
+    # s8 tab below Cd
+    rect(top, M5, -0.6, -0.6, P + CC + 0.6, CC + 0.6)
+    rect(top, M5, P + CC + 0.6, ycd - 0.6, x_sh, CC + 0.6)
     port(top, "vout", M5, M5_PIN, -0.6, -0.6, 0.6, 0.6)
+
+    # ================= Cn right of the ports: top plate (n1) west on
+    # TopMetal1 down onto the n1 track; bottom plate (vss) on a Metal5 strap
+    # west to the NMOS ring's bottom side
+    place(top, dev["cn"], xcn, 0)
+    y_n1 = oyn + 5.45
+    x_n1 = xport + 0.5
+    rect(top, M2, xport - 0.6, y_n1 - 0.15, x_n1 + 0.35, y_n1 + 0.15)
+    place(top, dev["v2t"], x_n1, y_n1)
+    rect(top, TM1, x_n1 - 0.82, y_n1 - 0.82, xcn + 1.0, y_n1 + 0.82)
+    x_v = oxn + NW + 0.8
+    place(top, dev["v15"], x_v, nbot)
+    rect(top, M5, x_v - 0.35, nbot - 0.4, xcn - 0.3, nbot + 0.4)
     return top
 
 

@@ -45,8 +45,25 @@ def _interp_log(f0, f1, y0, y1, x0, x1, x):
     return f, y0 + a * (y1 - y0)
 
 
+def crossing_margin(phase_deg):
+    """Phase margin at a 0 dB crossing whose unwrapped phase is phase_deg:
+    180 + phase_deg, but never more than the same taken modulo 360 into
+    (-180, 180]. Where the loop opened at a break has right-half-plane poles
+    (a local loop closed through a capacitor from the gate to VOUT while the
+    pass device's drain is off VOUT) the unwrapped phase climbs by 180 deg
+    through their resonance, and 180 + phase would read 360 deg too much; the
+    locus's distance from -1 at the crossing is the value modulo 360. Lag past
+    -540 deg still reads as the (negative) unwrapped value."""
+    pm = 180.0 + phase_deg
+    wrapped = pm - 360.0 * math.floor((pm + 180.0) / 360.0)
+    if wrapped == -180.0:
+        wrapped = 180.0
+    return min(pm, wrapped)
+
+
 def margins(freq, t_values):
-    """Return dict with pm_deg (least over every 0 dB crossing), the crossing
+    """Return dict with pm_deg (least over every 0 dB crossing, each by
+    crossing_margin), the crossing
     frequencies, and gm_db (least over every -180 degree crossing; None if the
     phase never reaches -180 degrees while the curve is defined).
 
@@ -69,7 +86,7 @@ def margins(freq, t_values):
         if (m0 > 0.0) != (m1 > 0.0):
             f, p = _interp_log(freq[i], freq[i + 1], ph[i], ph[i + 1], m0, m1, 0.0)
             crossings.append(f)
-            pms.append(180.0 + p)
+            pms.append(crossing_margin(p))
     if not crossings:
         raise ValueError("no 0 dB crossing in the sweep")
     gms = []

@@ -7,8 +7,11 @@ the pass turns V_SG into drain current, and Cc ties the gate to VOUT, so VOUT
 is pulled along with the gate. Each lever below is the model at this corner
 and 10 mA with one element changed; everything else is as the block benches
 read it. Each gives VOUT/VIN at 100 kHz and 1 MHz, the peak over 10 Hz -
-10 MHz (with its frequency), and the loop gain's f_u and phase margin
-(regulator.loop_gain: opened at ea1's pair gate).
+10 MHz (with its frequency), the loop gain's f_u and phase margin
+(regulator.loop_gain: opened at ea1's pair gate), and the margin with every
+loop opened at once (regulator.pass_return_ratio: the pass device's drain
+current, the stab bench's break pd), the least over every crossing
+(meas/stab.py) and the frequency of the crossing that sets it.
 
   built        the model as the block benches read it
   cbuf_ideal   Cc through an ideal current buffer into the gate: Cc from VOUT
@@ -21,7 +24,17 @@ read it. Each gives VOUT/VIN at 100 kHz and 1 MHz, the peak over 10 Hz -
                the regulator's nb, nc and gate, tt, schematic). g_ds9 is set
                so that the stack's output conductance is the g_o2g the ea2
                bench reads; g_ds8 from XM8's gm/gds (spice/napreg_ea2.sp op)
-  cc_half      Cc x 0.5 (where it is)
+  cc_half      Cc x 0.5 (VOUT to s8 where Cc goes through XM9; gate to VOUT
+               in a parameter file with Cc on the gate)
+  cc_x0p75, cc_x1p33   Cc x 0.75, x 1.33 (as cc_half)
+  cd_x0, cd_x1p5       ea2's gate-to-VOUT capacitance (Cd and the strays)
+               x 0, x 1.5, in a parameter file where Cc goes through XM9
+               (with Cc on the gate that capacitance is Cc: no change)
+  cd_plus_1p   1 pF more from the gate to VOUT (a direct share of Cd)
+  xm9_x1p3     XM9 4 x wider at the same current, towards weak inversion:
+               g_m9 and g_mb9 x 1.3, C_s8 x 3 (where Cc goes through XM9)
+  cn_3p        3 pF more from n1 to ground (ea2's C_n1)
+  gm5_x0p8     ea2's M5 transconductance x 0.8 (g_m2 with it)
   cm_x0p7      the outer Miller Cm x 0.7 (f_u up), cm_x1p5 x 1.5 (f_u down)
   pass_gds     the pass's g_ds / 10 alone
   pass_long    g_ds / 10 as a device 3 x longer and 3 x wider would give it
@@ -43,6 +56,7 @@ import copy
 
 import numpy as np
 
+from meas import stab
 from model import regulator
 
 # XM9 as the current buffer: (name, size, g_m9 + g_mb9 (S), C_s8 (F)) from a
@@ -58,6 +72,7 @@ G_DS8 = 6.1 * 19.5e-6 / 59.3
 MIM_F_PER_M2 = 16.04e-12 / (4 * 51.6e-6 ** 2)
 F_LO, F_HI, N_DEC = 10.0, 1e7, 100          # the lever grid: 100 points a decade
 F_LOOP = (1e3, 1e8)                          # the loop gain's grid
+F_PD = (1e3, 1e9)                            # the pass drain's return ratio: 50 a decade
 K_SCALES = np.round(np.arange(0.0, 2.0001, 0.01), 2)
 
 
@@ -103,11 +118,40 @@ def with_buffer(p, name):
 
 
 def cc_scaled(p, x):
-    """Cc x x wherever it is (gate to VOUT, VOUT to s8)."""
+    """Cc x x where it is: VOUT to s8 (C_c8) where Cc goes through XM9, where
+    ea2's gate-to-VOUT C_c is Cd and the strays; gate to VOUT (C_c) in a
+    parameter file with Cc on the gate."""
     q = copy.deepcopy(p)
-    for k in ("C_c", "C_c8"):
-        if k in q["ea2"]:
-            q["ea2"][k] *= x
+    q["ea2"]["C_c8" if regulator.cc_form(p) == "s8" else "C_c"] *= x
+    return q
+
+
+def cd_scaled(p, x):
+    """ea2's gate-to-VOUT capacitance (Cd and the strays) x x, in a parameter
+    file where Cc goes through XM9 (elsewhere that capacitance is Cc: p as is)."""
+    q = copy.deepcopy(p)
+    if regulator.cc_form(p) == "s8":
+        q["ea2"]["C_c"] *= x
+    return q
+
+
+def with_gate_vout_cap(p, c):
+    q = copy.deepcopy(p)
+    q["ea2"]["C_c"] += c
+    return q
+
+
+def xm9_wider(p):
+    """XM9 4 x wider at its 20 uA: g_m9, g_mb9 x 1.3 and C_s8 x 3 (p as is
+    where Cc is not fed through XM9)."""
+    if regulator.cc_form(p) != "s8":
+        return copy.deepcopy(p)
+    return scaled(p, "ea2", g_m9=1.3, g_mb9=1.3, C_s8=3.0)
+
+
+def with_n1_cap(p, c):
+    q = copy.deepcopy(p)
+    q["ea2"]["C_n1"] += c
     return q
 
 
@@ -133,6 +177,14 @@ def levers(p):
         "cbuf_a": (with_buffer(p, "cbuf_a"), "on"),
         "cbuf_b": (with_buffer(p, "cbuf_b"), "on"),
         "cc_half": (cc_scaled(p, 0.5), "on"),
+        "cc_x0p75": (cc_scaled(p, 0.75), "on"),
+        "cc_x1p33": (cc_scaled(p, 4 / 3), "on"),
+        "cd_x0": (cd_scaled(p, 0.0), "on"),
+        "cd_x1p5": (cd_scaled(p, 1.5), "on"),
+        "cd_plus_1p": (with_gate_vout_cap(p, 1e-12), "on"),
+        "xm9_x1p3": (xm9_wider(p), "on"),
+        "cn_3p": (with_n1_cap(p, 3e-12), "on"),
+        "gm5_x0p8": (scaled(p, "ea2", g_m5=0.8), "on"),
         "cm_x0p7": (scaled(p, "ea1", C_m=0.7), "on"),
         "cm_x1p5": (scaled(p, "ea1", C_m=1.5), "on"),
         "pass_gds": (scaled(p, "pass", g_ds=0.1), "on"),
@@ -156,7 +208,8 @@ def best_k(p, f0=1e5):
 
 
 def figures(q, ffc, freq):
-    """VOUT/VIN at 100 kHz and 1 MHz, its peak and where, and the loop's f_u and margin."""
+    """VOUT/VIN at 100 kHz and 1 MHz, its peak and where, the loop's f_u and
+    margin, and the margin at the pass device's drain with its crossing."""
     h = regulator.db(regulator.psr(q, freq, ffc))
     i = int(np.argmax(h))
     out = {"100k_db": float(h[np.argmin(abs(np.log(freq / 1e5)))]),
@@ -165,6 +218,10 @@ def figures(q, ffc, freq):
     fl = grid(*F_LOOP, 50)
     out["fu_mhz"], out["pm_deg"] = regulator.crossover(fl, regulator.loop_gain(q, fl))
     out["fu_mhz"] /= 1e6
+    fp = grid(*F_PD, 50)
+    r = stab.margins(list(fp), list(regulator.pass_return_ratio(q, fp, ffc)))
+    out["pd_pm_deg"] = r["pm_deg"]
+    out["pd_fpm_mhz"] = r["crossings_hz"][r["pms"].index(r["pm_deg"])] / 1e6
     return out
 
 

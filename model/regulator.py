@@ -249,6 +249,26 @@ def loop_gain(p, freq):
     return np.array(out)
 
 
+def pass_return_ratio(p, freq, ffc="on"):
+    """The return ratio T (complex) of the pass device's drain current at each
+    frequency: (g_mp + s C_mp)(v_in - v_gate) is replaced by a unit current
+    into VOUT, VIN is quiet, and T = (g_mp + s C_mp) v_gate is what comes back.
+    Every loop of the regulator passes that current (the outer loop, Cm's loop
+    through n1 and ea2, Cc's through s8 and XM9, Cd's straight to the gate):
+    the model's counterpart of the stab bench's break at the pass device's
+    drain, which leaves the drain's own C_gd, C_ds and g_ds on the pass side."""
+    q = {k: dict(v) if isinstance(v, dict) else v for k, v in p.items()}
+    q["pass"]["g_mp"], q["pass"]["C_mp"] = 0.0, 0.0
+    out = []
+    for f in np.atleast_1d(freq):
+        c = Nodal(nodes(q), f, fixed={"vin": 0.0})
+        stamp(c, q, f, ffc)
+        c.inject("vout", 1.0)
+        y = p["pass"]["g_mp"] + c.s * p["pass"]["C_mp"]
+        out.append(y * c.solve()["gate"])
+    return np.array(out)
+
+
 def crossover(freq, t):
     """Unity-gain frequency and phase margin of the loop gain t (from low
     frequency, phase unwrapped): (f_u, 180 + arg T at f_u in degrees)."""

@@ -3,9 +3,11 @@
 * into the pass gate's pull-up, against a cascoded NMOS sink. The PMOS mirror
 * ties the gate to VIN and the cascoded sink keeps it from ground, so the
 * gate follows VIN: most of the native supply rejection. The inner
-* compensation lives here too, fed back through a current buffer: Cc runs from
-* VOUT to s8, the source of the sink's cascode XM9, so its current reaches the
-* gate through XM9 and no capacitor ties the gate to VOUT (R4-3). A drawn leaf.
+* compensation lives here too: Cc runs from VOUT to s8, the source of the
+* sink's cascode XM9, so its current reaches the gate through XM9 (a current
+* buffer, R4-3), and a small share Cd runs from VOUT to the gate directly,
+* for the fast loop around the pass device above the buffer's pole; Cn on n1
+* damps the path through Cm into the same loop. A drawn leaf.
 * Bias: at gate nb the unit sg13_hv_nmos w=2u l=2u carries I_ref (~5 uA);
 * nc is the NMOS cascode line for w=2u l=1u cascodes on such units.
 * Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
@@ -38,13 +40,15 @@ XM7 gate d5 vin vin sg13_hv_pmos w=8u l=1u ng=2
 XM8 s8 nb vss vss sg13_hv_nmos w=8u l=2u ng=4
 * XM9 is also the current buffer of the compensation: Cc's current enters at
 * its source, whose impedance 1/g_m9 with Cc puts the buffer's pole at
-* g_m9/(2 pi Cc). 32u/0.5u (was 8u/1u): g_m9 ~0.4 mS at 20 uA in moderate
-* inversion lifts that pole to ~8 MHz, above the inner loop's crossover (4 to
-* 7 MHz): with 8u/1u (0.17 mS) the inner loop kept 20 deg at 0.1 mA (stab,
-* tt, schematic). l=0.5u costs the sink's output resistance little: it is
-* XM8's r_ds times g_m9 r_ds9 and the gate still follows VIN (psr_10k).
-* table: gmid_sg13_hv_nmos.csv tt l=0.5u, moderate inversion (20 uA / 32 um = 0.63 A/m)
-XM9 gate nc s8 vss sg13_hv_nmos w=32u l=0.5u ng=8
+* g_m9/(2 pi Cc). 128u/0.5u (was 32u/0.5u): at 20 uA it sits in weak
+* inversion (0.16 A/m), g_m9 up ~1.3x at the same current, which with Cc 6 pF
+* puts the buffer's pole near 15 MHz, above the light-load crossing of the
+* loop around the pass device (8 to 11 MHz); 32u gave 3 to 4 deg less there
+* (stab, pass device's drain, 0.1 mA, ss_cold, schematic). l=0.5u costs the
+* sink's output resistance little: it is XM8's r_ds times g_m9 r_ds9 and the
+* gate still follows VIN (psr_10k).
+* table: gmid_sg13_hv_nmos.csv tt l=0.45u gm/ID 22.5 -> id_w 0.277 A/m (20 uA / 128 um = 0.16 A/m, beyond the row: weak inversion)
+XM9 gate nc s8 vss sg13_hv_nmos w=128u l=0.5u ng=16
 * EN low: d5 to VIN so M7 is firmly off (the bias lines are already off).
 * switch: sized for on-resistance/leakage, no gm/ID row (op: off, 56.5 fA)
 XMPU d5 en_hv vin vin sg13_hv_pmos w=1u l=0.45u ng=1
@@ -76,20 +80,38 @@ XMBP gate bd vin vin sg13_hv_pmos w=4u l=1u ng=1
 * MBE: holds bc at VSS while the loop is disabled (enb_hv high), so the boost
 * cannot turn on during power-down or before VREF is found
 XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* Inner compensation Cc = 8 pF (2 x 51.6 um squares of cap_cmim), VOUT to
-* s8 (XM9's source), bottom plate on VOUT. Its current sCc v_out enters s8
-* and leaves the gate through XM9: the same sign as a Miller capacitor on the
-* gate, without the capacitor. With Cc on the gate, VOUT followed the gate
-* above f_u and the gate was tied to VOUT: VOUT/VIN tended to 1 + C_g/Cc
-* (0 dB from ~3 MHz, +0.3 to +2.6 dB peaks). Through the buffer: psr_1m -20.9
-* to -27.4 dB and the peak -12.9 dB or lower at 0.1, 1 and 10 mA (psr bench,
-* CI on dd20568, drawn core extracted). 8 pF, not 16: the
-* inner loop crosses near g_mp Cc/(C_g C_L) and the buffer's pole is
-* g_m9/Cc, so a smaller Cc separates them (16 pF with 32u/0.5u: 54 deg at
-* 0.1 mA, three crossings; 8 pF: 66 to 99 deg, stab, schematic, four
-* corners). On a load step VOUT's fall pulls s8 down through Cc and XM9
-* pulls the gate down with more than the sink's 20 uA (undershoot 25 to 39 mV,
-* tran, CI on dd20568, against 65 to 91 mV with the Miller Cc).
-XCC1 s8 vout cap_cmim w=51.6u l=51.6u
-XCC2 s8 vout cap_cmim w=51.6u l=51.6u
+* Inner compensation, three capacitors of cap_cmim (bottom plates on VOUT
+* for Cc and Cd, on VSS for Cn). The loop that decides stability is the one
+* opened at the pass device's drain (stab, break pd): the outer loop, Cm's
+* loop (VOUT to n1, M5, the mirror, the gate) and Cc's loop all pass it. Above
+* the buffer's pole Cc's current is g_m9 v_out, flat, and so is the path
+* through Cm (n1 follows VOUT above ea1's reach, M5 turns it into g_m2 v_out):
+* with two integrators in the loop (the gate's and VOUT's capacitance) and
+* only flat feedback the fast loop rang at 40 to 45 MHz at 10 mA with 30 to
+* 36 deg (Cc 8 pF through XM9 32u alone, extracted).
+* Cc = 6 pF (2 x 44.7 um squares), VOUT to s8 (XM9's source). Its current
+* s Cc v_out enters s8 and leaves the gate through XM9: the sign of a Miller
+* capacitor on the gate, without the capacitor, so the gate is not tied to
+* VOUT (VOUT/VIN tended to 1 + C_g/Cc above f_u with all of Cc on the gate,
+* R4-3). 6 and not 8 pF: the buffer's pole g_m9/(2 pi Cc) is 1.3x higher.
+* On a load step VOUT's fall pulls s8 down through Cc and XM9 pulls the gate
+* down with more than the sink's 20 uA (undershoot, tran).
+XCC1 s8 vout cap_cmim w=44.7u l=44.7u
+XCC2 s8 vout cap_cmim w=44.7u l=44.7u
+* Cd = 1 pF (25.8 um square), VOUT to the gate: the derivative feedback that
+* the buffer loses above its pole. At 10 mA the loop around the pass device
+* crosses at 40 to 48 MHz, where s Cd v_out is comparable with g_m9 v_out, so
+* Cd sets its margin there (30 to 36 deg without it, 56 to 65 deg with it;
+* stab, break pd, schematic, four corners). It ties the gate to VOUT a
+* little: rejection above f_u loses 4 to 5 dB at 1 MHz, 10 mA (psr, ss_hot);
+* 1.5 pF gave 3 to 7 deg more at 10 mA and a rejection peak 1 dB higher.
+XCD gate vout cap_cmim w=25.8u l=25.8u
+* Cn = 3 pF (44.7 um square), n1 to VSS: n1 follows VOUT through Cm above
+* ea1's reach; Cn divides that to Cm/(Cm + Cn) ~0.8, which weakens the flat
+* g_m2 path into the fast loop where, at 0.1 mA, it crosses next to Cc's
+* (8 to 11 MHz): 4 deg more at 0.1 mA (45 to 49 deg at ss_cold; stab, break
+* pd, schematic). It costs about 2 dB of rejection at 100 kHz (-51.8 dB at
+* ss_hot, 10 mA, psr, schematic). Bottom plate on VSS, M5's source rail, so
+* that n1 holds still against M5's source.
+XCN n1 vss cap_cmim w=44.7u l=44.7u
 .ends napreg_ea2

@@ -267,6 +267,40 @@ def test_stab_positive_feedback_has_no_margin():
     assert r["pm_deg"] == pytest.approx(pm - 180, abs=0.1)
 
 
+def rhp_pair_loop(freq, a0, f0, q, z, p2, rhp):
+    """a0 (1 + s/z) / (complex pole pair at f0, Q q; in the right half plane if
+    rhp) / (1 + s/p2)"""
+    s = 1j * np.asarray(freq)
+    sign = -1.0 if rhp else 1.0
+    return a0 * (1 + s / z) / (((s / f0) ** 2 + sign * s / (q * f0) + 1) * (1 + s / p2))
+
+
+@pytest.mark.parametrize("rhp", [True, False])
+def test_stab_open_loop_rhp_pair_margin_is_modulo_360(rhp):
+    # a resonance at 500 Hz, then |T| ~ a0 (f0/f)^2 (f/z) crossing 0 dB at fc
+    # with the zero 3x below and the pole 3x above: margin atan(3) - atan(1/3)
+    # = 53.13 deg either way; through a right-half-plane pair the unwrapped
+    # phase climbs by 180, so 180 + phase alone would read 413 deg
+    f0, q, fc = 500.0, 20.0, 1e7
+    z, p2 = fc / 3, 3 * fc
+    a0 = 1.0 / abs(rhp_pair_loop([fc], 1.0, f0, q, z, p2, rhp)[0])
+    freq = log_grid(10.0, 1e9, 40)
+    t = rhp_pair_loop(freq, a0, f0, q, z, p2, rhp)
+    ph = stab.unwrapped_phase_deg(list(t))
+    i = int(np.argmin(abs(np.log(freq / 1e5))))
+    assert ph[i] == pytest.approx(180 if rhp else -180, abs=2)
+    r = stab.margins(list(freq), list(t))
+    expected = math.degrees(math.atan(3) - math.atan(1 / 3))
+    assert r["crossings_hz"][-1] == pytest.approx(fc, rel=0.02)
+    assert r["pm_deg"] == pytest.approx(expected, abs=0.5)
+
+
+@pytest.mark.parametrize("phase, pm", [(-135, 45), (225, 45), (-300, -120), (-400, -220),
+                                       (60, -120), (-180, 0), (0, 180), (-360, -180)])
+def test_stab_crossing_margin(phase, pm):
+    assert stab.crossing_margin(phase) == pytest.approx(pm, abs=1e-9)
+
+
 def test_stab_unwrap_keeps_lag_past_minus_180():
     # Four poles: phase runs to -360 without jumping back to 0 at -180.
     freq = log_grid(1e2, 1e9, 40)

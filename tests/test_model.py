@@ -588,3 +588,50 @@ def test_lever_table_names_and_built_row():
     assert lines["lever_ffc_off_100k_db"] == pytest.approx(off, abs=1e-9)
     # 50 pF of MIM at 1.5 fF/um2: about 0.033 mm2
     assert lines["lever_dec_50p_mim_mm2"] == pytest.approx(0.0333, rel=0.02)
+
+
+# ------------------------------------------------------------------ the pass drain's return ratio
+def _with_pass_gm(p, k):
+    q = copy.deepcopy(p)
+    q["pass"]["g_mp"] *= k
+    q["pass"]["C_mp"] *= k
+    return q
+
+
+@pytest.mark.parametrize("f", [1e2, 1e5, 3e6, 4e7])
+def test_pass_return_ratio_fits_the_asymptotic_gain_formula(f):
+    # VOUT/VIN with the pass device's drain current scaled by k is
+    # (H_inf k T + H_0) / (1 + k T) for the return ratio T of that current,
+    # H_0 with it off and H_inf with it unbounded: the H_inf that each k gives
+    # must be one number; a wrong sign or a wrong control voltage in T breaks it
+    t = regulator.pass_return_ratio(P, [f])[0]
+    h0 = regulator.psr(_with_pass_gm(P, 0.0), [f])[0]
+    hinf = []
+    for k in (0.1, 1.0, 10.0):
+        h = regulator.psr(_with_pass_gm(P, k), [f])[0]
+        hinf.append((h * (1 + k * t) - h0) / (k * t))
+    assert abs(hinf[0] - hinf[2]) < 1e-6 * abs(hinf[1])
+    assert abs(hinf[1] - hinf[2]) < 1e-6 * abs(hinf[1])
+    # and the return ratio is the pass stage's: it scales with the drain current
+    t2 = regulator.pass_return_ratio(_with_pass_gm(P, 2.0), [f])[0]
+    assert t2 == pytest.approx(2 * t, rel=1e-9)
+
+
+def test_pass_return_ratio_is_negative_feedback_with_a_late_crossing():
+    f = levers.grid(1e2, 1e9, 50)
+    t = regulator.pass_return_ratio(P, f)
+    assert abs(t[0]) > 1e3 and t[0].real > 0
+    from meas import stab
+    r = stab.margins(list(f), list(t))
+    # the pass stage's own loop crosses far above the outer loop's f_u
+    fu, _ = regulator.crossover(levers.grid(1e3, 1e8, 50), regulator.loop_gain(P, levers.grid(1e3, 1e8, 50)))
+    assert r["crossings_hz"][-1] > 10 * fu
+
+
+def test_lever_table_has_the_pass_drain_margin():
+    tab, _ = levers.table(P)
+    for name in ("built", "cd_x0", "cd_x1p5", "cc_x0p75", "cn_3p", "gm5_x0p8"):
+        assert math.isfinite(tab[name]["pd_pm_deg"]) and tab[name]["pd_fpm_mhz"] > 0
+    # with Cc on the gate (this file), Cd's lever leaves the circuit as it is
+    assert tab["cd_x0"]["pd_pm_deg"] == tab["built"]["pd_pm_deg"]
+    assert tab["cc_x0p75"]["pd_pm_deg"] != tab["built"]["pd_pm_deg"]

@@ -5,7 +5,8 @@ noisy 1.5 to 1.9 V analog rail (VIN) into a clean 1.2 V supply (VOUT) for 0.1
 to 10 mA into 50 pF of on-die load, for the clock and CDR blocks of an
 optical-link transceiver. Its headline is supply rejection at 100 kHz and
 10 mA, raised by feedback-factor control (FFC) around a nested-Miller error
-amplifier whose inner compensation is fed back through a current buffer. An
+amplifier whose inner compensation is fed back mostly through a current
+buffer, with a small direct share for the fast loop around the pass device. An
 enable powers everything down; power-good (PG) marks the end of wake-up.
 
 Every analog block is transistors. The error amplifier's two stages (with
@@ -29,7 +30,8 @@ The datasheet is docs/datasheet.md.
  (VDDD→VIN)  β-mult +   PMOS lv pair   hv NMOS CS +    sg13_hv PMOS 6 mm      │
              start-up   fb: diode side PMOS mirror,    + 70 uA bleeder        │
              (5 uA)     VREF, ss: out  pull-up boost   + 20 pF on VOUT        │
-                 Cc 8 pF: VOUT→s8 (XM9's source) current limit          │
+                        Cn 3 pF on n1  Cc 6 pF VOUT→s8  current limit          │
+                                       Cd 1 pF VOUT→gate                      │
                            ^n1 <──────── Cm 12 pF: VOUT→n1 ──────────────────┤
                            ^fb <──────────── [div] rppd 2 x 60 kohm, PG tap <─┤
                            ^fb <── C_o ── [ffc] C_f on a sense diode: -w^2 k VIN
@@ -41,7 +43,7 @@ The datasheet is docs/datasheet.md.
 | cell (spice/) | drawn | what it is |
 |---|---|---|
 | napreg_ea1 | yes | PMOS lv input pair 32u/2u (common centroid, fb on the mirror's diode side), soft-start lv input beside VREF with its 3 pF ramp, clamp and reset, hv NMOS mirror 40u/2u, hv tail, Cm 12 pF (VOUT to n1), power-down clamps |
-| napreg_ea2 | yes | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink whose cascode XM9 (32u/0.5u) is the current buffer of the inner compensation: Cc 8 pF from VOUT to XM9's source, none on the gate; pull-up boost for load releases |
+| napreg_ea2 | yes | hv NMOS common source, PMOS mirror 1:2 into the gate, cascoded 20 uA sink whose cascode XM9 (128u/0.5u, weak inversion) is the current buffer of the inner compensation: Cc 6 pF from VOUT to XM9's source, Cd 1 pF from VOUT to the gate (the fast loop around the pass device above the buffer's pole), Cn 3 pF from n1 to VSS; pull-up boost for load releases |
 | napreg_ea | | wires ea1 and ea2 |
 | napreg_ffc | yes | FFC: C_f 2 pF on a PMOS sense diode, a 1:4 copy into R_d3 (76 kohm rppd) and C_d3 1 pF, C_o 40 fF into fb: an injection -w^2 k v_in, k ~2.4e-20 A s^2/V, no DC path, rolled off at ~1.3 and ~1.5 MHz; limiters at twice the quiescent current on both PMOS (symmetric slewing on line edges) |
 | napreg_div | yes | 38 equal rppd units, interleaved with dummies: fb = VOUT/2, PG tap = 20/38 VOUT |

@@ -6,7 +6,8 @@ a noisy 1.5 to 1.9 V analog rail (VIN) into a clean 1.2 V supply (VOUT) for
 optical-link transceiver. Its headline is supply rejection at 100 kHz and
 10 mA: a nested-Miller error amplifier whose inner compensation is fed back
 through a current buffer (Cc from VOUT to the source of the second stage's
-sink cascode, so no capacitor ties the pass gate to VOUT), with
+sink cascode) with a small direct share (Cd, VOUT to the pass gate) for the
+fast loop around the pass device, with
 feedback-factor control (FFC), an injection into the feedback node that
 rises as s^2. EN powers everything down and discharges VOUT; PG, filtered by a
 digital power-good filter on CLK, marks the end of wake-up.
@@ -31,6 +32,11 @@ the rest schematic, or the PG filter's RTL, routed netlist or routed layout.
 Temperature -40 to 105 C. No trim: every error is untrimmed.
 
 ## Figures
+
+The phase margin (phase_margin, mc_phase_margin) is read with the loop
+broken at the pass device's drain, the one wire that every loop passes, as
+the least margin over every unity crossing of the return ratio there (stab
+bench, double injection).
 
 <!-- table -->
 Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 6d91d85, 2026-12-24. Worst is over the row's corners (and its loads or 30 mismatch samples).

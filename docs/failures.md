@@ -700,6 +700,65 @@ its figures (core.toml SIGNOFF PASS, napreg.toml SIGNOFF OPEN, the six
 rows missed all pending). Open: the benches' numerics, before the boost is
 resized (signoff/pending, fast_release_dip).
 
+## The fast loop around the pass device (issue 19)
+
+- **Phase margin 30 to 40 deg with every loop opened, against 45.** The stab
+  bench broke the loop at the divider's input and at ea2's input; neither
+  opens Cc's path (VOUT, Cc, s8, XM9, gate), so it read 73.7 / 74.1 deg at
+  tt while the loop that decides stability rang. Broken at the pass device's
+  drain, the one wire every loop passes (stab's break pd since a7823e4):
+  32.9 / 30.3 deg at tt, 0.1 / 10 mA (signoff sim stab --corner tt, drawn
+  core extracted), crossing at 11.7 and 43.4 MHz. Cause: above the buffer's
+  pole g_m9/(2 pi Cc) (~9 MHz) Cc's current is g_m9 v_out, flat, and so is
+  the path through Cm (n1 follows VOUT, M5 turns it into g_m2 v_out): two
+  integrators (the gate, VOUT) closed by flat feedback. At 10 mA the loop
+  crosses at 40 to 48 MHz, far above the buffer's pole; at 0.1 mA at 8 to
+  12 MHz, next to it and next to the middle loop's g_m2/Cc.
+- **Ranked before the transistors changed** (model/README.md, the margin
+  at the drain on a7823e4's parameters, 10 mA, every corner): a direct
+  share from the gate to VOUT (+1 pF: +19 to +20 deg) is the only lever
+  that restores the derivative feedback; Cc x 0.75, XM9 wider, 3 pF on n1,
+  g_m5 x 0.8 each moved it 2 to 6 deg. The model has no 0.1 mA parameters,
+  so the light load was ranked on transistors (stab, break pd, schematic,
+  0.1 / 10 mA; tt and ss_cold unless said):
+  - baseline 33.4 / 30.8 (tt), 30.5 / 36.2 (ss_cold);
+  - Cd 1 pF alone (trial in the pass cell, tt, extracted core): 38.2 /
+    50.9; Cd 1.5 pF alone 40.7 / 59.4, 39.8 / 67.2;
+  - Cd 1.5 pF, Cc 6 pF: 43.8 / 61.5, 43.9 / 69.1; with XM9 128u as well:
+    47.7 / 61.2, 47.6 / 67.9 (ss_hot 47.5 / 69.4, ff_hot 50.5 / 59.5);
+    with Cn 3 pF on n1 as well 52.0 / 63.6, 51.5 / 70.1;
+  - Cd 1 pF, Cc 6 pF, XM9 128u: 45.3 / 60.1 (ss_cold); with Cn 3 pF as
+    well (built): 50.2 / 56.6 (tt), 49.3 / 62.6 (ss_cold), 50.1 / 65.0
+    (ss_hot), 53.9 / 56.3 (ff_hot);
+  - Cd 2 pF with Cc 6 pF and Cn 3 pF: stab stopped at ss_cold in its check
+    transient ("timestep too small", node vref, 5.66 us), not pursued.
+- **What the direct share costs.** Cd ties the gate to VOUT a little, the
+  mechanism of R4-3. psr at ss_hot, 10 mA (schematic): psr_100k -54.7 ->
+  -51.8 dB, VOUT/VIN at 1 MHz -21.0 -> -16.5 dB, the peak to 10 MHz -14.0 ->
+  -8.7 dB; at 0.1 mA the peak -13.0 -> -9.9 dB. The gating rows hold
+  (psr_100k_margin -46, psr_1m_band -10, psr_peak -6 dB); the stretch rows
+  psr_1m (-20 dB) and psr_max (-10 dB), met before, are missed (signoff/
+  pending psr_hf). With Cd 1.5 pF instead of 1 pF (and no Cn) the peak was
+  1 dB higher (-7.7 dB at tt, 0.1 mA). Cn costs about 2 dB of rejection at
+  100 kHz and gives 4 deg at 0.1 mA. ffc_gain_100k moves from 0.8 to 2.4 dB
+  at tt and from 3.2 to 2.4 dB at ss_hot (pending as before); the 100 ns
+  release's dip at ss_cold, VIN 1.9 V, grew from 160 to 223 mV (schematic,
+  tran; pending fast_release_dip).
+- **The margin read 400 deg** (stab.py, trials with Cd): with a capacitor from
+  the gate to VOUT and the drain off VOUT, ea2, Cd and Cm (or Cc) close a
+  positive local loop, so the loop opened at the drain has a right-half-plane
+  pole pair (near 500 Hz); its phase climbs 180 deg through it and
+  180 + phase read 399.8 deg where the locus passes -1 at 39.8 deg. Fix:
+  meas/stab.py takes the margin at each crossing modulo 360 into
+  (-180, 180] and never more than the unwrapped value (tests with a
+  right-half-plane pair). The closed loop has no such pole: the check
+  transient after the load kick settles (vpp under 1 mV) at every corner.
+- **The planted fault no_inner_cc no longer failed vout_peak_tran**: with
+  Cd and Cn in place, leaving Cc out gives 1.231 V at tt (schematic) against
+  1.26 V, while the drain's margin falls to 14.1 deg at 0.1 mA and fast_drop
+  reaches 436 mV. Fix: the fault is aimed at phase_margin, the row a missing
+  Cc must fail; its patch is rebuilt on the new ea2 and layout.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient

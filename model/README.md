@@ -391,6 +391,53 @@ What it says:
   0.5 dB at 1 MHz; Cc halved gains 1.3 dB at 1 MHz and costs 1.8 dB of the
   peak; decoupling stays without effect.
 
+### The margin with every loop opened at the pass device's drain (issue 19)
+
+The stab bench's break pd opens every loop at once, at the pass device's
+drain; in the model that is regulator.pass_return_ratio (the drain current
+replaced by a unit current into VOUT, VIN quiet), read over every crossing
+by meas/stab.py, and each lever prints it as lever_<name>_pd_pm_deg with the
+crossing that sets it (lever_<name>_pd_fpm_mhz).
+
+Table: the model with the parameters of `make model` (the four corners, one
+after the other) on the circuit of a7823e4 (Cc 8 pF through XM9 32u/0.5u,
+no Cd, no Cn; drawn cells extracted, the rest schematic), 2026-12-25, 10 mA:
+the margin at the drain in degrees @ the crossing in MHz, VOUT/VIN at
+100 kHz / 1 MHz in dB at tt and ss_hot, and the loop gain's margin at ea1's
+pair gate at tt. "chosen" is Cd 1 pF, Cc x 0.75, XM9 x 1.3 and Cn 3 pF
+together, the change that was then built.
+
+| lever | tt | ss_cold | ss_hot | ff_hot | tt 100k / 1M | ss_hot 100k / 1M | fb margin, tt |
+|---|---|---|---|---|---|---|---|
+| built | 27.3 @ 48 | 33.2 @ 46 | 36.7 @ 41 | 28.1 @ 48 | -62.7 / -27.2 | -54.7 / -21.0 | 74.5 |
+| cd_plus_1p | 47.8 @ 51 | 53.8 @ 50 | 55.7 @ 43 | 47.0 @ 51 | -62.6 / -24.0 | -53.1 / -18.7 | 73.4 |
+| cc_x0p75 | 29.6 @ 48 | 35.2 @ 46 | 38.8 @ 41 | 30.7 @ 48 | -62.6 / -27.5 | -56.9 / -22.0 | 76.4 |
+| cc_half | 33.8 @ 48 | 38.9 @ 46 | 42.7 @ 41 | 35.4 @ 47 | -62.6 / -27.8 | -59.3 / -23.0 | 78.6 |
+| xm9_x1p3 | 28.5 @ 52 | 33.4 @ 50 | 36.9 @ 44 | 29.7 @ 52 | -62.6 / -27.2 | -54.7 / -21.0 | 74.4 |
+| cn_3p | 30.0 @ 47 | 35.5 @ 45 | 39.1 @ 40 | 31.1 @ 47 | -61.3 / -25.6 | -52.4 / -19.0 | 72.3 |
+| gm5_x0p8 | 30.3 @ 47 | 36.1 @ 45 | 39.7 @ 40 | 31.1 @ 47 | -61.4 / -25.5 | -52.2 / -18.8 | 72.2 |
+| chosen | 51.2 @ 54 | 55.6 @ 52 | 57.9 @ 46 | 51.6 @ 53 | -60.7 / -22.4 | -52.5 / -17.4 | 73.2 |
+
+The model reads the drain's margin 2.5 to 3.5 deg under the transistors
+before the change (tt 27.3 against 30.3 deg extracted, ff_hot 28.1 against
+31.6) and about 5 deg under them with the change (chosen against 56 to 65
+deg, stab, schematic).
+
+- At 10 mA the fast loop crosses at 40 to 55 MHz, far above the buffer's
+  pole (g_m9/(2 pi Cc), ~9 MHz): Cc's current is g_m9 v_out there, and the
+  path through Cm gives another flat g_m2 v_out, so the loop is two
+  integrators (gate, VOUT) with flat feedback. Only a direct share from the
+  gate to VOUT adds the derivative feedback that is missing (cd_plus_1p,
+  +19 to +20 deg); every other lever moves it 2 to 6 deg.
+- That share ties the gate to VOUT, the mechanism of R4-3: VOUT/VIN at 1 MHz
+  rises 2 to 3 dB; Cc x 0.75 and XM9 wider give a little of it back.
+- There are no 0.1 mA parameters (Levers, above), so the light-load side was
+  ranked on the transistors (stab, break pd, schematic, 0.1 mA at tt and
+  ss_cold; docs/failures.md, issue 19): with Cd 1.5 pF alone 39.8 to
+  40.7 deg, with Cc 6 pF as well 43.8 to 43.9, with XM9 128u as well 47.6
+  to 47.7, with Cn 3 pF as well 51.5 to 52.0; with Cd 1 pF, Cc 6 pF and
+  XM9 128u 45.3 (ss_cold), with Cn 3 pF as well 49.3 to 50.2 (built).
+
 ## What building it showed
 
 - The bias lines as independent Thevenin sources (each line's open-circuit
