@@ -24,7 +24,7 @@
 *   fall) as a digital delay, then an edge of 105 ps rise, 80 ps fall
 *   (buf_1's transition into 23 fF) from 0 to the corner's VDDD.
 .subckt napreg_cosim vin vss vddd vref en vout pg den dpr dpq
-X0 vin vss vddd vref en vss vout pg_raw vout fb fb n1 n1 napreg_core
+X0 vin vss vddd vref en vss vout pg_raw vout fb fb n1 n1 vout napreg_core
 XCEN en vss cparasitic c=5f
 XCPR pg_raw vss cparasitic c=5f
 AIN [en pg_raw] [den dpr] pgf_in

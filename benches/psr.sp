@@ -44,12 +44,14 @@ IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {0.9*iload} 30u {0.9*i
 .control
 set num_threads=1
 save v(vout)
-* steps of at most 100 ns (this transient only checks that VOUT settles and
+* steps of at most 50 ns (this transient only checks that VOUT settles and
 * does not ring against the 1 mV check; error control shortens the steps on
-* the load's edges; 20 ns until issue 13: every figure the same to the
-* printed digit at tt, 10 mA, scratch run of the deck on the Miller-compensated
-* design before issue 13)
-tran 100n 30u
+* the load's edges). 100 ns from issue 13 until issue 19: with issue 19's
+* compensation, mismatch sample 9 at ss_cold stopped ("timestep too small",
+* node vref, 5.89 us: the soft start passing VREF) and ran through with
+* 50 ns (scratch rerun of its deck). 20 ns before issue 13: every figure the
+* same to the printed digit at tt, 10 mA (scratch run on the design then)
+tran 50n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
 if abs(vreg - 1.2) > 0.024

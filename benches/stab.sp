@@ -59,15 +59,16 @@ IL vout 0 dc 0 pwl(0 0 9u 0 10u {iload} 20u {iload} 20.2u {iload*0.9} 30u {iload
 .control
 set num_threads=1
 save v(vout)
-* steps of at most 100 ns (this transient only checks that VOUT settles and
+* steps of at most 50 ns (this transient only checks that VOUT settles and
 * does not ring; ngspice's error control takes shorter steps on the load's
-* 1 us and 200 ns edges, and the loop's ringing, at f_u of 0.55 to 0.78 MHz,
-* gets ten steps or more a period). Against 20 ns until 2026-12-24 (scratch
-* runs of this deck at tt, 10 mA, drawn cells extracted): vreg 1.199947 V
-* both, vpp 68 against 20 uV (the 1 mV check's noise floor), the AC results
-* byte for byte the same (each AC run solves its own op), 5.3 against 13.1 s
-* for the transient.
-tran 100n 30u
+* 1 us and 200 ns edges, and the loop's ringing, at f_u of 0.55 to 1.05 MHz,
+* gets ten steps or more a period). 100 ns from 2026-12-24 until issue 19:
+* with issue 19's compensation, mismatch sample 4 at ss_cold stopped at both
+* loads ("timestep too small", node vref, 5.58 us: the soft start passing
+* VREF), and ran through with 50 ns (scratch rerun of its deck). 20 ns before
+* 2026-12-24 gave the same AC results byte for byte (each AC run solves its
+* own op) in 13.1 against 5.3 s for 100 ns.
+tran 50n 30u
 meas tran vreg find v(vout) at=19.9u
 meas tran vpp pp v(vout) from=21.2u to=30u
 if abs(vreg - 1.2) > 0.024

@@ -740,7 +740,7 @@ def napreg_ea2(lib):
     mirror M6/M7, cascoded sink M8/M9 (M8's gate on nb), the power-down
     pull-up XMPU, the pull-up boost group (XMBC, XMBT, XMBI, XMBD, XMBR,
     XMBP, XMBE) and the compensation MIMs: Cc (two, VOUT to s8: current
-    buffer through the cascode M9), Cd (VOUT to the gate) and Cn (n1 to VSS).
+    buffer through the cascode M9) and Cd (VOUT to the gate).
 
     Matched devices are unit fingers, each unit its own PCell in the same
     orientation (source left, drain right, gate head on top):
@@ -763,15 +763,12 @@ def napreg_ea2(lib):
     on the nb riser, which carries the nb port), d5, bc, bd right of them;
     n1, enb_hv, nc and en_hv run on Metal2 to ports right of the risers.
     s8 jumps from M8's drain track to M9's source bar on Metal3.
-    MIMs, in one row with the rings (all 44.7 um squares but Cd):
-      left: Cc, two squares side by side, top plates (s8) joined on
-        TopMetal1 and run east on TopMetal1 below Cd, over the left risers,
-        onto the s8 jumper; then Cd (25.8 um square) at the top of a column
-        of its own, top plate (gate) east on TopMetal1 onto the gate riser.
-        The bottom plates of Cc and Cd are one Metal5 sheet (vout).
-      right of the ports: Cn, top plate (n1) west on TopMetal1 down onto the
-        n1 track; its bottom plate (Metal5, vss) on a Metal5 strap west to
-        the NMOS ring's bottom side, clear of the vout sheet.
+    MIMs, left of the rings in one row: Cc, two 44.7 um squares side by
+      side, top plates (s8) joined on TopMetal1 and run east on TopMetal1
+      below Cd, over the left risers, onto the s8 jumper; then Cd (31.6 um
+      square) in a column of its own above that run, top plate (gate) east
+      on TopMetal1 onto the gate riser. The bottom plates of Cc and Cd are
+      one Metal5 sheet (vout).
     Ports on metal: vin, vss, en_hv, enb_hv, nb, nc, n1, vout, gate; d5, s8,
     bc and bd named by text."""
     # ---- the pull-up boost group's sizes (w, l in um): a resize is one edit
@@ -790,9 +787,11 @@ def napreg_ea2(lib):
     assert MBP[0] >= 3.5 and max(MBC[0], MBD[0], MPU[0]) <= 2.5
 
     M3_PIN, M5_PIN = (30, 2), (67, 2)
-    CC, CD, CN = 44.7, 25.8, 44.7        # MIM sides (um): Cc (each of two), Cd, Cn
+    CC, CD = 44.7, 31.6                  # MIM sides (um): Cc (each of two), Cd
+    CB = 6.8                             # the boost nodes' 70 fF MIMs (CBC, CBD)
     P = CC + 2.0                         # Cc pitch (2 um between MIMs)
-    xcd, ycd = 2 * P, CC - CD            # Cd: right of Cc, tops aligned
+    xcd, ycd = 2 * P, 15.0               # Cd: right of Cc, above the s8 tab
+    ytop = max(CC, ycd + CD)             # the MIMs' top edge
     x_sh = xcd + CD + 0.6                # vout sheet's right edge
     M9 = (8.0, 0.5)       # XM9 unit (w, l): sixteen of them, 128u/0.5u
     n9 = 16
@@ -803,7 +802,6 @@ def napreg_ea2(lib):
     oxp, oyp = oxn, 22.0 + M9[0]         # PMOS ring: XMBR's Activ corner (over the NMOS ring)
     xr = {"d5": oxn + NW + 3.32, "bc": oxn + NW + 4.12, "bd": oxn + NW + 4.92}  # right risers
     xport = oxn + NW + 6.92              # right end of the Metal2 ports
-    xcn = xport + 2.6                    # Cn's MIM left edge (its Metal5 at -0.6)
 
     def ext(w_l):                        # Activ width of a unit (l + 2 x 0.34)
         return w_l[1] + 0.68
@@ -830,7 +828,7 @@ def napreg_ea2(lib):
         "mbd": Pm(MBD), "mbr": Pm(MBR),
         "cc": ("cmim", {"w": f"{CC:g}u", "l": f"{CC:g}u"}),
         "cd": ("cmim", {"w": f"{CD:g}u", "l": f"{CD:g}u"}),
-        "cn": ("cmim", {"w": f"{CN:g}u", "l": f"{CN:g}u"}),
+        "cb": ("cmim", {"w": f"{CB:g}u", "l": f"{CB:g}u"}),
         "gc": V("GatPoly", "Metal1"), "v12": V("Metal1", "Metal2"),
         "v23": V("Metal2", "Metal3"), "v13": V("Metal1", "Metal3"),
         "v3t": V("Metal3", "TopMetal1", 2), "v2t": V("Metal2", "TopMetal1", 2),
@@ -1092,21 +1090,27 @@ def napreg_ea2(lib):
     # bottom plates of Cc and Cd: one Metal5 sheet (vout), none under the
     # s8 tab below Cd
     rect(top, M5, -0.6, -0.6, P + CC + 0.6, CC + 0.6)
-    rect(top, M5, P + CC + 0.6, ycd - 0.6, x_sh, CC + 0.6)
+    rect(top, M5, P + CC + 0.6, ycd - 0.6, x_sh, ytop + 0.6)
     port(top, "vout", M5, M5_PIN, -0.6, -0.6, 0.6, 0.6)
 
-    # ================= Cn right of the ports: top plate (n1) west on
-    # TopMetal1 down onto the n1 track; bottom plate (vss) on a Metal5 strap
-    # west to the NMOS ring's bottom side
-    place(top, dev["cn"], xcn, 0)
-    y_n1 = oyn + 5.45
-    x_n1 = xport + 0.5
-    rect(top, M2, xport - 0.6, y_n1 - 0.15, x_n1 + 0.35, y_n1 + 0.15)
-    place(top, dev["v2t"], x_n1, y_n1)
-    rect(top, TM1, x_n1 - 0.82, y_n1 - 0.82, xcn + 1.0, y_n1 + 0.82)
-    x_v = oxn + NW + 0.8
-    place(top, dev["v15"], x_v, nbot)
-    rect(top, M5, x_v - 0.35, nbot - 0.4, xcn - 0.3, nbot + 0.4)
+    # ================= CBC (bc to vss) and CBD (bd to vin) right of the
+    # ports: each top plate on TopMetal1 from a Metal2 track that runs on east
+    # of the risers (bc: XMBT's drain track; bd: XMBR's), each bottom plate on
+    # a Metal5 strap to its ring's Metal1 (vss: the NMOS ring's bottom side;
+    # vin: the PMOS ring's top side)
+    xe = xport + 1.5                                          # via stacks to TopMetal1
+    xm = xe + 2.5                                             # the MIMs' left edge
+    for net, yt, yrail, xrail in (("bc", oyn + y1 + 0.5, nbot, oxn + NW + 0.8),
+                                  ("bd", oyp + wr / 2, pt, pr)):
+        rect(top, M2, xr[net] - 0.15, yt - 0.15, xe + 0.35, yt + 0.15)
+        place(top, dev["v2t"], xe, yt)
+        ym = yt - CB / 2
+        place(top, dev["cb"], xm, ym)
+        rect(top, TM1, xe - 0.82, yt - 0.82, xm + 1.0, yt + 0.82)
+        place(top, dev["v15"], xrail, yrail)
+        rect(top, M5, xrail - 0.35, yrail - 0.4, xm + 2.0, yrail + 0.4)
+        lo, hi = sorted((yrail, ym + CB / 2))
+        rect(top, M5, xm + 1.0, lo - 0.4, xm + 2.0, hi)
     return top
 
 

@@ -6,8 +6,8 @@
 * compensation lives here too: Cc runs from VOUT to s8, the source of the
 * sink's cascode XM9, so its current reaches the gate through XM9 (a current
 * buffer, R4-3), and a small share Cd runs from VOUT to the gate directly,
-* for the fast loop around the pass device above the buffer's pole; Cn on n1
-* damps the path through Cm into the same loop. A drawn leaf.
+* for the fast loop around the pass device above the buffer's pole. A drawn
+* leaf.
 * Bias: at gate nb the unit sg13_hv_nmos w=2u l=2u carries I_ref (~5 uA);
 * nc is the NMOS cascode line for w=2u l=1u cascodes on such units.
 * Citations: 'table:' is the gm/ID row a size came from (sizing/tables by sizing/gmid.py:
@@ -80,38 +80,46 @@ XMBP gate bd vin vin sg13_hv_pmos w=4u l=1u ng=1
 * MBE: holds bc at VSS while the loop is disabled (enb_hv high), so the boost
 * cannot turn on during power-down or before VREF is found
 XMBE bc enb_hv vss vss sg13_hv_nmos w=1u l=0.5u ng=1
-* Inner compensation, three capacitors of cap_cmim (bottom plates on VOUT
-* for Cc and Cd, on VSS for Cn). The loop that decides stability is the one
-* opened at the pass device's drain (stab, break pd): the outer loop, Cm's
-* loop (VOUT to n1, M5, the mirror, the gate) and Cc's loop all pass it. Above
-* the buffer's pole Cc's current is g_m9 v_out, flat, and so is the path
-* through Cm (n1 follows VOUT above ea1's reach, M5 turns it into g_m2 v_out):
-* with two integrators in the loop (the gate's and VOUT's capacitance) and
-* only flat feedback the fast loop rang at 40 to 45 MHz at 10 mA with 30 to
-* 36 deg (Cc 8 pF through XM9 32u alone, extracted).
+* CBC, CBD: 70 fF (cap_cmim 6.8 um squares) hold the boost's inner nodes to
+* their idle rails, bc to VSS and bd to VIN, and set how fast the boost
+* answers. bc and bd are high-impedance nodes (MBT's and MBR's small
+* currents): the drawn cell's few fF of coupling let the boost turn on
+* through a 1 us release (release_dip 82 mV at tt, VIN 1.9 V, extracted;
+* 16 mV without ea2's wiring capacitances), and at ff_hot the boost itself
+* overdrove the gate (84 mV at VIN 1.9 V with or without them, 23 mV with the
+* boost held off). The size is a compromise between that release and the
+* 100 ns edges, which need the boost fast (scratch reruns of the extracted
+* tran decks, release_dip at ff_hot 1.9 V / fast_vout_max at ss_hot 1.5 V):
+* 50 fF 84 mV / 1.295 V, 70 fF 75 mV / 1.314 V, 100 fF 53 mV / 1.339 V
+* (rows 80 mV / 1.32 V); MBC 1.2u with 50 fF: 22 mV / 1.344 V.
+XCBC bc vss cap_cmim w=6.8u l=6.8u
+XCBD bd vin cap_cmim w=6.8u l=6.8u
+* Inner compensation, two capacitors of cap_cmim, bottom plates on VOUT.
+* The loop that decides stability is the one opened at the pass device's
+* drain (stab, break pd): the outer loop, Cm's loop (VOUT to n1, M5, the
+* mirror, the gate) and Cc's loop all pass it. Above the buffer's pole Cc's
+* current is g_m9 v_out, flat, and so is the path through Cm (n1 follows
+* VOUT above ea1's reach, M5 turns it into g_m2 v_out): with two integrators
+* in the loop (the gate's and VOUT's capacitance) and only flat feedback the
+* fast loop rang (Cc 8 pF through XM9 32u alone: 30 to 39 deg at 10 mA,
+* crossing at 35 to 44 MHz; 30 to 40 deg at 0.1 mA; extracted).
 * Cc = 6 pF (2 x 44.7 um squares), VOUT to s8 (XM9's source). Its current
 * s Cc v_out enters s8 and leaves the gate through XM9: the sign of a Miller
 * capacitor on the gate, without the capacitor, so the gate is not tied to
 * VOUT (VOUT/VIN tended to 1 + C_g/Cc above f_u with all of Cc on the gate,
-* R4-3). 6 and not 8 pF: the buffer's pole g_m9/(2 pi Cc) is 1.3x higher.
+* R4-3). 6 and not 8 pF: the buffer's pole g_m9/(2 pi Cc) is 1.3x higher
+* (8 pF with Cd 1.5 pF: 4 deg less at 0.1 mA, stab, schematic, ss_cold).
 * On a load step VOUT's fall pulls s8 down through Cc and XM9 pulls the gate
 * down with more than the sink's 20 uA (undershoot, tran).
 XCC1 s8 vout cap_cmim w=44.7u l=44.7u
 XCC2 s8 vout cap_cmim w=44.7u l=44.7u
-* Cd = 1 pF (25.8 um square), VOUT to the gate: the derivative feedback that
-* the buffer loses above its pole. At 10 mA the loop around the pass device
-* crosses at 40 to 48 MHz, where s Cd v_out is comparable with g_m9 v_out, so
-* Cd sets its margin there (30 to 36 deg without it, 56 to 65 deg with it;
-* stab, break pd, schematic, four corners). It ties the gate to VOUT a
-* little: rejection above f_u loses 4 to 5 dB at 1 MHz, 10 mA (psr, ss_hot);
-* 1.5 pF gave 3 to 7 deg more at 10 mA and a rejection peak 1 dB higher.
-XCD gate vout cap_cmim w=25.8u l=25.8u
-* Cn = 3 pF (44.7 um square), n1 to VSS: n1 follows VOUT through Cm above
-* ea1's reach; Cn divides that to Cm/(Cm + Cn) ~0.8, which weakens the flat
-* g_m2 path into the fast loop where, at 0.1 mA, it crosses next to Cc's
-* (8 to 11 MHz): 4 deg more at 0.1 mA (45 to 49 deg at ss_cold; stab, break
-* pd, schematic). It costs about 2 dB of rejection at 100 kHz (-51.8 dB at
-* ss_hot, 10 mA, psr, schematic). Bottom plate on VSS, M5's source rail, so
-* that n1 holds still against M5's source.
-XCN n1 vss cap_cmim w=44.7u l=44.7u
+* Cd = 1.5 pF (31.6 um square), VOUT to the gate: the derivative feedback
+* that the buffer loses above its pole. At 10 mA the loop around the pass
+* device crosses near 40 to 50 MHz, where s Cd v_out outweighs g_m9 v_out,
+* so Cd sets its margin there. It ties the gate to VOUT a little: rejection
+* above f_u loses 3 to 4 dB at 1 MHz and the peak rises (psr). 1 pF with
+* 3 pF more from n1 to VSS gave 2 deg more at 0.1 mA, but that load on n1
+* slowed ea1 on load releases (release_dip 38.6 -> 54.6 mV at tt, 1.9 V,
+* tran, schematic; docs/failures.md).
+XCD gate vout cap_cmim w=31.6u l=31.6u
 .ends napreg_ea2

@@ -728,22 +728,40 @@ resized (signoff/pending, fast_release_dip).
     47.7 / 61.2, 47.6 / 67.9 (ss_hot 47.5 / 69.4, ff_hot 50.5 / 59.5);
     with Cn 3 pF on n1 as well 52.0 / 63.6, 51.5 / 70.1;
   - Cd 1 pF, Cc 6 pF, XM9 128u: 45.3 / 60.1 (ss_cold); with Cn 3 pF as
-    well (built): 50.2 / 56.6 (tt), 49.3 / 62.6 (ss_cold), 50.1 / 65.0
-    (ss_hot), 53.9 / 56.3 (ff_hot);
+    well: 50.2 / 56.6 (tt), 49.3 / 62.6 (ss_cold), 50.1 / 65.0 (ss_hot),
+    53.9 / 56.3 (ff_hot);
   - Cd 2 pF with Cc 6 pF and Cn 3 pF: stab stopped at ss_cold in its check
     transient ("timestep too small", node vref, 5.66 us), not pursued.
+- **Cn slowed ea1 on a load release** (the first built cut, 27fb24c: Cd
+  1 pF, Cc 6 pF, XM9 128u, Cn 3 pF on n1): release_dip 78.5 / 80.7 mV at
+  tt, VIN 1.8 / 1.9 V, against 80 (signoff sim tran --corner tt,
+  extracted; most of that was the boost's coupling, below). On the
+  schematic Cn alone took it from 38.6 to 54.6 mV at tt, 1.9 V: 3 pF more on
+  n1 that ea1 must slew when the release ends. Fix: Cn left out and Cd
+  1.5 pF instead of 1 pF: release_dip 24.1 mV, the 100 ns release's dip
+  114 mV, fast_vout_max 1.261 V (tran, tt, schematic), the drain's margin
+  47.5 to 50.5 deg at 0.1 mA and 59.5 to 69.4 at 10 mA (stab, schematic,
+  four corners).
 - **What the direct share costs.** Cd ties the gate to VOUT a little, the
-  mechanism of R4-3. psr at ss_hot, 10 mA (schematic): psr_100k -54.7 ->
-  -51.8 dB, VOUT/VIN at 1 MHz -21.0 -> -16.5 dB, the peak to 10 MHz -14.0 ->
-  -8.7 dB; at 0.1 mA the peak -13.0 -> -9.9 dB. The gating rows hold
-  (psr_100k_margin -46, psr_1m_band -10, psr_peak -6 dB); the stretch rows
-  psr_1m (-20 dB) and psr_max (-10 dB), met before, are missed (signoff/
-  pending psr_hf). With Cd 1.5 pF instead of 1 pF (and no Cn) the peak was
-  1 dB higher (-7.7 dB at tt, 0.1 mA). Cn costs about 2 dB of rejection at
-  100 kHz and gives 4 deg at 0.1 mA. ffc_gain_100k moves from 0.8 to 2.4 dB
-  at tt and from 3.2 to 2.4 dB at ss_hot (pending as before); the 100 ns
-  release's dip at ss_cold, VIN 1.9 V, grew from 160 to 223 mV (schematic,
-  tran; pending fast_release_dip).
+  mechanism of R4-3. psr with Cd 1.5 pF, Cc 6 pF, XM9 128u (schematic):
+  at ss_hot, 10 mA psr_100k -54.7 -> -53.3 dB, VOUT/VIN at 1 MHz -21.0 ->
+  -17.5 dB, the peak to 10 MHz -14.0 -> -8.0 dB; at tt, 0.1 mA the peak
+  -13.0 -> -7.7 dB. The gating rows hold (psr_100k_margin -46, psr_1m_band
+  -10, psr_peak -6 dB); the stretch rows psr_1m (-20 dB) and psr_max
+  (-10 dB), met before, are missed (signoff/pending psr_hf). ffc_gain_100k
+  moves from 0.8 to 3.1 dB at tt and from 3.2 to 2.7 dB at ss_hot (pending
+  as before).
+- **Two benches stopped in mismatch samples** with the new compensation:
+  stab sample 4 at ss_cold (both loads) and psr sample 9 at ss_cold,
+  "timestep too small" at node vref, 5.6 to 5.9 us, the soft start passing
+  VREF in the check transient (steps of at most 100 ns). Scratch reruns of
+  the stopped decks ran through with steps of at most 50 ns, with
+  gmin=1e-11 and with trtol=1 alike. Fix: the two check transients at 50 ns
+  (bench-local; the benches' numerical edge, review B-6). psr's 30 samples
+  at ss_cold then all ran (mc_psr_100k -53.8 dB worst, first cut with Cn).
+- **wake would not netlist**: benches/pgf_cosim.inc instantiates
+  napreg_core with its own line, which the new port vpd missed ("unknown
+  subckt", signoff sim wake --corner ss_cold). Fix: the port added there.
 - **The margin read 400 deg** (stab.py, trials with Cd): with a capacitor from
   the gate to VOUT and the drain off VOUT, ea2, Cd and Cm (or Cc) close a
   positive local loop, so the loop opened at the drain has a right-half-plane
@@ -754,10 +772,30 @@ resized (signoff/pending, fast_release_dip).
   right-half-plane pair). The closed loop has no such pole: the check
   transient after the load kick settles (vpp under 1 mV) at every corner.
 - **The planted fault no_inner_cc no longer failed vout_peak_tran**: with
-  Cd and Cn in place, leaving Cc out gives 1.231 V at tt (schematic) against
-  1.26 V, while the drain's margin falls to 14.1 deg at 0.1 mA and fast_drop
-  reaches 436 mV. Fix: the fault is aimed at phase_margin, the row a missing
-  Cc must fail; its patch is rebuilt on the new ea2 and layout.
+  Cd in place, leaving Cc out gives 1.231 V at tt (schematic, first cut)
+  against 1.26 V, while the drain's margin falls to 15.7 deg at 0.1 mA (tt,
+  drawn core extracted, the built sizes). Fix: the fault is aimed at
+  phase_margin, the row a missing Cc must fail; its patch is rebuilt on the
+  new ea2 and layout.
+- **The boost's inner nodes picked up the drawn cell's coupling**: with Cd
+  1.5 pF and no Cn, release_dip was 82.1 mV at tt, VIN 1.9 V, extracted,
+  against 24.1 mV on the schematic (ea2 alone as schematic, the other drawn
+  cells extracted: 24.5 mV). Scratch reruns of the extracted deck: without
+  ea2's wiring capacitances 15.2 mV; without the 19 on bc and bd alone
+  16.1 mV; without only their few fF to d5 75.1 mV. Cause: bc and bd are
+  high-impedance nodes (MBT's and MBR's small currents), so a few fF of
+  coupling let the boost turn on through the 1 us release and overdrive the
+  gate. At ff_hot, VIN 1.9 V the boost overdrove it without any coupling
+  (84.7 mV without ea2's wiring capacitances, 22.7 mV with the boost held
+  off). Fix, a compromise on the boost's speed: CBC and CBD, MIM from bc to
+  VSS and from bd to VIN. Scratch reruns (release_dip at ff_hot 1.9 V /
+  fast_vout_max at ss_hot 1.5 V / fast_release_dip at ss_cold 1.9 V): 50 fF
+  84 mV / 1.295 V / 118 mV; 70 fF 75 mV / 1.314 V / 236 mV; 100 fF 53 mV /
+  1.339 V / 333 mV; 100 fF on bc, 50 on bd 57 mV / 1.328 V; 50 on bc, 100 on
+  bd 88 mV; MBC 1.2u (a later trip) with 50 fF 22 mV / 1.344 V. Built:
+  70 fF each (signoff sim tran, four corners, extracted: release_dip 14.1
+  to 75.5 mV, fast_vout_max 1.253 to 1.314 V, fast_release_dip 110 to
+  234 mV, the last pending as before).
 
 ## Open
 

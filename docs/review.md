@@ -9,7 +9,7 @@ the whole `signoff run` in CI; a figure names its bench.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc gate to VOUT); stab breaks the loop at the divider's input and at ea2's input and pm_deg is the least margin over every crossing of both; the planted fault no_inner_miller (Cc left out of the schematic and the drawn ea2; no_inner_cc since issue 13's current buffer) rings: stab stopped with its own error there in the earlier rounds (no margin to read); the fault was caught by the undershoot row (326 mV against 120 mV at tt, extracted) until issue 12's cells, after which its undershoot is 65.2 mV (65.7 mV with Cc) and CI's fault check failed on it; it is now aimed at vout_peak_tran (1.451 V against 1.26 V at tt, extracted, signoff sim tran with the patch applied) | covered (rows phase_margin and mc_phase_margin; fault no_inner_cc on vout_peak_tran: 1.466 V at tt, extracted, with Cc left out) |
+| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc through ea2's current buffer, Cd VOUT to the gate); stab breaks the loop at the pass device's drain (every loop opened at once), at the divider's input and at ea2's input, and pm_deg is the least margin over every crossing of all three; the planted fault no_inner_cc (Cc left out of the schematic and the drawn ea2) fails phase_margin (15.7 deg at tt, 0.1 mA, extracted, signoff sim stab with the patch applied) | covered (rows phase_margin and mc_phase_margin; fault no_inner_cc on phase_margin) |
 | DR-2 | f_u too high for the 0.1 mA output pole | f_u set at 0.5 to 0.8 MHz (stab fu_main_hz) (Cm 16 pF), Cc 16 pF, 70 uA bleeder, sized from 0.1 mA at 105 C and ff_hot (docs/failures.md); stab prints gm_db at both loads | covered (phase_margin at 0.1 and 10 mA, every corner) |
 | DR-3 | FFC output resistance; FFC adds error at 100 kHz; g_mf3 = 0 is not "no FFC" | the FFC now reaches fb only through its capacitor C_o (no resistive path: benches/ffc.sp prints r_of2 ~24 Gohm, fb's load ~0.4 pF, DC current into fb ~1 pA, the rshunt option's); its injection at 10 kHz is 1.1 nS (ffc bench); psr compares the regulator with the FFC connected and disconnected (psr_100k_noffc_db, ffc_gain_100k/200k_db) | covered on transistors and in the model: the model bench prints the g_mf3 = 0 curve beside the FFC-disconnected transistors (at 100 kHz, tt: -43.83 dB against -43.94 dB; CI on 01fb4b2), drawn in docs/ds_psr.png |
 | DR-4 | AC benches can pass a ringing regulator | psr, stab and noise first run a transient after EN with a load kick and stop with an error if VOUT is not regulated or rings > 1 mV pp 1 us after it; stab's margin is over every crossing; the planted fault | covered |
@@ -54,7 +54,7 @@ README's results table.
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
 | B-1 | the load release (10 -> 0.1 mA, 1 us edge) dips after its overshoot: the gate, slewing up through the edge, runs past its light-load level and the pass gives less than load and bleeder for ~100 ns; no row measured it | tran bench prints release_dip_mv (VOUT before the step less its least value after the 1 us release) at every corner, VIN 1.5 and 1.9 V; the current buffer and nc's decoupling | covered for 1 us edges: row release_dip (at most 80 mV), 36 to 62 mV (CI on dd20568, the same ea2; was 101 mV at tt, VIN 1.9 V). Open for 100 ns edges: fast_release_dip (at most 200 mV), 208 mV at ss_cold, VIN 1.9 V; a smaller boost (MBP 1.5u) met it in scratch runs but its CI stopped in 9 runs (docs/failures.md); pending |
-| B-2 | Cc no longer set the load step's undershoot with the Miller Cc: without it the step dropped 65.2 mV (65.7 mV with it) at tt | the fault aimed at vout_peak_tran; issue 13's current buffer: on a step VOUT's fall pulls XM9's source down through Cc and XM9 pulls the gate down with more than the sink's 20 uA | covered: undershoot 25 to 39 mV with Cc (row undershoot_budget, at most 80 mV), 63 mV without it (fault no_inner_cc, which fails vout_peak_tran: 1.466 V at tt, extracted) |
+| B-2 | Cc no longer set the load step's undershoot with the Miller Cc: without it the step dropped 65.2 mV (65.7 mV with it) at tt | issue 13's current buffer: on a step VOUT's fall pulls XM9's source down through Cc and XM9 pulls the gate down with more than the sink's 20 uA; the fault no_inner_cc is aimed at phase_margin since issue 19 (without Cc, Cd and Cn kept, vout_peak_tran holds) | covered: row undershoot_budget (at most 80 mV); without Cc the 100 ns step drops 436 mV against 200 (fast_drop, tt, schematic) |
 | B-3 | the vdet and vref0 benches left the enable lines without the wire load napreg_core puts on them (40 fF each); ngspice stopped at the lockout's trip at ss_cold sample 17 (CI on 03ba317) | the same 40 fF in both benches | covered: all 30 samples ran in CI on 405c563 (mc_uvlo_rise 1.367 to 1.401 V, mc_uvlo_fall 1.316 to 1.352 V) |
 | B-4 | with Cc fed back through the buffer the FFC's s^2 injection no longer meets an s^2 term to cancel: as built (C_o 0.4 pF) it cost 14 dB at 100 kHz at tt (schematic) | C_o 40 fF (a tenth), the model's lever table and search (docs/failures.md, issue 13); core.toml's ffc_y_100k window follows C_o and the fault ffc_co_half is judged there | open: ffc_gain_100k and ffc_gain_200k pending (0.7 to 4.2 dB, three attempts) while psr_100k is met with margin (-54.6 dB worst) |
 | B-5 | the AC benches' ramped op failed at 10 mA once Cc fed XM9's source (the 10 mA load source pulled VOUT far below ground while VIN ramped) | the op's load is a B source that fades out below VOUT = 0, set after the check transient (psr, stab, noise) | covered: every op of the psr and stab runs at four corners and three loads converged (extracted, i13-comp) |

@@ -404,8 +404,8 @@ after the other) on the circuit of a7823e4 (Cc 8 pF through XM9 32u/0.5u,
 no Cd, no Cn; drawn cells extracted, the rest schematic), 2026-12-25, 10 mA:
 the margin at the drain in degrees @ the crossing in MHz, VOUT/VIN at
 100 kHz / 1 MHz in dB at tt and ss_hot, and the loop gain's margin at ea1's
-pair gate at tt. "chosen" is Cd 1 pF, Cc x 0.75, XM9 x 1.3 and Cn 3 pF
-together, the change that was then built.
+pair gate at tt. "chosen" is 1.5 pF from the gate to VOUT (Cd), Cc x 0.75
+and XM9 x 1.3 together, the change that was then built.
 
 | lever | tt | ss_cold | ss_hot | ff_hot | tt 100k / 1M | ss_hot 100k / 1M | fb margin, tt |
 |---|---|---|---|---|---|---|---|
@@ -416,12 +416,12 @@ together, the change that was then built.
 | xm9_x1p3 | 28.5 @ 52 | 33.4 @ 50 | 36.9 @ 44 | 29.7 @ 52 | -62.6 / -27.2 | -54.7 / -21.0 | 74.4 |
 | cn_3p | 30.0 @ 47 | 35.5 @ 45 | 39.1 @ 40 | 31.1 @ 47 | -61.3 / -25.6 | -52.4 / -19.0 | 72.3 |
 | gm5_x0p8 | 30.3 @ 47 | 36.1 @ 45 | 39.7 @ 40 | 31.1 @ 47 | -61.4 / -25.5 | -52.2 / -18.8 | 72.2 |
-| chosen | 51.2 @ 54 | 55.6 @ 52 | 57.9 @ 46 | 51.6 @ 53 | -60.7 / -22.4 | -52.5 / -17.4 | 73.2 |
+| chosen | 56.3 @ 58 | 61.0 @ 56 | 62.7 @ 49 | 55.9 @ 57 | -62.3 / -23.0 | -53.9 / -18.3 | 74.7 |
 
 The model reads the drain's margin 2.5 to 3.5 deg under the transistors
 before the change (tt 27.3 against 30.3 deg extracted, ff_hot 28.1 against
-31.6) and about 5 deg under them with the change (chosen against 56 to 65
-deg, stab, schematic).
+31.6) and 3 to 7 deg under them with the change (chosen against 59.5 to
+69.4 deg, stab, schematic).
 
 - At 10 mA the fast loop crosses at 40 to 55 MHz, far above the buffer's
   pole (g_m9/(2 pi Cc), ~9 MHz): Cc's current is g_m9 v_out there, and the
@@ -436,7 +436,9 @@ deg, stab, schematic).
   ss_cold; docs/failures.md, issue 19): with Cd 1.5 pF alone 39.8 to
   40.7 deg, with Cc 6 pF as well 43.8 to 43.9, with XM9 128u as well 47.6
   to 47.7, with Cn 3 pF as well 51.5 to 52.0; with Cd 1 pF, Cc 6 pF and
-  XM9 128u 45.3 (ss_cold), with Cn 3 pF as well 49.3 to 50.2 (built).
+  XM9 128u 45.3 (ss_cold), with Cn 3 pF as well 49.3 to 50.2. Built: Cd
+  1.5 pF, Cc 6 pF, XM9 128u (Cn slowed ea1 on load releases: release_dip
+  80.7 mV at tt, 1.9 V, extracted).
 
 ## What building it showed
 
