@@ -42,6 +42,13 @@
 * 1 fF at 156.25 MHz and 1.2 V is 0.19 uA a toggling node (the pin's AND
 * gate and its wires when the filter idles), under 1 % of iq
 .option cshunt=1e-15
+* gmin 1e-11 (ngspice's default 1e-12) since issue 19: with its compensation
+* the powered-down operating point failed (gmin and source stepping, then the
+* transient op: "timestep too small", node vref, initial timepoint) at tt
+* in CI on 3a2805b; with 1e-11 gmin stepping converges (scratch rerun of that
+* deck). 10 pS across each junction is a few nA over the macro, under
+* 0.01 % of iq
+.option gmin=1e-11
 .include ../spice/napreg.sp
 * the PG filter as the kit's cell transistors (`make pgf`)
 .include $ROOT/build/pgf/napreg_pgf.sp

@@ -116,8 +116,13 @@ XCC2 s8 vout cap_cmim w=44.7u l=44.7u
 * Cd = 1.5 pF (31.6 um square), VOUT to the gate: the derivative feedback
 * that the buffer loses above its pole. At 10 mA the loop around the pass
 * device crosses near 40 to 50 MHz, where s Cd v_out outweighs g_m9 v_out,
-* so Cd sets its margin there. It ties the gate to VOUT a little: rejection
-* above f_u loses 3 to 4 dB at 1 MHz and the peak rises (psr). 1 pF with
+* so Cd sets its margin there: 59.8 to 69.8 deg at 10 mA (crossing 38 to
+* 47 MHz) and 47.1 to 50.3 deg at 0.1 mA (8 to 11 MHz), 46.7 deg least over
+* 30 mismatch samples at ss_cold (stab, break pd, CI on 3a2805b, extracted;
+* without Cd the model puts 10 mA at 31 to 40 deg, lever cd_x0). It ties the
+* gate to VOUT a little: VOUT/VIN at 1 MHz, 10 mA is -17.4 dB at ss_hot
+* (-20.9 dB before) and the peak -7.3 dB at ss_cold, 0.1 mA (psr, same
+* run; rows psr_1m_band -10 and psr_peak -6 dB). 1 pF with
 * 3 pF more from n1 to VSS gave 2 deg more at 0.1 mA, but that load on n1
 * slowed ea1 on load releases (release_dip 38.6 -> 54.6 mV at tt, 1.9 V,
 * tran, schematic; docs/failures.md).

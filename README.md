@@ -70,62 +70,65 @@ The datasheet is docs/datasheet.md.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of 6d91d85 with shared/ beside it and
-an empty HOME, 2026-12-24 ("CI on 6d91d85"; the inner compensation through
-ea2's current buffer): 49 min on 8 cores, rc 0, signoff/core.toml SIGNOFF
-PASS, signoff/napreg.toml SIGNOFF OPEN: spec 72 of 78 items, every run gave
-its figures, and the six rows missed are all on signoff/pending; faults 2 of
-2 caught. Its figures equal those of CI on dd20568 (the same circuit) at the four
-digits of the datasheet's table; the pgc mismatch rows, which had 29 of 30 values there, have
-all 30. Drawn core extracted (C only);
-napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls schematic.
-Worst is over the four corners (and the row's loads, VIN ends or 30
-mismatch samples at ss_cold) unless said. Rows missed are on
-signoff/pending with their reasons.
+Figures from `.ci/run` on a clean clone of 3a2805b with shared/ beside it and
+an empty HOME, 2026-12-25 ("CI on 3a2805b"; the fast loop around the pass
+device damped, issue 19): 58 min on 8 cores, rc 2, signoff/core.toml
+SIGNOFF PASS, signoff/napreg.toml SIGNOFF FAIL on two operating points that
+ngspice did not find: spec 71 of 78 items (iq had no figure: "timestep too
+small" at node vref; the six rows missed are all on signoff/pending), and
+faults 1 of 2 (with no_inner_cc applied, stab's op at ff_hot, 0.1 mA
+failed, so its row had an error, not a miss). Both benches now run with
+gmin 1e-11: iq gives 177.0 uA at tt, and stab was rerun at the four corners
+and its 30 samples (`signoff sim` on the working tree after 3a2805b,
+docs/failures.md); CI was not rerun. Drawn core extracted (C
+only); napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls
+schematic. Worst is over the four corners (and the row's loads, VIN ends or
+30 mismatch samples at ss_cold) unless said. The phase margin is read with
+the loop broken at the pass device's drain (every loop opened), the least
+over every unity crossing.
 
 | row | limit | tt | worst (where) | unit |
 |---|---|---|---|---|
-| vout_min / vout_max (VIN 1.5 V) | 1.164 / 1.236 | 1.20000 / 1.20002 | 1.19940 (ff_hot) / 1.20002 (tt) | V |
-| mc_vout_min / mc_vout_max (30 samples) | 1.152 / 1.248 | | 1.19504 / 1.20634 | V |
-| psr_100k (10 mA) | <= -36 | -62.58 | -54.63 (ss_hot) | dB |
-| psr_100k_margin | <= -46 | -62.58 | -54.63 (ss_hot) | dB |
-| mc_psr_100k / mc_psr_100k_margin (30 samples, ss_cold) | <= -36 / <= -40 | | -56.31 | dB |
-| psr_10k | <= -50 | -77.45 | -72.84 (ss_hot) | dB |
-| psr_1m_band at 0.1 / 1 / 10 mA | <= -10 | -27.33 / -27.44 / -27.29 | -20.91 (ss_hot, 10 mA) | dB |
-| psr_peak at 0.1 / 1 / 10 mA | <= -6 | -12.95 / -16.51 / -17.22 | -12.95 (tt, 0.1 mA) | dB |
-| psr_1m / psr_max (stretch) | <= -20 / <= -10 | as above | -20.91 / -12.95: met | dB |
-| ffc_gain_100k / ffc_gain_200k | >= 3 | 0.82 / 0.69 | 0.82 / 0.69 (tt): pending | dB |
-| ffc_gain_1m | >= 3 | -1.61 | -1.61 (tt): pending | dB |
-| phase_margin (0.1 / 10 mA) | >= 45 | 73.7 / 74.1 | 66.0 (ff_hot, 0.1 mA) | deg |
-| mc_phase_margin (30 samples, both loads) | >= 40 | | 72.9 | deg |
-| undershoot (1 us edges) / undershoot_budget (VIN 1.5, 1.9 V) | <= 120 / <= 80 | 29.2 | 39.1 (ss_hot) | mV |
-| release_dip (1 us release, VIN 1.5, 1.9 V) | <= 80 | 36.4 / 43.3 | 62.2 (ss_hot, 1.9 V) | mV |
-| vout_peak_tran | <= 1.26 | 1.2171 | 1.2248 (ss_hot) | V |
-| fast_vout_max (100 ns edges, VIN 1.5, 1.9 V) | <= 1.32 | 1.2564 / 1.2676 | 1.2891 (ss_cold, 1.9 V) | V |
-| fast_drop (100 ns step) | <= 200 | 129.0 / 127.1 | 159.3 (ss_hot, 1.5 V) | mV |
-| fast_release_dip (100 ns release) | <= 200 | 90.0 / 138.3 | 208.0 (ss_cold, 1.9 V): pending | mV |
+| vout_min / vout_max (VIN 1.5 V) | 1.164 / 1.236 | 1.2 / 1.2 | 1.199 (ff_hot) / 1.2 | V |
+| mc_vout_min / mc_vout_max (30 samples) | 1.152 / 1.248 | | 1.196 / 1.205 | V |
+| psr_100k (10 mA) / psr_100k_margin | <= -36 / <= -46 | -62.05 | -53.19 (ss_hot) | dB |
+| mc_psr_100k / mc_psr_100k_margin (30 samples, ss_cold) | <= -36 / <= -40 | | -55.01 | dB |
+| psr_10k | <= -50 | -77.39 | -72.12 (ss_hot) | dB |
+| psr_1m_band (0.1, 1, 10 mA) | <= -10 | -22.64 | -17.37 (ss_hot, 10 mA) | dB |
+| psr_peak (0.1, 1, 10 mA) | <= -6 | -7.66 | -7.28 (ss_cold, 0.1 mA) | dB |
+| psr_1m / psr_max (stretch) | <= -20 / <= -10 | -22.64 / -7.66 | -17.37 / -7.28: missed (pending psr_hf) | dB |
+| ffc_gain_100k / ffc_gain_200k | >= 3 | 2.97 / 3.45 | 2.20 (ss_cold) / 2.64 (ss_hot): pending | dB |
+| ffc_gain_1m | >= 3 | -0.61 | -0.61 (tt): pending | dB |
+| phase_margin (0.1 / 10 mA) | >= 45 | 47.3 | 47.1 (ss_hot, 0.1 mA) | deg |
+| mc_phase_margin (30 samples, both loads) | >= 40 | | 46.7 | deg |
+| undershoot (1 us edges) / undershoot_budget | <= 120 / <= 80 | 33.9 | 45.7 (ss_hot) | mV |
+| release_dip (1 us release, VIN 1.5, 1.9 V) | <= 80 | 19.2 | 75.5 (ff_hot, 1.9 V) | mV |
+| vout_peak_tran | <= 1.26 | 1.220 | 1.230 (ss_hot) | V |
+| fast_vout_max (100 ns edges) | <= 1.32 | 1.256 | 1.314 (ss_hot, 1.5 V) | V |
+| fast_drop (100 ns step) | <= 200 | 131.8 | 159.4 (ss_hot, 1.5 V) | mV |
+| fast_release_dip (100 ns release) | <= 200 | 135.3 | 234.3 (ss_cold, 1.9 V): pending | mV |
 | pg_holds_step / mc_pg_holds_step | >= 0.9 | 1 | 1 | |
-| iq (tt, whole macro with the filter's cells) | <= 220 | 176.9 | | uA |
-| iq_corners (analog macro, 0.1 mA) | <= 220 | 170.8 | 215.2 (ff_hot) | uA |
-| ipd (105 C) | <= 2 | 0.188 | 0.879 (ff_hot) | uA |
-| wake_settle / wake_pg | <= 10 | 3.99 / 6.14 | 5.36 / 7.59 (ss_cold) | us |
-| pg_marks_wake | >= 0 | 2137 | 2102 (ff_hot, 0.1 mA) | ns |
-| vout_peak (wake) / vout_peak_vinlast | <= 1.26 | 1.2000 / 1.2000 | 1.2000 / 1.2027 | V |
-| pg_marks_vinlast | >= 0 | 2123 | 2081 (ff_hot, 10 mA) | ns |
+| iq (tt, whole macro with the filter's cells) | <= 220 | 177.0 (signoff sim, see above) | | uA |
+| iq_corners (analog macro, 0.1 mA) | <= 220 | 170.9 | 215.3 (ff_hot) | uA |
+| ipd (105 C) | <= 2 | 0.187 | 0.878 (ff_hot) | uA |
+| wake_settle / wake_pg | <= 10 | 3.98 / 6.15 | 5.35 / 7.59 (ss_cold) | us |
+| pg_marks_wake | >= 0 | 2149 | 2104 (ff_hot, 10 mA) | ns |
+| vout_peak (wake) / vout_peak_vinlast | <= 1.26 | 1.200 / 1.200 | 1.200 / 1.203 | V |
+| pg_marks_vinlast | >= 0 | 2147 | 2080 (ff_hot, 10 mA) | ns |
 | uvlo_rise / uvlo_fall | 1.30..1.46 / 1.25..1.42 | 1.390 / 1.345 | up to 1.400 / 1.356 | V |
 | mc_uvlo_rise / mc_uvlo_fall (30 samples) | 1.30..1.46 / 1.25..1.42 | | up to 1.410 / 1.362 | V |
-| ilim / isc / t_recover (VIN 1.5 and 1.9 V) | >= 15 / <= 40 / <= 10 | 24.8 / 26.2 / 1.00 | 17.9 / 36.8 / 1.39 | mA / mA / us |
-| mc_ilim (30 samples) | >= 15 | | 15.70 | mA |
-| vout_peak_short | <= 1.26 | 1.361 | 1.397 (ss_cold, 1.9 V): pending | V |
+| ilim / isc / t_recover (VIN 1.5 and 1.9 V) | >= 15 / <= 40 / <= 10 | 24.8 / 26.2 / 0.81 | 17.9 / 36.8 / 1.23 | mA / mA / us |
+| mc_ilim (30 samples) | >= 15 | | 16.31 | mA |
+| vout_peak_short | <= 1.26 | 1.293 | 1.370 (ss_cold, 1.9 V): pending | V |
 | pgc_rise / pgc_fall (% of 1.2 V) | 94..96 / 85..89 | 95.44 / 86.75 | up to 95.53 / 86.96 | % |
-| mc_pgc_rise / mc_pgc_fall (30 samples) / mc_pgc_dip | 94..96 / 85..89 / >= 1 | | 95.05 to 95.74 / 86.28 to 87.02 / 1 in every sample | % |
-| lv_stress / lv_stress_short (VIN 1.9 V) | <= 1.32 | 0.938 / 1.215 | 0.976 (ff_hot) / 1.267 (ss_hot) | V |
-| line_vout_max | <= 1.32 | 1.234 | 1.238 (ss_hot, 10 mA) | V |
-| line_ffc_extra | <= 5 | 4.2 (0.1 mA) / 3.9 (10 mA) | 6.6 (ff_hot, 0.1 mA): pending | mV |
-| line_pg_hold | >= 0.5 | 0.99998 | 0.99997 | |
-| function | <= 3 | 0.0061 | 0.0639 (ff_hot) | % |
-| noise_stretch (stretch) | <= 100 | 76.1 | 89.5 (ss_hot) | uVrms |
-| model_psr / model_psr_curve / model_noise | <= 3 / <= 3 / <= 1 | 0.107 / 0.288 / 0.032 | 0.302 / 0.303 (ff_hot) / 0.040 | dB |
+| mc_pgc_rise / mc_pgc_fall / mc_pgc_dip (30 samples) | 94..96 / 85..89 / >= 1 | | up to 95.74 / 87.02 / 1 in every sample | % |
+| lv_stress / lv_stress_short (VIN 1.9 V) | <= 1.32 | 0.922 / 1.230 | 0.951 (ff_hot) / 1.287 (ss_hot) | V |
+| line_vout_max | <= 1.32 | 1.238 | 1.256 (ss_hot, 10 mA) | V |
+| line_ffc_extra | <= 5 | 12.3 (0.1 mA) | 17.1 (ss_cold, 0.1 mA): pending | mV |
+| line_pg_hold | >= 0.5 | 1.000 | 1.000 | |
+| function | <= 3 | 0.0058 | 0.0631 (ff_hot) | % |
+| noise_stretch (stretch) | <= 100 | 75.6 | 89.5 (ss_hot) | uVrms |
+| model_psr / model_psr_curve / model_noise | <= 3 / <= 3 / <= 1 | 0.068 / 0.141 / 0.033 | 0.115 / 0.190 / 0.041 (ss_cold) | dB |
 
 signoff/core.toml (the drawn cells: DRC, LVS, extraction, their rows and the
 faults ffc_co_half and div_pgtap_off) ended SIGNOFF PASS in that run.

@@ -39,33 +39,33 @@ the least margin over every unity crossing of the return ratio there (stab
 bench, double injection).
 
 <!-- table -->
-Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 6d91d85, 2026-12-24. Worst is over the row's corners (and its loads or 30 mismatch samples).
+Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 3a2805b, 2026-12-25. Worst is over the row's corners (and its loads or 30 mismatch samples).
 
 | row | limit | tt | worst (where) | unit | view |
 |---|---|---|---|---|---|
 | vout_min | >= 1.164 | 1.2 | 1.199 (ff_hot vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
 | vout_max | <= 1.236 | 1.2 | 1.2 (tt vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
-| psr_100k | <= -36 | -62.58 | -54.63 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
-| psr_100k_stretch | <= -40 (stretch) | -62.58 | -54.63 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
-| phase_margin | >= 45 | 73.67 | 66.03 (ff_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
-| undershoot | <= 120 | 29.16 | 39.09 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
-| iq | <= 220 | 176.9 | 176.9 (tt) | uA | transistors: drawn core extracted, rest schematic |
-| ipd | <= 2 | 0.1878 | 0.8792 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
-| wake_settle | <= 10 | 3.986 | 5.362 (ss_cold iload=10m) | us | transistors: drawn core extracted, rest schematic |
-| wake_pg | <= 10 | 6.14 | 7.593 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
-| pg_marks_wake | >= 0 | 2146 | 2102 (ff_hot iload=100u) | ns | transistors: drawn core extracted, rest schematic |
-| mc_vout_min | >= 1.152 |  | 1.195 (ss_cold vdd=1.5 sample 18) | V | transistors: drawn core extracted, rest schematic |
-| mc_vout_max | <= 1.248 |  | 1.206 (ss_cold vdd=1.5 sample 2) | V | transistors: drawn core extracted, rest schematic |
-| mc_phase_margin | >= 40 |  | 72.85 (ss_cold iload=100u vdd=1.5 sample 12) | deg | transistors: drawn core extracted, rest schematic |
-| noise_stretch | <= 100 (stretch) | 76.08 | 89.47 (ss_hot) | uVrms | transistors: drawn core extracted, rest schematic |
-| lv_stress | <= 1.32 | 0.9381 | 0.9759 (ff_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| psr_100k | <= -36 | -62.05 | -53.19 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| psr_100k_stretch | <= -40 (stretch) | -62.05 | -53.19 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| phase_margin | >= 45 | 47.3 | 47.14 (ss_hot iload=100u) | deg | transistors: drawn core extracted, rest schematic |
+| undershoot | <= 120 | 33.91 | 45.68 (ss_hot) | mV | transistors: drawn core extracted, rest schematic |
+| iq | <= 220 | | not measured | uA | transistors: drawn core extracted, rest schematic |
+| ipd | <= 2 | 0.1868 | 0.8781 (ff_hot temp=105) | uA | transistors: drawn core extracted, rest schematic |
+| wake_settle | <= 10 | 3.981 | 5.349 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| wake_pg | <= 10 | 6.153 | 7.593 (ss_cold iload=100u) | us | transistors: drawn core extracted, rest schematic |
+| pg_marks_wake | >= 0 | 2149 | 2104 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
+| mc_vout_min | >= 1.152 |  | 1.196 (ss_cold vdd=1.5 sample 18) | V | transistors: drawn core extracted, rest schematic |
+| mc_vout_max | <= 1.248 |  | 1.205 (ss_cold vdd=1.5 sample 2) | V | transistors: drawn core extracted, rest schematic |
+| mc_phase_margin | >= 40 |  | 46.72 (ss_cold iload=100u vdd=1.5 sample 11) | deg | transistors: drawn core extracted, rest schematic |
+| noise_stretch | <= 100 (stretch) | 75.63 | 89.47 (ss_hot) | uVrms | transistors: drawn core extracted, rest schematic |
+| lv_stress | <= 1.32 | 0.9218 | 0.9511 (ff_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
 | bias_start | >= 1 | 5.153 | 3.754 (ss_cold) | uA | transistors: drawn core extracted, rest schematic |
 | bias_start_time | <= 2 | 0.3293 | 0.3979 (ss_cold) | us | transistors: drawn core extracted, rest schematic |
-| function_tt | <= 3 | 0.006087 | 0.006087 (tt) | % | transistors: drawn core extracted, rest schematic |
-| function | <= 3 | 0.006087 | 0.06392 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
-| model_psr | <= 3 | 0.1067 | 0.3021 (ff_hot) | dB | model against transistors (drawn core extracted) |
+| function_tt | <= 3 | 0.005812 | 0.005812 (tt) | % | transistors: drawn core extracted, rest schematic |
+| function | <= 3 | 0.005812 | 0.06307 (ff_hot) | % | transistors: drawn core extracted, rest schematic |
+| model_psr | <= 3 | 0.068 | 0.1146 (ss_cold) | dB | model against transistors (drawn core extracted) |
 | pgf_bench | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
-| pgf_bench_checks | >= 200 | 3.491e+05 | 3.491e+05 (tt) |  | RTL and routed netlist, Icarus |
+| pgf_bench_checks | >= 200 | 3.505e+05 | 3.505e+05 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_reset | <= 0 | 0 | 0 (tt) |  | RTL and routed netlist, Icarus |
 | pgf_route | <= 0 | 0 | 0 (tt) |  | routed layout, OpenSTA (slow and fast Liberty) |
 | pgf_period | <= 6.4 | 6.4 | 6.4 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
@@ -74,43 +74,43 @@ Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 6
 | pgf_hold_slow | >= 0 | 0.2951 | 0.2951 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
 | pgf_setup_fast | >= 0 | 5.934 | 5.934 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
 | pgf_hold_fast | >= 0 | 0.1229 | 0.1229 (tt) | ns | routed layout, OpenSTA (slow and fast Liberty) |
-| vout_peak | <= 1.26 | 1.2 | 1.2 (ss_cold iload=10m) | V | transistors: drawn core extracted, rest schematic |
-| vout_peak_tran | <= 1.26 | 1.217 | 1.225 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
-| ffc_gain_100k | >= 3 | 0.8223 | 0.8223 (tt) | dB | transistors: drawn core extracted, rest schematic |
-| ffc_gain_200k | >= 3 | 0.692 | 0.692 (tt) | dB | transistors: drawn core extracted, rest schematic |
-| psr_10k | <= -50 | -77.45 | -72.84 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
-| mc_psr_100k | <= -36 |  | -56.31 (ss_cold sample 15) | dB | transistors: drawn core extracted, rest schematic |
-| psr_1m | <= -20 (stretch) | -27.33 | -20.91 (ss_hot iload=10m) | dB | transistors: drawn core extracted, rest schematic |
-| psr_max | <= -10 (stretch) | -12.95 | -12.95 (tt iload=100u) | dB | transistors: drawn core extracted, rest schematic |
-| psr_1m_band | <= -10 | -27.33 | -20.91 (ss_hot iload=10m) | dB | transistors: drawn core extracted, rest schematic |
-| psr_peak | <= -6 | -12.95 | -12.95 (tt iload=100u) | dB | transistors: drawn core extracted, rest schematic |
-| psr_100k_margin | <= -46 | -62.58 | -54.63 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
-| mc_psr_100k_margin | <= -40 |  | -56.31 (ss_cold sample 15) | dB | transistors: drawn core extracted, rest schematic |
-| fast_vout_max | <= 1.32 | 1.256 | 1.289 (ss_cold vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
-| fast_drop | <= 200 | 129 | 159.3 (ss_hot vdd=1.5) | mV | transistors: drawn core extracted, rest schematic |
-| fast_release_dip | <= 200 | 90.03 | 208 (ss_cold vdd=1.9) | mV | transistors: drawn core extracted, rest schematic |
-| release_dip | <= 80 | 36.36 | 62.25 (ss_hot vdd=1.9) | mV | transistors: drawn core extracted, rest schematic |
-| undershoot_budget | <= 80 | 30.01 | 39.09 (ss_hot vdd=1.5) | mV | transistors: drawn core extracted, rest schematic |
-| ffc_gain_1m | >= 3 | -1.612 | -1.612 (tt) | dB | transistors: drawn core extracted, rest schematic |
+| vout_peak | <= 1.26 | 1.2 | 1.2 (ss_hot iload=100u) | V | transistors: drawn core extracted, rest schematic |
+| vout_peak_tran | <= 1.26 | 1.22 | 1.23 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
+| ffc_gain_100k | >= 3 | 2.974 | 2.201 (ss_cold) | dB | transistors: drawn core extracted, rest schematic |
+| ffc_gain_200k | >= 3 | 3.455 | 2.637 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| psr_10k | <= -50 | -77.39 | -72.12 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| mc_psr_100k | <= -36 |  | -55.01 (ss_cold sample 15) | dB | transistors: drawn core extracted, rest schematic |
+| psr_1m | <= -20 (stretch) | -22.64 | -17.37 (ss_hot iload=10m) | dB | transistors: drawn core extracted, rest schematic |
+| psr_max | <= -10 (stretch) | -7.656 | -7.282 (ss_cold iload=100u) | dB | transistors: drawn core extracted, rest schematic |
+| psr_1m_band | <= -10 | -22.64 | -17.37 (ss_hot iload=10m) | dB | transistors: drawn core extracted, rest schematic |
+| psr_peak | <= -6 | -7.656 | -7.282 (ss_cold iload=100u) | dB | transistors: drawn core extracted, rest schematic |
+| psr_100k_margin | <= -46 | -62.05 | -53.19 (ss_hot) | dB | transistors: drawn core extracted, rest schematic |
+| mc_psr_100k_margin | <= -40 |  | -55.01 (ss_cold sample 15) | dB | transistors: drawn core extracted, rest schematic |
+| fast_vout_max | <= 1.32 | 1.256 | 1.314 (ss_hot vdd=1.5) | V | transistors: drawn core extracted, rest schematic |
+| fast_drop | <= 200 | 131.8 | 159.4 (ss_hot vdd=1.5) | mV | transistors: drawn core extracted, rest schematic |
+| fast_release_dip | <= 200 | 135.3 | 234.3 (ss_cold vdd=1.9) | mV | transistors: drawn core extracted, rest schematic |
+| release_dip | <= 80 | 19.16 | 75.47 (ff_hot vdd=1.9) | mV | transistors: drawn core extracted, rest schematic |
+| undershoot_budget | <= 80 | 34.37 | 45.68 (ss_hot vdd=1.5) | mV | transistors: drawn core extracted, rest schematic |
+| ffc_gain_1m | >= 3 | -0.6091 | -0.6091 (tt) | dB | transistors: drawn core extracted, rest schematic |
 | vref0_pg_low | <= 0.1 |  | 0.0009711 (ss_cold sample 26) | V | transistors: drawn core extracted, rest schematic |
 | vdet_threshold | >= 0.2 and <= 0.5 | 0.3299 | 0.4195 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
-| psr_100k_ss_1v9 | <= -36 |  | -60.62 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
-| wake_settle_ss_1v9 | <= 10 |  | 5.1 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
-| model_psr_curve | <= 3 | 0.2875 | 0.3031 (ff_hot) | dB | model against transistors (drawn core extracted) |
-| model_vout | <= 0.3 | 0.0006549 | 0.0006549 (tt) | % | model against transistors (drawn core extracted) |
-| model_noise | <= 1 | 0.03248 | 0.03996 (ss_cold) | dB | model against transistors (drawn core extracted) |
-| line_vout_max | <= 1.32 | 1.218 | 1.238 (ss_hot iload=10m) | V | transistors: drawn core extracted, rest schematic |
+| psr_100k_ss_1v9 | <= -36 |  | -60.69 (ss_cold vdd=1.9) | dB | transistors: drawn core extracted, rest schematic |
+| wake_settle_ss_1v9 | <= 10 |  | 5.116 (ss_cold iload=100u vdd=1.9) | us | transistors: drawn core extracted, rest schematic |
+| model_psr_curve | <= 3 | 0.1412 | 0.1897 (ss_cold) | dB | model against transistors (drawn core extracted) |
+| model_vout | <= 0.3 | 0.0003438 | 0.0006735 (ss_hot) | % | model against transistors (drawn core extracted) |
+| model_noise | <= 1 | 0.03259 | 0.04083 (ss_cold) | dB | model against transistors (drawn core extracted) |
+| line_vout_max | <= 1.32 | 1.238 | 1.256 (ss_hot iload=10m) | V | transistors: drawn core extracted, rest schematic |
 | line_pg_hold | >= 0.5 | 1 | 1 (ss_hot iload=100u) |  | transistors: drawn core extracted, rest schematic |
-| line_ffc_extra | <= 5 | 4.19 | 6.631 (ff_hot iload=100u) | mV | transistors: drawn core extracted, rest schematic |
+| line_ffc_extra | <= 5 | 12.31 | 17.11 (ss_cold iload=100u) | mV | transistors: drawn core extracted, rest schematic |
 | ilim | >= 15 | 24.8 | 17.86 (ss_cold vdd=1.9) | mA | transistors: drawn core extracted, rest schematic |
-| isc | <= 40 | 26.24 | 36.82 (ff_hot vdd=1.5) | mA | transistors: drawn core extracted, rest schematic |
-| t_recover | <= 10 | 1.002 | 1.389 (ss_cold vdd=1.5) | us | transistors: drawn core extracted, rest schematic |
+| isc | <= 40 | 26.25 | 36.83 (ff_hot vdd=1.5) | mA | transistors: drawn core extracted, rest schematic |
+| t_recover | <= 10 | 0.8071 | 1.23 (ss_cold vdd=1.5) | us | transistors: drawn core extracted, rest schematic |
 | pg_short | >= 1 | 1 | 1 (ff_hot vdd=1.5) |  | transistors: drawn core extracted, rest schematic |
-| vout_peak_short | <= 1.26 | 1.361 | 1.397 (ss_cold vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
-| iq_corners | <= 220 | 170.8 | 215.2 (ff_hot) | uA | transistors: drawn core extracted, rest schematic |
-| mc_ilim | >= 15 |  | 15.7 (ss_cold vdd=1.5 sample 11) | mA | transistors: drawn core extracted, rest schematic |
+| vout_peak_short | <= 1.26 | 1.293 | 1.37 (ss_cold vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| iq_corners | <= 220 | 170.9 | 215.3 (ff_hot) | uA | transistors: drawn core extracted, rest schematic |
+| mc_ilim | >= 15 |  | 16.31 (ss_cold vdd=1.5 sample 17) | mA | transistors: drawn core extracted, rest schematic |
 | vout_peak_vinlast | <= 1.26 | 1.2 | 1.203 (ss_cold iload=100u) | V | transistors: drawn core extracted, rest schematic |
-| pg_marks_vinlast | >= 0 | 2134 | 2081 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
+| pg_marks_vinlast | >= 0 | 2147 | 2080 (ff_hot iload=10m) | ns | transistors: drawn core extracted, rest schematic |
 | uvlo_rise | >= 1.3 and <= 1.46 | 1.39 | 1.4 (ss_hot) | V | transistors: drawn core extracted, rest schematic |
 | uvlo_fall | >= 1.25 and <= 1.42 | 1.345 | 1.356 (ff_hot) | V | transistors: drawn core extracted, rest schematic |
 | uvlo_hyst | >= 20 | 44.27 | 42.6 (ff_hot) | mV | transistors: drawn core extracted, rest schematic |
@@ -124,7 +124,7 @@ Figures from CI (.ci/run, signoff run signoff/napreg.toml) on a clean clone of 6
 | mc_pgc_dip | >= 1 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
 | pg_holds_step | >= 0.9 | 1 | 1 (ff_hot) |  | transistors: drawn core extracted, rest schematic |
 | mc_pg_holds_step | >= 0.9 |  | 1 (ss_cold sample 1) |  | transistors: drawn core extracted, rest schematic |
-| lv_stress_short | <= 1.32 | 1.215 | 1.267 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
+| lv_stress_short | <= 1.32 | 1.23 | 1.287 (ss_hot vdd=1.9) | V | transistors: drawn core extracted, rest schematic |
 <!-- /table -->
 
 The model's agreement with the transistors at each corner (model_psr is
@@ -133,36 +133,37 @@ The model's agreement with the transistors at each corner (model_psr is
 <!-- model -->
 | corner | PSR 100 kHz, model / transistors (dB) | psr_err_db | run |
 |---|---|---|---|
-| tt | -62.69 / -62.58 | 0.11 | CI on 6d91d85 (model bench) |
-| ss_cold | -57.08 / -56.97 | 0.11 | CI on 6d91d85 (model bench) |
-| ss_hot | -54.74 / -54.63 | 0.11 | CI on 6d91d85 (model bench) |
-| ff_hot | -66.85 / -66.54 | 0.30 | CI on 6d91d85 (model bench) |
+| tt | -62.12 / -62.05 | 0.07 | CI on 3a2805b (model bench) |
+| ss_cold | -55.64 / -55.53 | 0.11 | CI on 3a2805b (model bench) |
+| ss_hot | -53.26 / -53.19 | 0.07 | CI on 3a2805b (model bench) |
+| ff_hot | -64.91 / -64.84 | 0.08 | CI on 3a2805b (model bench) |
 
-In the same run (model bench, .ci/run on a clean clone of 6d91d85), the
-model and the transistors agree within 0.31 dB (model_psr_curve) from 10 kHz
+In the same run (model bench, .ci/run on a clean clone of 3a2805b), the
+model and the transistors agree within 0.19 dB (model_psr_curve) from 10 kHz
 to 10 MHz at every corner, and the output noise within 0.04 dB
 (model_noise). The transistors here are the drawn core extracted (C only)
 and the other cells' schematics.
 <!-- /model -->
 
-The table is signoff's from CI on 6d91d85; its circuit is that of CI on
-dd20568, the round that fed the inner compensation back through ea2's
-current buffer.
+The table is signoff's from CI on 3a2805b, the round that damped the fast
+loop around the pass device (issue 19). In that run the iq bench's operating
+point failed ("timestep too small", node vref) and iq had no figure; the iq
+bench now runs with gmin 1e-11 and gave 177.0 uA at tt (signoff sim iq
+--corner tt on the working tree after 3a2805b); CI was not rerun.
 
 Open items (signoff/pending): ci_time (CI takes longer than 30 min on 8
-cores), ffc_gain_100k and ffc_gain_200k (with the current buffer the FFC has
-no consistent s^2 term left to cancel: 0.7 to 4.2 dB against 3 dB, while
-psr_100k is -54.6 dB or better; three attempts recorded), ffc_gain_1m (an
-injection at fb cannot act above the loop's f_u), line_ffc_extra (the FFC
-adds up to 6.6 mV to a VIN step at ff_hot, 0.1 mA, against 5 mV),
-vout_peak_short (overshoot after a short's release, 1.32 to 1.40 V),
-fast_release_dip (after a 100 ns release VOUT dips up to 208 mV at ss_cold,
-VIN 1.9 V, against 200 mV; a smaller pull-up boost met it in scratch runs,
-but its CI run stopped in ngspice in 9 runs, docs/failures.md), vref_ramp (a slowly rising VREF lets PG rise
-early; VREF must settle before EN), pgf_leakage (the filter's EN-low leakage
-budget of 0.3 uA is missed at ff, 105 C; ipd holds), pgc_fb_coupling,
+cores), ffc_gain_100k and ffc_gain_200k (2.2 to 3.6 dB and 2.6 to 4.2 dB
+against 3 dB; three attempts recorded), ffc_gain_1m (an injection at fb
+cannot act above the loop's f_u), line_ffc_extra (the FFC adds up to 17 mV
+to a VIN step at ss_cold, 0.1 mA, against 5 mV), vout_peak_short
+(overshoot after a short's release, up to 1.37 V), fast_release_dip (after
+a 100 ns release VOUT dips up to 234 mV at ss_cold, VIN 1.9 V, against
+200 mV), psr_hf (the stretch rows psr_1m and psr_max, missed since the
+direct share Cd), vref_ramp (a slowly rising VREF lets PG rise early; VREF
+must settle before EN), pgf_leakage (the filter's EN-low leakage budget of
+0.3 uA is missed at ff, 105 C; ipd holds), pgc_fb_coupling,
 pgc_equal_inputs. docs/crossings.md (make crossings on 405c563) predates
-issue 13's compensation.
+issues 13 and 19.
 
 ## Curves
 
@@ -188,12 +189,12 @@ Load steps 0.1 -> 10 -> 0.1 mA with 1 us edges (top) and with 100 ns edges
 ![load step](ds_tran.png)
 
 With the current buffer a step pulls the gate down through Cc and XM9 with
-more than the sink's 20 uA, so the 1 us step drops 29 mV at tt (was 65.7 mV
-with the Miller Cc) and the 100 ns step 127 mV (was 255 to 320 mV over the
-corners). The 1 us release overshoots by 17 mV and then dips 42 mV (B-1,
-row release_dip; was 86 to 101 mV). The 100 ns release rises to 1.267 V and
-rings: it dips 132 mV at tt and up to 208 mV at ss_cold, VIN 1.9 V, which
-is pending (fast_release_dip). Figures from the tran bench of CI on 6d91d85,
+more than the sink's 20 uA, so the 1 us step drops 34 mV at tt (row
+undershoot) and the 100 ns step 132 mV (fast_drop). The 1 us release
+overshoots by 20 mV (vout_peak_tran) and then dips 19 mV (release_dip; up to
+75 mV at ff_hot, VIN 1.9 V). The 100 ns release rises to 1.256 V and rings:
+it dips 135 mV at tt and up to 234 mV at ss_cold, VIN 1.9 V, which is
+pending (fast_release_dip). Figures from the tran bench of CI on 3a2805b,
 drawn core extracted.
 
 Wake-up from EN with PG (the filter co-simulated from its RTL):
@@ -201,10 +202,10 @@ Wake-up from EN with PG (the filter co-simulated from its RTL):
 ![wake](ds_wake.png)
 
 This is the wake bench's case A (EN rises at 2 us, VREF present), at tt,
-10 mA: VOUT stays within 2 % from 3.43 us after EN and PG rises 5.55 us
-after EN (computed from the plotted waveform file of CI on 6d91d85). The
-rows' figures at tt, 10 mA (t_settle 3.97 us, t_pg 6.14 us) are the latest
-over the bench's timed cases.
+10 mA: VOUT stays within 2 % from 3.40 us after EN and PG rises 5.56 us
+after EN (computed from the plotted waveform file of CI on 3a2805b). The
+rows' figures at tt, 10 mA (wake_settle 4.02 us, wake_pg 6.15 us) are the
+latest over the bench's timed cases.
 
 Output noise density (.noise):
 

@@ -797,6 +797,27 @@ resized (signoff/pending, fast_release_dip).
   to 75.5 mV, fast_vout_max 1.253 to 1.314 V, fast_release_dip 110 to
   234 mV, the last pending as before).
 
+## CI on 3a2805b (issue 19)
+
+.ci/run on a clean clone of 3a2805b, empty HOME, shared/ beside it,
+2026-12-25, 58 min on 8 cores, rc 2: core.toml SIGNOFF PASS; napreg.toml
+SIGNOFF FAIL on two items, both operating points that ngspice did not find,
+none a row missed:
+- **iq (tt)**: the powered-down operating point failed (gmin and source
+  stepping, then the transient op: "timestep too small", node vref, initial
+  timepoint), so iq had no figure. In the first cut's pre-run (27fb24c's
+  circuit) the same bench ran (177.0 uA). Fix: iq's deck with gmin 1e-11:
+  gmin stepping converges and the run gives 177.0 uA (signoff sim iq
+  --corner tt on the fixed bench).
+- **fault no_inner_cc**: with Cc left out, stab's ramped operating point at
+  ff_hot, 0.1 mA failed the same way, so phase_margin had an error instead
+  of its miss and the fault counted as not caught (at tt it misses cleanly,
+  15.7 deg). Fix: stab's deck with gmin 1e-11; that deck then runs through
+  (scratch rerun), and stab at the four corners and its 30 samples at
+  ss_cold were rerun with it (below the commit's message).
+Every other run of that CI gave its figures; the rows missed are all on
+signoff/pending. CI was not rerun after these two fixes.
+
 ## Open
 
 - **The AC and noise benches' .op converges only through ngspice's transient

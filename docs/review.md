@@ -60,3 +60,4 @@ README's results table.
 | B-5 | the AC benches' ramped op failed at 10 mA once Cc fed XM9's source (the 10 mA load source pulled VOUT far below ground while VIN ramped) | the op's load is a B source that fades out below VOUT = 0, set after the check transient (psr, stab, noise) | covered: every op of the psr and stab runs at four corners and three loads converged (extracted, i13-comp) |
 | B-6 | the benches' transients sit on a numerical edge: with ea2's boost MBP at 1.5u (f30a17e) 9 of CI's runs stopped in ngspice (timestep too small in iq, pd, psr and stab at the soft start's pass of VREF and in vinlast at the lockout's trip; no operating point in one wake run), none of which stopped with 4u | scratch reruns of the stopped decks: gmin 1e-11 mends the two psr decks, stab sample 8 at 0.1 mA and pd ss_cold, not vinlast or wake; trtol 1 mends psr sample 12 and pd ss_cold, not wake (docs/failures.md, CI on f30a17e) | open: MBP kept at 4u/1u (CI on 6d91d85 ran every run); fast_release_dip pending until the benches' numerics hold under a resized boost |
 | B-7 | the RTL's clear acted on an edge only: EN and pg_raw low from time zero, with no event, left PG unknown for good | reset copies e and f in rtl/tb (declared low; CLK running, stopped); clr_n from always_comb | covered: pgf_reset 0 unknowns (666 before); routed netlist unchanged |
+| B-8 | stab left Cc's path closed; opened at the pass device's drain the fast loop had 30 to 40 deg | break pd in stab; Cd 1.5 pF, Cc 6 pF, XM9 128u | covered: phase_margin 47.1, mc 46.7 deg (CI, 3a2805b) |
