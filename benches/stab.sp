@@ -26,12 +26,6 @@
 .param ten=1u
 .param iload=10m
 .include env.inc
-* gmin 1e-11 (ngspice's default 1e-12) since issue 19: with the planted
-* fault no_inner_cc (Cc left out) the ramped operating point failed at
-* ff_hot, 0.1 mA ("timestep too small", CI on 3a2805b), so the fault's row
-* had an error instead of its miss; with 1e-11 that deck runs through
-* (scratch rerun). 10 pS across each junction is a few nA over the macro
-.option gmin=1e-11
 * VDDD and the load current for the .control part
 .csparam vdddc={vddd} ildc={iload} vinc={vdd}
 * initial guess for .op: the bias cell also has a zero-current solution

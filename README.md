@@ -77,10 +77,11 @@ SIGNOFF PASS, signoff/napreg.toml SIGNOFF FAIL on two operating points that
 ngspice did not find: spec 71 of 78 items (iq had no figure: "timestep too
 small" at node vref; the six rows missed are all on signoff/pending), and
 faults 1 of 2 (with no_inner_cc applied, stab's op at ff_hot, 0.1 mA
-failed, so its row had an error, not a miss). Both benches now run with
-gmin 1e-11: iq gives 177.0 uA at tt, and stab was rerun at the four corners
-and its 30 samples (`signoff sim` on the working tree after 3a2805b,
-docs/failures.md); CI was not rerun. Drawn core extracted (C
+failed, so its row had an error, not a miss; pending). The iq bench now
+runs with gmin 1e-11 and gives 177.0 uA at tt (`signoff sim` on the working
+tree after 3a2805b); gmin 1e-11 in stab mended the fault's run but stopped
+a mismatch sample and was withdrawn (docs/failures.md); CI was not rerun.
+Drawn core extracted (C
 only); napreg_pass, napreg_bias, napreg_vdet, napreg_pgc and napreg_ls
 schematic. Worst is over the four corners (and the row's loads, VIN ends or
 30 mismatch samples at ss_cold) unless said. The phase margin is read with

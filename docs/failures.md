@@ -812,9 +812,12 @@ none a row missed:
 - **fault no_inner_cc**: with Cc left out, stab's ramped operating point at
   ff_hot, 0.1 mA failed the same way, so phase_margin had an error instead
   of its miss and the fault counted as not caught (at tt it misses cleanly,
-  15.7 deg). Fix: stab's deck with gmin 1e-11; that deck then runs through
-  (scratch rerun), and stab at the four corners and its 30 samples at
-  ss_cold were rerun with it (below the commit's message).
+  15.7 deg). Attempt: stab's deck with gmin 1e-11. The faulted deck then
+  ran through (scratch rerun) and stab at tt, ss_hot and ff_hot gave CI's
+  figures to the digit, but mismatch sample 17 at ss_cold then failed its
+  operating point at both loads (signoff sim stab --corner ss_cold
+  --samples 30), where CI without gmin had run all 60. Withdrawn; the
+  fault's error is on signoff/pending (napreg:faults:no_inner_cc).
 Every other run of that CI gave its figures; the rows missed are all on
 signoff/pending. CI was not rerun after these two fixes.
 

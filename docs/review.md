@@ -9,7 +9,7 @@ the whole `signoff run` in CI; a figure names its bench.
 
 | id | finding | covered by | state |
 |----|---------|-----------|-------|
-| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc through ea2's current buffer, Cd VOUT to the gate); stab breaks the loop at the pass device's drain (every loop opened at once), at the divider's input and at ea2's input, and pm_deg is the least margin over every crossing of all three; the planted fault no_inner_cc (Cc left out of the schematic and the drawn ea2) fails phase_margin (15.7 deg at tt, 0.1 mA, extracted, signoff sim stab with the patch applied) | covered (rows phase_margin and mc_phase_margin; fault no_inner_cc on phase_margin) |
+| DR-1 | outer Miller into the mirror's diode node flattens the loop near crossover | classic nested-Miller signs (spice/napreg_ea1.sp, napreg_ea2.sp: fb on the diode side, ea2 non-inverting, Cm VOUT to n1, Cc through ea2's current buffer, Cd VOUT to the gate); stab breaks the loop at the pass device's drain (every loop opened at once), at the divider's input and at ea2's input, and pm_deg is the least margin over every crossing of all three; the planted fault no_inner_cc (Cc left out of the schematic and the drawn ea2) fails phase_margin (15.7 deg at tt, 0.1 mA, extracted, signoff sim stab with the patch applied) | covered (rows phase_margin and mc_phase_margin); fault no_inner_cc on phase_margin open: its stab run at ff_hot, 0.1 mA finds no operating point (pending napreg:faults:no_inner_cc) |
 | DR-2 | f_u too high for the 0.1 mA output pole | f_u set at 0.5 to 0.8 MHz (stab fu_main_hz) (Cm 16 pF), Cc 16 pF, 70 uA bleeder, sized from 0.1 mA at 105 C and ff_hot (docs/failures.md); stab prints gm_db at both loads | covered (phase_margin at 0.1 and 10 mA, every corner) |
 | DR-3 | FFC output resistance; FFC adds error at 100 kHz; g_mf3 = 0 is not "no FFC" | the FFC now reaches fb only through its capacitor C_o (no resistive path: benches/ffc.sp prints r_of2 ~24 Gohm, fb's load ~0.4 pF, DC current into fb ~1 pA, the rshunt option's); its injection at 10 kHz is 1.1 nS (ffc bench); psr compares the regulator with the FFC connected and disconnected (psr_100k_noffc_db, ffc_gain_100k/200k_db) | covered on transistors and in the model: the model bench prints the g_mf3 = 0 curve beside the FFC-disconnected transistors (at 100 kHz, tt: -43.83 dB against -43.94 dB; CI on 01fb4b2), drawn in docs/ds_psr.png |
 | DR-4 | AC benches can pass a ringing regulator | psr, stab and noise first run a transient after EN with a load kick and stop with an error if VOUT is not regulated or rings > 1 mV pp 1 us after it; stab's margin is over every crossing; the planted fault | covered |
