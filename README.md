@@ -153,13 +153,16 @@ failing item is on signoff/pending).
   of every main bench (dc psr stab tran iq_core wake func stress line:
   `signoff sim ... --corner tt --samples 0 -j $(nproc)`); it builds what they
   include (the drawn core's GDS, the PG filter's co-simulation library) and
-  took 7 minutes on 8 cores on a fresh clone of 79e3105 (2026-12-24).
+  took 7 minutes on 8 cores on a fresh clone of 79e3105 (2026-12-24); 21
+  minutes with SIMJOBS=4 on a fresh clone of 1889544 beside other runs
+  (2026-12-25).
   Quiescent current there is iq_core's
   (the analog macro; the PG filter adds 5.3 uA at tt); the iq bench, whose
   filter cell transistors count at 156.25 MHz for ~19 minutes, runs in
   `make test`. Its recipe exits 1 (make itself exits 2) whenever any row it
-  runs misses, pending rows included: at tt today ffc_gain_100k, ffc_gain_200k and ffc_gain_1m
-  (psr bench) miss, so `make sim` ends with
+  runs misses, pending rows included: at tt today ffc_gain_100k, ffc_gain_1m and
+  the stretch row psr_max (psr bench) and line_ffc_extra (line bench) miss
+  (fresh clone of 1889544), so `make sim` ends with
   "make: *** [Makefile:47: sim] Error 1" although every binding row is met. Read
   the "row ..." lines and signoff/pending: a miss that is listed there is
   known and open; any other miss is a regression.
