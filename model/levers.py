@@ -135,24 +135,12 @@ def cd_scaled(p, x):
     return q
 
 
-def with_gate_vout_cap(p, c):
-    q = copy.deepcopy(p)
-    q["ea2"]["C_c"] += c
-    return q
-
-
 def xm9_wider(p):
     """XM9 4 x wider at its 20 uA: g_m9, g_mb9 x 1.3 and C_s8 x 3 (p as is
     where Cc is not fed through XM9)."""
     if regulator.cc_form(p) != "s8":
         return copy.deepcopy(p)
     return scaled(p, "ea2", g_m9=1.3, g_mb9=1.3, C_s8=3.0)
-
-
-def with_n1_cap(p, c):
-    q = copy.deepcopy(p)
-    q["ea2"]["C_n1"] += c
-    return q
 
 
 def scaled(p, block, **factors):
@@ -162,10 +150,15 @@ def scaled(p, block, **factors):
     return q
 
 
-def with_decoupling(p, c):
+def added(p, block, key, c):
+    """p with c added to one element (a capacitance in F)."""
     q = copy.deepcopy(p)
-    q["bench"]["C_L"] += c
+    q[block][key] += c
     return q
+
+
+def with_decoupling(p, c):
+    return added(p, "bench", "C_L", c)
 
 
 def levers(p):
@@ -181,9 +174,9 @@ def levers(p):
         "cc_x1p33": (cc_scaled(p, 4 / 3), "on"),
         "cd_x0": (cd_scaled(p, 0.0), "on"),
         "cd_x1p5": (cd_scaled(p, 1.5), "on"),
-        "cd_plus_1p": (with_gate_vout_cap(p, 1e-12), "on"),
+        "cd_plus_1p": (added(p, "ea2", "C_c", 1e-12), "on"),
         "xm9_x1p3": (xm9_wider(p), "on"),
-        "cn_3p": (with_n1_cap(p, 3e-12), "on"),
+        "cn_3p": (added(p, "ea2", "C_n1", 3e-12), "on"),
         "gm5_x0p8": (scaled(p, "ea2", g_m5=0.8), "on"),
         "cm_x0p7": (scaled(p, "ea1", C_m=0.7), "on"),
         "cm_x1p5": (scaled(p, "ea1", C_m=1.5), "on"),
